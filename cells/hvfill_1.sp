@@ -1,0 +1,2 @@
+.subckt hvfill_1 VDD VSS
+.ends hvfill_1

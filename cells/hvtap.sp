@@ -1,0 +1,4 @@
+.subckt hvtap VDD VSS
+XR1 VDD well ntap1 w=0.3u l=1u
+XR2 VSS sub! ptap1 w=0.3u l=1u
+.ends hvtap

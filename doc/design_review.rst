@@ -1,0 +1,246 @@
+Design review
+=============
+
+The onrow architecture was reviewed before any design work, and the findings
+are given in Design review of the first plan. Each finding has a row below,
+numbered as its section there, with its failing case, its severity, the fix (or
+the reason for none) and the test or run that covers it. This first part of the
+work builds the rule reader, the netlist reader, the template and the synthesis
+pipeline, the cells hvinv_1, hvtap and hvfill_1, our own tap check and
+``signoff run`` in CI. A row whose test belongs to a later part says so and
+names its row in the pending list (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 25 20
+
+   * - No.
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The rule reader stops on the kit's own deck
+     - Gat.a3, Gat.a4, NW.c1, NW.d1, Cnt.f, TGO.a, LU.a and M2.d are held only
+       by the extra deck, with dotted names and the value typed into the
+       message. M1_c (0.0, an enclosure), M2_d (0.144) and Act_d (0.122, both
+       areas) also fail a check for a positive multiple of the grid, so
+       ``onrow build hvinv_1`` stops before placing anything.
+     - Blocker
+     - A rule is confirmed by its dotted name in an ``output()`` of either deck
+       and its value is taken from the JSON. A value typed into the extra deck
+       is parsed, and a mismatch stops the run. Values are validated by kind
+       (length, enclosure, area, count).
+     - This part. Rule-reader tests on the deck on disk, one case per kind just
+       past its limit, a rule that only the extra deck holds and a planted
+       mismatch between the decks. A missing PDK_ROOT, the kit name nokit and
+       garbled JSON must each stop the run. The fault in which the rule reader
+       returns a Metal1 spacing below the deck's must be caught by drc.
+   * - 2
+     - The first block cannot be built from the first five cells
+     - With hvinv_1 and hvxor2 as the only logic, ABC refuses a library of two
+       cell classes and the flow's clock-tree step finds no buffer. Without a
+       fill cell, a one-site gap leaves NWell 0.48 um apart (NW.b 0.62 um),
+       ThickGateOx 0.48 um apart (TGO.e 0.86 um) and an NWell island with no
+       tap.
+     - Blocker
+     - prbs_loop is a structural netlist, placed and routed by our own short
+       OpenROAD script with no clock-tree synthesis or repair. hvfill_1 is
+       drawn with the template as its empty site. The flow-based prbs_link
+       follows once hvbuf_2, hvtie and hvmux2 exist.
+     - Fill part in this part. hvfill_1 is built with the template and goes
+       through ``signoff run`` in CI. Block part in a later part
+       (todo:block:prbs_loop). ``signoff run`` with ``[routed]`` pointing at
+       prbs_loop must pass DRC and LVS. It needs hvxor2, hvstahl and
+       hvstahlsdff (todo:cell:hvxor2, todo:cell:hvstahl,
+       todo:cell:hvstahlsdff), and prbs_link follows (todo:block:prbs_link).
+   * - 3
+     - The separation check cannot pass on a tapless cell
+     - The kit's LVS deck joins the NWell and the substrate to the rails only
+       through a tie. A tapless cell extracts two floating well nets against a
+       CDL that puts the bulks on VDD and VSS, so the comparison fails on every
+       logic cell and the separation would be read from a failed comparison.
+     - Major
+     - The separation is measured on a test-only wrapper with plain, unlabelled
+       n+ and p+ ties, and a clean comparison is required first. The hvtap
+       device check is kept apart.
+     - Later part (todo:check:separation). The separation check's tests,
+       including a wrapper whose comparison fails, which must fail the check
+       rather than measure. The hvtap device check is in this part (the kit's
+       LVS on hvtap must extract one ntap1 and one ptap1).
+   * - 4
+     - C × VDD / 2 cannot check the critical charge within a factor of 2
+     - On a plain HV latch at tt storing 1, C × VDD / 2 is 11 to 12 fC, while
+       the bisected critical charges are 29, 50 and 89 fC for tf of 5, 100 and
+       300 ps. At ss the ratio is 2.5 to 3.4, so a tolerance loose enough to
+       pass a correct bench cannot catch a factor of 2.
+     - Major
+     - The injected charge is compared with the integral of the current. A
+       bare node of known capacitance (no feedback) is struck by the same code,
+       where crossing VDD/2 needs exactly C × VDD / 2. Every critical charge is
+       bracketed at 0.8 and 1.25 times.
+     - Later part (todo:study:hardening). The hardening bench's own tests
+       (charge integral, bare node within 10 %, bracket per node).
+   * - 5
+     - Characterisation does not fit its budget
+     - A 92-device HV chain at ss took 8.3 s for 8 ns at a 1 ps step, and the
+       bare latch 1.8 to 5 s for 25 ns. With 7 × 7 tables the release's cells
+       need 31 to 82 minutes on two cores for two corners, against a 12-minute
+       step in a 60-minute CI.
+     - Blocker
+     - One run on the extracted cell at ss is timed before table sizes are
+       fixed. Tables are 5 × 5, each table point is one transient from a saved
+       operating point that measures every arc, bisections use a small fixed
+       count of steps, and tt and ss run side by side. A budget table keeps the
+       measured times.
+     - Later part (todo:budget:characterisation, todo:char:liberty). The
+       measured budget table and CI's wall time on a two-core machine.
+   * - 6
+     - hvstahlsdff is too wide to be tapless
+     - About 92 transistors (46 gates a strip) at Gat.a3 0.45 um, Cnt.a
+       0.16 um and Cnt.f 0.11 um, with at least seven diffusion breaks, make
+       the cell at least 41.7 um wide. LU.a allows P+Activ at most 20 um from
+       an NWell tie, so the widest tapless cell between two hvtaps is about
+       39.6 um.
+     - Blocker
+     - A cell wider than the largest tapless width, computed from LU.a, LU.b
+       and the hvtap offset, carries its own ntap1 and ptap1 column
+       (hvstahlsdff between its two latches). Otherwise the compactor stops
+       with an error that names LU.a.
+     - Compactor test in this part. A cell just past the largest tapless width
+       must fail with an error naming LU.a. signoff's drc and abutment of
+       hvstahlsdff belong to a later part (todo:cell:hvstahlsdff).
+   * - 7
+     - Two critical pairs of hvstahl could never be separated
+     - With transmission-gate multiplexers, N3 and M0 are the source and drain
+       of MUX0's shift gate (N4 and M1 of MUX1's), 0.40 to 0.45 um apart.
+       Struck together at about 190 fC in function mode storing 0, both
+       outputs end wrong at tt and ss.
+     - Blocker
+     - Each shift path is two nMOS devices in series, so N3, A0 and M0 sit on
+       two devices that can be placed apart, and the count stays 36. The pairs
+       reader rejects any pair whose nets share a device.
+     - Later parts. The pairs reader's test with a same-device pair
+       (todo:cell:hvstahl), the proof's pair list on the extracted hvstahl
+       (todo:study:hardening), the separation check (todo:check:separation)
+       and the fault in which the placer drops one binding pair constraint
+       (todo:fault:placer_drops_pair).
+   * - 8
+     - The studies take hours, and the proof had no CI part
+     - hvstahl's proof is 512 single-node runs and 480 pair runs (30 to 83 CPU
+       minutes), and hvstahlsdff's about 3,700 runs (5 to 13 CPU hours). The
+       defect study of hvstahl is about 297 defects at 6 to 16 s each (29 to
+       79 CPU minutes), plus hvtmrlatch.
+     - Major
+     - Strikes start from a saved hold state with short windows, bisections
+       use a small fixed count and pairs come from a stated list. CI runs
+       hvstahl's per-node proof at both corners and a fixed defect list. The
+       rest runs in ``make study``, with a committed report that names its run
+       and says that CI did not run it.
+     - Later parts (todo:study:hardening, todo:study:defects,
+       todo:cell:hvtmrlatch). The measured budget table and the committed
+       study reports.
+   * - 9
+     - The strike model drove nodes far past the rails, in impossible
+       polarities
+     - An ideal current pulled out of N3 at 3.3 V takes it to -2.2 V at 300 fC
+       and -3.9 V at 500 fC, where the off nMOS of the multiplexer conducts and
+       both outputs upset. An upward strike on an nMOS stack node with only n+
+       diffusion drove it to +9.7 V at 10 fC and +32 V at 300 fC.
+     - Major
+     - Strikes follow the diffusion type (n+ down, p+ up), with the source
+       across the struck junction falling to zero as it forward-biases. A run
+       that passes a rail by more than 0.7 V is reported as outside the model.
+       The largest charge is derived from a stated LET and depth, and
+       non-monotonic nodes are reported.
+     - Later part (todo:study:hardening). The bench's tests (one-polarity
+       node, rail excursion flagged) and the proof's report.
+   * - 10
+     - EN falling just before CK leaves the flip-flop at mid-rail
+     - In scan mode with D = 1 and SI = 0, EN falls 0.2 ns before CK rises at
+       tt. STAHL-A closes with its halves in disagreement, and A.Q1 and B.Q1
+       sit at 1.3 to 1.5 V with Q = SO wrong and 261 uA of static current. A
+       gap of 0.3 ns works at tt, and at ss 0.2 ns fails while 0.4 ns works.
+     - Major
+     - D, SI and EN setup and hold against CK are characterised at both
+       corners, and the fast-capture gap is set per corner from the EN setup
+       plus a margin. The defect-free run is held to the Python model bit for
+       bit and to a supply-current limit, and a sample between 10 % and 90 %
+       of VDD is a bench error.
+     - Later parts (todo:char:liberty, todo:study:defects). signoff's liberty
+       and arcs checks of the constraints, and the defect study's reference
+       checks.
+
+The other faults in the onrow architecture (section Faults) come with the parts
+they test, and each holds a pending row until then (todo:fault:enb_contact,
+todo:fault:router_joins_xor2, todo:fault:d_si_swap).
+
+Second review
+-------------
+
+A later reading of the onrow architecture gave four more cases. Nothing was
+simulated for them in this part. All four concern hvstahlsdff and the hardening
+proof (the onrow architecture, sections hvstahlsdff and Hardening proof), which
+are not built yet. Each row therefore gives the rule that the later part must
+follow, and its pending key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 40 40
+
+   * - No.
+     - Title
+     - Case
+     - What was done
+   * - 1
+     - One strike on the shared CKB net opens both halves of a latch
+     - In function mode with CK = 0, STAHL-B holds 0 while D has moved to 1
+       (A.Q0 = A.Q1 = 1). A strike on the n+ drain of the CKB inverter pulls
+       CKB low, so TG1 and TG2 of STAHL-B pass a full 1 through their pMOS.
+       The hold gates keep only their pMOS, which pass 0 poorly behind the slow
+       I1, so N1 and N2 both flip and Q stays wrong. The hvstahl proof cannot
+       see this because CKB is a port there, and a study of hvstahlsdff misses
+       it when D equals the stored value.
+     - Not built yet. Each half of each STAHL latch (D0/Q0 and D1/Q1) gets its
+       own CKB inverter and net, and the two nets are a critical pair. The
+       proof strikes every internal net of hvstahlsdff at both clock levels
+       with D opposite to the stored value. Pending as
+       todo:review2:ckb_strike.
+   * - 2
+     - A scanned-in value is held only by charge once EN falls
+     - After the last shift clock with D = 0 and SI = 1, STAHL-B holds Q0 = 0
+       and Q1 = 1 (N3 = 1, N4 = 0). When EN falls, both C-elements see unequal
+       inputs and float, and Q comes from the floating B.Q1. If the tester
+       waits or the clock is stopped, leakage can move Q0 or Q1 until the
+       halves agree, and the pattern or seed is lost. Liberty and Verilog hold
+       IQ3 indefinitely, and the planned EN setup concerns the other latch.
+     - Not built yet. Q0 and Q1 of both latches get a weak static keeper. A
+       bench loads unequal halves, drops EN at each clock level, stops the
+       clock and checks Q at the leakiest corner. Pending as
+       todo:review2:keeper.
+   * - 3
+     - The hardening proof has no pass limit
+     - Suppose B.Q0 or B.Q1 flips for good at 40 fC while the derived largest
+       charge is 190 fC. The node recovers at 32 fC and fails at 50 fC, which
+       is all the proof asks, and it is reported as Type-3. No step fails and
+       no pending row is raised, so a plain latch would pass as well.
+     - Not built yet. Every internal net of hvstahl and hvstahlsdff must be
+       Type-1 or Type-2 up to the derived largest charge at both corners. Any
+       Type-3 or undecided net fails the proof or holds a pending row. Pending
+       as todo:review2:proof_limit.
+   * - 4
+     - A strike that leaves the two halves in conflict counts as harmless
+     - In function mode with CK = 0 and STAHL-B holding 1, a long strike pulls
+       B.Q0 low and reaches N3 through I5, I1 and I2. Afterwards N3 and N4
+       differ, both C-elements float, Q0 stays wrong and Q1 stays right. Q and
+       SO come from B.Q1, so no output glitches within the short window and the
+       node is reported as Type-1, although the stored bit now rests on the
+       charge of Q1 alone.
+     - Not built yet. A strike counts as recovered only if every storage net
+       of both latches (N1 to N4, Q0, Q1) is back at its pre-strike level and
+       driven at the end of the window. Pending as
+       todo:review2:recovery_rule.

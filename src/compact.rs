@@ -1,0 +1,748 @@
+use crate::error::{Error, Result};
+use crate::place::{Column, Placement, Slot, Strip};
+use crate::route::{GateSide, Layer, Node, Routing};
+use crate::rules::{Kind, Rule, Rules};
+use crate::template::{Span, Template};
+use std::collections::BTreeMap;
+
+/// Drawn layers, by the kit's layer names.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Lay {
+    Activ,
+    GatPoly,
+    Cont,
+    Metal1,
+    Via1,
+    Metal2,
+    PSD,
+    NWell,
+    ThickGateOx,
+    Substrate,
+    PrBoundary,
+}
+
+impl Lay {
+    pub fn kit_name(self) -> &'static str {
+        match self {
+            Lay::Activ => "activ_drw",
+            Lay::GatPoly => "gatpoly_drw",
+            Lay::Cont => "cont_drw",
+            Lay::Metal1 => "metal1_drw",
+            Lay::Via1 => "via1_drw",
+            Lay::Metal2 => "metal2_drw",
+            Lay::PSD => "psd_drw",
+            Lay::NWell => "nwell_drw",
+            Lay::ThickGateOx => "thickgateox_drw",
+            Lay::Substrate => "substrate_drw",
+            Lay::PrBoundary => "prboundary_drw",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn area(&self) -> i64 {
+        (self.x1 - self.x0) * (self.y1 - self.y0)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Shape {
+    pub lay: Lay,
+    pub rect: Rect,
+    pub net: Option<String>,
+}
+
+/// A port's pin: a Metal1 rectangle with its label.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pin {
+    pub net: String,
+    pub rect: Rect,
+    pub power: bool,
+}
+
+/// A text label on the kit's TEXT layer, for the tap devices.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Marker {
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellLayout {
+    pub name: String,
+    pub width: i64,
+    pub height: i64,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+    pub markers: Vec<Marker>,
+    pub kind: CellKind,
+    /// Tie diffusions: true for an ntap.
+    pub ties: Vec<(bool, Rect)>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum CellKind {
+    Logic,
+    Tap,
+    Fill,
+}
+
+/// Rule values that the compactor uses, in nanometres.
+#[derive(Debug, Clone)]
+pub struct DesignRules {
+    pub grid: i64,
+    pub act_b: i64,
+    pub act_d: i64,
+    pub gat_b: i64,
+    pub gat_b1: i64,
+    pub gat_c: i64,
+    pub gat_d: i64,
+    pub cnt_a: i64,
+    pub cnt_b: i64,
+    pub cnt_c: i64,
+    pub cnt_d: i64,
+    pub cnt_f: i64,
+    pub m1_a: i64,
+    pub m1_b: i64,
+    pub m1_c1: i64,
+    pub m1_d: i64,
+    pub v1_a: i64,
+    pub v1_b: i64,
+    pub v1_c: i64,
+    pub v1_c1: i64,
+    pub m2_a: i64,
+    pub m2_b: i64,
+    pub m2_c: i64,
+    pub m2_c1: i64,
+    pub m2_d: i64,
+    pub nw_c1: i64,
+    pub nw_e1: i64,
+    pub psd_c: i64,
+    pub psd_d: i64,
+    pub psd_d1: i64,
+    pub psd_i1: i64,
+    pub psd_j1: i64,
+    pub lu_a: i64,
+    pub lu_b: i64,
+    /// Every rule above with its source, for `onrow rules`.
+    pub sources: Vec<Rule>,
+}
+
+impl DesignRules {
+    pub fn load(rules: &Rules) -> Result<DesignRules> {
+        let mut sources = Vec::new();
+        let mut get = |name: &str, kind: Kind| -> Result<i64> {
+            let rule = rules.get(name, kind)?;
+            sources.push(rule);
+            match kind {
+                Kind::Area => rules.area_nm2(name),
+                _ => rules.nm(name, kind),
+            }
+        };
+        use Kind::*;
+        Ok(DesignRules {
+            grid: rules.grid_nm(),
+            act_b: get("Act.b", Length)?,
+            act_d: get("Act.d", Area)?,
+            gat_b: get("Gat.b", Length)?,
+            gat_b1: get("Gat.b1", Length)?,
+            gat_c: get("Gat.c", Enclosure)?,
+            gat_d: get("Gat.d", Length)?,
+            cnt_a: get("Cnt.a", Length)?,
+            cnt_b: get("Cnt.b", Length)?,
+            cnt_c: get("Cnt.c", Enclosure)?,
+            cnt_d: get("Cnt.d", Enclosure)?,
+            cnt_f: get("Cnt.f", Length)?,
+            m1_a: get("M1.a", Length)?,
+            m1_b: get("M1.b", Length)?,
+            m1_c1: get("M1.c1", Enclosure)?,
+            m1_d: get("M1.d", Area)?,
+            v1_a: get("V1.a", Length)?,
+            v1_b: get("V1.b", Length)?,
+            v1_c: get("V1.c", Enclosure)?,
+            v1_c1: get("V1.c1", Enclosure)?,
+            m2_a: get("M2.a", Length)?,
+            m2_b: get("M2.b", Length)?,
+            m2_c: get("M2.c", Enclosure)?,
+            m2_c1: get("M2.c1", Enclosure)?,
+            m2_d: get("M2.d", Area)?,
+            nw_c1: get("NW.c1", Enclosure)?,
+            nw_e1: get("NW.e1", Enclosure)?,
+            psd_c: get("pSD.c", Enclosure)?,
+            psd_d: get("pSD.d", Length)?,
+            psd_d1: get("pSD.d1", Length)?,
+            psd_i1: get("pSD.i1", Enclosure)?,
+            psd_j1: get("pSD.j1", Length)?,
+            lu_a: get("LU.a", Length)?,
+            lu_b: get("LU.b", Length)?,
+            sources,
+        })
+    }
+
+    pub fn up(&self, value: i64) -> i64 {
+        (value + self.grid - 1).div_euclid(self.grid) * self.grid
+    }
+
+    fn half_up(&self, value: i64) -> i64 {
+        self.up((value + 1) / 2)
+    }
+}
+
+/// Widest cell that may go without its own taps between two hvtaps, in nanometres.
+pub fn tapless_limit(rules: &DesignRules, ntap_offset: i64, ptap_offset: i64, site: i64) -> i64 {
+    let half = (rules.lu_a - ntap_offset).min(rules.lu_b - ptap_offset);
+    (2 * half).div_euclid(site) * site
+}
+
+/// Fails, naming LU.a, when a tapless cell is wider than the limit.
+pub fn check_tapless(cell: &str, width: i64, limit: i64) -> Result<()> {
+    if width > limit {
+        return Err(Error(format!(
+            "{cell}: {:.3} um is wider than the {:.3} um that LU.a and LU.b allow a tapless cell; it needs its own tap column",
+            width as f64 / 1000.0,
+            limit as f64 / 1000.0
+        )));
+    }
+    Ok(())
+}
+
+// A shape placed relative to column centres: from (column, dx) to (column, dx).
+#[derive(Debug, Clone)]
+struct Rel {
+    lay: Class,
+    group: String,
+    from: (usize, i64),
+    to: (usize, i64),
+    y0: i64,
+    y1: i64,
+}
+
+// Spacing classes: a drawn layer, with gates and contacts on diffusion apart.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+enum Class {
+    Active,
+    PActive,
+    NtapActive,
+    PtapActive,
+    PtapPsd,
+    Gate,
+    PGate,
+    NGate,
+    Poly,
+    DiffCont,
+    PolyCont,
+    M1,
+    Via1,
+    M2,
+}
+
+impl Class {
+    fn lay(self) -> Option<Lay> {
+        Some(match self {
+            Class::Active | Class::PActive | Class::NtapActive | Class::PtapActive => Lay::Activ,
+            Class::Gate | Class::PGate | Class::NGate | Class::Poly => Lay::GatPoly,
+            Class::DiffCont | Class::PolyCont => Lay::Cont,
+            Class::M1 => Lay::Metal1,
+            Class::Via1 => Lay::Via1,
+            Class::M2 => Lay::Metal2,
+            Class::PtapPsd => Lay::PSD,
+        })
+    }
+}
+
+struct Geometry<'a> {
+    r: &'a DesignRules,
+    rels: Vec<Rel>,
+}
+
+impl<'a> Geometry<'a> {
+    fn add(&mut self, lay: Class, group: &str, from: (usize, i64), to: (usize, i64), y0: i64, y1: i64) {
+        self.rels.push(Rel { lay, group: group.to_string(), from, to, y0, y1 });
+    }
+
+    fn column(&mut self, lay: Class, group: &str, c: usize, half: i64, y0: i64, y1: i64) {
+        self.add(lay, group, (c, -half), (c, half), y0, y1);
+    }
+
+    fn landing_m1(&self) -> (i64, i64) {
+        via_landing_m1(self.r)
+    }
+
+    fn landing_m2(&self) -> (i64, i64) {
+        let via = self.r.v1_a / 2;
+        (self.r.up((via + self.r.m2_c).max(self.r.m2_a / 2)), self.r.up(via + self.r.m2_c1))
+    }
+
+    fn contacts(&self, lo: i64, hi: i64) -> Vec<i64> {
+        contact_row(lo, hi, self.r)
+    }
+}
+
+pub fn strip_span(t: &Template, strip: Strip, w: i64) -> Span {
+    match strip {
+        Strip::N => Span(t.n.active.0, t.n.active.0 + w),
+        Strip::P => Span(t.p.active.1 - w, t.p.active.1),
+    }
+}
+
+/// Contact centres of a contact column, within its diffusion and the template's contact span.
+pub fn sd_contacts(placement: &Placement, c: usize, strip: Strip, t: &Template, r: &DesignRules) -> Result<Vec<i64>> {
+    let w = placement.sd_width(c, strip);
+    let span = strip_span(t, strip, w);
+    let contact_span = match strip {
+        Strip::N => t.n.contacts,
+        Strip::P => t.p.contacts,
+    };
+    let lo = (span.0 + r.cnt_c).max(contact_span.0);
+    let hi = (span.1 - r.cnt_c).min(contact_span.1);
+    let ys = contact_row(lo, hi, r);
+    if ys.is_empty() {
+        return Err(Error(format!("{}: no contact fits the {w} nm finger at column {c}", placement.cell)));
+    }
+    Ok(ys)
+}
+
+/// The Metal1 stripe over a column of contacts.
+pub fn stripe_of(ys: &[i64], r: &DesignRules) -> (i64, i64) {
+    (ys[0] - r.cnt_a / 2 - r.m1_c1, ys[ys.len() - 1] + r.cnt_a / 2 + r.m1_c1)
+}
+
+/// Half width and half height of the Metal1 landing of a via.
+pub fn via_landing_m1(r: &DesignRules) -> (i64, i64) {
+    let via = r.v1_a / 2;
+    (r.up(via + r.v1_c1), r.up(via + r.v1_c))
+}
+
+/// Contact centres in a span, at the contact pitch, centred.
+fn contact_row(lo: i64, hi: i64, r: &DesignRules) -> Vec<i64> {
+    let size = r.cnt_a;
+    let pitch = size + r.cnt_b;
+    if hi - lo < size {
+        return Vec::new();
+    }
+    let count = (hi - lo - size) / pitch + 1;
+    let used = (count - 1) * pitch + size;
+    let start = lo + ((hi - lo - used) / 2).div_euclid(r.grid) * r.grid + size / 2;
+    (0..count).map(|k| start + k * pitch).collect()
+}
+
+/// Turns the placed and routed columns into coordinates and shapes.
+pub fn compact(
+    placement: &Placement,
+    routing: &Routing,
+    template: &Template,
+    rules: &DesignRules,
+    ports: &[String],
+) -> Result<CellLayout> {
+    let t = template;
+    let r = rules;
+    let h = t.height();
+    let mut g = Geometry { r, rels: Vec::new() };
+    let cont_half = r.cnt_a / 2;
+    let ext = cont_half + r.cnt_c; // diffusion beyond a contact column's centre
+    let m1_half = r.m1_a / 2;
+
+    // DEVICES
+    for strip in [Strip::N, Strip::P] {
+        let active = if strip == Strip::N { Class::Active } else { Class::PActive };
+        for (chain_index, (a, b)) in placement.chains(strip).into_iter().enumerate() {
+            let group = format!("{strip:?}{chain_index}");
+            for c in a..=b {
+                match placement.slot(c, strip) {
+                    Slot::Gate(i) => {
+                        let f = &placement.fingers[*i];
+                        let span = strip_span(t, strip, f.w_nm);
+                        let left = if c > a { (c - 1, 0) } else { (c, -f.l_nm / 2 - r.act_b) };
+                        let right = if c < b { (c + 1, 0) } else { (c, f.l_nm / 2 + r.act_b) };
+                        g.add(active, &group, left, right, span.0, span.1);
+                        let gate = if strip == Strip::N { Class::NGate } else { Class::PGate };
+                        g.column(gate, &format!("gate{c}"), c, f.l_nm / 2, span.0 - r.gat_c, span.1 + r.gat_c);
+                    }
+                    Slot::Sd(net) => {
+                        let span = strip_span(t, strip, placement.sd_width(c, strip));
+                        if c == a {
+                            g.add(active, &group, (c, -ext), (c, 0), span.0, span.1);
+                        }
+                        if c == b {
+                            g.add(active, &group, (c, 0), (c, ext), span.0, span.1);
+                        }
+                        let ys = sd_contacts(placement, c, strip, t, r)?;
+                        for &y in &ys {
+                            g.column(Class::DiffCont, net, c, cont_half, y - cont_half, y + cont_half);
+                        }
+                        let mut stripe = stripe_of(&ys, r);
+                        if net == "VSS" {
+                            stripe.0 = 0;
+                        }
+                        if net == "VDD" {
+                            stripe.1 = h;
+                        }
+                        g.column(Class::M1, net, c, m1_half, stripe.0, stripe.1);
+                    }
+                    Slot::Empty => {}
+                }
+            }
+        }
+    }
+
+    // gate poly across the gap, and the poly contacts
+    let mut contacts_at: BTreeMap<usize, Vec<(i64, GateSide, String)>> = BTreeMap::new();
+    for (net, route) in &routing.nets {
+        for &(c, track, side) in &route.poly_contacts {
+            contacts_at.entry(c).or_default().push((track, side, net.clone()));
+        }
+    }
+    let pad_half = cont_half + r.cnt_d;
+    for (c, column) in placement.columns.iter().enumerate() {
+        if let Column::Gate { n, p } = column {
+            let finger = |s: &Slot| match s {
+                Slot::Gate(i) => Some(placement.fingers[*i].clone()),
+                _ => None,
+            };
+            let (fn_, fp) = (finger(n), finger(p));
+            let n_top = fn_.as_ref().map(|f| strip_span(t, Strip::N, f.w_nm).1 + r.gat_c);
+            let p_bottom = fp.as_ref().map(|f| strip_span(t, Strip::P, f.w_nm).0 - r.gat_c);
+            let contacts = contacts_at.get(&c).cloned().unwrap_or_default();
+            let width = |f: &Option<crate::place::Finger>| f.as_ref().map(|f| f.l_nm);
+            let gap_half = match (width(&fn_), width(&fp)) {
+                (Some(a), Some(b)) => a.min(b),
+                (Some(a), None) | (None, Some(a)) => a,
+                (None, None) => 0,
+            } / 2;
+            let gap_half = gap_half.max(pad_half);
+            for (track, side, net) in &contacts {
+                let y = t.track_y(*track);
+                g.column(Class::PolyCont, net, c, cont_half, y - cont_half, y + cont_half);
+                let pad_x = g.r.up(cont_half + r.m1_c1);
+                g.column(Class::M1, net, c, pad_x, y - m1_half.max(cont_half), y + m1_half.max(cont_half));
+                match side {
+                    GateSide::Both => {}
+                    GateSide::N => {
+                        let from = n_top.unwrap();
+                        g.column(Class::Poly, net, c, gap_half, from - r.gat_c, y + pad_half);
+                    }
+                    GateSide::P => {
+                        let to = p_bottom.unwrap();
+                        g.column(Class::Poly, net, c, gap_half, y - pad_half, to + r.gat_c);
+                    }
+                }
+            }
+            let shared = contacts.iter().any(|(_, side, _)| *side == GateSide::Both);
+            if shared {
+                let net = &contacts.iter().find(|c| c.1 == GateSide::Both).unwrap().2;
+                g.column(Class::Poly, net, c, gap_half, n_top.unwrap() - r.gat_c, p_bottom.unwrap() + r.gat_c);
+            }
+        }
+    }
+
+    // TAPS
+    let mut ties = Vec::new();
+    for (c, column) in placement.columns.iter().enumerate() {
+        if let Column::Tap { ntap, ptap } = column {
+            for (tie, is_ntap) in [(ntap, true), (ptap, false)] {
+                let Some(tie) = tie else { continue };
+                let zone = if is_ntap { t.ntap_active } else { t.ptap_active };
+                if tie.l_nm > zone.height() || tie.w_nm < r.cnt_a + 2 * r.cnt_c {
+                    return Err(Error(format!(
+                        "{}: a {} nm by {} nm tie does not fit the template's tie zone and contacts",
+                        placement.cell, tie.w_nm, tie.l_nm
+                    )));
+                }
+                // the ntap sits under the VDD rail, the ptap over the VSS rail
+                let span = if is_ntap { Span(zone.1 - tie.l_nm, zone.1) } else { Span(zone.0, zone.0 + tie.l_nm) };
+                let half = tie.w_nm / 2;
+                let class = if is_ntap { Class::NtapActive } else { Class::PtapActive };
+                g.column(class, if is_ntap { "ntap" } else { "ptap" }, c, half, span.0, span.1);
+                if !is_ntap {
+                    let e = t.ptap_psd_enclosure;
+                    g.column(Class::PtapPsd, "ptap", c, half + e, span.0 - e, span.1 + e);
+                }
+                let ys = g.contacts(span.0 + r.cnt_c, span.1 - r.cnt_c);
+                for &y in &ys {
+                    g.column(Class::DiffCont, &tie.net, c, cont_half, y - cont_half, y + cont_half);
+                }
+                let (y0, y1) = if is_ntap {
+                    (ys[0] - cont_half - r.m1_c1, h)
+                } else {
+                    (0, ys[ys.len() - 1] + cont_half + r.m1_c1)
+                };
+                g.column(Class::M1, &tie.net, c, m1_half, y0, y1);
+                ties.push((c, is_ntap, half, span));
+            }
+        }
+    }
+
+    // ROUTES
+    let (land1_x, land1_y) = g.landing_m1();
+    let (land2_x, land2_y) = g.landing_m2();
+    let mut m2_runs: Vec<(String, usize, i64, i64)> = Vec::new();
+    for (net, route) in &routing.nets {
+        for e in &route.edges {
+            let (a, b) = (e.0, e.1);
+            match (a.layer, b.layer) {
+                (Layer::M1, Layer::M1) if a.track == b.track => {
+                    let y = t.track_y(a.track);
+                    g.add(Class::M1, net, (a.column, -m1_half), (b.column, m1_half), y - m1_half, y + m1_half);
+                }
+                (Layer::M1, Layer::M1) => {
+                    g.column(Class::M1, net, a.column, m1_half, t.track_y(a.track) - m1_half, t.track_y(b.track) + m1_half);
+                }
+                (Layer::M2, Layer::M2) => m2_runs.push((net.clone(), a.column, a.track, b.track)),
+                _ => {
+                    let y = t.track_y(a.track);
+                    let via = r.v1_a / 2;
+                    g.column(Class::Via1, net, a.column, via, y - via, y + via);
+                    g.column(Class::M1, net, a.column, land1_x, y - land1_y, y + land1_y);
+                    g.column(Class::M2, net, a.column, land2_x, y - land2_y, y + land2_y);
+                }
+            }
+        }
+    }
+    // join M2 steps into runs and meet M2.d
+    m2_runs.sort();
+    let mut merged: Vec<(String, usize, i64, i64)> = Vec::new();
+    for run in m2_runs {
+        if let Some(last) = merged.last_mut() {
+            if last.0 == run.0 && last.1 == run.1 && last.3 == run.2 {
+                last.3 = run.3;
+                continue;
+            }
+        }
+        merged.push(run);
+    }
+    for (net, c, t0, t1) in merged {
+        let mut y0 = t.track_y(t0) - land2_y;
+        let mut y1 = t.track_y(t1) + land2_y;
+        let width = 2 * land2_x;
+        let need = (r.m2_d + width - 1) / width;
+        if y1 - y0 < need {
+            let grow = r.up((need - (y1 - y0) + 1) / 2);
+            y0 -= grow;
+            y1 += grow;
+        }
+        g.column(Class::M2, &net, c, land2_x, y0, y1);
+    }
+
+    // X POSITIONS
+    let columns = placement.columns.len();
+    let margin = |class: Class| -> i64 {
+        match class {
+            Class::Active => r.half_up(r.act_b),
+            Class::PActive => r.half_up(r.act_b).max(r.nw_c1 - t.nwell_side),
+            Class::NtapActive => r.half_up(r.act_b).max(r.nw_e1 - t.nwell_side).max(t.psd_side + r.psd_d1),
+            Class::PtapPsd => (r.psd_d - r.half_up(r.act_b)).max(0),
+            Class::PtapActive => r.half_up(r.act_b),
+            Class::Gate | Class::Poly => r.half_up(r.gat_b),
+            Class::PGate => r.half_up(r.gat_b1).max(r.psd_i1),
+            Class::NGate => r.half_up(r.gat_b1).max(r.psd_j1 - (r.psd_d - r.half_up(r.act_b))),
+            Class::DiffCont | Class::PolyCont => r.half_up(r.cnt_b),
+            Class::M1 => r.half_up(r.m1_b),
+            Class::Via1 => r.half_up(r.v1_b),
+            Class::M2 => r.half_up(r.m2_b),
+        }
+    };
+    let spacing = |a: &Rel, b: &Rel| -> Option<i64> {
+        use Class::*;
+        let same = a.group == b.group;
+        let pair = |x: Class, y: Class| (a.lay == x && b.lay == y) || (a.lay == y && b.lay == x);
+        let actives = [Active, PActive, NtapActive, PtapActive];
+        let gates = [Gate, PGate, NGate];
+        if actives.contains(&a.lay) && actives.contains(&b.lay) {
+            return (!same).then_some(r.act_b);
+        }
+        if gates.contains(&a.lay) && gates.contains(&b.lay) {
+            return (!same).then_some(r.gat_b1);
+        }
+        let polys = [Gate, PGate, NGate, Poly];
+        if polys.contains(&a.lay) && polys.contains(&b.lay) {
+            return (!same).then_some(r.gat_b);
+        }
+        if (polys.contains(&a.lay) && actives.contains(&b.lay)) || (polys.contains(&b.lay) && actives.contains(&a.lay)) {
+            let poly_is_gate = gates.contains(&a.lay) || gates.contains(&b.lay);
+            // a gate lies on its own chain's diffusion
+            return (!poly_is_gate).then_some(r.gat_d);
+        }
+        if pair(DiffCont, NGate) || pair(DiffCont, PGate) || pair(DiffCont, Gate) {
+            return Some(r.cnt_f);
+        }
+        if pair(DiffCont, DiffCont) || pair(PolyCont, PolyCont) || pair(DiffCont, PolyCont) {
+            return Some(r.cnt_b);
+        }
+        // metal of one net in two columns is joined only by a wire that spans both
+        if pair(M1, M1) {
+            return Some(r.m1_b);
+        }
+        if pair(Via1, Via1) {
+            return Some(r.v1_b);
+        }
+        if pair(M2, M2) {
+            return Some(r.m2_b);
+        }
+        if pair(PtapPsd, Active) {
+            return Some(r.psd_d);
+        }
+        if pair(PtapPsd, NGate) {
+            return Some(r.psd_j1);
+        }
+        None
+    };
+    let mut x = vec![0i64; columns];
+    for j in 0..columns {
+        let mut best = 0;
+        for rel in g.rels.iter().filter(|s| s.from.0 == j) {
+            best = best.max(margin(rel.lay) - rel.from.1);
+        }
+        for a in g.rels.iter().filter(|s| s.to.0 < j) {
+            for b in g.rels.iter().filter(|s| s.from.0 == j) {
+                if let Some(space) = spacing(a, b) {
+                    let overlap = a.y0 < b.y1 + space && b.y0 < a.y1 + space;
+                    if overlap {
+                        best = best.max(x[a.to.0] + a.to.1 + space - b.from.1);
+                    }
+                }
+            }
+        }
+        x[j] = r.up(best);
+    }
+    let used = g
+        .rels
+        .iter()
+        .map(|s| x[s.to.0] + s.to.1 + margin(s.lay))
+        .max()
+        .unwrap_or(0);
+    let width = ((used + t.site - 1).div_euclid(t.site)).max(1) * t.site;
+    let shift = ((width - used) / 2).div_euclid(r.grid) * r.grid;
+    for v in &mut x {
+        *v += shift;
+    }
+
+    // SHAPES
+    let mut shapes = Vec::new();
+    for rel in &g.rels {
+        let rect = Rect { x0: x[rel.from.0] + rel.from.1, y0: rel.y0, x1: x[rel.to.0] + rel.to.1, y1: rel.y1 };
+        if let Some(lay) = rel.lay.lay() {
+            let net = matches!(rel.lay, Class::M1 | Class::M2 | Class::Via1).then(|| rel.group.clone());
+            shapes.push(Shape { lay, rect, net });
+        }
+    }
+    let whole = Rect { x0: 0, y0: 0, x1: width, y1: h };
+    let kind = if placement.columns.iter().any(|c| matches!(c, Column::Tap { .. })) {
+        CellKind::Tap
+    } else if placement.fingers.is_empty() {
+        CellKind::Fill
+    } else {
+        CellKind::Logic
+    };
+    let side = t.thick_oxide_side;
+    shapes.push(Shape { lay: Lay::ThickGateOx, rect: Rect { x0: -side, y0: 0, x1: width + side, y1: h }, net: None });
+    shapes.push(Shape { lay: Lay::PrBoundary, rect: whole, net: None });
+    shapes.push(Shape {
+        lay: Lay::NWell,
+        rect: Rect { x0: -t.nwell_side, y0: t.nwell.0, x1: width + t.nwell_side, y1: t.nwell.1 },
+        net: None,
+    });
+    if kind != CellKind::Tap {
+        let rect = Rect { x0: -t.psd_side, y0: t.psd.0, x1: width + t.psd_side, y1: t.psd.1 };
+        shapes.push(Shape { lay: Lay::PSD, rect, net: None });
+    }
+    // the P+ diffusion of the p strip gets pSD from the band; ptap markers come from its pSD
+    let mut markers = Vec::new();
+    let mut tie_rects = Vec::new();
+    for &(c, is_ntap, half, span) in &ties {
+        let rect = Rect { x0: x[c] - half, y0: span.0, x1: x[c] + half, y1: span.1 };
+        let y = (span.0 + span.1) / 2;
+        if is_ntap {
+            markers.push(Marker { text: "well".into(), x: x[c], y });
+        } else {
+            let e = t.ptap_psd_enclosure;
+            let marker = Rect { x0: rect.x0 - e, y0: rect.y0 - e, x1: rect.x1 + e, y1: rect.y1 + e };
+            shapes.push(Shape { lay: Lay::Substrate, rect: marker, net: None });
+            markers.push(Marker { text: "sub!".into(), x: x[c], y });
+        }
+        tie_rects.push((is_ntap, rect));
+    }
+    let rail_half = t.rail_width / 2;
+    let rails = [
+        ("VSS", Rect { x0: 0, y0: -rail_half, x1: width, y1: rail_half }),
+        ("VDD", Rect { x0: 0, y0: h - rail_half, x1: width, y1: h + rail_half }),
+    ];
+    let mut pins = Vec::new();
+    for (net, rect) in rails {
+        shapes.push(Shape { lay: Lay::Metal1, rect, net: Some(net.into()) });
+        pins.push(Pin { net: net.into(), rect, power: true });
+    }
+
+    // PINS: each pin runs along its track to the nearest other-net Metal1, at M1.b
+    for port in ports {
+        if port == "VDD" || port == "VSS" {
+            continue;
+        }
+        let route = routing
+            .nets
+            .get(port)
+            .ok_or_else(|| Error(format!("{}: port {port} has no route", placement.cell)))?;
+        let node: Node = route.pin.ok_or_else(|| Error(format!("{}: port {port} has no pin track", placement.cell)))?;
+        let y = t.track_y(node.track);
+        let (y0, y1) = (y - m1_half, y + m1_half);
+        let cx = x[node.column];
+        let mut left = r.half_up(r.m1_b);
+        let mut right = width - r.half_up(r.m1_b);
+        for s in &shapes {
+            if s.lay != Lay::Metal1 || s.net.as_deref() == Some(port.as_str()) {
+                continue;
+            }
+            let near = s.rect.y0 < y1 + r.m1_b && y0 < s.rect.y1 + r.m1_b;
+            if !near {
+                continue;
+            }
+            if s.rect.x1 <= cx {
+                left = left.max(s.rect.x1 + r.m1_b);
+            } else if s.rect.x0 >= cx {
+                right = right.min(s.rect.x0 - r.m1_b);
+            } else {
+                return Err(Error(format!("{}: pin {port} overlaps another net's Metal1", placement.cell)));
+            }
+        }
+        let rect = Rect { x0: left.min(cx - m1_half), y0, x1: right.max(cx + m1_half), y1 };
+        shapes.push(Shape { lay: Lay::Metal1, rect, net: Some(port.clone()) });
+        pins.push(Pin { net: port.clone(), rect, power: false });
+    }
+
+    // minimum areas
+    check_min_area(&shapes, Lay::Metal1, r.m1_d, &placement.cell, "M1.d")?;
+    check_min_area(&shapes, Lay::Metal2, r.m2_d, &placement.cell, "M2.d")?;
+
+    for s in &shapes {
+        let on_grid = [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1].iter().all(|v| v % r.grid == 0);
+        if !on_grid {
+            return Err(Error(format!("{}: a {:?} shape is off the grid: {:?}", placement.cell, s.lay, s.rect)));
+        }
+    }
+    Ok(CellLayout { name: placement.cell.clone(), width, height: h, shapes, pins, markers, kind, ties: tie_rects })
+}
+
+/// Fails when even the largest shape of a net on the layer is under the minimum area. Joined
+/// shapes can still fall short, which the kit's DRC finds.
+fn check_min_area(shapes: &[Shape], lay: Lay, min_area: i64, cell: &str, rule: &str) -> Result<()> {
+    let mut largest: BTreeMap<String, i64> = BTreeMap::new();
+    for s in shapes.iter().filter(|s| s.lay == lay) {
+        let net = s.net.clone().unwrap_or_default();
+        let entry = largest.entry(net).or_insert(0);
+        *entry = (*entry).max(s.rect.area());
+    }
+    for (net, area) in largest {
+        if area < min_area {
+            return Err(Error(format!("{cell}: {net} has no {lay:?} shape of {rule}'s area")));
+        }
+    }
+    Ok(())
+}

@@ -1,0 +1,158 @@
+use onrow::compact::{self, CellKind, DesignRules};
+use onrow::error::{Error, Result};
+use onrow::netlist::Netlist;
+use onrow::rules::Rules;
+use onrow::template::Template;
+use onrow::{place, route, write};
+use std::path::{Path, PathBuf};
+
+const USAGE: &str = "usage: onrow build [--out DIR] [--template FILE] CELL...\n       onrow rules [--template FILE]";
+
+struct Options {
+    out: PathBuf,
+    template: PathBuf,
+    cells: Vec<String>,
+}
+
+fn parse(args: &[String]) -> Result<Options> {
+    let mut options = Options { out: "build".into(), template: "templates/hv33.toml".into(), cells: Vec::new() };
+    let mut i = 0;
+    while i < args.len() {
+        match args[i].as_str() {
+            "--out" | "--template" => {
+                let value = args.get(i + 1).ok_or_else(|| Error(format!("{} needs a value\n{USAGE}", args[i])))?;
+                if args[i] == "--out" {
+                    options.out = value.into();
+                } else {
+                    options.template = value.into();
+                }
+                i += 2;
+            }
+            flag if flag.starts_with('-') => return Err(Error(format!("unknown option {flag}\n{USAGE}"))),
+            cell => {
+                options.cells.push(cell.to_string());
+                i += 1;
+            }
+        }
+    }
+    Ok(options)
+}
+
+fn pdk_root() -> Result<PathBuf> {
+    match std::env::var_os("PDK_ROOT") {
+        Some(v) if !v.is_empty() => Ok(PathBuf::from(v)),
+        _ => Err(Error("PDK_ROOT is not set".into())),
+    }
+}
+
+struct Context {
+    template: Template,
+    rules: Rules,
+    design: DesignRules,
+    pdk_root: PathBuf,
+}
+
+fn context(template_path: &Path) -> Result<Context> {
+    let template = Template::load(template_path)?;
+    let pdk_root = pdk_root()?;
+    let rules = Rules::open(&pdk_root, &template.kit)?;
+    template.check(&rules, &pdk_root)?;
+    let design = DesignRules::load(&rules)?;
+    Ok(Context { template, rules, design, pdk_root })
+}
+
+fn synthesise(ctx: &Context, cell: &str) -> Result<(Netlist, compact::CellLayout)> {
+    let path = PathBuf::from(format!("cells/{cell}.sp"));
+    let mut netlist = Netlist::parse_file(&path)?;
+    if netlist.name != cell {
+        return Err(Error(format!("{}: the subckt is {}, not {cell}", path.display(), netlist.name)));
+    }
+    onrow::netlist::check_models(&netlist, &ctx.pdk_root, &ctx.template.kit)?;
+    netlist.check_grid(ctx.design.grid)?;
+    let original = netlist.clone();
+    netlist.fold(ctx.template.n.active.height(), ctx.template.p.active.height(), ctx.design.grid)?;
+    let placement = place::place(&netlist)?;
+    let routing = route::route(&placement, &ctx.template, &ctx.design, &netlist.ports)?;
+    let layout = compact::compact(&placement, &routing, &ctx.template, &ctx.design, &netlist.ports)?;
+    Ok((original, layout))
+}
+
+/// Widest tapless cell, from the ties of the template's tap cell.
+fn tapless_limit(ctx: &Context) -> Result<i64> {
+    let (_, tap) = synthesise(ctx, &ctx.template.tap_cell)?;
+    let ntap = tap.ties.iter().find(|t| t.0).map(|t| &t.1);
+    let ptap = tap.ties.iter().find(|t| !t.0).map(|t| &t.1);
+    let offset = |r: Option<&compact::Rect>, what: &str| -> Result<i64> {
+        let r = r.ok_or_else(|| Error(format!("{}: no {what} diffusion", ctx.template.tap_cell)))?;
+        Ok(r.x0.max(tap.width - r.x1))
+    };
+    Ok(compact::tapless_limit(&ctx.design, offset(ntap, "ntap")?, offset(ptap, "ptap")?, ctx.template.site))
+}
+
+fn write_file(path: &Path, text: &str) -> Result<()> {
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir).map_err(|e| Error(format!("{}: {e}", dir.display())))?;
+    }
+    std::fs::write(path, text).map_err(|e| Error(format!("{}: {e}", path.display())))
+}
+
+fn build(options: &Options) -> Result<()> {
+    if options.cells.is_empty() {
+        return Err(Error(format!("no cell named\n{USAGE}")));
+    }
+    let ctx = context(&options.template)?;
+    let limit = tapless_limit(&ctx)?;
+    if std::env::var_os("ONROW_DEBUG").is_some() { debug_route(&ctx, &options.cells[0]); }
+    let out = &options.out;
+    write_file(&out.join("lef").join(format!("{}.lef", ctx.template.site_name)), &write::site_lef(&ctx.template)?)?;
+    for cell in &options.cells {
+        let (netlist, layout) = synthesise(&ctx, cell)?;
+        if layout.kind == CellKind::Logic {
+            compact::check_tapless(cell, layout.width, limit)?;
+        }
+        let gds = out.join("gds").join(format!("{cell}.gds"));
+        std::fs::create_dir_all(gds.parent().unwrap()).map_err(|e| Error(format!("{e}")))?;
+        write::gds(&layout, &ctx.rules, &gds)?;
+        write_file(&out.join("lef").join(format!("{cell}.lef")), &write::lef(&layout, &netlist, &ctx.template)?)?;
+        write_file(&out.join("cdl").join(format!("{cell}.cdl")), &onrow::netlist::to_cdl(&netlist))?;
+        write_file(&out.join("verilog").join(format!("{cell}.v")), &write::verilog(&netlist)?)?;
+        println!(
+            "{cell}: {:.3} x {:.3} um, {} sites",
+            layout.width as f64 / 1000.0,
+            layout.height as f64 / 1000.0,
+            layout.width / ctx.template.site
+        );
+    }
+    Ok(())
+}
+
+fn rules_command(options: &Options) -> Result<()> {
+    let ctx = context(&options.template)?;
+    for rule in &ctx.design.sources {
+        println!("{rule}");
+    }
+    println!("tapless width {:.3} um", tapless_limit(&ctx)? as f64 / 1000.0);
+    Ok(())
+}
+
+fn main() {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let result = match args.first().map(|s| s.as_str()) {
+        Some("build") => parse(&args[1..]).and_then(|o| build(&o)),
+        Some("rules") => parse(&args[1..]).and_then(|o| rules_command(&o)),
+        _ => Err(Error(USAGE.into())),
+    };
+    if let Err(e) = result {
+        eprintln!("onrow: {e}");
+        std::process::exit(1);
+    }
+}
+#[allow(dead_code)]
+fn debug_route(ctx: &Context, cell: &str) {
+    let mut netlist = Netlist::parse_file(Path::new(&format!("cells/{cell}.sp"))).unwrap();
+    netlist.fold(ctx.template.n.active.height(), ctx.template.p.active.height(), ctx.design.grid).unwrap();
+    let placement = place::place(&netlist).unwrap();
+    eprintln!("{:#?}", placement.columns);
+    let routing = route::route(&placement, &ctx.template, &ctx.design, &netlist.ports).unwrap();
+    for (net, r) in &routing.nets { eprintln!("{net}: {:?} {:?} pin {:?}", r.edges, r.poly_contacts, r.pin); }
+}

@@ -1,0 +1,881 @@
+use crate::error::{Error, Result};
+use std::collections::{HashMap, HashSet};
+use std::ffi::OsString;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+pub const VDD: &str = "VDD";
+pub const VSS: &str = "VSS";
+
+const MOS_PARAMETERS: [&str; 4] = ["w", "l", "ng", "m"];
+const TAP_PARAMETERS: [&str; 2] = ["w", "l"];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Model {
+    HvNmos, // sg13_hv_nmos
+    HvPmos, // sg13_hv_pmos
+    Ntap,   // ntap1
+    Ptap,   // ptap1
+}
+
+impl Model {
+    pub const ALL: [Model; 4] = [Model::HvNmos, Model::HvPmos, Model::Ntap, Model::Ptap];
+
+    /// The kit's subcircuit name.
+    pub fn name(self) -> &'static str {
+        match self {
+            Model::HvNmos => "sg13_hv_nmos",
+            Model::HvPmos => "sg13_hv_pmos",
+            Model::Ntap => "ntap1",
+            Model::Ptap => "ptap1",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<Model> {
+        Model::ALL
+            .into_iter()
+            .find(|model| model.name().eq_ignore_ascii_case(name))
+    }
+
+    pub fn is_mos(self) -> bool {
+        matches!(self, Model::HvNmos | Model::HvPmos)
+    }
+
+    /// Terminal names in netlist order.
+    ///
+    /// A tap's first terminal is the contacted tie and its second the well or substrate,
+    /// as the kit's LVS deck names them (TIE, WELL) and as its PyCells number their pins.
+    pub fn terminals(self) -> &'static [&'static str] {
+        if self.is_mos() {
+            &["d", "g", "s", "b"]
+        } else {
+            &["tie", "well"]
+        }
+    }
+
+    /// The file under the kit's ngspice models folder that defines the subcircuit.
+    pub fn kit_file(self) -> &'static str {
+        if self.is_mos() {
+            "sg13g2_moshv_mod.lib"
+        } else {
+            "resistors_mod.lib"
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub model: Model,
+    pub nets: Vec<String>, // d g s b for a MOS device, tie and well for a tap
+    pub w_nm: i64,         // total width over all fingers; a tap's w, 0 when its line gives none
+    pub l_nm: i64,         // a tap's l, 0 when its line gives none
+    pub ng: u32,
+    pub m: u32,
+    pub line: usize,
+}
+
+impl Device {
+    /// The name without the X that makes a subcircuit call in ngspice (XM1 and M1 are both M1).
+    pub fn instance(&self) -> &str {
+        instance_name(&self.name)
+    }
+
+    /// Width of one finger, when the fingers come out whole in nanometres.
+    pub fn finger_w_nm(&self) -> Option<i64> {
+        let ng = i64::from(self.ng);
+        (self.w_nm % ng == 0).then(|| self.w_nm / ng)
+    }
+
+    /// (terminal, net) pairs in netlist order.
+    pub fn terminals(&self) -> impl Iterator<Item = (&'static str, &str)> {
+        self.model
+            .terminals()
+            .iter()
+            .copied()
+            .zip(self.nets.iter().map(String::as_str))
+    }
+
+    pub fn net(&self, terminal: &str) -> Option<&str> {
+        self.terminals()
+            .find(|(name, _)| *name == terminal)
+            .map(|(_, net)| net)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Terminal<'a> {
+    pub device: &'a Device,
+    pub terminal: &'static str,
+    pub net: &'a str,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Netlist {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+    pub file: String, // as given to the reader, for messages
+    pub line: usize,  // the .subckt line
+}
+
+impl Netlist {
+    pub fn parse_file(path: &Path) -> Result<Netlist> {
+        let file = path.display().to_string();
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| Error(format!("{file}: cannot read the netlist: {e}")))?;
+        Netlist::parse_str(&text, &file)
+    }
+
+    pub fn parse_str(text: &str, file: &str) -> Result<Netlist> {
+        Reader::new(file).read(text)
+    }
+
+    /// Ports in their order, then internal nets in order of first use.
+    pub fn nets(&self) -> Vec<&str> {
+        let mut nets: Vec<&str> = self.ports.iter().map(String::as_str).collect();
+        nets.extend(self.internal_nets());
+        nets
+    }
+
+    /// Nets that are not ports, in order of first use.
+    pub fn internal_nets(&self) -> Vec<&str> {
+        let mut seen: HashSet<&str> = self.ports.iter().map(String::as_str).collect();
+        let mut nets = Vec::new();
+        for device in &self.devices {
+            for net in &device.nets {
+                if seen.insert(net) {
+                    nets.push(net.as_str());
+                }
+            }
+        }
+        nets
+    }
+
+    /// The ports VDD and VSS.
+    pub fn power(&self) -> Result<(&str, &str)> {
+        for rail in [VDD, VSS] {
+            if !self.ports.iter().any(|port| port == rail) {
+                crate::fail!(
+                    "{}:{}: cell {} has no port {rail}",
+                    self.file,
+                    self.line,
+                    self.name
+                );
+            }
+        }
+        Ok((VDD, VSS))
+    }
+
+    pub fn is_power(&self, net: &str) -> bool {
+        (net == VDD || net == VSS) && self.ports.iter().any(|port| port == net)
+    }
+
+    /// Ports other than VDD and VSS, in their order.
+    pub fn signal_ports(&self) -> Vec<&str> {
+        self.ports
+            .iter()
+            .map(String::as_str)
+            .filter(|port| !self.is_power(port))
+            .collect()
+    }
+
+    /// Every device's terminals, in device and terminal order.
+    pub fn terminals(&self) -> Vec<Terminal<'_>> {
+        self.devices
+            .iter()
+            .flat_map(|device| {
+                device.terminals().map(move |(terminal, net)| Terminal {
+                    device,
+                    terminal,
+                    net,
+                })
+            })
+            .collect()
+    }
+
+    /// Checks that every size, and every MOS finger width, lies on the grid.
+    pub fn check_grid(&self, grid_nm: i64) -> Result<()> {
+        if grid_nm <= 0 {
+            crate::fail!("{}: grid of {grid_nm} nm is not positive", self.file);
+        }
+        for device in &self.devices {
+            let mut sizes = vec![("w", device.w_nm), ("l", device.l_nm)];
+            if device.model.is_mos() {
+                if let Some(finger) = device.finger_w_nm() {
+                    sizes.push(("w/ng", finger));
+                } else {
+                    crate::fail!(
+                        "{}:{}: {}: w/ng = {} nm / {} is not a whole number of nm",
+                        self.file,
+                        device.line,
+                        device.name,
+                        device.w_nm,
+                        device.ng
+                    );
+                }
+            }
+            for (what, size) in sizes {
+                if size % grid_nm != 0 {
+                    crate::fail!(
+                        "{}:{}: {}: {what} = {size} nm is not on the {grid_nm} nm grid",
+                        self.file,
+                        device.line,
+                        device.name
+                    );
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Splits every MOS device whose finger is wider than its strip into more, equal fingers.
+    ///
+    /// The total width is kept and the new finger is the widest multiple of the grid that
+    /// fits the strip and divides the width, so the finger count is the least possible.
+    pub fn fold(
+        &mut self,
+        max_finger_w_n_nm: i64,
+        max_finger_w_p_nm: i64,
+        grid_nm: i64,
+    ) -> Result<()> {
+        if grid_nm <= 0 {
+            crate::fail!("{}: grid of {grid_nm} nm is not positive", self.file);
+        }
+        for device in self
+            .devices
+            .iter_mut()
+            .filter(|device| device.model.is_mos())
+        {
+            let max_finger = if device.model == Model::HvNmos {
+                max_finger_w_n_nm
+            } else {
+                max_finger_w_p_nm
+            };
+            let w = device.w_nm;
+            if w <= max_finger.saturating_mul(i64::from(device.ng)) {
+                continue;
+            }
+            let at = format!("{}:{}: {}", self.file, device.line, device.name);
+            if w % grid_nm != 0 {
+                crate::fail!("{at}: cannot fold w = {w} nm, which is not on the {grid_nm} nm grid");
+            }
+
+            // widest grid multiple that divides w and fits
+            let steps = w / grid_nm;
+            let most = (max_finger / grid_nm).min(steps);
+            let Some(finger_steps) = (1..=most).rev().find(|j| steps % j == 0) else {
+                crate::fail!(
+                    "{at}: cannot fold w = {w} nm into fingers of at most {max_finger} nm on the {grid_nm} nm grid"
+                );
+            };
+            device.ng = u32::try_from(steps / finger_steps)
+                .map_err(|_| Error(format!("{at}: folding w = {w} nm needs too many fingers")))?;
+        }
+        Ok(())
+    }
+}
+
+fn instance_name(name: &str) -> &str {
+    match name.as_bytes().first() {
+        Some(b'X' | b'x') => &name[1..],
+        _ => name,
+    }
+}
+
+// KIT CHECK
+
+/// PDK_ROOT from the environment.
+pub fn pdk_root() -> Result<PathBuf> {
+    pdk_root_from(std::env::var_os("PDK_ROOT"))
+}
+
+pub fn pdk_root_from(value: Option<OsString>) -> Result<PathBuf> {
+    match value {
+        Some(value) if !value.is_empty() => Ok(PathBuf::from(value)),
+        _ => crate::error::err("PDK_ROOT is not set"),
+    }
+}
+
+/// Checks that the kit's ngspice models define every model onrow writes, with the terminal
+/// count onrow writes.
+pub fn check_models(netlist: &Netlist, pdk_root: &Path, kit: &str) -> Result<()> {
+    let folder = pdk_root
+        .join(kit)
+        .join("libs.tech")
+        .join("ngspice")
+        .join("models");
+    let mut texts: HashMap<&str, String> = HashMap::new();
+    for model in Model::ALL {
+        let path = folder.join(model.kit_file());
+        if !texts.contains_key(model.kit_file()) {
+            let text = std::fs::read_to_string(&path).map_err(|e| {
+                Error(format!(
+                    "{}: cannot read the kit's models: {e}",
+                    path.display()
+                ))
+            })?;
+            texts.insert(model.kit_file(), text);
+        }
+        let user = netlist
+            .devices
+            .iter()
+            .find(|device| device.model == model)
+            .map(|device| format!("{}:{}: {}: ", netlist.file, device.line, device.name))
+            .unwrap_or_default();
+        match find_subckt(&texts[model.kit_file()], model.name()) {
+            None => crate::fail!(
+                "{user}model {} is not a .subckt in {}",
+                model.name(),
+                path.display()
+            ),
+            Some((line, count)) if count != model.terminals().len() => crate::fail!(
+                "{user}model {} has {count} terminals in {}:{line}, onrow expects {}",
+                model.name(),
+                path.display(),
+                model.terminals().len()
+            ),
+            Some(_) => {}
+        }
+    }
+    Ok(())
+}
+
+/// check_models with PDK_ROOT from the environment.
+pub fn check_models_env(netlist: &Netlist, kit: &str) -> Result<()> {
+    check_models(netlist, &pdk_root()?, kit)
+}
+
+/// Line and terminal count of `.subckt NAME ...`.
+fn find_subckt(text: &str, name: &str) -> Option<(usize, usize)> {
+    text.lines().enumerate().find_map(|(index, line)| {
+        let mut words = line.split_whitespace();
+        let keyword = words.next()?;
+        let subckt = words.next()?;
+        if !keyword.eq_ignore_ascii_case(".subckt") || !subckt.eq_ignore_ascii_case(name) {
+            return None;
+        }
+        Some((
+            index + 1,
+            words.take_while(|word| !word.contains('=')).count(),
+        ))
+    })
+}
+
+// CDL
+
+/// The cell as CDL for the kit's KLayout LVS deck.
+///
+/// MOS devices are M lines as in the kit's own CDL. Taps are R lines, because the deck reads
+/// ntap1 and ptap1 as devices only from R lines and takes an X line for a call of an empty
+/// subcircuit.
+pub fn to_cdl(netlist: &Netlist) -> String {
+    let mut out = String::new();
+    let mut head = format!(".SUBCKT {}", netlist.name);
+    for port in &netlist.ports {
+        head.push(' ');
+        head.push_str(port);
+    }
+    let _ = writeln!(out, "{head}");
+    for device in &netlist.devices {
+        let nets = device.nets.join(" ");
+        let model = device.model.name();
+        if device.model.is_mos() {
+            let _ = writeln!(
+                out,
+                "M{} {nets} {model} m={} w={} l={} ng={}",
+                device.instance(),
+                device.m,
+                micrometres(device.w_nm),
+                micrometres(device.l_nm),
+                device.ng
+            );
+        } else {
+            let mut line = format!("R{} {nets} {model}", device.instance());
+            if device.w_nm > 0 {
+                let _ = write!(line, " w={}", micrometres(device.w_nm));
+            }
+            if device.l_nm > 0 {
+                let _ = write!(line, " l={}", micrometres(device.l_nm));
+            }
+            let _ = writeln!(out, "{line}");
+        }
+    }
+    out.push_str(".ENDS\n");
+    out
+}
+
+/// Nanometres written exactly in micrometres (450 gives 0.45u).
+pub fn micrometres(nm: i64) -> String {
+    let sign = if nm < 0 { "-" } else { "" };
+    let nm = nm.unsigned_abs();
+    let (whole, fraction) = (nm / 1000, nm % 1000);
+    if fraction == 0 {
+        format!("{sign}{whole}u")
+    } else {
+        let digits = format!("{fraction:03}");
+        format!("{sign}{whole}.{}u", digits.trim_end_matches('0'))
+    }
+}
+
+// NUMBERS
+
+/// A SPICE number with an optional scale suffix (1u, 0.45u, 1e-6, 450n) as whole nanometres.
+pub fn parse_nm(text: &str) -> std::result::Result<i64, String> {
+    let lower = text.to_ascii_lowercase();
+    let bytes = lower.as_bytes();
+    let mut at = 0;
+
+    // mantissa
+    let mut digits = String::new();
+    let mut fraction_digits: i64 = 0;
+    let mut seen_point = false;
+    while at < bytes.len() && (bytes[at].is_ascii_digit() || (bytes[at] == b'.' && !seen_point)) {
+        if bytes[at] == b'.' {
+            seen_point = true;
+        } else {
+            digits.push(bytes[at] as char);
+            if seen_point {
+                fraction_digits += 1;
+            }
+        }
+        at += 1;
+    }
+    if digits.is_empty() {
+        return Err(format!("{text} is not a number"));
+    }
+
+    // exponent
+    let mut exponent: i64 = 0;
+    if at < bytes.len() && bytes[at] == b'e' {
+        let mut end = at + 1;
+        if end < bytes.len() && (bytes[end] == b'+' || bytes[end] == b'-') {
+            end += 1;
+        }
+        let start_digits = end;
+        while end < bytes.len() && bytes[end].is_ascii_digit() {
+            end += 1;
+        }
+        if end == start_digits || end - start_digits > 3 {
+            return Err(format!("{text} has a garbled exponent"));
+        }
+        exponent = lower[at + 1..end]
+            .parse()
+            .map_err(|_| format!("{text} has a garbled exponent"))?;
+        at = end;
+    }
+
+    // scale suffix
+    let suffix = &lower[at..];
+    let scale: i64 = match suffix {
+        "" => 0,
+        "t" => 12,
+        "g" => 9,
+        "meg" => 6,
+        "k" => 3,
+        "m" => -3,
+        "u" => -6,
+        "n" => -9,
+        "p" => -12,
+        "f" => -15,
+        _ => return Err(format!("{text} has an unknown suffix {suffix}")),
+    };
+
+    let significant = digits.trim_start_matches('0');
+    if significant.is_empty() {
+        return Ok(0);
+    }
+    if significant.len() > 30 {
+        return Err(format!("{text} has too many digits"));
+    }
+    let mantissa: i128 = significant
+        .parse()
+        .map_err(|_| format!("{text} is not a number"))?;
+    let power = exponent + scale + 9 - fraction_digits;
+    let too_large = || format!("{text} is too large");
+    let nm = if power >= 0 {
+        let factor = 10i128
+            .checked_pow(u32::try_from(power).map_err(|_| too_large())?)
+            .ok_or_else(too_large)?;
+        mantissa.checked_mul(factor).ok_or_else(too_large)?
+    } else {
+        let divisor = u32::try_from(-power)
+            .ok()
+            .and_then(|p| 10i128.checked_pow(p));
+        match divisor {
+            Some(divisor) if mantissa % divisor == 0 => mantissa / divisor,
+            _ => return Err(format!("{text} is not a whole number of nm")),
+        }
+    };
+    i64::try_from(nm).map_err(|_| too_large())
+}
+
+fn parse_count(text: &str) -> std::result::Result<u32, String> {
+    if text.is_empty() || !text.bytes().all(|b| b.is_ascii_digit()) {
+        return Err(format!("{text} is not a whole number"));
+    }
+    match text.parse::<u32>() {
+        Ok(0) => Err("it must be at least 1".to_string()),
+        Ok(count) => Ok(count),
+        Err(_) => Err(format!("{text} is too large")),
+    }
+}
+
+// READER
+
+struct Token {
+    text: String,
+    line: usize,
+}
+
+struct Statement {
+    tokens: Vec<Token>,
+    line: usize,
+}
+
+enum State {
+    Before,
+    Inside,
+    After,
+}
+
+struct Reader<'a> {
+    file: &'a str,
+    name: String,
+    ports: Vec<String>,
+    line: usize,
+    devices: Vec<Device>,
+    instances: HashMap<String, usize>, // lower-case instance name, line
+}
+
+impl<'a> Reader<'a> {
+    fn new(file: &'a str) -> Reader<'a> {
+        Reader {
+            file,
+            name: String::new(),
+            ports: Vec::new(),
+            line: 0,
+            devices: Vec::new(),
+            instances: HashMap::new(),
+        }
+    }
+
+    fn error<T>(&self, line: usize, reason: impl std::fmt::Display) -> Result<T> {
+        Err(Error(format!("{}:{line}: {reason}", self.file)))
+    }
+
+    fn read(mut self, text: &str) -> Result<Netlist> {
+        let mut state = State::Before;
+        let mut last_line = 0;
+        for statement in self.statements(text)? {
+            last_line = statement.line;
+            let first = &statement.tokens[0];
+            let line = statement.line;
+            let head = first.text.to_ascii_lowercase();
+            if head.starts_with('.') {
+                match (head.as_str(), &state) {
+                    (".subckt", State::Before) => {
+                        self.subckt(&statement)?;
+                        state = State::Inside;
+                    }
+                    (".subckt", State::Inside) => {
+                        return self.error(line, "a .subckt inside a .subckt")
+                    }
+                    (".subckt", State::After) => {
+                        return self.error(line, "a second .subckt (one per file)")
+                    }
+                    (".ends", State::Inside) => {
+                        self.ends(&statement)?;
+                        state = State::After;
+                    }
+                    (".ends", _) => return self.error(line, ".ends with no open .subckt"),
+                    _ => return self.error(line, format!("{} is not supported", first.text)),
+                }
+            } else if matches!(state, State::Inside) {
+                self.device(&statement)?;
+            } else {
+                return self.error(line, format!("{} is outside the .subckt", first.text));
+            }
+        }
+        match state {
+            State::Before => self.error(last_line.max(1), "no .subckt"),
+            State::Inside => self.error(self.line, format!(".subckt {} has no .ends", self.name)),
+            State::After => self.finish(),
+        }
+    }
+
+    /// Joins continuation lines and drops comments and blank lines.
+    fn statements(&self, text: &str) -> Result<Vec<Statement>> {
+        let mut statements: Vec<Statement> = Vec::new();
+        for (index, raw) in text.lines().enumerate() {
+            let line = index + 1;
+            let trimmed = raw.trim();
+            if trimmed.is_empty() || trimmed.starts_with('*') {
+                continue;
+            }
+            let body = trimmed.strip_prefix('+');
+            let words = body
+                .unwrap_or(trimmed)
+                .split_whitespace()
+                .map(|word| Token {
+                    text: word.to_string(),
+                    line,
+                });
+            if body.is_some() {
+                let Some(statement) = statements.last_mut() else {
+                    return self.error(line, "continuation line with no line before it");
+                };
+                statement.tokens.extend(words);
+            } else {
+                statements.push(Statement {
+                    tokens: words.collect(),
+                    line,
+                });
+            }
+        }
+        for statement in &mut statements {
+            statement.tokens = join_equals(std::mem::take(&mut statement.tokens));
+        }
+        Ok(statements)
+    }
+
+    fn subckt(&mut self, statement: &Statement) -> Result<()> {
+        let line = statement.line;
+        let Some(name) = statement.tokens.get(1) else {
+            return self.error(line, ".subckt has no name");
+        };
+        self.name = name.text.clone();
+        self.line = line;
+        for token in &statement.tokens[2..] {
+            if token.text.contains('=') {
+                return self.error(
+                    token.line,
+                    format!(
+                        "parameter {} on the .subckt line is not supported",
+                        token.text
+                    ),
+                );
+            }
+            self.check_net(&token.text, token.line)?;
+            if self.ports.contains(&token.text) {
+                return self.error(token.line, format!("port {} is listed twice", token.text));
+            }
+            self.ports.push(token.text.clone());
+        }
+        Ok(())
+    }
+
+    fn ends(&self, statement: &Statement) -> Result<()> {
+        match &statement.tokens[1..] {
+            [] => Ok(()),
+            [name] if name.text == self.name => Ok(()),
+            [name] => self.error(
+                name.line,
+                format!(".ends {} does not match .subckt {}", name.text, self.name),
+            ),
+            [_, extra, ..] => {
+                self.error(extra.line, format!("unexpected {} after .ends", extra.text))
+            }
+        }
+    }
+
+    fn device(&mut self, statement: &Statement) -> Result<()> {
+        let line = statement.line;
+        let name = statement.tokens[0].text.clone();
+        let letter = name.as_bytes()[0].to_ascii_uppercase();
+        if letter != b'M' && letter != b'X' {
+            return self.error(
+                line,
+                format!("element {name} is not supported (only M and X lines)"),
+            );
+        }
+        let instance = instance_name(&name);
+        if instance.is_empty() {
+            return self.error(line, format!("element {name} has no instance name"));
+        }
+
+        // positional words, then parameters
+        let split = statement
+            .tokens
+            .iter()
+            .position(|token| token.text.contains('='))
+            .unwrap_or(statement.tokens.len());
+        let (positional, parameters) = statement.tokens.split_at(split);
+        if let Some(stray) = parameters.iter().find(|token| !token.text.contains('=')) {
+            return self.error(
+                stray.line,
+                format!("{name}: {} after the parameters", stray.text),
+            );
+        }
+        if positional.len() < 2 {
+            return self.error(line, format!("{name} has no model"));
+        }
+        let model_token = &positional[positional.len() - 1];
+        let Some(model) = Model::from_name(&model_token.text) else {
+            return self.error(
+                model_token.line,
+                format!("unknown device model {}", model_token.text),
+            );
+        };
+        if letter == b'M' && !model.is_mos() {
+            return self.error(
+                line,
+                format!("{name}: {} must be on an X line", model.name()),
+            );
+        }
+        let nets = &positional[1..positional.len() - 1];
+        let expected = model.terminals();
+        if nets.len() != expected.len() {
+            return self.error(
+                line,
+                format!(
+                    "{name}: {} takes {} nets ({}), found {}",
+                    model.name(),
+                    expected.len(),
+                    expected.join(" "),
+                    nets.len()
+                ),
+            );
+        }
+        for net in nets {
+            self.check_net(&net.text, net.line)?;
+        }
+
+        // parameters
+        let allowed: &[&str] = if model.is_mos() {
+            &MOS_PARAMETERS
+        } else {
+            &TAP_PARAMETERS
+        };
+        let mut values: HashMap<String, (i64, usize)> = HashMap::new();
+        for token in parameters {
+            let (key, value) = token.text.split_once('=').unwrap_or((&token.text, ""));
+            let key = key.to_ascii_lowercase();
+            if !allowed.contains(&key.as_str()) {
+                return self.error(
+                    token.line,
+                    format!("{name}: unknown parameter {key} for {}", model.name()),
+                );
+            }
+            if values.contains_key(&key) {
+                return self.error(
+                    token.line,
+                    format!("{name}: parameter {key} is given twice"),
+                );
+            }
+            if value.is_empty() {
+                return self.error(token.line, format!("{name}: parameter {key} has no value"));
+            }
+            let parsed = if key == "w" || key == "l" {
+                parse_nm(value).and_then(|nm| {
+                    if nm > 0 {
+                        Ok(nm)
+                    } else {
+                        Err("it must be positive".to_string())
+                    }
+                })
+            } else {
+                parse_count(value).map(i64::from)
+            };
+            match parsed {
+                Ok(number) => values.insert(key, (number, token.line)),
+                Err(reason) => {
+                    return self.error(
+                        token.line,
+                        format!("{name}: garbled {key}={value}: {reason}"),
+                    )
+                }
+            };
+        }
+        if model.is_mos() {
+            for key in ["w", "l"] {
+                if !values.contains_key(key) {
+                    return self.error(line, format!("{name} has no {key}"));
+                }
+            }
+        }
+        let get = |key: &str, default: i64| values.get(key).map_or(default, |(number, _)| *number);
+
+        let folded = instance.to_ascii_lowercase();
+        if let Some(first) = self.instances.get(&folded) {
+            return self.error(
+                line,
+                format!("duplicate device name {name} (first on line {first})"),
+            );
+        }
+        self.instances.insert(folded, line);
+
+        self.devices.push(Device {
+            name: name.clone(),
+            model,
+            nets: nets.iter().map(|net| net.text.clone()).collect(),
+            w_nm: get("w", 0),
+            l_nm: get("l", 0),
+            ng: get("ng", 1) as u32,
+            m: get("m", 1) as u32,
+            line,
+        });
+        Ok(())
+    }
+
+    fn check_net(&self, net: &str, line: usize) -> Result<()> {
+        if net == "0" {
+            return self.error(line, "net 0 is the global ground in ngspice");
+        }
+        if let Some(bad) = net.chars().find(|c| "(){}'\",;=".contains(*c)) {
+            return self.error(line, format!("net name {net} contains {bad}"));
+        }
+        Ok(())
+    }
+
+    fn finish(self) -> Result<Netlist> {
+        // names that ngspice and the LVS deck would merge
+        let mut spelling: HashMap<String, &str> = HashMap::new();
+        let named = self
+            .ports
+            .iter()
+            .map(|port| (port.as_str(), self.line))
+            .chain(self.devices.iter().flat_map(|device| {
+                device
+                    .nets
+                    .iter()
+                    .map(move |net| (net.as_str(), device.line))
+            }));
+        for (net, line) in named {
+            let first = *spelling.entry(net.to_ascii_lowercase()).or_insert(net);
+            if first != net {
+                return self.error(line, format!("net {net} differs from {first} only in case"));
+            }
+        }
+
+        for port in &self.ports {
+            let rail = port == VDD || port == VSS;
+            if !rail && !self.devices.iter().any(|device| device.nets.contains(port)) {
+                return self.error(self.line, format!("port {port} is on no device"));
+            }
+        }
+
+        Ok(Netlist {
+            name: self.name,
+            ports: self.ports,
+            devices: self.devices,
+            file: self.file.to_string(),
+            line: self.line,
+        })
+    }
+}
+
+/// Joins `w = 1u`, `w= 1u` and `w =1u` into `w=1u`.
+fn join_equals(tokens: Vec<Token>) -> Vec<Token> {
+    let mut joined: Vec<Token> = Vec::with_capacity(tokens.len());
+    for token in tokens {
+        let glue = token.text.starts_with('=')
+            || (!token.text.contains('=')
+                && joined.last().is_some_and(|last| last.text.ends_with('=')));
+        match joined.last_mut() {
+            Some(last) if glue => last.text.push_str(&token.text),
+            _ => joined.push(token),
+        }
+    }
+    joined
+}

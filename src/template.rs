@@ -1,0 +1,353 @@
+use crate::error::{Error, Result};
+use crate::fail;
+use crate::rules::{Kind, Rules};
+use serde::Deserialize;
+use std::path::Path;
+
+#[derive(Debug, Deserialize)]
+struct File {
+    kit: String,
+    tech_lef: String,
+    site: SiteFile,
+    rails: RailsFile,
+    n_strip: StripFile,
+    gap: GapFile,
+    p_strip: StripFile,
+    wells: WellsFile,
+    taps: TapsFile,
+}
+
+#[derive(Debug, Deserialize)]
+struct SiteFile {
+    name: String,
+    width: f64,
+    track: f64,
+    height_tracks: i64,
+}
+
+#[derive(Debug, Deserialize)]
+struct RailsFile {
+    width: f64,
+}
+
+#[derive(Debug, Deserialize)]
+struct StripFile {
+    active: [f64; 2],
+    contacts: [f64; 2],
+    tracks: Vec<i64>,
+}
+
+#[derive(Debug, Deserialize)]
+struct GapFile {
+    tracks: Vec<i64>,
+}
+
+#[derive(Debug, Deserialize)]
+struct WellsFile {
+    nwell: [f64; 2],
+    nwell_side: f64,
+    psd: [f64; 2],
+    psd_side: f64,
+    thick_oxide_side: f64,
+}
+
+#[derive(Debug, Deserialize)]
+struct TapsFile {
+    cell: String,
+    ptap_active: [f64; 2],
+    ptap_psd_enclosure: f64,
+    ntap_active: [f64; 2],
+}
+
+/// A vertical span in nanometres, bottom and top.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Span(pub i64, pub i64);
+
+impl Span {
+    pub fn height(&self) -> i64 {
+        self.1 - self.0
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Strip {
+    pub active: Span,
+    pub contacts: Span,
+    pub tracks: Vec<i64>,
+}
+
+/// The row template in nanometres.
+#[derive(Debug, Clone)]
+pub struct Template {
+    pub kit: String,
+    pub tech_lef: String,
+    pub site_name: String,
+    pub site: i64,
+    pub track: i64,
+    pub height_tracks: i64,
+    pub rail_width: i64,
+    pub n: Strip,
+    pub gap_tracks: Vec<i64>,
+    pub p: Strip,
+    pub nwell: Span,
+    pub nwell_side: i64,
+    pub psd: Span,
+    pub psd_side: i64,
+    pub thick_oxide_side: i64,
+    pub ptap_active: Span,
+    pub ptap_psd_enclosure: i64,
+    pub ntap_active: Span,
+    pub tap_cell: String,
+}
+
+fn nm(value: f64, what: &str, file: &str) -> Result<i64> {
+    let scaled = value * 1000.0;
+    let rounded = scaled.round();
+    if (scaled - rounded).abs() > 1e-6 {
+        fail!("{file}: {what} = {value} is not a whole number of nanometres");
+    }
+    Ok(rounded as i64)
+}
+
+fn span(values: [f64; 2], what: &str, file: &str) -> Result<Span> {
+    let span = Span(nm(values[0], what, file)?, nm(values[1], what, file)?);
+    if span.1 <= span.0 {
+        fail!("{file}: {what} is empty or reversed");
+    }
+    Ok(span)
+}
+
+impl Template {
+    pub fn load(path: &Path) -> Result<Template> {
+        let file_name = path.display().to_string();
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| Error(format!("{file_name}: cannot read the template: {e}")))?;
+        Template::parse(&text, &file_name)
+    }
+
+    pub fn parse(text: &str, file_name: &str) -> Result<Template> {
+        let file: File =
+            toml::from_str(text).map_err(|e| Error(format!("{file_name}: {e}")))?;
+        let strip = |s: &StripFile, name: &str| -> Result<Strip> {
+            Ok(Strip {
+                active: span(s.active, &format!("{name}.active"), file_name)?,
+                contacts: span(s.contacts, &format!("{name}.contacts"), file_name)?,
+                tracks: s.tracks.clone(),
+            })
+        };
+        Ok(Template {
+            kit: file.kit,
+            tech_lef: file.tech_lef,
+            site_name: file.site.name,
+            site: nm(file.site.width, "site.width", file_name)?,
+            track: nm(file.site.track, "site.track", file_name)?,
+            height_tracks: file.site.height_tracks,
+            rail_width: nm(file.rails.width, "rails.width", file_name)?,
+            n: strip(&file.n_strip, "n_strip")?,
+            gap_tracks: file.gap.tracks,
+            p: strip(&file.p_strip, "p_strip")?,
+            nwell: span(file.wells.nwell, "wells.nwell", file_name)?,
+            nwell_side: nm(file.wells.nwell_side, "wells.nwell_side", file_name)?,
+            psd: span(file.wells.psd, "wells.psd", file_name)?,
+            psd_side: nm(file.wells.psd_side, "wells.psd_side", file_name)?,
+            thick_oxide_side: nm(file.wells.thick_oxide_side, "wells.thick_oxide_side", file_name)?,
+            ptap_active: span(file.taps.ptap_active, "taps.ptap_active", file_name)?,
+            ptap_psd_enclosure: nm(file.taps.ptap_psd_enclosure, "taps.ptap_psd_enclosure", file_name)?,
+            ntap_active: span(file.taps.ntap_active, "taps.ntap_active", file_name)?,
+            tap_cell: file.taps.cell,
+        })
+    }
+
+    pub fn height(&self) -> i64 {
+        self.track * self.height_tracks
+    }
+
+    pub fn track_y(&self, track: i64) -> i64 {
+        track * self.track
+    }
+
+    /// Checks every value against the kit's rules and technology LEF.
+    pub fn check(&self, rules: &Rules, pdk_root: &Path) -> Result<()> {
+        let mut problems = Vec::new();
+        let mut need = |ok: bool, rule: &str, what: String| {
+            if !ok {
+                problems.push(format!("{what} breaks {rule}"));
+            }
+        };
+        let r = |name: &str, kind: Kind| rules.nm(name, kind);
+        let grid = rules.grid_nm();
+        let h = self.height();
+
+        // pitches from the technology LEF
+        let lef_path = self.tech_lef.replace("$PDK_ROOT", &pdk_root.display().to_string());
+        let (m1_pitch, m2_pitch) = lef_pitches(Path::new(&lef_path))?;
+        need(self.track == m1_pitch, "the Metal1 pitch of the technology LEF", format!("track {}", self.track));
+        need(self.site == m2_pitch, "the Metal2 pitch of the technology LEF", format!("site width {}", self.site));
+
+        // grid
+        for (what, v) in self.all_values() {
+            need(v % grid == 0, "the 5 nm grid", format!("{what} = {v} nm"));
+        }
+
+        let m1_b = r("M1.b", Kind::Length)?;
+        let m1_a = r("M1.a", Kind::Length)?;
+        let cnt_a = r("Cnt.a", Kind::Length)?;
+        let cnt_c = r("Cnt.c", Kind::Enclosure)?;
+        let cnt_e = r("Cnt.e", Kind::Length)?;
+        let m1_c1 = r("M1.c1", Kind::Enclosure)?;
+        let v1_a = r("V1.a", Kind::Length)?;
+        let v1_c = r("V1.c", Kind::Enclosure)?;
+        let tgo_a = r("TGO.a", Kind::Enclosure)?;
+        let tgo_c = r("TGO.c", Kind::Enclosure)?;
+        let nw_c1 = r("NW.c1", Kind::Enclosure)?;
+        let nw_d1 = r("NW.d1", Kind::Length)?;
+        let nw_e1 = r("NW.e1", Kind::Enclosure)?;
+        let nw_f1 = r("NW.f1", Kind::Length)?;
+        let psd_c = r("pSD.c", Kind::Enclosure)?;
+        let psd_b = r("pSD.b", Kind::Length)?;
+        let psd_d = r("pSD.d", Kind::Length)?;
+        let psd_d1 = r("pSD.d1", Kind::Length)?;
+        let psd_i1 = r("pSD.i1", Kind::Enclosure)?;
+        let psd_j1 = r("pSD.j1", Kind::Length)?;
+        let act_b = r("Act.b", Kind::Length)?;
+        let gat_b = r("Gat.b", Kind::Length)?;
+        let gat_c = r("Gat.c", Kind::Enclosure)?;
+
+        // rails
+        need(self.rail_width >= m1_a, "M1.a", "rail width".into());
+        let rail_half = self.rail_width / 2;
+        // wires on tracks: a via landing is the tallest shape on a track
+        let landing_half = (v1_a + 2 * v1_c) / 2;
+        let wire_half = landing_half.max(m1_a / 2);
+
+        // strips: contacts inside the active, stripes clear of the rails
+        for (name, strip) in [("n_strip", &self.n), ("p_strip", &self.p)] {
+            need(strip.contacts.0 - strip.active.0 >= cnt_c, "Cnt.c", format!("{name} contacts"));
+            need(strip.active.1 - strip.contacts.1 >= cnt_c, "Cnt.c", format!("{name} contacts"));
+            need(strip.contacts.height() >= cnt_a, "Cnt.a", format!("{name} contacts"));
+            for &t in &strip.tracks {
+                let y = self.track_y(t);
+                need(y - landing_half >= strip.contacts.0 - m1_c1 && y + landing_half <= strip.contacts.1 + m1_c1,
+                    "the strip's contact span", format!("{name} track {t}"));
+                need(y - landing_half >= rail_half + m1_b && y + landing_half <= h - rail_half - m1_b,
+                    "M1.b", format!("{name} track {t} against the rails"));
+            }
+        }
+        need(self.n.contacts.0 - m1_c1 >= rail_half + m1_b, "M1.b", "n stripes against the VSS rail".into());
+        need(self.p.contacts.1 + m1_c1 <= h - rail_half - m1_b, "M1.b", "p stripes against the VDD rail".into());
+
+        // sides: diffusion keeps Act.b / 2 from a side edge, so the layers around it reach past
+        need(self.psd_side + act_b / 2 >= psd_c, "pSD.c", "pSD band beyond the side edges".into());
+        need(self.thick_oxide_side + act_b / 2 >= tgo_a, "TGO.a", "ThickGateOx beyond the side edges".into());
+        need(self.site + 2 * self.thick_oxide_side >= r("TGO.f", Kind::Length)?, "TGO.f", "ThickGateOx of a one-site cell".into());
+        need(self.site + 2 * self.nwell_side >= r("NW.a", Kind::Length)?, "NW.a", "NWell of a one-site cell".into());
+
+        // thick oxide covers the cell, its top and bottom edges on the boundary
+        need(self.n.active.0 >= tgo_c, "TGO.c", "n gates against the bottom edge".into());
+        need(h - self.p.active.1 >= tgo_c, "TGO.c", "p gates against the top edge".into());
+        need(self.ptap_active.0 >= tgo_a, "TGO.a", "ptap against the bottom edge".into());
+        need(h - self.ntap_active.1 >= tgo_a, "TGO.a", "ntap against the top edge".into());
+
+        // gap tracks: clear of the stripes, poly contacts clear of the actives
+        for &t in &self.gap_tracks {
+            let y = self.track_y(t);
+            need(y - wire_half >= self.n.contacts.1 + m1_c1 + m1_b, "M1.b", format!("gap track {t} against n stripes"));
+            need(y + wire_half <= self.p.contacts.0 - m1_c1 - m1_b, "M1.b", format!("gap track {t} against p stripes"));
+            need(y - cnt_a / 2 - self.n.active.1 >= cnt_e, "Cnt.e", format!("gap track {t} poly contact against the n active"));
+            need(self.p.active.0 - (y + cnt_a / 2) >= cnt_e, "Cnt.e", format!("gap track {t} poly contact against the p active"));
+        }
+        // gate end caps between the rails of flipped rows
+        need(2 * (self.n.active.0 - gat_c) >= gat_b, "Gat.b", "n gate end caps across the VSS rail".into());
+        need(2 * (h - self.p.active.1 - gat_c) >= gat_b, "Gat.b", "p gate end caps across the VDD rail".into());
+
+        // NWell
+        need(self.nwell.0 - self.n.active.1 >= nw_d1, "NW.d1", "NWell bottom against the n active".into());
+        need(self.p.active.0 - self.nwell.0 >= nw_c1, "NW.c1", "NWell bottom around the p active".into());
+        need(self.nwell.1 - self.p.active.1 >= nw_c1, "NW.c1", "NWell top around the p active".into());
+        need(self.nwell.1 > h, "the shared VDD rail", "NWell top must pass the top edge to merge".into());
+        need(self.nwell_side + act_b / 2 >= nw_c1, "NW.c1", "NWell side extension around p actives at the edge margin".into());
+        need(self.ntap_active.0 - self.nwell.0 >= nw_e1 && self.nwell.1 - self.ntap_active.1 >= nw_e1,
+            "NW.e1", "NWell around the ntap".into());
+        need(self.nwell.0 - self.ptap_active.1 >= nw_f1, "NW.f1", "NWell against the ptap".into());
+
+        // pSD band
+        need(self.psd.0 - self.n.active.1 >= psd_j1, "pSD.j1", "pSD band against the n gates".into());
+        need(self.psd.0 - self.n.active.1 >= psd_d, "pSD.d", "pSD band against the n active".into());
+        need(self.p.active.0 - self.psd.0 >= psd_i1, "pSD.i1", "pSD band around the p gates".into());
+        need(self.psd.1 - self.p.active.1 >= psd_i1, "pSD.i1", "pSD band around the p gates".into());
+        need(self.p.active.0 - self.psd.0 >= psd_c, "pSD.c", "pSD band around the p active".into());
+        need(2 * (h - self.psd.1) <= 0 || 2 * (h - self.psd.1) >= psd_b, "pSD.b", "pSD bands of flipped rows".into());
+        need(h - self.ntap_active.1 + (h - self.psd.1).min(0) >= psd_d1, "pSD.d1",
+            "ntap against the pSD band of the flipped row above".into());
+
+        // ptap pSD against the flipped row below
+        let ptap_psd_bottom = self.ptap_active.0 - self.ptap_psd_enclosure;
+        need(self.ptap_psd_enclosure >= psd_c, "pSD.c", "pSD around the ptap".into());
+        need(2 * ptap_psd_bottom >= psd_b || ptap_psd_bottom <= 0, "pSD.b", "ptap pSD of flipped rows".into());
+        need(ptap_psd_bottom + self.n.active.0 >= psd_j1, "pSD.j1", "ptap pSD against n gates of the flipped row below".into());
+
+        if problems.is_empty() {
+            Ok(())
+        } else {
+            Err(Error(format!("template: {}", problems.join("; "))))
+        }
+    }
+
+    fn all_values(&self) -> Vec<(String, i64)> {
+        let mut values = vec![
+            ("site.width".to_string(), self.site),
+            ("site.track".to_string(), self.track),
+            ("rails.width".to_string(), self.rail_width),
+            ("rails.width / 2".to_string(), if self.rail_width % 2 == 0 { self.rail_width / 2 } else { 1 }),
+            ("wells.nwell_side".to_string(), self.nwell_side),
+            ("wells.psd_side".to_string(), self.psd_side),
+            ("wells.thick_oxide_side".to_string(), self.thick_oxide_side),
+            ("taps.ptap_psd_enclosure".to_string(), self.ptap_psd_enclosure),
+        ];
+        for (name, s) in [
+            ("n_strip.active", self.n.active),
+            ("n_strip.contacts", self.n.contacts),
+            ("p_strip.active", self.p.active),
+            ("p_strip.contacts", self.p.contacts),
+            ("wells.nwell", self.nwell),
+            ("wells.psd", self.psd),
+            ("taps.ptap_active", self.ptap_active),
+            ("taps.ntap_active", self.ntap_active),
+        ] {
+            values.push((format!("{name}[0]"), s.0));
+            values.push((format!("{name}[1]"), s.1));
+        }
+        values
+    }
+}
+
+/// Metal1 and Metal2 PITCH of a technology LEF, in nanometres.
+fn lef_pitches(path: &Path) -> Result<(i64, i64)> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| Error(format!("{}: cannot read the technology LEF: {e}", path.display())))?;
+    let mut layer = String::new();
+    let mut m1 = None;
+    let mut m2 = None;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["LAYER", name, ..] if !line.contains(';') => layer = name.to_string(),
+            ["PITCH", value, ..] => {
+                let v: f64 = value.trim_end_matches(';').parse().map_err(|_| {
+                    Error(format!("{}: unreadable PITCH of {layer}", path.display()))
+                })?;
+                let v = (v * 1000.0).round() as i64;
+                if layer == "Metal1" {
+                    m1 = Some(v);
+                } else if layer == "Metal2" {
+                    m2 = Some(v);
+                }
+            }
+            _ => {}
+        }
+    }
+    match (m1, m2) {
+        (Some(a), Some(b)) => Ok((a, b)),
+        _ => Err(Error(format!("{}: no PITCH for Metal1 or Metal2", path.display()))),
+    }
+}

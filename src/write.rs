@@ -1,0 +1,304 @@
+use crate::compact::{CellKind, CellLayout, Lay, Rect};
+use crate::error::{Error, Result};
+use crate::netlist::{Model, Netlist};
+use crate::rules::Rules;
+use crate::template::Template;
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefPin, LefPoint, LefPort, LefShape, LefSite,
+};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+// GDS
+
+fn fixed_dates() -> GdsDateTimes {
+    // a fixed stamp keeps two builds byte-identical
+    let stamp = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
+    GdsDateTimes { modified: stamp, accessed: stamp }
+}
+
+fn boundary(layer: (i16, i16), r: &Rect) -> Result<GdsElement> {
+    let c = |v: i64| -> Result<i32> { i32::try_from(v).map_err(|_| Error(format!("coordinate {v} out of range"))) };
+    Ok(GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.0,
+        datatype: layer.1,
+        xy: vec![
+            GdsPoint::new(c(r.x0)?, c(r.y0)?),
+            GdsPoint::new(c(r.x1)?, c(r.y0)?),
+            GdsPoint::new(c(r.x1)?, c(r.y1)?),
+            GdsPoint::new(c(r.x0)?, c(r.y1)?),
+            GdsPoint::new(c(r.x0)?, c(r.y0)?),
+        ],
+        ..Default::default()
+    }))
+}
+
+fn text(layer: (i16, i16), string: &str, x: i64, y: i64) -> GdsElement {
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: string.to_string(),
+        layer: layer.0,
+        texttype: layer.1,
+        xy: GdsPoint::new(x as i32, y as i32),
+        ..Default::default()
+    })
+}
+
+pub fn gds(cell: &CellLayout, rules: &Rules, path: &Path) -> Result<()> {
+    let mut elems = Vec::new();
+    let mut shapes = cell.shapes.clone();
+    shapes.sort_by(|a, b| (a.lay, a.rect).cmp(&(b.lay, b.rect)));
+    shapes.dedup_by(|a, b| a.lay == b.lay && a.rect == b.rect);
+    for s in &shapes {
+        elems.push(boundary(rules.layer(s.lay.kit_name())?, &s.rect)?);
+    }
+    let pin_layer = rules.layer("metal1_pin")?;
+    let label_layer = rules.layer("metal1_text")?;
+    for pin in &cell.pins {
+        elems.push(boundary(pin_layer, &pin.rect)?);
+        let (x, y) = ((pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2);
+        elems.push(text(label_layer, &pin.net, x, y));
+    }
+    let marker_layer = rules.layer("text_drw")?;
+    for m in &cell.markers {
+        elems.push(text(marker_layer, &m.text, m.x, m.y));
+    }
+    let mut lib = GdsLibrary::new("onrow");
+    lib.dates = fixed_dates();
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.structs.push(GdsStruct { name: cell.name.clone(), dates: fixed_dates(), elems });
+    lib.save(path).map_err(|e| Error(format!("{}: {e:?}", path.display())))
+}
+
+// LEF
+
+fn um(v: i64) -> LefDecimal {
+    LefDecimal::new(v, 3).normalize()
+}
+
+fn lef_rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+}
+
+fn metal_name(lay: Lay) -> Option<&'static str> {
+    match lay {
+        Lay::Metal1 => Some("Metal1"),
+        Lay::Metal2 => Some("Metal2"),
+        Lay::Via1 => Some("Via1"),
+        _ => None,
+    }
+}
+
+pub fn site_lef(template: &Template) -> Result<String> {
+    let site = LefSite {
+        name: template.site_name.clone(),
+        class: lef21::LefSiteClass::Core,
+        size: (um(template.site), um(template.height())),
+        symmetry: Some(vec![lef21::LefSymmetry::Y]),
+        row_pattern: Default::default(),
+    };
+    let lib = LefLibrary { sites: vec![site], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
+    lib.to_string().map_err(|e| Error(format!("site LEF: {e:?}")))
+}
+
+pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<String> {
+    let mut m = LefMacro::new(cell.name.clone());
+    m.class = Some(lef21::LefMacroClass::Core {
+        tp: match cell.kind {
+            CellKind::Logic => None,
+            CellKind::Tap => Some(lef21::LefCoreClassType::WellTap),
+            CellKind::Fill => Some(lef21::LefCoreClassType::Spacer),
+        },
+    });
+    m.foreign = Some(lef21::LefForeign {
+        cell_name: cell.name.clone(),
+        pt: Some(LefPoint::new(um(0), um(0))),
+        orient: Default::default(),
+    });
+    m.origin = Some(LefPoint::new(um(0), um(0)));
+    m.size = Some((um(cell.width), um(cell.height)));
+    m.symmetry = Some(vec![lef21::LefSymmetry::X, lef21::LefSymmetry::Y]);
+    m.site = Some(template.site_name.clone());
+    let directions = port_directions(netlist);
+    let mut pin_nets = Vec::new();
+    for pin in &cell.pins {
+        pin_nets.push(pin.net.clone());
+        let use_ = match pin.net.as_str() {
+            "VDD" => Some(lef21::LefPinUse::Power),
+            "VSS" => Some(lef21::LefPinUse::Ground),
+            _ => Some(lef21::LefPinUse::Signal),
+        };
+        let direction = if pin.power {
+            Some(lef21::LefPinDirection::Inout)
+        } else {
+            directions.get(&pin.net).cloned()
+        };
+        m.pins.push(LefPin {
+            name: pin.net.clone(),
+            ports: vec![LefPort {
+                class: None,
+                layers: vec![LefLayerGeometries {
+                    layer_name: "Metal1".into(),
+                    geometries: vec![lef_rect(&pin.rect)],
+                    ..Default::default()
+                }],
+            }],
+            direction,
+            use_,
+            shape: pin.power.then_some(lef21::LefPinShape::Abutment),
+            ..Default::default()
+        });
+    }
+    // every other metal shape is an obstruction
+    let mut obs: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for s in &cell.shapes {
+        let Some(layer) = metal_name(s.lay) else { continue };
+        let is_pin = cell.pins.iter().any(|p| s.lay == Lay::Metal1 && p.rect == s.rect);
+        if !is_pin {
+            obs.entry(layer).or_default().push(s.rect);
+        }
+    }
+    for (layer, mut rects) in obs {
+        rects.sort();
+        rects.dedup();
+        m.obs.push(LefLayerGeometries {
+            layer_name: layer.into(),
+            geometries: rects.iter().map(lef_rect).collect(),
+            ..Default::default()
+        });
+    }
+    let lib = LefLibrary { macros: vec![m], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
+    lib.to_string().map_err(|e| Error(format!("{} LEF: {e:?}", cell.name)))
+}
+
+fn port_directions(netlist: &Netlist) -> BTreeMap<String, lef21::LefPinDirection> {
+    let mut out = BTreeMap::new();
+    for port in &netlist.ports {
+        let drives = netlist
+            .devices
+            .iter()
+            .any(|d| matches!(d.model, Model::HvNmos | Model::HvPmos) && (d.nets[0] == *port || d.nets[2] == *port));
+        let direction = if drives {
+            lef21::LefPinDirection::Output { tristate: false }
+        } else {
+            lef21::LefPinDirection::Input
+        };
+        out.insert(port.clone(), direction);
+    }
+    out
+}
+
+// VERILOG
+
+/// Output value of a static CMOS net for one input vector, by switch-level evaluation.
+fn evaluate(netlist: &Netlist, inputs: &BTreeMap<String, bool>, output: &str) -> Option<bool> {
+    let mut value: BTreeMap<String, bool> = inputs.clone();
+    value.insert("VDD".into(), true);
+    value.insert("VSS".into(), false);
+    // settle internal nets in a bounded number of rounds
+    for _ in 0..netlist.devices.len() + 2 {
+        let mut changed = false;
+        let mut nets: Vec<String> = netlist
+            .devices
+            .iter()
+            .flat_map(|d| d.nets.iter().cloned())
+            .filter(|n| !value.contains_key(n))
+            .collect();
+        nets.sort();
+        nets.dedup();
+        for net in nets {
+            let up = conducts(netlist, &value, &net, "VDD", Model::HvPmos);
+            let down = conducts(netlist, &value, &net, "VSS", Model::HvNmos);
+            match (up, down) {
+                (true, false) => {
+                    value.insert(net, true);
+                    changed = true;
+                }
+                (false, true) => {
+                    value.insert(net, false);
+                    changed = true;
+                }
+                _ => {}
+            }
+        }
+        if !changed {
+            break;
+        }
+    }
+    value.get(output).copied()
+}
+
+/// Whether a path of conducting devices of one kind joins `net` to `rail`.
+fn conducts(netlist: &Netlist, value: &BTreeMap<String, bool>, net: &str, rail: &str, model: Model) -> bool {
+    let mut seen = vec![net.to_string()];
+    let mut frontier = vec![net.to_string()];
+    while let Some(at) = frontier.pop() {
+        for d in netlist.devices.iter().filter(|d| d.model == model) {
+            let on = match value.get(&d.nets[1]) {
+                Some(&g) => g == (model == Model::HvNmos),
+                None => false,
+            };
+            if !on {
+                continue;
+            }
+            for (a, b) in [(&d.nets[0], &d.nets[2]), (&d.nets[2], &d.nets[0])] {
+                if *a == at && !seen.contains(b) {
+                    if b == rail {
+                        return true;
+                    }
+                    seen.push(b.clone());
+                    frontier.push(b.clone());
+                }
+            }
+        }
+    }
+    false
+}
+
+/// A Verilog model of the cell's function, derived from its transistors.
+pub fn verilog(netlist: &Netlist) -> Result<String> {
+    let directions = port_directions(netlist);
+    let signals: Vec<&String> = netlist.ports.iter().filter(|p| *p != "VDD" && *p != "VSS").collect();
+    let inputs: Vec<&String> =
+        signals.iter().copied().filter(|p| matches!(directions[*p], lef21::LefPinDirection::Input)).collect();
+    let outputs: Vec<&String> = signals.iter().copied().filter(|p| !inputs.contains(p)).collect();
+    let mut text = format!("// {}: generated by onrow from its netlist\n", netlist.name);
+    text += &format!("module {} ({});\n", netlist.name, signals.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", "));
+    for i in &inputs {
+        text += &format!("  input {i};\n");
+    }
+    for o in &outputs {
+        text += &format!("  output {o};\n");
+    }
+    if inputs.len() > 8 {
+        return Err(Error(format!("{}: too many inputs for a truth table", netlist.name)));
+    }
+    for o in &outputs {
+        let mut terms = Vec::new();
+        for code in 0..(1u32 << inputs.len()) {
+            let vector: BTreeMap<String, bool> =
+                inputs.iter().enumerate().map(|(k, name)| ((*name).clone(), code >> k & 1 == 1)).collect();
+            match evaluate(netlist, &vector, o) {
+                Some(true) => terms.push(
+                    inputs
+                        .iter()
+                        .map(|name| if vector[*name] { name.to_string() } else { format!("~{name}") })
+                        .collect::<Vec<_>>()
+                        .join(" & "),
+                ),
+                Some(false) => {}
+                None => return Err(Error(format!("{}: {o} floats or fights for some input", netlist.name))),
+            }
+        }
+        let expression = if terms.is_empty() {
+            "1'b0".to_string()
+        } else if terms.len() == 1 << inputs.len() {
+            "1'b1".to_string()
+        } else {
+            terms.iter().map(|t| format!("({t})")).collect::<Vec<_>>().join(" | ")
+        };
+        text += &format!("  assign {o} = {expression};\n");
+    }
+    text += "endmodule\n";
+    Ok(text)
+}

@@ -1,0 +1,9 @@
+.subckt cont A Y VDD VSS
+XM1 Y A VSS VSS
+* a comment between the lines
++ sg13_hv_nmos
++ w=1.2u l=0.45u
+
++ ng=2 m=3
+XM2 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
+.ends

@@ -1,0 +1,6 @@
+.subckt cont A Y VDD VSS
+XM1 Y A VSS VSS sg13_hv_nmos
++ w=1.2u
++ l=0.45q
+XM2 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
+.ends

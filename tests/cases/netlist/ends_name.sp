@@ -1,0 +1,3 @@
+.subckt one A Y VDD VSS
+XM1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends two

@@ -1,0 +1,4 @@
+.subckt grid A Y VDD VSS
+XM1 Y A VSS VSS sg13_hv_nmos w=1.01u l=0.5u ng=2
+XM2 Y A VDD VDD sg13_hv_pmos w=1u l=0.4u ng=3
+.ends

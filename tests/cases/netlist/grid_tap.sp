@@ -1,0 +1,4 @@
+.subckt grid VDD VSS
+XR1 VDD well ntap1 w=1u l=1u
+XR2 VSS sub! ptap1 w=0.782u
+.ends

@@ -1,0 +1,3 @@
+.subckt grid A Y VDD VSS
+XM1 Y A VSS VSS sg13_hv_nmos w=1.001u l=0.45u
+.ends

@@ -1,0 +1,4 @@
+.include other.sp
+.subckt bad A Y VDD VSS
+XM1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends

@@ -1,0 +1,3 @@
+.subckt bad A Y VDD VSS
+XM1 Y A VSS VSS sg13_hv_nmos l=0.45u
+.ends

@@ -1,0 +1,2 @@
+.subckt
+.ends

@@ -1,0 +1,3 @@
+.subckt bad VDD VSS
+XR1 VDD well ntap1 w=1u l=1u ng=2
+.ends

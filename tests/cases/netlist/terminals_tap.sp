@@ -1,0 +1,3 @@
+.subckt bad VDD VSS
+XR1 VDD VSS well ntap1 w=1u l=1u
+.ends
