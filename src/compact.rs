@@ -126,6 +126,7 @@ pub struct DesignRules {
     pub m2_d: i64,
     pub nw_c1: i64,
     pub nw_e1: i64,
+    pub psd_b: i64,
     pub psd_c: i64,
     pub psd_d: i64,
     pub psd_d1: i64,
@@ -177,6 +178,7 @@ impl DesignRules {
             m2_d: get("M2.d", Area)?,
             nw_c1: get("NW.c1", Enclosure)?,
             nw_e1: get("NW.e1", Enclosure)?,
+            psd_b: get("pSD.b", Length)?,
             psd_c: get("pSD.c", Enclosure)?,
             psd_d: get("pSD.d", Length)?,
             psd_d1: get("pSD.d1", Length)?,
@@ -537,9 +539,10 @@ pub fn compact(
     let margin = |class: Class| -> i64 {
         match class {
             Class::Active => r.half_up(r.act_b),
-            Class::PActive => r.half_up(r.act_b).max(r.nw_c1 - t.nwell_side),
+            // pSD bands of neighbours reach psd_side into the cell
+            Class::PActive => r.half_up(r.act_b).max(r.nw_c1 - t.nwell_side).max(r.psd_c - t.psd_side),
             Class::NtapActive => r.half_up(r.act_b).max(r.nw_e1 - t.nwell_side).max(t.psd_side + r.psd_d1),
-            Class::PtapPsd => (r.psd_d - r.half_up(r.act_b)).max(0),
+            Class::PtapPsd => (r.psd_d - r.half_up(r.act_b)).max(r.half_up(r.psd_b)),
             Class::PtapActive => r.half_up(r.act_b),
             Class::Gate | Class::Poly => r.half_up(r.gat_b),
             Class::PGate => r.half_up(r.gat_b1).max(r.psd_i1),

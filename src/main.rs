@@ -6,25 +6,31 @@ use onrow::template::Template;
 use onrow::{place, route, write};
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: onrow build [--out DIR] [--template FILE] CELL...\n       onrow rules [--template FILE]";
+const USAGE: &str = "usage: onrow build [--out DIR] [--template FILE] [--cells DIR] CELL...\n       onrow rules [--template FILE]";
 
 struct Options {
     out: PathBuf,
     template: PathBuf,
+    netlists: PathBuf,
     cells: Vec<String>,
 }
 
 fn parse(args: &[String]) -> Result<Options> {
-    let mut options = Options { out: "build".into(), template: "templates/hv33.toml".into(), cells: Vec::new() };
+    let mut options = Options {
+        out: "build".into(),
+        template: "templates/hv33.toml".into(),
+        netlists: "cells".into(),
+        cells: Vec::new(),
+    };
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
-            "--out" | "--template" => {
+            "--out" | "--template" | "--cells" => {
                 let value = args.get(i + 1).ok_or_else(|| Error(format!("{} needs a value\n{USAGE}", args[i])))?;
-                if args[i] == "--out" {
-                    options.out = value.into();
-                } else {
-                    options.template = value.into();
+                match args[i].as_str() {
+                    "--out" => options.out = value.into(),
+                    "--template" => options.template = value.into(),
+                    _ => options.netlists = value.into(),
                 }
                 i += 2;
             }
@@ -46,24 +52,25 @@ fn pdk_root() -> Result<PathBuf> {
 }
 
 struct Context {
+    netlists: PathBuf,
     template: Template,
     rules: Rules,
     design: DesignRules,
     pdk_root: PathBuf,
 }
 
-fn context(template_path: &Path) -> Result<Context> {
+fn context(template_path: &Path, netlists: &Path) -> Result<Context> {
     let template = Template::load(template_path)?;
     let pdk_root = pdk_root()?;
     let rules = Rules::open(&pdk_root, &template.kit)?;
     template.check(&rules, &pdk_root)?;
     let design = DesignRules::load(&rules)?;
-    Ok(Context { template, rules, design, pdk_root })
+    Ok(Context { netlists: netlists.to_path_buf(), template, rules, design, pdk_root })
 }
 
-fn synthesise(ctx: &Context, cell: &str) -> Result<(Netlist, compact::CellLayout)> {
-    let path = PathBuf::from(format!("cells/{cell}.sp"));
-    let mut netlist = Netlist::parse_file(&path)?;
+fn synthesise(ctx: &Context, path: &Path) -> Result<(Netlist, compact::CellLayout)> {
+    let mut netlist = Netlist::parse_file(path)?;
+    let cell = path.file_stem().and_then(|s| s.to_str()).unwrap_or_default();
     if netlist.name != cell {
         return Err(Error(format!("{}: the subckt is {}, not {cell}", path.display(), netlist.name)));
     }
@@ -79,11 +86,11 @@ fn synthesise(ctx: &Context, cell: &str) -> Result<(Netlist, compact::CellLayout
 
 /// Widest tapless cell, from the ties of the template's tap cell.
 fn tapless_limit(ctx: &Context) -> Result<i64> {
-    let (_, tap) = synthesise(ctx, &ctx.template.tap_cell)?;
+    let (_, tap) = synthesise(ctx, Path::new(&ctx.template.tap_netlist))?;
     let ntap = tap.ties.iter().find(|t| t.0).map(|t| &t.1);
     let ptap = tap.ties.iter().find(|t| !t.0).map(|t| &t.1);
     let offset = |r: Option<&compact::Rect>, what: &str| -> Result<i64> {
-        let r = r.ok_or_else(|| Error(format!("{}: no {what} diffusion", ctx.template.tap_cell)))?;
+        let r = r.ok_or_else(|| Error(format!("{}: no {what} diffusion", ctx.template.tap_netlist)))?;
         Ok(r.x0.max(tap.width - r.x1))
     };
     Ok(compact::tapless_limit(&ctx.design, offset(ntap, "ntap")?, offset(ptap, "ptap")?, ctx.template.site))
@@ -100,13 +107,12 @@ fn build(options: &Options) -> Result<()> {
     if options.cells.is_empty() {
         return Err(Error(format!("no cell named\n{USAGE}")));
     }
-    let ctx = context(&options.template)?;
+    let ctx = context(&options.template, &options.netlists)?;
     let limit = tapless_limit(&ctx)?;
-    if std::env::var_os("ONROW_DEBUG").is_some() { debug_route(&ctx, &options.cells[0]); }
     let out = &options.out;
     write_file(&out.join("lef").join(format!("{}.lef", ctx.template.site_name)), &write::site_lef(&ctx.template)?)?;
     for cell in &options.cells {
-        let (netlist, layout) = synthesise(&ctx, cell)?;
+        let (netlist, layout) = synthesise(&ctx, &ctx.netlists.join(format!("{cell}.sp")))?;
         if layout.kind == CellKind::Logic {
             compact::check_tapless(cell, layout.width, limit)?;
         }
@@ -127,8 +133,8 @@ fn build(options: &Options) -> Result<()> {
 }
 
 fn rules_command(options: &Options) -> Result<()> {
-    let ctx = context(&options.template)?;
-    for rule in &ctx.design.sources {
+    let ctx = context(&options.template, &options.netlists)?;
+    for rule in ctx.rules.asked() {
         println!("{rule}");
     }
     println!("tapless width {:.3} um", tapless_limit(&ctx)? as f64 / 1000.0);
@@ -146,13 +152,4 @@ fn main() {
         eprintln!("onrow: {e}");
         std::process::exit(1);
     }
-}
-#[allow(dead_code)]
-fn debug_route(ctx: &Context, cell: &str) {
-    let mut netlist = Netlist::parse_file(Path::new(&format!("cells/{cell}.sp"))).unwrap();
-    netlist.fold(ctx.template.n.active.height(), ctx.template.p.active.height(), ctx.design.grid).unwrap();
-    let placement = place::place(&netlist).unwrap();
-    eprintln!("{:#?}", placement.columns);
-    let routing = route::route(&placement, &ctx.template, &ctx.design, &netlist.ports).unwrap();
-    for (net, r) in &routing.nets { eprintln!("{net}: {:?} {:?} pin {:?}", r.edges, r.poly_contacts, r.pin); }
 }

@@ -53,7 +53,7 @@ struct WellsFile {
 
 #[derive(Debug, Deserialize)]
 struct TapsFile {
-    cell: String,
+    netlist: String,
     ptap_active: [f64; 2],
     ptap_psd_enclosure: f64,
     ntap_active: [f64; 2],
@@ -97,7 +97,7 @@ pub struct Template {
     pub ptap_active: Span,
     pub ptap_psd_enclosure: i64,
     pub ntap_active: Span,
-    pub tap_cell: String,
+    pub tap_netlist: String,
 }
 
 fn nm(value: f64, what: &str, file: &str) -> Result<i64> {
@@ -154,7 +154,7 @@ impl Template {
             ptap_active: span(file.taps.ptap_active, "taps.ptap_active", file_name)?,
             ptap_psd_enclosure: nm(file.taps.ptap_psd_enclosure, "taps.ptap_psd_enclosure", file_name)?,
             ntap_active: span(file.taps.ntap_active, "taps.ntap_active", file_name)?,
-            tap_cell: file.taps.cell,
+            tap_netlist: file.taps.netlist,
         })
     }
 
@@ -276,7 +276,9 @@ impl Template {
         need(self.p.active.0 - self.psd.0 >= psd_i1, "pSD.i1", "pSD band around the p gates".into());
         need(self.psd.1 - self.p.active.1 >= psd_i1, "pSD.i1", "pSD band around the p gates".into());
         need(self.p.active.0 - self.psd.0 >= psd_c, "pSD.c", "pSD band around the p active".into());
-        need(2 * (h - self.psd.1) <= 0 || 2 * (h - self.psd.1) >= psd_b, "pSD.b", "pSD bands of flipped rows".into());
+        // bands of flipped rows stay apart: where they touched, band ends of the two rows made
+        // necks narrower than pSD.a
+        need(2 * (h - self.psd.1) >= psd_b, "pSD.b", "pSD bands of flipped rows".into());
         need(h - self.ntap_active.1 + (h - self.psd.1).min(0) >= psd_d1, "pSD.d1",
             "ntap against the pSD band of the flipped row above".into());
 
@@ -300,8 +302,8 @@ impl Template {
             ("rails.width".to_string(), self.rail_width),
             ("rails.width / 2".to_string(), if self.rail_width % 2 == 0 { self.rail_width / 2 } else { 1 }),
             ("wells.nwell_side".to_string(), self.nwell_side),
-            ("wells.psd_side".to_string(), self.psd_side),
             ("wells.thick_oxide_side".to_string(), self.thick_oxide_side),
+            ("wells.psd_side".to_string(), self.psd_side),
             ("taps.ptap_psd_enclosure".to_string(), self.ptap_psd_enclosure),
         ];
         for (name, s) in [

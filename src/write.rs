@@ -72,6 +72,30 @@ pub fn gds(cell: &CellLayout, rules: &Rules, path: &Path) -> Result<()> {
 
 // LEF
 
+/// lef21 0.2 ends the SITE, MACRO and END lines of a site or macro with " ;" and writes a
+/// site's "CLASS CORE;" with no space before the semicolon. The LEF grammar and OpenROAD's
+/// reader refuse both, so this mends them and drops trailing spaces.
+fn lef_grammar(text: &str, names: &[&str]) -> String {
+    let mut out = String::new();
+    for line in text.lines() {
+        let mut line = line.trim_end().to_string();
+        if line.ends_with(';') && !line.ends_with(" ;") {
+            line.insert(line.len() - 1, ' ');
+        }
+        for keyword in ["SITE", "MACRO", "END"] {
+            for name in names {
+                let wrong = format!("{keyword} {name} ;");
+                if line.trim_start() == wrong {
+                    line = line.replace(&wrong, &format!("{keyword} {name}"));
+                }
+            }
+        }
+        out += &line;
+        out.push('\n');
+    }
+    out
+}
+
 fn um(v: i64) -> LefDecimal {
     LefDecimal::new(v, 3).normalize()
 }
@@ -98,7 +122,8 @@ pub fn site_lef(template: &Template) -> Result<String> {
         row_pattern: Default::default(),
     };
     let lib = LefLibrary { sites: vec![site], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
-    lib.to_string().map_err(|e| Error(format!("site LEF: {e:?}")))
+    let text = lib.to_string().map_err(|e| Error(format!("site LEF: {e:?}")))?;
+    Ok(lef_grammar(&text, &[&template.site_name]))
 }
 
 pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<String> {
@@ -120,9 +145,10 @@ pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<
     m.symmetry = Some(vec![lef21::LefSymmetry::X, lef21::LefSymmetry::Y]);
     m.site = Some(template.site_name.clone());
     let directions = port_directions(netlist);
-    let mut pin_nets = Vec::new();
-    for pin in &cell.pins {
-        pin_nets.push(pin.net.clone());
+    // pins in the order of the subckt's ports
+    let mut pins: Vec<_> = cell.pins.iter().collect();
+    pins.sort_by_key(|p| netlist.ports.iter().position(|port| *port == p.net).unwrap_or(usize::MAX));
+    for pin in pins {
         let use_ = match pin.net.as_str() {
             "VDD" => Some(lef21::LefPinUse::Power),
             "VSS" => Some(lef21::LefPinUse::Ground),
@@ -168,7 +194,8 @@ pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<
         });
     }
     let lib = LefLibrary { macros: vec![m], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
-    lib.to_string().map_err(|e| Error(format!("{} LEF: {e:?}", cell.name)))
+    let text = lib.to_string().map_err(|e| Error(format!("{} LEF: {e:?}", cell.name)))?;
+    Ok(lef_grammar(&text, &[&cell.name]))
 }
 
 fn port_directions(netlist: &Netlist) -> BTreeMap<String, lef21::LefPinDirection> {
