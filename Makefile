@@ -1,7 +1,7 @@
 CELLS := hvinv_1 hvtap hvfill_1
 ONROW := target/release/onrow
-PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PY := $(or $(PYTHON_EXE),python3)
+STEP = @start=$$(date +%s); trap 'echo "step $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
 .PHONY: all cells views test unit checks signoff lock clean
 
@@ -13,21 +13,20 @@ $(ONROW): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 # every cell into build/
 cells: $(ONROW)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	$(ONROW) build --out build $(CELLS)
+	$(STEP) $(ONROW) build --out build $(CELLS)
 
 # committed LEF views, equal to the built ones
 views: cells
 	cp build/lef/*.lef lef/
 
 unit:
-	cargo test --release --locked
+	$(STEP) cargo test --release --locked
 
 checks: cells
-	$(KLAYOUT_PYTHON) check/tapcheck.py --gds build/gds/hvtap.gds --cdl build/cdl/hvtap.cdl --cell hvtap --work build/tapcheck/hvtap
-	$(PYTHON) -m pytest -q check
+	$(STEP) $(PY) check/tapcheck.py --gds build/gds/hvtap.gds --cdl build/cdl/hvtap.cdl --cell hvtap --work build/tapcheck/hvtap && $(PY) -m pytest -q -p no:cacheprovider check
 
 signoff: cells
-	signoff run signoff/onrow.toml
+	$(STEP) signoff run signoff/onrow.toml
 
 test: unit checks signoff
 

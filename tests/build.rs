@@ -1,0 +1,103 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn onrow(args: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_onrow"))
+        .args(args)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .expect("onrow runs")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("onrow-test-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    dir
+}
+
+fn read(path: &Path) -> Vec<u8> {
+    std::fs::read(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
+}
+
+#[test]
+fn two_builds_are_byte_identical() {
+    let (a, b) = (scratch("a"), scratch("b"));
+    for dir in [&a, &b] {
+        let out = onrow(&["build", "--out", dir.to_str().unwrap(), "hvinv_1", "hvtap", "hvfill_1"]);
+        assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    }
+    for cell in ["hvinv_1", "hvtap", "hvfill_1"] {
+        for (folder, ext) in [("gds", "gds"), ("lef", "lef"), ("cdl", "cdl"), ("verilog", "v")] {
+            let name = format!("{folder}/{cell}.{ext}");
+            assert_eq!(read(&a.join(&name)), read(&b.join(&name)), "{name} differs between two builds");
+        }
+    }
+    assert_eq!(read(&a.join("lef/onrow_hv33.lef")), read(&b.join("lef/onrow_hv33.lef")));
+}
+
+#[test]
+fn committed_lef_equals_the_build() {
+    let dir = scratch("lef");
+    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "hvinv_1", "hvtap", "hvfill_1"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    for name in ["hvinv_1.lef", "hvtap.lef", "hvfill_1.lef", "onrow_hv33.lef"] {
+        let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("lef").join(name);
+        assert_eq!(read(&committed), read(&dir.join("lef").join(name)), "lef/{name} is stale: run make views");
+    }
+}
+
+#[test]
+fn wide_tapless_cell_stops_naming_lu_a() {
+    let dir = scratch("wide");
+    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", "tests/cases/build", "hvwide"]);
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success());
+    assert!(stderr.contains("LU.a"), "{stderr}");
+    assert!(!dir.join("gds/hvwide.gds").exists());
+}
+
+#[test]
+fn fingers_build() {
+    let dir = scratch("fingers");
+    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", "tests/cases/build", "hvinv_2f"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    assert!(dir.join("gds/hvinv_2f.gds").exists());
+}
+
+#[test]
+fn missing_netlist_fails() {
+    let dir = scratch("missing");
+    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", "tests/cases/build", "hvnothing"]);
+    assert!(!out.status.success());
+    assert!(String::from_utf8_lossy(&out.stderr).contains("hvnothing.sp"));
+}
+
+#[test]
+fn unknown_option_and_no_cell_fail() {
+    assert!(!onrow(&["build", "--fast", "hvinv_1"]).status.success());
+    assert!(!onrow(&["build"]).status.success());
+    assert!(!onrow(&["frobnicate"]).status.success());
+}
+
+#[test]
+fn missing_pdk_root_fails() {
+    let out = Command::new(env!("CARGO_BIN_EXE_onrow"))
+        .args(["build", "--out", scratch("nopdk").to_str().unwrap(), "hvinv_1"])
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .env_remove("PDK_ROOT")
+        .output()
+        .unwrap();
+    assert!(!out.status.success());
+    assert!(String::from_utf8_lossy(&out.stderr).contains("PDK_ROOT"));
+}
+
+#[test]
+fn rules_lists_each_value_with_its_file_and_line() {
+    let out = onrow(&["rules"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let text = String::from_utf8_lossy(&out.stdout);
+    let m1b = text.lines().find(|l| l.starts_with("M1.b ")).expect("M1.b listed");
+    assert!(m1b.contains("0.18") && m1b.contains(".json:") && m1b.contains("5_16_metal1.drc:"), "{m1b}");
+    assert!(text.lines().any(|l| l.starts_with("Gat.a") || l.starts_with("NW.c1")));
+    assert!(text.contains("tapless width"));
+}
