@@ -201,3 +201,28 @@ def test_comparison_result_is_read():
     assert tapcheck.netlists_match((CASES / "lvs_mismatch.txt").read_text()) is False
     with pytest.raises(tapcheck.CheckError):
         tapcheck.netlists_match((CASES / "lvs_no_result.txt").read_text())
+
+
+# THE BUILT CELL
+
+BUILT = Path(__file__).resolve().parents[1] / "build"
+
+
+def test_built_hvtap_without_its_labels_fails(tmp_path):
+    import klayout.db as db
+
+    gds, cdl = BUILT / "gds" / "hvtap.gds", BUILT / "cdl" / "hvtap.cdl"
+    assert gds.is_file() and cdl.is_file(), "run make cells first"
+    layout = db.Layout()
+    layout.read(str(gds))
+    text = layout.find_layer(63, 0)
+    assert text is not None, "the built hvtap has no labels on the kit's TEXT layer"
+    for cell in layout.each_cell():
+        cell.shapes(text).clear()
+    copy = tmp_path / "hvtap.gds"
+    layout.write(str(copy))
+    command = [PYTHON, str(CHECK), "--gds", str(copy), "--cdl", str(cdl), "--cell", "hvtap",
+               "--work", str(tmp_path / "work")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0, result.stdout
+    assert "tapcheck FAIL" in result.stdout

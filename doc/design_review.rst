@@ -34,7 +34,9 @@ First review
      - A rule is confirmed by its dotted name in an ``output()`` of either deck
        and its value is taken from the JSON. A value typed into the extra deck
        is parsed, and a mismatch stops the run. Values are validated by kind
-       (length, enclosure, area, count).
+       (length, enclosure, area, count). A rule that only the extra deck holds,
+       with no JSON key of its own or of its metal family (M2.c1), takes the
+       value typed into its message, and names that line as its source.
      - This part. Rule-reader tests on the deck on disk, one case per kind just
        past its limit, a rule that only the extra deck holds and a planted
        mismatch between the decks. A missing PDK_ROOT, the kit name nokit and

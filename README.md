@@ -1,0 +1,59 @@
+# onrow
+
+onrow is a cell-layout synthesiser for upset-hardened 3.3 V standard-cell rows on IHP SG13G2. It takes a transistor netlist of the kit's thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`, with `ntap1` and `ptap1` ties), the row template and the rule values of the kit's KLayout DRC deck, and writes GDS, LEF, CDL and a Verilog model of each cell. The library exists to carry PRBS, serialiser and deserialiser logic whose flip-flops tolerate single-event upsets and still test out on a production scan flow. The central cells, the scan-test-aware hardened latch and its scan flip-flop, come later; this first part builds the whole synthesis path for the simplest cells.
+
+## Set-up on a fresh machine
+
+The kits must lie in `$PDK_ROOT` and `$PYTHON_EXE` must be a Python with the `klayout` module. Rust comes from rustup (set `RUSTUP_HOME` when HOME is empty).
+
+    make          # builds every cell into build/
+    make test     # unit tests, our own checks and signoff run signoff/onrow.toml
+
+`.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the installed command `signoff`. `make test` runs `signoff run signoff/onrow.toml` whole, and only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt and faults pass for every cell, and logic, liberty, arcs and routed are open until the characteriser and the first block exist. Every open item and every part of the plan not built yet has a row in `signoff/pending`, which CI prints.
+
+## Cells
+
+| cell | function | width (sites) | area (um2) | LEF class |
+|---|---|---|---|---|
+| hvinv_1 | Y = !A | 3 | 9.072 | CORE |
+| hvtap | one `ntap1`, one `ptap1` | 3 | 9.072 | CORE WELLTAP |
+| hvfill_1 | empty site | 1 | 3.024 | CORE SPACER |
+
+Areas are the `area_um2` figures of `signoff run signoff/onrow.toml` at commit e72a1fd. The site `onrow_hv33` is 0.48 um by 6.30 um.
+
+hvfill_1 comes before the other cells, drawn with the template as its empty site. A placed row with a one-site gap breaks NW.b and TGO.e and leaves an NWell island with no tap, so every block needs the one-site filler from the start.
+
+## Synthesis
+
+`onrow build [--out DIR] [--cells DIR] CELL...` runs these stages for each cell, each a module of the crate:
+
+1. `rules` reads the kit's DRC JSON, decks and layer table at run time; `onrow rules` prints each value with the file and line it came from.
+2. `template` reads `templates/hv33.toml` and checks it against the rules (see `doc/template.md`).
+3. `netlist` reads `cells/NAME.sp`, checks the device models against the kit's model files and folds wide devices into fingers.
+4. `place` pairs n and p fingers by gate and orders them into chains of shared diffusion.
+5. `route` connects the nets over Metal1 tracks and Metal2 columns with a maze router and rip-up, bounded by counts, and gives each port a pin on a gap track.
+6. `compact` solves the column positions as a longest path over rule constraints, runs pins to minimum spacing, and rounds the width up to whole sites.
+7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist.
+
+## Own checks
+
+`check/tapcheck.py` runs the kit's KLayout LVS on hvtap and passes only when it extracts exactly one `ntap1` and one `ptap1` and the comparison is clean. signoff treats ties as wires, so this check is ours.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| `src/` | the Rust synthesiser |
+| `cells/` | netlists |
+| `templates/` | the row template |
+| `check/` | our own checks and their tests |
+| `signoff/` | configuration, locked limits, pending list |
+| `lef/` | committed LEF views, equal to the built ones (`make views`) |
+| `tests/` | `cases/` (our own inputs), `faults/` (planted bugs as patches) |
+| `doc/` | template, design review and budget |
+
+`make lock` copies the locked files in for a developer; CI only compares them.

@@ -1,0 +1,70 @@
+# Row template hv33
+
+Every onrow cell sits on one row template, `templates/hv33.toml`. The template fixes the vertical stack of a 3.3 V thick-oxide cell: the rails, an nMOS strip over the VSS rail, a gap of pin tracks, a pMOS strip under the VDD rail, and the wells and implants around them. The horizontal positions come from the compactor, cell by cell.
+
+All values below are in um, with y measured from the cell's bottom edge. `onrow build` reads the rule values from the kit's KLayout DRC deck (see `onrow rules`) and checks every template value against them before it draws anything. A value that breaks its rule stops the build with the rule's name. The kit's DRC and signoff's abutment check then judge the drawn result.
+
+## Site and height
+
+| value | um | set by |
+|---|---|---|
+| site `onrow_hv33` width | 0.48 | the Metal2 PITCH of the kit's technology LEF, read at build time |
+| track pitch | 0.42 | the Metal1 PITCH of the technology LEF |
+| height | 6.30 (15 tracks) | the stack below |
+| symmetry | Y (site), X Y (cells) | rows are flipped to share rails |
+
+Cell widths are whole sites. The smallest cell, hvfill_1, is one site.
+
+## Rails and tracks
+
+| value | um | set by |
+|---|---|---|
+| VSS rail | Metal1, 0.44 wide, centred on y = 0 | stripes of other nets keep M1.b (0.18) from it |
+| VDD rail | Metal1, 0.44 wide, centred on y = 6.30 | as VSS |
+| usable tracks | 2 to 13 | a via landing (0.29 by 0.21, from V1.a, V1.c and V1.c1) on a track keeps M1.b from both rails |
+| n strip tracks | 2, 3, 4 | via landings on n stripes |
+| pin tracks (gap) | 5, 6, 7 (y = 2.10, 2.52, 2.94) | via landings keep M1.b from the stripes of both strips |
+| p strip tracks | 8 to 13 | via landings on p stripes |
+
+Each port has one pin on a gap track. The compactor runs each pin along its track until it is M1.b from the next Metal1 of another net or M1.b / 2 from a side edge, so that the block router has the longest reach and abutting pins keep M1.b.
+
+## Strips
+
+| value | um | set by |
+|---|---|---|
+| n active | 0.40 to 1.86 | bottom: stripes start at 0.42, M1.b above the rail (lowest bound 0.38); top: via landings on track 5 keep M1.b from the stripes, and a poly contact on track 5 keeps Cnt.e (0.14) from the active (bounds 1.835 and 1.88) |
+| n contacts | 0.47 to 1.765 | Cnt.c (0.07) inside the active, and the stripe end M1.c1 (0.05) past the last contact keeps M1.b from a landing on track 5 |
+| p active | 3.18 to 5.745 | bottom: Cnt.e from a poly contact on track 7, NW.c1 (0.62) inside the NWell; top: pSD.i1 (0.40) inside the pSD band |
+| p contacts | 3.275 to 5.675 | as for the n contacts, against track 7 and the p active |
+
+The strip heights are the largest finger widths: 1.46 for the nMOS and 2.565 for the pMOS. The netlist reader folds wider devices into fingers. The n active also keeps TGO.c (0.34) from the bottom edge, and the gate end caps (Gat.c, 0.18) of two flipped rows keep Gat.b apart.
+
+## Wells, implant and thick oxide
+
+| layer | extent | set by |
+|---|---|---|
+| NWell | y 2.48 to 6.58, 0.515 past each side edge | bottom: NW.d1 (0.62) above the n active; top: NW.c1 and NW.e1 (0.62) past the p active and the ntap, and past the top edge so that flipped rows merge; sides: NW.c1 less the Act.b / 2 edge margin of diffusion |
+| pSD band | y 2.48 to 6.145, 0.075 past each side edge | bottom: pSD.j1 (0.40) above the n gates and pSD.i1 below the p gates, placed on the NWell edge; top: pSD.b / 2 (0.155) under the top edge, so that bands of flipped rows stay pSD.b apart; sides: pSD.c (0.18) less Act.b / 2 |
+| ThickGateOx | whole cell height, 0.19 past each side edge | top and bottom on the boundary, where TGO.a and TGO.c hold inside the cell; sides: TGO.a (0.27) less Act.b / 2, and TGO.f (0.86) for a one-site cell |
+
+Layers that reach past a side edge overlap the neighbour's and merge with them. The pSD band first reached the top edge, and bands of flipped rows then met along the VDD rail. Where one band ended beside a tap cell, the two made necks 0.15 wide, which signoff's abutment check found under pSD.a. The band now stops pSD.b / 2 below the edge.
+
+No cell carries DigiBnd or any other marker that selects relaxed rules in the kit's deck.
+
+## Taps
+
+| value | um | set by |
+|---|---|---|
+| ptap zone | y 0.40 to 1.86 | TGO.a (0.27) from the bottom edge; NW.f1 (0.62) below the NWell |
+| ptap pSD | 0.18 around the ptap | pSD.c; in x at least pSD.b / 2 from a side edge, so that two abutting hvtaps keep pSD.b |
+| ntap zone | y 3.18 to 5.96 | NW.e1 inside the NWell, TGO.a under the top edge |
+
+hvtap holds one `ntap1` and one `ptap1`. Their drawn sizes are the w (across) and l (along the strip) of the netlist, so that the CDL written from the netlist matches the area and perimeter that the kit's LVS deck extracts. The ntap sits at the top of its zone and the ptap at the bottom of its zone. The kit's deck extracts them as devices from a TEXT label `well` on the ntap's NWell and a TEXT label `sub!` on a Substrate shape over the ptap. hvtap has no pSD band, so the ntap keeps pSD.d1 from the bands that its neighbours extend into it.
+
+## Tap policy
+
+Logic cells carry no taps. A cell placed between two hvtaps has every point of its diffusion within half its width plus the tie's offset in hvtap of a tie. LU.a and LU.b (20 um each) therefore allow a tapless width of 2 × (LU − offset), in whole sites. hvtap's ties are 0.57 um from its side edges, which gives 38.40 um. The compactor stops with an error that names LU.a when a tapless cell is wider. A wider cell needs its own tap column.
+
+## hvfill_1
+
+hvfill_1 is the template's empty site: rails, NWell, pSD band and ThickGateOx, and nothing else. It is drawn with the template and comes before any other cell, because a placed row with a one-site gap has NWell 0.48 apart (NW.b is 0.62), ThickGateOx 0.48 apart (TGO.e is 0.86), and an NWell island with no tap.
