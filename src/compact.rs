@@ -723,6 +723,7 @@ pub fn compact(
     // minimum areas
     check_min_area(&shapes, Lay::Metal1, r.m1_d, &placement.cell, "M1.d")?;
     check_min_area(&shapes, Lay::Metal2, r.m2_d, &placement.cell, "M2.d")?;
+    check_min_area(&shapes, Lay::Activ, r.act_d, &placement.cell, "Act.d")?;
 
     for s in &shapes {
         let on_grid = [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1].iter().all(|v| v % r.grid == 0);
@@ -733,19 +734,74 @@ pub fn compact(
     Ok(CellLayout { name: placement.cell.clone(), width, height: h, shapes, pins, markers, kind, ties: tie_rects })
 }
 
-/// Fails when even the largest shape of a net on the layer is under the minimum area. Joined
-/// shapes can still fall short, which the kit's DRC finds.
-fn check_min_area(shapes: &[Shape], lay: Lay, min_area: i64, cell: &str, rule: &str) -> Result<()> {
-    let mut largest: BTreeMap<String, i64> = BTreeMap::new();
-    for s in shapes.iter().filter(|s| s.lay == lay) {
-        let net = s.net.clone().unwrap_or_default();
-        let entry = largest.entry(net).or_insert(0);
-        *entry = (*entry).max(s.rect.area());
-    }
-    for (net, area) in largest {
+/// Fails when a connected piece of the layer is under the minimum area.
+pub fn check_min_area(shapes: &[Shape], lay: Lay, min_area: i64, cell: &str, rule: &str) -> Result<()> {
+    let rects: Vec<Rect> = shapes.iter().filter(|s| s.lay == lay).map(|s| s.rect).collect();
+    for piece in pieces(&rects) {
+        let area = union_area(&piece);
         if area < min_area {
-            return Err(Error(format!("{cell}: {net} has no {lay:?} shape of {rule}'s area")));
+            let r = piece[0];
+            return Err(Error(format!(
+                "{cell}: a {lay:?} piece at ({:.3}, {:.3}) has {:.4} um2, under {rule}'s {:.4} um2",
+                r.x0 as f64 / 1000.0,
+                r.y0 as f64 / 1000.0,
+                area as f64 / 1e6,
+                min_area as f64 / 1e6
+            )));
         }
     }
     Ok(())
+}
+
+/// Groups rectangles that overlap or touch along an edge.
+pub fn pieces(rects: &[Rect]) -> Vec<Vec<Rect>> {
+    let joined = |a: &Rect, b: &Rect| {
+        let x = a.x0 <= b.x1 && b.x0 <= a.x1;
+        let y = a.y0 <= b.y1 && b.y0 <= a.y1;
+        let corner_only = (a.x0 == b.x1 || b.x0 == a.x1) && (a.y0 == b.y1 || b.y0 == a.y1);
+        x && y && !corner_only
+    };
+    let mut group: Vec<usize> = (0..rects.len()).collect();
+    fn root(group: &mut Vec<usize>, i: usize) -> usize {
+        let mut i = i;
+        while group[i] != i {
+            group[i] = group[group[i]];
+            i = group[i];
+        }
+        i
+    }
+    for i in 0..rects.len() {
+        for j in i + 1..rects.len() {
+            if joined(&rects[i], &rects[j]) {
+                let (a, b) = (root(&mut group, i), root(&mut group, j));
+                group[a.max(b)] = a.min(b);
+            }
+        }
+    }
+    let mut out: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for i in 0..rects.len() {
+        let g = root(&mut group, i);
+        out.entry(g).or_default().push(rects[i]);
+    }
+    out.into_values().collect()
+}
+
+/// Area of the union of rectangles, over a grid of their own edges.
+pub fn union_area(rects: &[Rect]) -> i64 {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+    let mut area = 0;
+    for i in 0..xs.len().saturating_sub(1) {
+        for j in 0..ys.len().saturating_sub(1) {
+            let covered = rects.iter().any(|r| r.x0 <= xs[i] && xs[i + 1] <= r.x1 && r.y0 <= ys[j] && ys[j + 1] <= r.y1);
+            if covered {
+                area += (xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]);
+            }
+        }
+    }
+    area
 }
