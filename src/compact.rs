@@ -236,7 +236,6 @@ enum Class {
     NtapActive,
     PtapActive,
     PtapPsd,
-    Gate,
     PGate,
     NGate,
     Poly,
@@ -251,7 +250,7 @@ impl Class {
     fn lay(self) -> Option<Lay> {
         Some(match self {
             Class::Active | Class::PActive | Class::NtapActive | Class::PtapActive => Lay::Activ,
-            Class::Gate | Class::PGate | Class::NGate | Class::Poly => Lay::GatPoly,
+            Class::PGate | Class::NGate | Class::Poly => Lay::GatPoly,
             Class::DiffCont | Class::PolyCont => Lay::Cont,
             Class::M1 => Lay::Metal1,
             Class::Via1 => Lay::Via1,
@@ -544,7 +543,7 @@ pub fn compact(
             Class::NtapActive => r.half_up(r.act_b).max(r.nw_e1 - t.nwell_side).max(t.psd_side + r.psd_d1),
             Class::PtapPsd => (r.psd_d - r.half_up(r.act_b)).max(r.half_up(r.psd_b)),
             Class::PtapActive => r.half_up(r.act_b),
-            Class::Gate | Class::Poly => r.half_up(r.gat_b),
+            Class::Poly => r.half_up(r.gat_b),
             Class::PGate => r.half_up(r.gat_b1).max(r.psd_i1),
             Class::NGate => r.half_up(r.gat_b1).max(r.psd_j1 - (r.psd_d - r.half_up(r.act_b))),
             Class::DiffCont | Class::PolyCont => r.half_up(r.cnt_b),
@@ -558,14 +557,14 @@ pub fn compact(
         let same = a.group == b.group;
         let pair = |x: Class, y: Class| (a.lay == x && b.lay == y) || (a.lay == y && b.lay == x);
         let actives = [Active, PActive, NtapActive, PtapActive];
-        let gates = [Gate, PGate, NGate];
+        let gates = [PGate, NGate];
         if actives.contains(&a.lay) && actives.contains(&b.lay) {
             return (!same).then_some(r.act_b);
         }
         if gates.contains(&a.lay) && gates.contains(&b.lay) {
             return (!same).then_some(r.gat_b1);
         }
-        let polys = [Gate, PGate, NGate, Poly];
+        let polys = [PGate, NGate, Poly];
         if polys.contains(&a.lay) && polys.contains(&b.lay) {
             return (!same).then_some(r.gat_b);
         }
@@ -574,7 +573,7 @@ pub fn compact(
             // a gate lies on its own chain's diffusion
             return (!poly_is_gate).then_some(r.gat_d);
         }
-        if pair(DiffCont, NGate) || pair(DiffCont, PGate) || pair(DiffCont, Gate) {
+        if pair(DiffCont, NGate) || pair(DiffCont, PGate) {
             return Some(r.cnt_f);
         }
         if pair(DiffCont, DiffCont) || pair(PolyCont, PolyCont) || pair(DiffCont, PolyCont) {
@@ -762,7 +761,7 @@ pub fn pieces(rects: &[Rect]) -> Vec<Vec<Rect>> {
         x && y && !corner_only
     };
     let mut group: Vec<usize> = (0..rects.len()).collect();
-    fn root(group: &mut Vec<usize>, i: usize) -> usize {
+    fn root(group: &mut [usize], i: usize) -> usize {
         let mut i = i;
         while group[i] != i {
             group[i] = group[group[i]];
@@ -779,9 +778,9 @@ pub fn pieces(rects: &[Rect]) -> Vec<Vec<Rect>> {
         }
     }
     let mut out: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
-    for i in 0..rects.len() {
+    for (i, rect) in rects.iter().enumerate() {
         let g = root(&mut group, i);
-        out.entry(g).or_default().push(rects[i]);
+        out.entry(g).or_default().push(*rect);
     }
     out.into_values().collect()
 }

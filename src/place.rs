@@ -14,7 +14,7 @@ pub enum Slot {
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Column {
-    /// Diffusion contacts; `break_after` ends the active to the right in that strip.
+    /// Diffusion contacts. Two contact columns side by side break the diffusion between them.
     Sd { n: Slot, p: Slot },
     Gate { n: Slot, p: Slot },
     /// An ntap in the p strip and a ptap in the n strip.
@@ -209,9 +209,9 @@ pub fn place(netlist: &Netlist) -> Result<Placement> {
         }
         pairs.push(Pair { n: Some(i), p: partner });
     }
-    for j in 0..fingers.len() {
-        if !used[j] {
-            used[j] = true;
+    for (j, taken) in used.iter_mut().enumerate() {
+        if !*taken {
+            *taken = true;
             pairs.push(Pair { n: None, p: Some(j) });
         }
     }
@@ -249,7 +249,7 @@ pub fn place(netlist: &Netlist) -> Result<Placement> {
                             outer(&n2) + outer(&p2)
                         }
                     };
-                    if best.as_ref().map_or(true, |b| score > b.0) {
+                    if best.as_ref().is_none_or(|b| score > b.0) {
                         best = Some((score, k, n2, p2));
                     }
                 }

@@ -101,7 +101,7 @@ impl Grid {
     }
 
     fn free_for(&self, node: Node, net: &str) -> bool {
-        self.owner.get(&node).map_or(true, |owner| owner == net)
+        self.owner.get(&node).is_none_or(|owner| owner == net)
     }
 }
 
@@ -155,11 +155,9 @@ fn is_power(net: &str) -> bool {
 }
 
 /// Terminals of every signal net, and the nodes that stripes of any net occupy.
-fn terminals(
-    placement: &Placement,
-    template: &Template,
-    rules: &DesignRules,
-) -> Result<(BTreeMap<String, Vec<Terminal>>, BTreeMap<Node, String>)> {
+type Terminals = BTreeMap<String, Vec<Terminal>>;
+
+fn terminals(placement: &Placement, template: &Template, rules: &DesignRules) -> Result<(Terminals, BTreeMap<Node, String>)> {
     let mut nets: BTreeMap<String, Vec<Terminal>> = BTreeMap::new();
     let mut fixed = BTreeMap::new();
     for (c, column) in placement.columns.iter().enumerate() {
@@ -246,7 +244,7 @@ fn search(
     let limit = 200_000usize; // node expansions
     let mut expanded = 0usize;
     while let Some(Reverse((d, node))) = heap.pop() {
-        if dist.get(&node).map_or(false, |&best| d > best) {
+        if dist.get(&node).is_some_and(|&best| d > best) {
             continue;
         }
         if targets.contains(&node) && !tree.contains(&node) {
@@ -270,7 +268,7 @@ fn search(
             // stripes join their own tracks at no cost
             let step = if free_edges.contains(&Edge(node.min(next), node.max(next))) { 0 } else { cost };
             let nd = d + step;
-            if dist.get(&next).map_or(true, |&best| nd < best) {
+            if dist.get(&next).is_none_or(|&best| nd < best) {
                 dist.insert(next, nd);
                 from.insert(next, node);
                 heap.push(Reverse((nd, next)));
@@ -314,6 +312,11 @@ fn route_net(
     for &i in &order[1..] {
         let terminal = &terminals[i];
         if terminal.owned.iter().any(|n| tree.contains(n)) {
+            continue;
+        }
+        // a wire of the net may already cross the gate's contact track
+        if let (Some(gate), Some(&node)) = (terminal.gate, terminal.reach.iter().find(|n| tree.contains(n))) {
+            pending_gates.push((node, gate));
             continue;
         }
         let targets: BTreeSet<Node> = if terminal.owned.is_empty() {
@@ -369,7 +372,6 @@ pub fn route(placement: &Placement, template: &Template, rules: &DesignRules, po
     let (nets, fixed) = terminals(placement, template, rules)?;
     let mut order: Vec<String> = nets.keys().cloned().collect();
     order.sort_by_key(|net| (Reverse(nets[net].len()), net.clone()));
-    // ports with no device terminal still need a pin
     let mut failed = None;
     for _ in 0..PASSES {
         let mut grid =

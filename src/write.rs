@@ -47,7 +47,7 @@ fn text(layer: (i16, i16), string: &str, x: i64, y: i64) -> GdsElement {
 pub fn gds(cell: &CellLayout, rules: &Rules, path: &Path) -> Result<()> {
     let mut elems = Vec::new();
     let mut shapes = cell.shapes.clone();
-    shapes.sort_by(|a, b| (a.lay, a.rect).cmp(&(b.lay, b.rect)));
+    shapes.sort_by_key(|s| (s.lay, s.rect));
     shapes.dedup_by(|a, b| a.lay == b.lay && a.rect == b.rect);
     for s in &shapes {
         elems.push(boundary(rules.layer(s.lay.kit_name())?, &s.rect)?);
