@@ -19,7 +19,7 @@ MACRO hvinv_1
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 1.055 2.02 1.35 2.18 ;
+                RECT 0.09 2.44 1.35 2.6 ;
         END
     END Y
     PIN VDD

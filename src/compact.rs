@@ -1,8 +1,9 @@
 use crate::error::{Error, Result};
 use crate::place::{Column, Placement, Slot, Strip};
-use crate::route::{GateSide, Layer, Node, Routing};
+use crate::route::{GateSide, Layer, Routing};
 use crate::rules::{Kind, Rule, Rules};
 use crate::template::{Span, Template};
+use std::cmp::Reverse;
 use std::collections::BTreeMap;
 
 /// Drawn layers, by the kit's layer names.
@@ -683,7 +684,10 @@ pub fn compact(
         pins.push(Pin { net: net.into(), rect, power: true });
     }
 
-    // PINS: each pin runs along its track to the nearest other-net Metal1, at M1.b
+    // PINS: each pin runs along its track to the nearest other-net Metal1, at M1.b. Of the
+    // port's nodes on pin tracks, the one whose pin holds via landings on the most Metal2
+    // tracks of the block (whole sites from the cell's edge) wins.
+    let landing = land1_x;
     for port in ports {
         if port == "VDD" || port == "VSS" {
             continue;
@@ -692,29 +696,20 @@ pub fn compact(
             .nets
             .get(port)
             .ok_or_else(|| Error(format!("{}: port {port} has no route", placement.cell)))?;
-        let node: Node = route.pin.ok_or_else(|| Error(format!("{}: port {port} has no pin track", placement.cell)))?;
-        let y = t.track_y(node.track);
-        let (y0, y1) = (y - m1_half, y + m1_half);
-        let cx = x[node.column];
-        let mut left = r.half_up(r.m1_b);
-        let mut right = width - r.half_up(r.m1_b);
-        for s in &shapes {
-            if s.lay != Lay::Metal1 || s.net.as_deref() == Some(port.as_str()) {
+        let mut best: Option<((i64, i64, Reverse<i64>, Reverse<usize>), Rect)> = None;
+        for node in &route.pin_nodes {
+            let Some(rect) = pin_along_track(&shapes, port, x[node.column], t.track_y(node.track), width, r) else {
                 continue;
-            }
-            let near = s.rect.y0 < y1 + r.m1_b && y0 < s.rect.y1 + r.m1_b;
-            if !near {
-                continue;
-            }
-            if s.rect.x1 <= cx {
-                left = left.max(s.rect.x1 + r.m1_b);
-            } else if s.rect.x0 >= cx {
-                right = right.min(s.rect.x0 - r.m1_b);
-            } else {
-                return Err(Error(format!("{}: pin {port} overlaps another net's Metal1", placement.cell)));
+            };
+            let reach = (0..=width / t.site)
+                .filter(|k| rect.x0 <= k * t.site - landing && k * t.site + landing <= rect.x1)
+                .count() as i64;
+            let score = (reach, rect.x1 - rect.x0, Reverse(node.track), Reverse(node.column));
+            if best.as_ref().is_none_or(|b| score > b.0) {
+                best = Some((score, rect));
             }
         }
-        let rect = Rect { x0: left.min(cx - m1_half), y0, x1: right.max(cx + m1_half), y1 };
+        let (_, rect) = best.ok_or_else(|| Error(format!("{}: port {port} has no room for a pin", placement.cell)))?;
         shapes.push(Shape { lay: Lay::Metal1, rect, net: Some(port.clone()) });
         pins.push(Pin { net: port.clone(), rect, power: false });
     }
@@ -731,6 +726,29 @@ pub fn compact(
         }
     }
     Ok(CellLayout { name: placement.cell.clone(), width, height: h, shapes, pins, markers, kind, ties: tie_rects })
+}
+
+/// A pin on the track at y through the node at x, run out to M1.b from other nets' Metal1
+/// and M1.b / 2 from the side edges; none where another net covers the node.
+fn pin_along_track(shapes: &[Shape], port: &str, x: i64, y: i64, width: i64, r: &DesignRules) -> Option<Rect> {
+    let half = r.m1_a / 2;
+    let (y0, y1) = (y - half, y + half);
+    let mut left = r.half_up(r.m1_b);
+    let mut right = width - r.half_up(r.m1_b);
+    for s in shapes.iter().filter(|s| s.lay == Lay::Metal1 && s.net.as_deref() != Some(port)) {
+        let near = s.rect.y0 < y1 + r.m1_b && y0 < s.rect.y1 + r.m1_b;
+        if !near {
+            continue;
+        }
+        if s.rect.x1 <= x {
+            left = left.max(s.rect.x1 + r.m1_b);
+        } else if s.rect.x0 >= x {
+            right = right.min(s.rect.x0 - r.m1_b);
+        } else {
+            return None;
+        }
+    }
+    Some(Rect { x0: left.min(x - half), y0, x1: right.max(x + half), y1 })
 }
 
 /// Fails when a connected piece of the layer is under the minimum area.

@@ -43,8 +43,8 @@ pub struct NetRoute {
     pub nodes: BTreeSet<Node>,
     /// Poly contacts: column, track and which gates they serve.
     pub poly_contacts: Vec<(usize, i64, GateSide)>,
-    /// The M1 node on a pin track that carries the port's pin.
-    pub pin: Option<Node>,
+    /// The port's Metal1 nodes on pin tracks, where its pin may go.
+    pub pin_nodes: Vec<Node>,
 }
 
 #[derive(Debug, Clone, Default)]
@@ -355,7 +355,7 @@ fn route_net(
         tree.extend(path.iter().copied());
     }
     if is_port {
-        route.pin = tree.iter().copied().filter(on_gap).min_by_key(|n| (n.track, n.column));
+        route.pin_nodes = tree.iter().copied().filter(on_gap).collect();
     }
     for (node, (column, side)) in pending_gates {
         route.poly_contacts.push((column, node.track, side));

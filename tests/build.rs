@@ -101,3 +101,34 @@ fn rules_lists_each_value_with_its_file_and_line() {
     assert!(text.lines().any(|l| l.starts_with("Gat.a") || l.starts_with("NW.c1")));
     assert!(text.contains("tapless width"));
 }
+
+#[test]
+#[ignore = "known miss: the greedy pairing and chaining leave nine nets to cross three gap tracks, and AN cannot be routed"]
+fn xor_of_two_stacks_routes() {
+    let dir = scratch("xor");
+    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", "tests/cases/build", "hvxor2_probe"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+}
+
+#[test]
+fn every_signal_pin_holds_a_via_on_a_metal2_track() {
+    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("lef/hvinv_1.lef")).unwrap();
+    let (site, half_landing) = (0.48, 0.145);
+    let mut pin = String::new();
+    let mut power = false;
+    for line in text.lines().map(str::trim) {
+        if let Some(name) = line.strip_prefix("PIN ") {
+            pin = name.to_string();
+            power = false;
+        }
+        if line.starts_with("USE POWER") || line.starts_with("USE GROUND") {
+            power = true;
+        }
+        if let (false, Some(rect)) = (power || pin.is_empty(), line.strip_prefix("RECT ")) {
+            let v: Vec<f64> = rect.trim_end_matches(';').split_whitespace().map(|x| x.parse().unwrap()).collect();
+            let reach = (0..=10).map(|k| k as f64 * site).any(|x| v[0] <= x - half_landing && x + half_landing <= v[2]);
+            assert!(reach, "pin {pin} ({rect}) holds no via landing on a Metal2 track");
+            pin.clear();
+        }
+    }
+}
