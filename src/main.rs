@@ -44,13 +44,6 @@ fn parse(args: &[String]) -> Result<Options> {
     Ok(options)
 }
 
-fn pdk_root() -> Result<PathBuf> {
-    match std::env::var_os("PDK_ROOT") {
-        Some(v) if !v.is_empty() => Ok(PathBuf::from(v)),
-        _ => Err(Error("PDK_ROOT is not set".into())),
-    }
-}
-
 struct Context {
     netlists: PathBuf,
     template: Template,
@@ -61,7 +54,7 @@ struct Context {
 
 fn context(template_path: &Path, netlists: &Path) -> Result<Context> {
     let template = Template::load(template_path)?;
-    let pdk_root = pdk_root()?;
+    let pdk_root = onrow::netlist::pdk_root()?;
     let rules = Rules::open(&pdk_root, &template.kit)?;
     template.check(&rules, &pdk_root)?;
     let design = DesignRules::load(&rules)?;
