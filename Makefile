@@ -3,7 +3,7 @@ ONROW := target/release/onrow
 PY := $(or $(PYTHON_EXE),python3)
 STEP = @start=$$(date +%s); trap 'echo "step $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all cells views test unit checks signoff lock clean
+.PHONY: all cells views test lint unit checks signoff lock clean
 
 all: cells
 
@@ -19,6 +19,9 @@ cells: $(ONROW)
 views: cells
 	cp build/lef/*.lef lef/
 
+lint:
+	$(STEP) cargo fmt --check && cargo clippy --release --locked --all-targets -- -D warnings
+
 unit:
 	$(STEP) cargo test --release --locked
 
@@ -28,7 +31,7 @@ checks: cells
 signoff: cells
 	$(STEP) signoff run signoff/onrow.toml
 
-test: unit checks signoff
+test: lint unit checks signoff
 
 # a developer's copy of the locked files; CI compares, never copies
 lock:

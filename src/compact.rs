@@ -1,7 +1,8 @@
+use crate::design_rules::{contact_row, sd_contacts, strip_span, stripe_of, via_landing_m1, DesignRules};
 use crate::error::{Error, Result};
+use crate::kit::{is_rail, VDD, VSS};
 use crate::place::{Column, Placement, Slot, Strip};
 use crate::route::{GateSide, Layer, Routing};
-use crate::rules::{Kind, Rule, Rules};
 use crate::template::{Span, Template};
 use std::cmp::Reverse;
 use std::collections::BTreeMap;
@@ -97,109 +98,6 @@ pub enum CellKind {
     Fill,
 }
 
-/// Rule values that the compactor uses, in nanometres.
-#[derive(Debug, Clone)]
-pub struct DesignRules {
-    pub grid: i64,
-    pub act_b: i64,
-    pub act_d: i64,
-    pub gat_b: i64,
-    pub gat_b1: i64,
-    pub gat_c: i64,
-    pub gat_d: i64,
-    pub cnt_a: i64,
-    pub cnt_b: i64,
-    pub cnt_c: i64,
-    pub cnt_d: i64,
-    pub cnt_f: i64,
-    pub m1_a: i64,
-    pub m1_b: i64,
-    pub m1_c1: i64,
-    pub m1_d: i64,
-    pub v1_a: i64,
-    pub v1_b: i64,
-    pub v1_c: i64,
-    pub v1_c1: i64,
-    pub m2_a: i64,
-    pub m2_b: i64,
-    pub m2_c: i64,
-    pub m2_c1: i64,
-    pub m2_d: i64,
-    pub nw_c1: i64,
-    pub nw_e1: i64,
-    pub psd_b: i64,
-    pub psd_c: i64,
-    pub psd_d: i64,
-    pub psd_d1: i64,
-    pub psd_i1: i64,
-    pub psd_j1: i64,
-    pub lu_a: i64,
-    pub lu_b: i64,
-    /// Every rule above with its source, for `onrow rules`.
-    pub sources: Vec<Rule>,
-}
-
-impl DesignRules {
-    pub fn load(rules: &Rules) -> Result<DesignRules> {
-        let mut sources = Vec::new();
-        let mut get = |name: &str, kind: Kind| -> Result<i64> {
-            let rule = rules.get(name, kind)?;
-            sources.push(rule);
-            match kind {
-                Kind::Area => rules.area_nm2(name),
-                _ => rules.nm(name, kind),
-            }
-        };
-        use Kind::*;
-        Ok(DesignRules {
-            grid: rules.grid_nm(),
-            act_b: get("Act.b", Length)?,
-            act_d: get("Act.d", Area)?,
-            gat_b: get("Gat.b", Length)?,
-            gat_b1: get("Gat.b1", Length)?,
-            gat_c: get("Gat.c", Enclosure)?,
-            gat_d: get("Gat.d", Length)?,
-            cnt_a: get("Cnt.a", Length)?,
-            cnt_b: get("Cnt.b", Length)?,
-            cnt_c: get("Cnt.c", Enclosure)?,
-            cnt_d: get("Cnt.d", Enclosure)?,
-            cnt_f: get("Cnt.f", Length)?,
-            m1_a: get("M1.a", Length)?,
-            m1_b: get("M1.b", Length)?,
-            m1_c1: get("M1.c1", Enclosure)?,
-            m1_d: get("M1.d", Area)?,
-            v1_a: get("V1.a", Length)?,
-            v1_b: get("V1.b", Length)?,
-            v1_c: get("V1.c", Enclosure)?,
-            v1_c1: get("V1.c1", Enclosure)?,
-            m2_a: get("M2.a", Length)?,
-            m2_b: get("M2.b", Length)?,
-            m2_c: get("M2.c", Enclosure)?,
-            m2_c1: get("M2.c1", Enclosure)?,
-            m2_d: get("M2.d", Area)?,
-            nw_c1: get("NW.c1", Enclosure)?,
-            nw_e1: get("NW.e1", Enclosure)?,
-            psd_b: get("pSD.b", Length)?,
-            psd_c: get("pSD.c", Enclosure)?,
-            psd_d: get("pSD.d", Length)?,
-            psd_d1: get("pSD.d1", Length)?,
-            psd_i1: get("pSD.i1", Enclosure)?,
-            psd_j1: get("pSD.j1", Length)?,
-            lu_a: get("LU.a", Length)?,
-            lu_b: get("LU.b", Length)?,
-            sources,
-        })
-    }
-
-    pub fn up(&self, value: i64) -> i64 {
-        (value + self.grid - 1).div_euclid(self.grid) * self.grid
-    }
-
-    fn half_up(&self, value: i64) -> i64 {
-        self.up((value + 1) / 2)
-    }
-}
-
 /// Widest cell that may go without its own taps between two hvtaps, in nanometres.
 pub fn tapless_limit(rules: &DesignRules, ntap_offset: i64, ptap_offset: i64, site: i64) -> i64 {
     let half = (rules.lu_a - ntap_offset).min(rules.lu_b - ptap_offset);
@@ -268,7 +166,14 @@ struct Geometry<'a> {
 
 impl<'a> Geometry<'a> {
     fn add(&mut self, lay: Class, group: &str, from: (usize, i64), to: (usize, i64), y0: i64, y1: i64) {
-        self.rels.push(Rel { lay, group: group.to_string(), from, to, y0, y1 });
+        self.rels.push(Rel {
+            lay,
+            group: group.to_string(),
+            from,
+            to,
+            y0,
+            y1,
+        });
     }
 
     fn column(&mut self, lay: Class, group: &str, c: usize, half: i64, y0: i64, y1: i64) {
@@ -281,7 +186,10 @@ impl<'a> Geometry<'a> {
 
     fn landing_m2(&self) -> (i64, i64) {
         let via = self.r.v1_a / 2;
-        (self.r.up((via + self.r.m2_c).max(self.r.m2_a / 2)), self.r.up(via + self.r.m2_c1))
+        (
+            self.r.up((via + self.r.m2_c).max(self.r.m2_a / 2)),
+            self.r.up(via + self.r.m2_c1),
+        )
     }
 
     fn contacts(&self, lo: i64, hi: i64) -> Vec<i64> {
@@ -289,53 +197,8 @@ impl<'a> Geometry<'a> {
     }
 }
 
-pub fn strip_span(t: &Template, strip: Strip, w: i64) -> Span {
-    match strip {
-        Strip::N => Span(t.n.active.0, t.n.active.0 + w),
-        Strip::P => Span(t.p.active.1 - w, t.p.active.1),
-    }
-}
-
-/// Contact centres of a contact column, within its diffusion and the template's contact span.
-pub fn sd_contacts(placement: &Placement, c: usize, strip: Strip, t: &Template, r: &DesignRules) -> Result<Vec<i64>> {
-    let w = placement.sd_width(c, strip);
-    let span = strip_span(t, strip, w);
-    let contact_span = match strip {
-        Strip::N => t.n.contacts,
-        Strip::P => t.p.contacts,
-    };
-    let lo = (span.0 + r.cnt_c).max(contact_span.0);
-    let hi = (span.1 - r.cnt_c).min(contact_span.1);
-    let ys = contact_row(lo, hi, r);
-    if ys.is_empty() {
-        return Err(Error(format!("{}: no contact fits the {w} nm finger at column {c}", placement.cell)));
-    }
-    Ok(ys)
-}
-
-/// The Metal1 stripe over a column of contacts.
-pub fn stripe_of(ys: &[i64], r: &DesignRules) -> (i64, i64) {
-    (ys[0] - r.cnt_a / 2 - r.m1_c1, ys[ys.len() - 1] + r.cnt_a / 2 + r.m1_c1)
-}
-
-/// Half width and half height of the Metal1 landing of a via.
-pub fn via_landing_m1(r: &DesignRules) -> (i64, i64) {
-    let via = r.v1_a / 2;
-    (r.up(via + r.v1_c1), r.up(via + r.v1_c))
-}
-
-/// Contact centres in a span, at the contact pitch, centred.
-fn contact_row(lo: i64, hi: i64, r: &DesignRules) -> Vec<i64> {
-    let size = r.cnt_a;
-    let pitch = size + r.cnt_b;
-    if hi - lo < size {
-        return Vec::new();
-    }
-    let count = (hi - lo - size) / pitch + 1;
-    let used = (count - 1) * pitch + size;
-    let start = lo + ((hi - lo - used) / 2).div_euclid(r.grid) * r.grid + size / 2;
-    (0..count).map(|k| start + k * pitch).collect()
-}
+// pins: Metal2 tracks reached, length, then the lower track and the left column
+type PinScore = (i64, i64, Reverse<i64>, Reverse<usize>);
 
 /// Turns the placed and routed columns into coordinates and shapes.
 pub fn compact(
@@ -355,7 +218,11 @@ pub fn compact(
 
     // DEVICES
     for strip in [Strip::N, Strip::P] {
-        let active = if strip == Strip::N { Class::Active } else { Class::PActive };
+        let active = if strip == Strip::N {
+            Class::Active
+        } else {
+            Class::PActive
+        };
         for (chain_index, (a, b)) in placement.chains(strip).into_iter().enumerate() {
             let group = format!("{strip:?}{chain_index}");
             for c in a..=b {
@@ -367,7 +234,14 @@ pub fn compact(
                         let right = if c < b { (c + 1, 0) } else { (c, f.l_nm / 2 + r.act_b) };
                         g.add(active, &group, left, right, span.0, span.1);
                         let gate = if strip == Strip::N { Class::NGate } else { Class::PGate };
-                        g.column(gate, &format!("gate{c}"), c, f.l_nm / 2, span.0 - r.gat_c, span.1 + r.gat_c);
+                        g.column(
+                            gate,
+                            &format!("gate{c}"),
+                            c,
+                            f.l_nm / 2,
+                            span.0 - r.gat_c,
+                            span.1 + r.gat_c,
+                        );
                     }
                     Slot::Sd(net) => {
                         let span = strip_span(t, strip, placement.sd_width(c, strip));
@@ -382,10 +256,10 @@ pub fn compact(
                             g.column(Class::DiffCont, net, c, cont_half, y - cont_half, y + cont_half);
                         }
                         let mut stripe = stripe_of(&ys, r);
-                        if net == "VSS" {
+                        if net == VSS {
                             stripe.0 = 0;
                         }
-                        if net == "VDD" {
+                        if net == VDD {
                             stripe.1 = h;
                         }
                         g.column(Class::M1, net, c, m1_half, stripe.0, stripe.1);
@@ -425,7 +299,14 @@ pub fn compact(
                 let y = t.track_y(*track);
                 g.column(Class::PolyCont, net, c, cont_half, y - cont_half, y + cont_half);
                 let pad_x = g.r.up(cont_half + r.m1_c1);
-                g.column(Class::M1, net, c, pad_x, y - m1_half.max(cont_half), y + m1_half.max(cont_half));
+                g.column(
+                    Class::M1,
+                    net,
+                    c,
+                    pad_x,
+                    y - m1_half.max(cont_half),
+                    y + m1_half.max(cont_half),
+                );
                 match side {
                     GateSide::Both => {}
                     GateSide::N => {
@@ -441,7 +322,14 @@ pub fn compact(
             let shared = contacts.iter().any(|(_, side, _)| *side == GateSide::Both);
             if shared {
                 let net = &contacts.iter().find(|c| c.1 == GateSide::Both).unwrap().2;
-                g.column(Class::Poly, net, c, gap_half, n_top.unwrap() - r.gat_c, p_bottom.unwrap() + r.gat_c);
+                g.column(
+                    Class::Poly,
+                    net,
+                    c,
+                    gap_half,
+                    n_top.unwrap() - r.gat_c,
+                    p_bottom.unwrap() + r.gat_c,
+                );
             }
         }
     }
@@ -460,7 +348,11 @@ pub fn compact(
                     )));
                 }
                 // the ntap sits under the VDD rail, the ptap over the VSS rail
-                let span = if is_ntap { Span(zone.1 - tie.l_nm, zone.1) } else { Span(zone.0, zone.0 + tie.l_nm) };
+                let span = if is_ntap {
+                    Span(zone.1 - tie.l_nm, zone.1)
+                } else {
+                    Span(zone.0, zone.0 + tie.l_nm)
+                };
                 let half = tie.w_nm / 2;
                 let class = if is_ntap { Class::NtapActive } else { Class::PtapActive };
                 g.column(class, if is_ntap { "ntap" } else { "ptap" }, c, half, span.0, span.1);
@@ -493,10 +385,24 @@ pub fn compact(
             match (a.layer, b.layer) {
                 (Layer::M1, Layer::M1) if a.track == b.track => {
                     let y = t.track_y(a.track);
-                    g.add(Class::M1, net, (a.column, -m1_half), (b.column, m1_half), y - m1_half, y + m1_half);
+                    g.add(
+                        Class::M1,
+                        net,
+                        (a.column, -m1_half),
+                        (b.column, m1_half),
+                        y - m1_half,
+                        y + m1_half,
+                    );
                 }
                 (Layer::M1, Layer::M1) => {
-                    g.column(Class::M1, net, a.column, m1_half, t.track_y(a.track) - m1_half, t.track_y(b.track) + m1_half);
+                    g.column(
+                        Class::M1,
+                        net,
+                        a.column,
+                        m1_half,
+                        t.track_y(a.track) - m1_half,
+                        t.track_y(b.track) + m1_half,
+                    );
                 }
                 (Layer::M2, Layer::M2) => m2_runs.push((net.clone(), a.column, a.track, b.track)),
                 _ => {
@@ -541,7 +447,10 @@ pub fn compact(
             Class::Active => r.half_up(r.act_b),
             // pSD bands of neighbours reach psd_side into the cell
             Class::PActive => r.half_up(r.act_b).max(r.nw_c1 - t.nwell_side).max(r.psd_c - t.psd_side),
-            Class::NtapActive => r.half_up(r.act_b).max(r.nw_e1 - t.nwell_side).max(t.psd_side + r.psd_d1),
+            Class::NtapActive => r
+                .half_up(r.act_b)
+                .max(r.nw_e1 - t.nwell_side)
+                .max(t.psd_side + r.psd_d1),
             Class::PtapPsd => (r.psd_d - r.half_up(r.act_b)).max(r.half_up(r.psd_b)),
             Class::PtapActive => r.half_up(r.act_b),
             Class::Poly => r.half_up(r.gat_b),
@@ -569,7 +478,8 @@ pub fn compact(
         if polys.contains(&a.lay) && polys.contains(&b.lay) {
             return (!same).then_some(r.gat_b);
         }
-        if (polys.contains(&a.lay) && actives.contains(&b.lay)) || (polys.contains(&b.lay) && actives.contains(&a.lay)) {
+        if (polys.contains(&a.lay) && actives.contains(&b.lay)) || (polys.contains(&b.lay) && actives.contains(&a.lay))
+        {
             let poly_is_gate = gates.contains(&a.lay) || gates.contains(&b.lay);
             // a gate lies on its own chain's diffusion
             return (!poly_is_gate).then_some(r.gat_d);
@@ -631,13 +541,23 @@ pub fn compact(
     // SHAPES
     let mut shapes = Vec::new();
     for rel in &g.rels {
-        let rect = Rect { x0: x[rel.from.0] + rel.from.1, y0: rel.y0, x1: x[rel.to.0] + rel.to.1, y1: rel.y1 };
+        let rect = Rect {
+            x0: x[rel.from.0] + rel.from.1,
+            y0: rel.y0,
+            x1: x[rel.to.0] + rel.to.1,
+            y1: rel.y1,
+        };
         if let Some(lay) = rel.lay.lay() {
             let net = matches!(rel.lay, Class::M1 | Class::M2 | Class::Via1).then(|| rel.group.clone());
             shapes.push(Shape { lay, rect, net });
         }
     }
-    let whole = Rect { x0: 0, y0: 0, x1: width, y1: h };
+    let whole = Rect {
+        x0: 0,
+        y0: 0,
+        x1: width,
+        y1: h,
+    };
     let kind = if placement.columns.iter().any(|c| matches!(c, Column::Tap { .. })) {
         CellKind::Tap
     } else if placement.fingers.is_empty() {
@@ -646,42 +566,115 @@ pub fn compact(
         CellKind::Logic
     };
     let side = t.thick_oxide_side;
-    shapes.push(Shape { lay: Lay::ThickGateOx, rect: Rect { x0: -side, y0: 0, x1: width + side, y1: h }, net: None });
-    shapes.push(Shape { lay: Lay::PrBoundary, rect: whole, net: None });
+    shapes.push(Shape {
+        lay: Lay::ThickGateOx,
+        rect: Rect {
+            x0: -side,
+            y0: 0,
+            x1: width + side,
+            y1: h,
+        },
+        net: None,
+    });
+    shapes.push(Shape {
+        lay: Lay::PrBoundary,
+        rect: whole,
+        net: None,
+    });
     shapes.push(Shape {
         lay: Lay::NWell,
-        rect: Rect { x0: -t.nwell_side, y0: t.nwell.0, x1: width + t.nwell_side, y1: t.nwell.1 },
+        rect: Rect {
+            x0: -t.nwell_side,
+            y0: t.nwell.0,
+            x1: width + t.nwell_side,
+            y1: t.nwell.1,
+        },
         net: None,
     });
     if kind != CellKind::Tap {
-        let rect = Rect { x0: -t.psd_side, y0: t.psd.0, x1: width + t.psd_side, y1: t.psd.1 };
-        shapes.push(Shape { lay: Lay::PSD, rect, net: None });
+        let rect = Rect {
+            x0: -t.psd_side,
+            y0: t.psd.0,
+            x1: width + t.psd_side,
+            y1: t.psd.1,
+        };
+        shapes.push(Shape {
+            lay: Lay::PSD,
+            rect,
+            net: None,
+        });
     }
     // the P+ diffusion of the p strip gets pSD from the band; ptap markers come from its pSD
     let mut markers = Vec::new();
     let mut tie_rects = Vec::new();
     for &(c, is_ntap, half, span) in &ties {
-        let rect = Rect { x0: x[c] - half, y0: span.0, x1: x[c] + half, y1: span.1 };
+        let rect = Rect {
+            x0: x[c] - half,
+            y0: span.0,
+            x1: x[c] + half,
+            y1: span.1,
+        };
         let y = (span.0 + span.1) / 2;
         if is_ntap {
-            markers.push(Marker { text: "well".into(), x: x[c], y });
+            markers.push(Marker {
+                text: "well".into(),
+                x: x[c],
+                y,
+            });
         } else {
             let e = t.ptap_psd_enclosure;
-            let marker = Rect { x0: rect.x0 - e, y0: rect.y0 - e, x1: rect.x1 + e, y1: rect.y1 + e };
-            shapes.push(Shape { lay: Lay::Substrate, rect: marker, net: None });
-            markers.push(Marker { text: "sub!".into(), x: x[c], y });
+            let marker = Rect {
+                x0: rect.x0 - e,
+                y0: rect.y0 - e,
+                x1: rect.x1 + e,
+                y1: rect.y1 + e,
+            };
+            shapes.push(Shape {
+                lay: Lay::Substrate,
+                rect: marker,
+                net: None,
+            });
+            markers.push(Marker {
+                text: "sub!".into(),
+                x: x[c],
+                y,
+            });
         }
         tie_rects.push((is_ntap, rect));
     }
     let rail_half = t.rail_width / 2;
     let rails = [
-        ("VSS", Rect { x0: 0, y0: -rail_half, x1: width, y1: rail_half }),
-        ("VDD", Rect { x0: 0, y0: h - rail_half, x1: width, y1: h + rail_half }),
+        (
+            VSS,
+            Rect {
+                x0: 0,
+                y0: -rail_half,
+                x1: width,
+                y1: rail_half,
+            },
+        ),
+        (
+            VDD,
+            Rect {
+                x0: 0,
+                y0: h - rail_half,
+                x1: width,
+                y1: h + rail_half,
+            },
+        ),
     ];
     let mut pins = Vec::new();
     for (net, rect) in rails {
-        shapes.push(Shape { lay: Lay::Metal1, rect, net: Some(net.into()) });
-        pins.push(Pin { net: net.into(), rect, power: true });
+        shapes.push(Shape {
+            lay: Lay::Metal1,
+            rect,
+            net: Some(net.into()),
+        });
+        pins.push(Pin {
+            net: net.into(),
+            rect,
+            power: true,
+        });
     }
 
     // PINS: each pin runs along its track to the nearest other-net Metal1, at M1.b. Of the
@@ -689,14 +682,14 @@ pub fn compact(
     // tracks of the block (whole sites from the cell's edge) wins.
     let landing = land1_x;
     for port in ports {
-        if port == "VDD" || port == "VSS" {
+        if is_rail(port) {
             continue;
         }
         let route = routing
             .nets
             .get(port)
             .ok_or_else(|| Error(format!("{}: port {port} has no route", placement.cell)))?;
-        let mut best: Option<((i64, i64, Reverse<i64>, Reverse<usize>), Rect)> = None;
+        let mut best: Option<(PinScore, Rect)> = None;
         for node in &route.pin_nodes {
             let Some(rect) = pin_along_track(&shapes, port, x[node.column], t.track_y(node.track), width, r) else {
                 continue;
@@ -710,8 +703,16 @@ pub fn compact(
             }
         }
         let (_, rect) = best.ok_or_else(|| Error(format!("{}: port {port} has no room for a pin", placement.cell)))?;
-        shapes.push(Shape { lay: Lay::Metal1, rect, net: Some(port.clone()) });
-        pins.push(Pin { net: port.clone(), rect, power: false });
+        shapes.push(Shape {
+            lay: Lay::Metal1,
+            rect,
+            net: Some(port.clone()),
+        });
+        pins.push(Pin {
+            net: port.clone(),
+            rect,
+            power: false,
+        });
     }
 
     // minimum areas
@@ -720,12 +721,26 @@ pub fn compact(
     check_min_area(&shapes, Lay::Activ, r.act_d, &placement.cell, "Act.d")?;
 
     for s in &shapes {
-        let on_grid = [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1].iter().all(|v| v % r.grid == 0);
+        let on_grid = [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1]
+            .iter()
+            .all(|v| v % r.grid == 0);
         if !on_grid {
-            return Err(Error(format!("{}: a {:?} shape is off the grid: {:?}", placement.cell, s.lay, s.rect)));
+            return Err(Error(format!(
+                "{}: a {:?} shape is off the grid: {:?}",
+                placement.cell, s.lay, s.rect
+            )));
         }
     }
-    Ok(CellLayout { name: placement.cell.clone(), width, height: h, shapes, pins, markers, kind, ties: tie_rects })
+    Ok(CellLayout {
+        name: placement.cell.clone(),
+        width,
+        height: h,
+        shapes,
+        pins,
+        markers,
+        kind,
+        ties: tie_rects,
+    })
 }
 
 /// A pin on the track at y through the node at x, run out to M1.b from other nets' Metal1
@@ -735,7 +750,10 @@ fn pin_along_track(shapes: &[Shape], port: &str, x: i64, y: i64, width: i64, r: 
     let (y0, y1) = (y - half, y + half);
     let mut left = r.half_up(r.m1_b);
     let mut right = width - r.half_up(r.m1_b);
-    for s in shapes.iter().filter(|s| s.lay == Lay::Metal1 && s.net.as_deref() != Some(port)) {
+    for s in shapes
+        .iter()
+        .filter(|s| s.lay == Lay::Metal1 && s.net.as_deref() != Some(port))
+    {
         let near = s.rect.y0 < y1 + r.m1_b && y0 < s.rect.y1 + r.m1_b;
         if !near {
             continue;
@@ -748,7 +766,12 @@ fn pin_along_track(shapes: &[Shape], port: &str, x: i64, y: i64, width: i64, r: 
             return None;
         }
     }
-    Some(Rect { x0: left.min(x - half), y0, x1: right.max(x + half), y1 })
+    Some(Rect {
+        x0: left.min(x - half),
+        y0,
+        x1: right.max(x + half),
+        y1,
+    })
 }
 
 /// Fails when a connected piece of the layer is under the minimum area.
@@ -814,7 +837,9 @@ pub fn union_area(rects: &[Rect]) -> i64 {
     let mut area = 0;
     for i in 0..xs.len().saturating_sub(1) {
         for j in 0..ys.len().saturating_sub(1) {
-            let covered = rects.iter().any(|r| r.x0 <= xs[i] && xs[i + 1] <= r.x1 && r.y0 <= ys[j] && ys[j + 1] <= r.y1);
+            let covered = rects
+                .iter()
+                .any(|r| r.x0 <= xs[i] && xs[i + 1] <= r.x1 && r.y0 <= ys[j] && ys[j + 1] <= r.y1);
             if covered {
                 area += (xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]);
             }

@@ -1,10 +1,12 @@
 //! Cell-layout synthesis for upset-hardened 3.3 V rows on IHP SG13G2.
 
+pub mod compact;
+pub mod design_rules;
 pub mod error;
-pub mod rules;
+pub mod kit;
 pub mod netlist;
-pub mod template;
 pub mod place;
 pub mod route;
-pub mod compact;
+pub mod rules;
+pub mod template;
 pub mod write;

@@ -1,4 +1,5 @@
-use onrow::compact::{self, CellKind, DesignRules};
+use onrow::compact::{self, CellKind};
+use onrow::design_rules::DesignRules;
 use onrow::error::{Error, Result};
 use onrow::netlist::Netlist;
 use onrow::rules::Rules;
@@ -6,7 +7,8 @@ use onrow::template::Template;
 use onrow::{place, route, write};
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: onrow build [--out DIR] [--template FILE] [--cells DIR] CELL...\n       onrow rules [--template FILE]";
+const USAGE: &str =
+    "usage: onrow build [--out DIR] [--template FILE] [--cells DIR] CELL...\n       onrow rules [--template FILE]";
 
 struct Options {
     out: PathBuf,
@@ -26,7 +28,9 @@ fn parse(args: &[String]) -> Result<Options> {
     while i < args.len() {
         match args[i].as_str() {
             "--out" | "--template" | "--cells" => {
-                let value = args.get(i + 1).ok_or_else(|| Error(format!("{} needs a value\n{USAGE}", args[i])))?;
+                let value = args
+                    .get(i + 1)
+                    .ok_or_else(|| Error(format!("{} needs a value\n{USAGE}", args[i])))?;
                 match args[i].as_str() {
                     "--out" => options.out = value.into(),
                     "--template" => options.template = value.into(),
@@ -54,23 +58,37 @@ struct Context {
 
 fn context(template_path: &Path, netlists: &Path) -> Result<Context> {
     let template = Template::load(template_path)?;
-    let pdk_root = onrow::netlist::pdk_root()?;
+    let pdk_root = onrow::kit::pdk_root()?;
     let rules = Rules::open(&pdk_root, &template.kit)?;
     template.check(&rules, &pdk_root)?;
     let design = DesignRules::load(&rules)?;
-    Ok(Context { netlists: netlists.to_path_buf(), template, rules, design, pdk_root })
+    Ok(Context {
+        netlists: netlists.to_path_buf(),
+        template,
+        rules,
+        design,
+        pdk_root,
+    })
 }
 
 fn synthesise(ctx: &Context, path: &Path) -> Result<(Netlist, compact::CellLayout)> {
     let mut netlist = Netlist::parse_file(path)?;
     let cell = path.file_stem().and_then(|s| s.to_str()).unwrap_or_default();
     if netlist.name != cell {
-        return Err(Error(format!("{}: the subckt is {}, not {cell}", path.display(), netlist.name)));
+        return Err(Error(format!(
+            "{}: the subckt is {}, not {cell}",
+            path.display(),
+            netlist.name
+        )));
     }
     onrow::netlist::check_models(&netlist, &ctx.pdk_root, &ctx.template.kit)?;
     netlist.check_grid(ctx.design.grid)?;
     let original = netlist.clone();
-    netlist.fold(ctx.template.n.active.height(), ctx.template.p.active.height(), ctx.design.grid)?;
+    netlist.fold(
+        ctx.template.n.active.height(),
+        ctx.template.p.active.height(),
+        ctx.design.grid,
+    )?;
     let placement = place::place(&netlist)?;
     let routing = route::route(&placement, &ctx.template, &ctx.design, &netlist.ports)?;
     let layout = compact::compact(&placement, &routing, &ctx.template, &ctx.design, &netlist.ports)?;
@@ -86,7 +104,12 @@ fn tapless_limit(ctx: &Context) -> Result<i64> {
         let r = r.ok_or_else(|| Error(format!("{}: no {what} diffusion", ctx.template.tap_netlist)))?;
         Ok(r.x0.max(tap.width - r.x1))
     };
-    Ok(compact::tapless_limit(&ctx.design, offset(ntap, "ntap")?, offset(ptap, "ptap")?, ctx.template.site))
+    Ok(compact::tapless_limit(
+        &ctx.design,
+        offset(ntap, "ntap")?,
+        offset(ptap, "ptap")?,
+        ctx.template.site,
+    ))
 }
 
 fn write_file(path: &Path, text: &str) -> Result<()> {
@@ -103,7 +126,10 @@ fn build(options: &Options) -> Result<()> {
     let ctx = context(&options.template, &options.netlists)?;
     let limit = tapless_limit(&ctx)?;
     let out = &options.out;
-    write_file(&out.join("lef").join(format!("{}.lef", ctx.template.site_name)), &write::site_lef(&ctx.template)?)?;
+    write_file(
+        &out.join("lef").join(format!("{}.lef", ctx.template.site_name)),
+        &write::site_lef(&ctx.template)?,
+    )?;
     for cell in &options.cells {
         let (netlist, layout) = synthesise(&ctx, &ctx.netlists.join(format!("{cell}.sp")))?;
         if layout.kind == CellKind::Logic {
@@ -112,9 +138,15 @@ fn build(options: &Options) -> Result<()> {
         let gds = out.join("gds").join(format!("{cell}.gds"));
         std::fs::create_dir_all(gds.parent().unwrap()).map_err(|e| Error(format!("{e}")))?;
         write::gds(&layout, &ctx.rules, &gds)?;
-        write_file(&out.join("lef").join(format!("{cell}.lef")), &write::lef(&layout, &netlist, &ctx.template)?)?;
-        write_file(&out.join("cdl").join(format!("{cell}.cdl")), &onrow::netlist::to_cdl(&netlist))?;
-        write_file(&out.join("verilog").join(format!("{cell}.v")), &write::verilog(&netlist)?)?;
+        write_file(
+            &out.join("lef").join(format!("{cell}.lef")),
+            &write::lef(&layout, &netlist, &ctx.template)?,
+        )?;
+        write_file(&out.join("cdl").join(format!("{cell}.cdl")), &write::cdl(&netlist))?;
+        write_file(
+            &out.join("verilog").join(format!("{cell}.v")),
+            &write::verilog(&netlist)?,
+        )?;
         println!(
             "{cell}: {:.3} x {:.3} um, {} sites",
             layout.width as f64 / 1000.0,

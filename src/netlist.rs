@@ -1,11 +1,7 @@
 use crate::error::{Error, Result};
+use crate::kit::{VDD, VSS};
 use std::collections::{HashMap, HashSet};
-use std::ffi::OsString;
-use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
-
-pub const VDD: &str = "VDD";
-pub const VSS: &str = "VSS";
+use std::path::Path;
 
 const MOS_PARAMETERS: [&str; 4] = ["w", "l", "ng", "m"];
 const TAP_PARAMETERS: [&str; 2] = ["w", "l"];
@@ -97,9 +93,7 @@ impl Device {
     }
 
     pub fn net(&self, terminal: &str) -> Option<&str> {
-        self.terminals()
-            .find(|(name, _)| *name == terminal)
-            .map(|(_, net)| net)
+        self.terminals().find(|(name, _)| *name == terminal).map(|(_, net)| net)
     }
 }
 
@@ -122,8 +116,7 @@ pub struct Netlist {
 impl Netlist {
     pub fn parse_file(path: &Path) -> Result<Netlist> {
         let file = path.display().to_string();
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| Error(format!("{file}: cannot read the netlist: {e}")))?;
+        let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{file}: cannot read the netlist: {e}")))?;
         Netlist::parse_str(&text, &file)
     }
 
@@ -156,12 +149,7 @@ impl Netlist {
     pub fn power(&self) -> Result<(&str, &str)> {
         for rail in [VDD, VSS] {
             if !self.ports.iter().any(|port| port == rail) {
-                crate::fail!(
-                    "{}:{}: cell {} has no port {rail}",
-                    self.file,
-                    self.line,
-                    self.name
-                );
+                crate::fail!("{}:{}: cell {} has no port {rail}", self.file, self.line, self.name);
             }
         }
         Ok((VDD, VSS))
@@ -185,11 +173,9 @@ impl Netlist {
         self.devices
             .iter()
             .flat_map(|device| {
-                device.terminals().map(move |(terminal, net)| Terminal {
-                    device,
-                    terminal,
-                    net,
-                })
+                device
+                    .terminals()
+                    .map(move |(terminal, net)| Terminal { device, terminal, net })
             })
             .collect()
     }
@@ -233,20 +219,11 @@ impl Netlist {
     ///
     /// The total width is kept and the new finger is the widest multiple of the grid that
     /// fits the strip and divides the width, so the finger count is the least possible.
-    pub fn fold(
-        &mut self,
-        max_finger_w_n_nm: i64,
-        max_finger_w_p_nm: i64,
-        grid_nm: i64,
-    ) -> Result<()> {
+    pub fn fold(&mut self, max_finger_w_n_nm: i64, max_finger_w_p_nm: i64, grid_nm: i64) -> Result<()> {
         if grid_nm <= 0 {
             crate::fail!("{}: grid of {grid_nm} nm is not positive", self.file);
         }
-        for device in self
-            .devices
-            .iter_mut()
-            .filter(|device| device.model.is_mos())
-        {
+        for device in self.devices.iter_mut().filter(|device| device.model.is_mos()) {
             let max_finger = if device.model == Model::HvNmos {
                 max_finger_w_n_nm
             } else {
@@ -285,36 +262,16 @@ fn instance_name(name: &str) -> &str {
 
 // KIT CHECK
 
-/// PDK_ROOT from the environment.
-pub fn pdk_root() -> Result<PathBuf> {
-    pdk_root_from(std::env::var_os("PDK_ROOT"))
-}
-
-pub fn pdk_root_from(value: Option<OsString>) -> Result<PathBuf> {
-    match value {
-        Some(value) if !value.is_empty() => Ok(PathBuf::from(value)),
-        _ => crate::error::err("PDK_ROOT is not set"),
-    }
-}
-
 /// Checks that the kit's ngspice models define every model onrow writes, with the terminal
 /// count onrow writes.
 pub fn check_models(netlist: &Netlist, pdk_root: &Path, kit: &str) -> Result<()> {
-    let folder = pdk_root
-        .join(kit)
-        .join("libs.tech")
-        .join("ngspice")
-        .join("models");
+    let folder = pdk_root.join(kit).join("libs.tech").join("ngspice").join("models");
     let mut texts: HashMap<&str, String> = HashMap::new();
     for model in Model::ALL {
         let path = folder.join(model.kit_file());
         if !texts.contains_key(model.kit_file()) {
-            let text = std::fs::read_to_string(&path).map_err(|e| {
-                Error(format!(
-                    "{}: cannot read the kit's models: {e}",
-                    path.display()
-                ))
-            })?;
+            let text = std::fs::read_to_string(&path)
+                .map_err(|e| Error(format!("{}: cannot read the kit's models: {e}", path.display())))?;
             texts.insert(model.kit_file(), text);
         }
         let user = netlist
@@ -324,11 +281,7 @@ pub fn check_models(netlist: &Netlist, pdk_root: &Path, kit: &str) -> Result<()>
             .map(|device| format!("{}:{}: {}: ", netlist.file, device.line, device.name))
             .unwrap_or_default();
         match find_subckt(&texts[model.kit_file()], model.name()) {
-            None => crate::fail!(
-                "{user}model {} is not a .subckt in {}",
-                model.name(),
-                path.display()
-            ),
+            None => crate::fail!("{user}model {} is not a .subckt in {}", model.name(), path.display()),
             Some((line, count)) if count != model.terminals().len() => crate::fail!(
                 "{user}model {} has {count} terminals in {}:{line}, onrow expects {}",
                 model.name(),
@@ -343,7 +296,7 @@ pub fn check_models(netlist: &Netlist, pdk_root: &Path, kit: &str) -> Result<()>
 
 /// check_models with PDK_ROOT from the environment.
 pub fn check_models_env(netlist: &Netlist, kit: &str) -> Result<()> {
-    check_models(netlist, &pdk_root()?, kit)
+    check_models(netlist, &crate::kit::pdk_root()?, kit)
 }
 
 /// Line and terminal count of `.subckt NAME ...`.
@@ -355,55 +308,11 @@ fn find_subckt(text: &str, name: &str) -> Option<(usize, usize)> {
         if !keyword.eq_ignore_ascii_case(".subckt") || !subckt.eq_ignore_ascii_case(name) {
             return None;
         }
-        Some((
-            index + 1,
-            words.take_while(|word| !word.contains('=')).count(),
-        ))
+        Some((index + 1, words.take_while(|word| !word.contains('=')).count()))
     })
 }
 
-// CDL
-
-/// The cell as CDL for the kit's KLayout LVS deck.
-///
-/// MOS devices are M lines as in the kit's own CDL. Taps are R lines, because the deck reads
-/// ntap1 and ptap1 as devices only from R lines and takes an X line for a call of an empty
-/// subcircuit.
-pub fn to_cdl(netlist: &Netlist) -> String {
-    let mut out = String::new();
-    let mut head = format!(".SUBCKT {}", netlist.name);
-    for port in &netlist.ports {
-        head.push(' ');
-        head.push_str(port);
-    }
-    let _ = writeln!(out, "{head}");
-    for device in &netlist.devices {
-        let nets = device.nets.join(" ");
-        let model = device.model.name();
-        if device.model.is_mos() {
-            let _ = writeln!(
-                out,
-                "M{} {nets} {model} m={} w={} l={} ng={}",
-                device.instance(),
-                device.m,
-                micrometres(device.w_nm),
-                micrometres(device.l_nm),
-                device.ng
-            );
-        } else {
-            let mut line = format!("R{} {nets} {model}", device.instance());
-            if device.w_nm > 0 {
-                let _ = write!(line, " w={}", micrometres(device.w_nm));
-            }
-            if device.l_nm > 0 {
-                let _ = write!(line, " l={}", micrometres(device.l_nm));
-            }
-            let _ = writeln!(out, "{line}");
-        }
-    }
-    out.push_str(".ENDS\n");
-    out
-}
+// NUMBERS
 
 /// Nanometres written exactly in micrometres (450 gives 0.45u).
 pub fn micrometres(nm: i64) -> String {
@@ -417,8 +326,6 @@ pub fn micrometres(nm: i64) -> String {
         format!("{sign}{whole}.{}u", digits.trim_end_matches('0'))
     }
 }
-
-// NUMBERS
 
 /// A SPICE number with an optional scale suffix (1u, 0.45u, 1e-6, 450n) as whole nanometres.
 pub fn parse_nm(text: &str) -> std::result::Result<i64, String> {
@@ -488,9 +395,7 @@ pub fn parse_nm(text: &str) -> std::result::Result<i64, String> {
     if significant.len() > 30 {
         return Err(format!("{text} has too many digits"));
     }
-    let mantissa: i128 = significant
-        .parse()
-        .map_err(|_| format!("{text} is not a number"))?;
+    let mantissa: i128 = significant.parse().map_err(|_| format!("{text} is not a number"))?;
     let power = exponent + scale + 9 - fraction_digits;
     let too_large = || format!("{text} is too large");
     let nm = if power >= 0 {
@@ -499,9 +404,7 @@ pub fn parse_nm(text: &str) -> std::result::Result<i64, String> {
             .ok_or_else(too_large)?;
         mantissa.checked_mul(factor).ok_or_else(too_large)?
     } else {
-        let divisor = u32::try_from(-power)
-            .ok()
-            .and_then(|p| 10i128.checked_pow(p));
+        let divisor = u32::try_from(-power).ok().and_then(|p| 10i128.checked_pow(p));
         match divisor {
             Some(divisor) if mantissa % divisor == 0 => mantissa / divisor,
             _ => return Err(format!("{text} is not a whole number of nm")),
@@ -578,12 +481,8 @@ impl<'a> Reader<'a> {
                         self.subckt(&statement)?;
                         state = State::Inside;
                     }
-                    (".subckt", State::Inside) => {
-                        return self.error(line, "a .subckt inside a .subckt")
-                    }
-                    (".subckt", State::After) => {
-                        return self.error(line, "a second .subckt (one per file)")
-                    }
+                    (".subckt", State::Inside) => return self.error(line, "a .subckt inside a .subckt"),
+                    (".subckt", State::After) => return self.error(line, "a second .subckt (one per file)"),
                     (".ends", State::Inside) => {
                         self.ends(&statement)?;
                         state = State::After;
@@ -614,13 +513,10 @@ impl<'a> Reader<'a> {
                 continue;
             }
             let body = trimmed.strip_prefix('+');
-            let words = body
-                .unwrap_or(trimmed)
-                .split_whitespace()
-                .map(|word| Token {
-                    text: word.to_string(),
-                    line,
-                });
+            let words = body.unwrap_or(trimmed).split_whitespace().map(|word| Token {
+                text: word.to_string(),
+                line,
+            });
             if body.is_some() {
                 let Some(statement) = statements.last_mut() else {
                     return self.error(line, "continuation line with no line before it");
@@ -650,10 +546,7 @@ impl<'a> Reader<'a> {
             if token.text.contains('=') {
                 return self.error(
                     token.line,
-                    format!(
-                        "parameter {} on the .subckt line is not supported",
-                        token.text
-                    ),
+                    format!("parameter {} on the .subckt line is not supported", token.text),
                 );
             }
             self.check_net(&token.text, token.line)?;
@@ -673,9 +566,7 @@ impl<'a> Reader<'a> {
                 name.line,
                 format!(".ends {} does not match .subckt {}", name.text, self.name),
             ),
-            [_, extra, ..] => {
-                self.error(extra.line, format!("unexpected {} after .ends", extra.text))
-            }
+            [_, extra, ..] => self.error(extra.line, format!("unexpected {} after .ends", extra.text)),
         }
     }
 
@@ -684,10 +575,7 @@ impl<'a> Reader<'a> {
         let name = statement.tokens[0].text.clone();
         let letter = name.as_bytes()[0].to_ascii_uppercase();
         if letter != b'M' && letter != b'X' {
-            return self.error(
-                line,
-                format!("element {name} is not supported (only M and X lines)"),
-            );
+            return self.error(line, format!("element {name} is not supported (only M and X lines)"));
         }
         let instance = instance_name(&name);
         if instance.is_empty() {
@@ -702,26 +590,17 @@ impl<'a> Reader<'a> {
             .unwrap_or(statement.tokens.len());
         let (positional, parameters) = statement.tokens.split_at(split);
         if let Some(stray) = parameters.iter().find(|token| !token.text.contains('=')) {
-            return self.error(
-                stray.line,
-                format!("{name}: {} after the parameters", stray.text),
-            );
+            return self.error(stray.line, format!("{name}: {} after the parameters", stray.text));
         }
         if positional.len() < 2 {
             return self.error(line, format!("{name} has no model"));
         }
         let model_token = &positional[positional.len() - 1];
         let Some(model) = Model::from_name(&model_token.text) else {
-            return self.error(
-                model_token.line,
-                format!("unknown device model {}", model_token.text),
-            );
+            return self.error(model_token.line, format!("unknown device model {}", model_token.text));
         };
         if letter == b'M' && !model.is_mos() {
-            return self.error(
-                line,
-                format!("{name}: {} must be on an X line", model.name()),
-            );
+            return self.error(line, format!("{name}: {} must be on an X line", model.name()));
         }
         let nets = &positional[1..positional.len() - 1];
         let expected = model.terminals();
@@ -758,10 +637,7 @@ impl<'a> Reader<'a> {
                 );
             }
             if values.contains_key(&key) {
-                return self.error(
-                    token.line,
-                    format!("{name}: parameter {key} is given twice"),
-                );
+                return self.error(token.line, format!("{name}: parameter {key} is given twice"));
             }
             if value.is_empty() {
                 return self.error(token.line, format!("{name}: parameter {key} has no value"));
@@ -779,12 +655,7 @@ impl<'a> Reader<'a> {
             };
             match parsed {
                 Ok(number) => values.insert(key, (number, token.line)),
-                Err(reason) => {
-                    return self.error(
-                        token.line,
-                        format!("{name}: garbled {key}={value}: {reason}"),
-                    )
-                }
+                Err(reason) => return self.error(token.line, format!("{name}: garbled {key}={value}: {reason}")),
             };
         }
         if model.is_mos() {
@@ -798,10 +669,7 @@ impl<'a> Reader<'a> {
 
         let folded = instance.to_ascii_lowercase();
         if let Some(first) = self.instances.get(&folded) {
-            return self.error(
-                line,
-                format!("duplicate device name {name} (first on line {first})"),
-            );
+            return self.error(line, format!("duplicate device name {name} (first on line {first})"));
         }
         self.instances.insert(folded, line);
 
@@ -831,16 +699,11 @@ impl<'a> Reader<'a> {
     fn finish(self) -> Result<Netlist> {
         // names that ngspice and the LVS deck would merge
         let mut spelling: HashMap<String, &str> = HashMap::new();
-        let named = self
-            .ports
-            .iter()
-            .map(|port| (port.as_str(), self.line))
-            .chain(self.devices.iter().flat_map(|device| {
-                device
-                    .nets
-                    .iter()
-                    .map(move |net| (net.as_str(), device.line))
-            }));
+        let named = self.ports.iter().map(|port| (port.as_str(), self.line)).chain(
+            self.devices
+                .iter()
+                .flat_map(|device| device.nets.iter().map(move |net| (net.as_str(), device.line))),
+        );
         for (net, line) in named {
             let first = *spelling.entry(net.to_ascii_lowercase()).or_insert(net);
             if first != net {
@@ -870,8 +733,7 @@ fn join_equals(tokens: Vec<Token>) -> Vec<Token> {
     let mut joined: Vec<Token> = Vec::with_capacity(tokens.len());
     for token in tokens {
         let glue = token.text.starts_with('=')
-            || (!token.text.contains('=')
-                && joined.last().is_some_and(|last| last.text.ends_with('=')));
+            || (!token.text.contains('=') && joined.last().is_some_and(|last| last.text.ends_with('=')));
         match joined.last_mut() {
             Some(last) if glue => last.text.push_str(&token.text),
             _ => joined.push(token),

@@ -1,5 +1,6 @@
 use crate::error::Result;
 use crate::fail;
+use crate::kit::{is_rail, VDD, VSS};
 use crate::netlist::{Device, Model, Netlist};
 
 /// What one column holds in one strip.
@@ -15,10 +16,19 @@ pub enum Slot {
 #[derive(Debug, Clone, PartialEq)]
 pub enum Column {
     /// Diffusion contacts. Two contact columns side by side break the diffusion between them.
-    Sd { n: Slot, p: Slot },
-    Gate { n: Slot, p: Slot },
+    Sd {
+        n: Slot,
+        p: Slot,
+    },
+    Gate {
+        n: Slot,
+        p: Slot,
+    },
     /// An ntap in the p strip and a ptap in the n strip.
-    Tap { ntap: Option<Tie>, ptap: Option<Tie> },
+    Tap {
+        ntap: Option<Tie>,
+        ptap: Option<Tie>,
+    },
 }
 
 /// A well or substrate tie: its supply net and its drawn size (w across, l along the strip).
@@ -91,7 +101,10 @@ impl Placement {
 
     /// Width of the diffusion under a contact column: the narrower of its neighbouring fingers.
     pub fn sd_width(&self, column: usize, strip: Strip) -> i64 {
-        let chain = self.chains(strip).into_iter().find(|&(a, b)| a <= column && column <= b);
+        let chain = self
+            .chains(strip)
+            .into_iter()
+            .find(|&(a, b)| a <= column && column <= b);
         let Some((a, b)) = chain else { return 0 };
         let width_at = |c: usize| match self.slot(c, strip) {
             Slot::Gate(i) => Some(self.fingers[*i].w_nm),
@@ -127,8 +140,6 @@ struct Pair {
     n: Option<usize>,
     p: Option<usize>,
 }
-
-const POWER: [&str; 2] = ["VDD", "VSS"];
 
 fn fingers_of(device: &Device) -> Vec<Finger> {
     let (d, g, s) = (&device.nets[0], &device.nets[1], &device.nets[2]);
@@ -175,18 +186,34 @@ pub fn place(netlist: &Netlist) -> Result<Placement> {
         match device.model {
             Model::HvNmos | Model::HvPmos => fingers.extend(fingers_of(device)),
             Model::Ntap | Model::Ptap => {
-                let slot = if device.model == Model::Ntap { &mut ntap } else { &mut ptap };
+                let slot = if device.model == Model::Ntap {
+                    &mut ntap
+                } else {
+                    &mut ptap
+                };
                 if slot.is_some() {
-                    fail!("{}: more than one {} in one cell is not supported", netlist.name, device.model.name());
+                    fail!(
+                        "{}: more than one {} in one cell is not supported",
+                        netlist.name,
+                        device.model.name()
+                    );
                 }
                 if device.w_nm <= 0 || device.l_nm <= 0 {
-                    fail!("{}: {} needs w and l, which set its drawn size", netlist.name, device.name);
+                    fail!(
+                        "{}: {} needs w and l, which set its drawn size",
+                        netlist.name,
+                        device.name
+                    );
                 }
-                *slot = Some(Tie { net: device.nets[0].clone(), w_nm: device.w_nm, l_nm: device.l_nm });
+                *slot = Some(Tie {
+                    net: device.nets[0].clone(),
+                    w_nm: device.w_nm,
+                    l_nm: device.l_nm,
+                });
             }
         }
     }
-    for (tap, rail, tie) in [("ntap1", "VDD", &ntap), ("ptap1", "VSS", &ptap)] {
+    for (tap, rail, tie) in [("ntap1", VDD, &ntap), ("ptap1", VSS, &ptap)] {
         if let Some(tie) = tie {
             if tie.net != rail {
                 fail!("{}: the {tap} must tie {rail}, not {}", netlist.name, tie.net);
@@ -243,9 +270,7 @@ pub fn place(netlist: &Netlist) -> Result<Placement> {
                         }
                         // a chain starts with its supply net on the outside
                         None => {
-                            let outer = |f: &Option<Finger>| {
-                                f.as_ref().map_or(0, |f| POWER.contains(&f.left.as_str()) as i32)
-                            };
+                            let outer = |f: &Option<Finger>| f.as_ref().map_or(0, |f| is_rail(&f.left) as i32);
                             outer(&n2) + outer(&p2)
                         }
                     };
@@ -279,7 +304,10 @@ pub fn place(netlist: &Netlist) -> Result<Placement> {
             None => false,
         };
         if !shares {
-            columns.push(Column::Sd { n: sd(&n, false), p: sd(&p, false) });
+            columns.push(Column::Sd {
+                n: sd(&n, false),
+                p: sd(&p, false),
+            });
         }
         let mut gate = |f: &Option<Finger>| match f {
             Some(f) => {
@@ -291,9 +319,16 @@ pub fn place(netlist: &Netlist) -> Result<Placement> {
         let gn = gate(&n);
         let gp = gate(&p);
         columns.push(Column::Gate { n: gn, p: gp });
-        columns.push(Column::Sd { n: sd(&n, true), p: sd(&p, true) });
+        columns.push(Column::Sd {
+            n: sd(&n, true),
+            p: sd(&p, true),
+        });
         previous = Some((n, p));
     }
 
-    Ok(Placement { cell: netlist.name.clone(), fingers: placed, columns })
+    Ok(Placement {
+        cell: netlist.name.clone(),
+        fingers: placed,
+        columns,
+    })
 }

@@ -1,5 +1,6 @@
-use crate::compact::{sd_contacts, stripe_of, via_landing_m1, DesignRules};
+use crate::design_rules::{sd_contacts, stripe_of, via_landing_m1, DesignRules};
 use crate::error::{Error, Result};
+use crate::kit::{is_rail as is_power, VDD, VSS};
 use crate::place::{Column, Placement, Slot, Strip};
 use crate::template::Template;
 use std::cmp::Reverse;
@@ -86,7 +87,13 @@ impl Grid {
                         out.push((Node { track: t2, ..node }, COST_M1_AGAINST));
                     }
                 }
-                out.push((Node { layer: Layer::M2, ..node }, COST_VIA));
+                out.push((
+                    Node {
+                        layer: Layer::M2,
+                        ..node
+                    },
+                    COST_VIA,
+                ));
             }
             Layer::M2 => {
                 for t2 in [t - 1, t + 1] {
@@ -94,7 +101,13 @@ impl Grid {
                         out.push((Node { track: t2, ..node }, COST_M2));
                     }
                 }
-                out.push((Node { layer: Layer::M1, ..node }, COST_VIA));
+                out.push((
+                    Node {
+                        layer: Layer::M1,
+                        ..node
+                    },
+                    COST_VIA,
+                ));
             }
         }
         out
@@ -129,10 +142,10 @@ fn stripe_tracks(
     net: &str,
 ) -> Result<(Vec<i64>, Vec<i64>)> {
     let mut stripe = stripe_of(&sd_contacts(placement, c, strip, template, rules)?, rules);
-    if net == "VSS" {
+    if net == VSS {
         stripe.0 = 0;
     }
-    if net == "VDD" {
+    if net == VDD {
         stripe.1 = template.height();
     }
     let (_, half) = via_landing_m1(rules);
@@ -150,14 +163,14 @@ fn stripe_tracks(
     Ok((landing, blocked))
 }
 
-fn is_power(net: &str) -> bool {
-    net == "VDD" || net == "VSS"
-}
-
 /// Terminals of every signal net, and the nodes that stripes of any net occupy.
 type Terminals = BTreeMap<String, Vec<Terminal>>;
 
-fn terminals(placement: &Placement, template: &Template, rules: &DesignRules) -> Result<(Terminals, BTreeMap<Node, String>)> {
+fn terminals(
+    placement: &Placement,
+    template: &Template,
+    rules: &DesignRules,
+) -> Result<(Terminals, BTreeMap<Node, String>)> {
     let mut nets: BTreeMap<String, Vec<Terminal>> = BTreeMap::new();
     let mut fixed = BTreeMap::new();
     for (c, column) in placement.columns.iter().enumerate() {
@@ -165,7 +178,7 @@ fn terminals(placement: &Placement, template: &Template, rules: &DesignRules) ->
             Column::Sd { n, p } => {
                 for (slot, strip) in [(n, Strip::N), (p, Strip::P)] {
                     if let Slot::Sd(net) = slot {
-                        let wrong_rail = (strip == Strip::N && net == "VDD") || (strip == Strip::P && net == "VSS");
+                        let wrong_rail = (strip == Strip::N && net == VDD) || (strip == Strip::P && net == VSS);
                         if wrong_rail {
                             return Err(Error(format!(
                                 "{}: {net} on the {:?} strip cannot reach its rail",
@@ -173,10 +186,23 @@ fn terminals(placement: &Placement, template: &Template, rules: &DesignRules) ->
                             )));
                         }
                         let (landing, blocked) = stripe_tracks(placement, c, template, rules, strip, net)?;
-                        let owned: Vec<Node> =
-                            landing.into_iter().map(|track| Node { column: c, track, layer: Layer::M1 }).collect();
+                        let owned: Vec<Node> = landing
+                            .into_iter()
+                            .map(|track| Node {
+                                column: c,
+                                track,
+                                layer: Layer::M1,
+                            })
+                            .collect();
                         for track in blocked {
-                            fixed.insert(Node { column: c, track, layer: Layer::M1 }, net.clone());
+                            fixed.insert(
+                                Node {
+                                    column: c,
+                                    track,
+                                    layer: Layer::M1,
+                                },
+                                net.clone(),
+                            );
                         }
                         if !is_power(net) {
                             nets.entry(net.clone()).or_default().push(Terminal {
@@ -196,7 +222,14 @@ fn terminals(placement: &Placement, template: &Template, rules: &DesignRules) ->
                 let (gn, gp) = (gate_net(n), gate_net(p));
                 let gap = &template.gap_tracks;
                 let reach = |tracks: &[i64]| -> Vec<Node> {
-                    tracks.iter().map(|&track| Node { column: c, track, layer: Layer::M1 }).collect()
+                    tracks
+                        .iter()
+                        .map(|&track| Node {
+                            column: c,
+                            track,
+                            layer: Layer::M1,
+                        })
+                        .collect()
                 };
                 let mut add = |net: &String, side: GateSide, tracks: &[i64]| -> Result<()> {
                     if is_power(net) {
@@ -266,7 +299,11 @@ fn search(
                 continue;
             }
             // stripes join their own tracks at no cost
-            let step = if free_edges.contains(&Edge(node.min(next), node.max(next))) { 0 } else { cost };
+            let step = if free_edges.contains(&Edge(node.min(next), node.max(next))) {
+                0
+            } else {
+                cost
+            };
             let nd = d + step;
             if dist.get(&next).is_none_or(|&best| nd < best) {
                 dist.insert(next, nd);
@@ -342,7 +379,13 @@ fn route_net(
     let on_gap = |n: &Node| n.layer == Layer::M1 && template.gap_tracks.contains(&n.track);
     if is_port && !tree.iter().any(on_gap) {
         let targets: BTreeSet<Node> = (0..grid.columns)
-            .flat_map(|c| template.gap_tracks.iter().map(move |&t| Node { column: c, track: t, layer: Layer::M1 }))
+            .flat_map(|c| {
+                template.gap_tracks.iter().map(move |&t| Node {
+                    column: c,
+                    track: t,
+                    layer: Layer::M1,
+                })
+            })
             .filter(|n| grid.free_for(*n, net))
             .collect();
         let path = search(grid, net, &tree, &stripe_edges, &targets)?;
@@ -374,8 +417,11 @@ pub fn route(placement: &Placement, template: &Template, rules: &DesignRules, po
     order.sort_by_key(|net| (Reverse(nets[net].len()), net.clone()));
     let mut failed = None;
     for _ in 0..PASSES {
-        let mut grid =
-            Grid { tracks: usable_tracks(template, rules), columns: placement.columns.len(), owner: fixed.clone() };
+        let mut grid = Grid {
+            tracks: usable_tracks(template, rules),
+            columns: placement.columns.len(),
+            owner: fixed.clone(),
+        };
         let mut routing = Routing::default();
         failed = None;
         for net in &order {

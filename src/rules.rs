@@ -47,12 +47,12 @@ impl fmt::Display for Kind {
 
 #[derive(Debug, Clone)]
 pub struct Rule {
-    pub name: String,          // deck name, such as "M1.b"
+    pub name: String, // deck name, such as "M1.b"
     pub kind: Kind,
-    pub value: f64,            // um, um2 or a count
-    pub json: PathBuf,         // the JSON that run_drc.py picks, or the default it falls back on
+    pub value: f64,    // um, um2 or a count
+    pub json: PathBuf, // the JSON that run_drc.py picks, or the default it falls back on
     pub json_line: usize,
-    pub deck: PathBuf,         // the deck whose output() names the rule
+    pub deck: PathBuf, // the deck whose output() names the rule
     pub deck_line: usize,
     pub typed: Option<(PathBuf, usize, f64)>, // value typed into the extra deck's message
 }
@@ -60,9 +60,21 @@ pub struct Rule {
 impl fmt::Display for Rule {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         let unit = self.kind.unit();
-        let value = if unit.is_empty() { format!("{}", self.value) } else { format!("{} {unit}", self.value) };
-        write!(f, "{:<8} {value:<12} {:<9} value {}:{}  output {}:{}",
-            self.name, self.kind, self.json.display(), self.json_line, self.deck.display(), self.deck_line)?;
+        let value = if unit.is_empty() {
+            format!("{}", self.value)
+        } else {
+            format!("{} {unit}", self.value)
+        };
+        write!(
+            f,
+            "{:<8} {value:<12} {:<9} value {}:{}  output {}:{}",
+            self.name,
+            self.kind,
+            self.json.display(),
+            self.json_line,
+            self.deck.display(),
+            self.deck_line
+        )?;
         if let Some((path, line, typed)) = &self.typed {
             write!(f, "  typed {typed} at {}:{line}", path.display())?;
         }
@@ -85,7 +97,10 @@ impl Paths {
         let drc = pdk_root.join(kit).join("libs.tech/klayout/tech/drc");
         let runner = drc.join("run_drc.py");
         let text = fs::read_to_string(&runner).map_err(|e| {
-            Error(format!("kit {kit}: cannot read the DRC runner {}: {e}", runner.display()))
+            Error(format!(
+                "kit {kit}: cannot read the DRC runner {}: {e}",
+                runner.display()
+            ))
         })?;
         for deck in [MAIN_DECK, "sg13g2_maximal"] {
             if !text.contains(deck) {
@@ -139,12 +154,12 @@ impl Rules {
 
     /// Reads PDK_ROOT from the environment.
     pub fn from_env(kit: &str) -> Result<Rules> {
-        match std::env::var_os("PDK_ROOT") {
-            Some(root) if !root.is_empty() => Rules::open(Path::new(&root), kit),
-            _ => Err(Error(format!(
-                "PDK_ROOT is not set, so the DRC runner $PDK_ROOT/{kit}/libs.tech/klayout/tech/drc/run_drc.py \
-                 and its decks cannot be found"))),
-        }
+        let root = crate::kit::pdk_root().map_err(|e| {
+            Error(format!(
+                "{e}, so the DRC runner $PDK_ROOT/{kit}/libs.tech/klayout/tech/drc/run_drc.py and its decks cannot be found"
+            ))
+        })?;
+        Rules::open(&root, kit)
     }
 
     /// Reads the files that PATHS names, which tests point at their own cases.
@@ -172,11 +187,15 @@ impl Rules {
         };
 
         // grid
-        let (grid, path, line) = rules.json_number("grid", "grid")?
+        let (grid, path, line) = rules
+            .json_number("grid", "grid")?
             .ok_or_else(|| Error(format!("no key grid in {}", rules.paths.json.display())))?;
         let nm = grid * 1000.0;
         if grid <= 0.0 || (nm - nm.round()).abs() > TOLERANCE || nm.round() < 1.0 {
-            return Err(Error(format!("grid = {grid} in {}:{line} is not a whole number of nm", path.display())));
+            return Err(Error(format!(
+                "grid = {grid} in {}:{line} is not a whole number of nm",
+                path.display()
+            )));
         }
         rules.grid = grid;
         rules.grid_source = (path, line);
@@ -197,12 +216,21 @@ impl Rules {
         // A rule that only the extra deck holds, with no JSON key of its own or of its family
         // (M2.c1), takes the value typed into the extra deck's message, and names that line as
         // its source. Without a typed value it stops.
-        let typed_only = || extra_hits.into_iter().flatten().find_map(|hit| hit.typed.map(|t| (t, hit)));
+        let typed_only = || {
+            extra_hits
+                .into_iter()
+                .flatten()
+                .find_map(|hit| hit.typed.map(|t| (t, hit)))
+        };
         let (key, value, json, json_line) = match self.key_for(name, main_hits, deck_hit) {
             Ok(key) => {
                 let (value, json, json_line) = self.json_number(name, &key)?.ok_or_else(|| {
-                    Error(format!("rule {name}: {}:{} outputs it, but {} has no key {key}",
-                        deck_hit.file.display(), deck_hit.line, self.paths.json.display()))
+                    Error(format!(
+                        "rule {name}: {}:{} outputs it, but {} has no key {key}",
+                        deck_hit.file.display(),
+                        deck_hit.line,
+                        self.paths.json.display()
+                    ))
                 })?;
                 (key, value, json, json_line)
             }
@@ -221,7 +249,10 @@ impl Rules {
                 if ((t - value) / unit).abs() > TOLERANCE {
                     return Err(Error(format!(
                         "rule {name}: {}:{} types {t}, but {}:{json_line} gives {key} = {value}",
-                        hit.file.display(), hit.line, json.display())));
+                        hit.file.display(),
+                        hit.line,
+                        json.display()
+                    )));
                 }
                 if typed.is_none() {
                     typed = Some((hit.file.clone(), hit.line, t));
@@ -254,7 +285,9 @@ impl Rules {
     /// A length or enclosure in nanometres.
     pub fn nm(&self, name: &str, kind: Kind) -> Result<i64> {
         if !matches!(kind, Kind::Length | Kind::Enclosure) {
-            return Err(Error(format!("rule {name}: nm() gives lengths and enclosures in nm, not {kind} values")));
+            return Err(Error(format!(
+                "rule {name}: nm() gives lengths and enclosures in nm, not {kind} values"
+            )));
         }
         Ok((self.get(name, kind)?.value * 1e3).round() as i64)
     }
@@ -276,7 +309,10 @@ impl Rules {
     /// GDS layer and datatype of a layer named in layers_def.drc, such as "activ_drw".
     pub fn layer(&self, name: &str) -> Result<(i16, i16)> {
         self.layers.get(name).copied().ok_or_else(|| {
-            Error(format!("layer {name} is not defined in {}", self.paths.layers.display()))
+            Error(format!(
+                "layer {name} is not defined in {}",
+                self.paths.layers.display()
+            ))
         })
     }
 
@@ -289,7 +325,10 @@ impl Rules {
                 (true, Some(key)) => Ok(key.clone()),
                 (true, None) => Err(Error(format!(
                     "rule {name}: {}:{} outputs it from a loop, but no drc_rules read that feeds the output \
-                     matches the name", hit.file.display(), hit.line))),
+                     matches the name",
+                    hit.file.display(),
+                    hit.line
+                ))),
             };
         }
 
@@ -314,7 +353,9 @@ impl Rules {
         match keys.len() {
             0 => Err(Error(format!(
                 "rule {name}: {at} outputs it, but {json} has no key {own} and no loop of the main deck \
-                 {} covers the name", self.paths.main_deck.display()))),
+                 {} covers the name",
+                self.paths.main_deck.display()
+            ))),
             1 => {
                 let key = keys.into_iter().next().unwrap_or_default();
                 if self.has_key(&key) {
@@ -322,37 +363,56 @@ impl Rules {
                 } else {
                     Err(Error(format!(
                         "rule {name}: {at} outputs it, but {json} has neither {own} nor the key {key} \
-                         of its family (the loop at {})", loops.join(", "))))
+                         of its family (the loop at {})",
+                        loops.join(", ")
+                    )))
                 }
             }
             _ => Err(Error(format!(
                 "rule {name}: {at} outputs it, {json} has no key {own}, and the loops at {} give \
-                 different keys ({})", loops.join(", "), keys.into_iter().collect::<Vec<_>>().join(", ")))),
+                 different keys ({})",
+                loops.join(", "),
+                keys.into_iter().collect::<Vec<_>>().join(", ")
+            ))),
         }
     }
 
     fn has_key(&self, key: &str) -> bool {
         self.json.values.contains_key(key)
-            || self.default.as_ref().is_some_and(|table| table.values.contains_key(key))
+            || self
+                .default
+                .as_ref()
+                .is_some_and(|table| table.values.contains_key(key))
     }
 
     // value, file and line of KEY, with the default file as the main deck merges it
     fn json_number(&self, name: &str, key: &str) -> Result<Option<(f64, PathBuf, usize)>> {
         let own = self.json.values.get(key).map(|v| (v, &self.json));
-        let fallback = self.default.as_ref().and_then(|table| table.values.get(key).map(|v| (v, table)));
+        let fallback = self
+            .default
+            .as_ref()
+            .and_then(|table| table.values.get(key).map(|v| (v, table)));
         if let (Some((a, table_a)), Some((b, table_b))) = (own, fallback) {
             if !same_number(a, b) {
                 return Err(Error(format!(
                     "rule {name}: {key} is {a} in {}:{}, but {b} in {}:{}, which the main deck takes",
-                    table_a.path.display(), table_a.line(key), table_b.path.display(), table_b.line(key))));
+                    table_a.path.display(),
+                    table_a.line(key),
+                    table_b.path.display(),
+                    table_b.line(key)
+                )));
             }
         }
-        let Some((value, table)) = own.or(fallback) else { return Ok(None) };
+        let Some((value, table)) = own.or(fallback) else {
+            return Ok(None);
+        };
         let line = table.line(key);
         match value.as_f64() {
             Some(v) if v.is_finite() => Ok(Some((v, table.path.clone(), line))),
-            _ => Err(Error(format!("rule {name}: {key} = {value} in {}:{line} is not a number",
-                table.path.display()))),
+            _ => Err(Error(format!(
+                "rule {name}: {key} = {value} in {}:{line} is not a number",
+                table.path.display()
+            ))),
         }
     }
 
@@ -374,7 +434,10 @@ impl Rules {
             Kind::Length if steps.round() < 1.0 => Some("is not positive".to_string()),
             Kind::Enclosure if !whole => Some(format!("is off the {} um grid", self.grid)),
             Kind::Enclosure if steps.round() < 0.0 => Some("is negative".to_string()),
-            Kind::Area if !whole => Some(format!("is not a multiple of the grid squared ({} um2)", self.grid * self.grid)),
+            Kind::Area if !whole => Some(format!(
+                "is not a multiple of the grid squared ({} um2)",
+                self.grid * self.grid
+            )),
             Kind::Area if steps.round() < 1.0 => Some("is not positive".to_string()),
             Kind::Count if !whole => Some("is not a whole number".to_string()),
             Kind::Count if steps.round() < 0.0 => Some("is negative".to_string()),
@@ -382,7 +445,9 @@ impl Rules {
         };
         match problem {
             Some(problem) => Err(Error(format!(
-                "rule {name} ({kind}): {key} = {value} in {}:{line} {problem}", json.display()))),
+                "rule {name} ({kind}): {key} = {value} in {}:{line} {problem}",
+                json.display()
+            ))),
             None => Ok(()),
         }
     }
@@ -390,12 +455,22 @@ impl Rules {
     fn not_found(&self, name: &str) -> Error {
         let mut message = format!(
             "rule {name}: no output(\"{name}\") in {} or the {} files it includes, nor in {}",
-            self.paths.main_deck.display(), self.main.files - 1, self.paths.extra_deck.display());
+            self.paths.main_deck.display(),
+            self.main.files - 1,
+            self.paths.extra_deck.display()
+        );
         for open in self.main.unexpanded.iter().chain(&self.extra.unexpanded) {
             if name.len() > open.prefix.len() + open.suffix.len()
-                && name.starts_with(&open.prefix) && name.ends_with(&open.suffix) {
-                message += &format!("; {}:{} outputs \"{}#{{..}}{}\", whose values could not be read",
-                    open.file.display(), open.line, open.prefix, open.suffix);
+                && name.starts_with(&open.prefix)
+                && name.ends_with(&open.suffix)
+            {
+                message += &format!(
+                    "; {}:{} outputs \"{}#{{..}}{}\", whose values could not be read",
+                    open.file.display(),
+                    open.line,
+                    open.prefix,
+                    open.suffix
+                );
             }
         }
         Error(message)
@@ -425,13 +500,17 @@ impl Table {
     fn load(path: &Path) -> Result<Table> {
         let text = fs::read_to_string(path)
             .map_err(|e| Error(format!("cannot read the rule values {}: {e}", path.display())))?;
-        let root: Value = serde_json::from_str(&text)
-            .map_err(|e| Error(format!("garbled JSON in {}: {e}", path.display())))?;
+        let root: Value =
+            serde_json::from_str(&text).map_err(|e| Error(format!("garbled JSON in {}: {e}", path.display())))?;
         let values = match root.get("drc_rules") {
             Some(Value::Object(values)) => values.clone(),
             _ => return Err(Error(format!("no drc_rules object in {}", path.display()))),
         };
-        Ok(Table { path: path.to_path_buf(), values, lines: rule_key_lines(&text) })
+        Ok(Table {
+            path: path.to_path_buf(),
+            values,
+            lines: rule_key_lines(&text),
+        })
     }
 
     fn line(&self, key: &str) -> usize {
@@ -498,11 +577,13 @@ fn rule_key_lines(text: &str) -> HashMap<String, usize> {
 // LAYERS
 
 fn load_layers(path: &Path) -> Result<HashMap<String, (i16, i16)>> {
-    let text = fs::read_to_string(path)
-        .map_err(|e| Error(format!("cannot read the layer table {}: {e}", path.display())))?;
+    let text =
+        fs::read_to_string(path).map_err(|e| Error(format!("cannot read the layer table {}: {e}", path.display())))?;
     let mut layers: HashMap<String, (i16, i16, usize)> = HashMap::new();
     for (n, raw) in text.lines().enumerate() {
-        let Some((name, rest)) = raw.split_once('=') else { continue };
+        let Some((name, rest)) = raw.split_once('=') else {
+            continue;
+        };
         let name = name.trim();
         if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
             continue;
@@ -512,13 +593,20 @@ fn load_layers(path: &Path) -> Result<HashMap<String, (i16, i16)>> {
             .iter()
             .find_map(|call| rest.strip_prefix(call))
             .and_then(|args| args.strip_suffix(')'))
-        else { continue };
+        else {
+            continue;
+        };
         let numbers: Vec<Option<i16>> = args.split(',').map(|a| a.trim().parse().ok()).collect();
-        let [Some(layer), Some(datatype)] = numbers[..] else { continue };
+        let [Some(layer), Some(datatype)] = numbers[..] else {
+            continue;
+        };
         if let Some(&(l, d, first)) = layers.get(name) {
             if (l, d) != (layer, datatype) {
-                return Err(Error(format!("layer {name} is {l}/{d} at {}:{first} but {layer}/{datatype} at line {}",
-                    path.display(), n + 1)));
+                return Err(Error(format!(
+                    "layer {name} is {l}/{d} at {}:{first} but {layer}/{datatype} at line {}",
+                    path.display(),
+                    n + 1
+                )));
             }
             continue;
         }
@@ -555,7 +643,12 @@ impl Family {
         self.values.iter().find_map(|value| {
             let tail = rest.strip_prefix(value.as_str())?;
             if tail.starts_with(&self.stem) && tail.len() > self.stem.len() {
-                Some(canon(&format!("{}{}{}", underscore(&self.prefix), self.sigma, underscore(tail))))
+                Some(canon(&format!(
+                    "{}{}{}",
+                    underscore(&self.prefix),
+                    self.sigma,
+                    underscore(tail)
+                )))
             } else {
                 None
             }
@@ -581,7 +674,12 @@ impl Deck {
     fn load(path: &Path, main: bool) -> Result<Deck> {
         let mut sources = Vec::new();
         load_sources(path, 0, &mut sources)?;
-        let mut deck = Deck { names: HashMap::new(), families: Vec::new(), unexpanded: Vec::new(), files: sources.len() };
+        let mut deck = Deck {
+            names: HashMap::new(),
+            families: Vec::new(),
+            unexpanded: Vec::new(),
+            files: sources.len(),
+        };
         let mut outputs = 0;
         for source in &sources {
             for call in source.output_calls() {
@@ -590,7 +688,10 @@ impl Deck {
             }
         }
         if outputs == 0 {
-            return Err(Error(format!("no output() calls in {} or the files it includes", path.display())));
+            return Err(Error(format!(
+                "no output() calls in {} or the files it includes",
+                path.display()
+            )));
         }
         Ok(deck)
     }
@@ -601,14 +702,25 @@ impl Deck {
             [] => Some(String::new()),
             _ => None,
         });
-        let typed = if main { None } else { literal_message.as_deref().and_then(typed_value) };
-        let interpolations: Vec<&String> = call.name.iter()
+        let typed = if main {
+            None
+        } else {
+            literal_message.as_deref().and_then(typed_value)
+        };
+        let interpolations: Vec<&String> = call
+            .name
+            .iter()
             .filter_map(|p| if let Part::Code(code) = p { Some(code) } else { None })
             .collect();
         if interpolations.is_empty() {
             let name: String = call.name.iter().map(Part::text).collect();
             self.names.entry(name).or_default().push(Hit {
-                file: source.path.clone(), line: call.line, template: false, key: None, typed });
+                file: source.path.clone(),
+                line: call.line,
+                template: false,
+                key: None,
+                typed,
+            });
             return;
         }
 
@@ -623,7 +735,12 @@ impl Deck {
             None
         };
         let Some(values) = values else {
-            self.unexpanded.push(Unexpanded { prefix, suffix, file: source.path.clone(), line: call.line });
+            self.unexpanded.push(Unexpanded {
+                prefix,
+                suffix,
+                file: source.path.clone(),
+                line: call.line,
+            });
             return;
         };
         let values: BTreeSet<String> = values.iter().map(Val::text).collect();
@@ -637,7 +754,8 @@ impl Deck {
                     roots.extend(identifiers(code));
                 }
             }
-            let fits: BTreeSet<(String, String)> = source.feeding_keys(&roots, call.line)
+            let fits: BTreeSet<(String, String)> = source
+                .feeding_keys(&roots, call.line)
                 .into_iter()
                 .filter_map(|k| key_fits(&prefix, &suffix, &k).map(|s| (k, s)))
                 .collect();
@@ -648,8 +766,16 @@ impl Deck {
             }
         }
         for value in &values {
-            self.names.entry(format!("{prefix}{value}{suffix}")).or_default().push(Hit {
-                file: source.path.clone(), line: call.line, template: true, key: key.clone(), typed: None });
+            self.names
+                .entry(format!("{prefix}{value}{suffix}"))
+                .or_default()
+                .push(Hit {
+                    file: source.path.clone(),
+                    line: call.line,
+                    template: true,
+                    key: key.clone(),
+                    typed: None,
+                });
         }
         if let (Some(sigma), Some(dot)) = (sigma, suffix.find('.')) {
             self.families.push(Family {
@@ -707,20 +833,36 @@ struct Source {
 
 fn load_sources(path: &Path, depth: usize, sources: &mut Vec<Source>) -> Result<()> {
     if depth > INCLUDE_DEPTH {
-        return Err(Error(format!("includes nest deeper than {INCLUDE_DEPTH} at {}", path.display())));
+        return Err(Error(format!(
+            "includes nest deeper than {INCLUDE_DEPTH} at {}",
+            path.display()
+        )));
     }
-    let text = fs::read_to_string(path)
-        .map_err(|e| Error(format!("cannot read the rule deck {}: {e}", path.display())))?;
+    let text =
+        fs::read_to_string(path).map_err(|e| Error(format!("cannot read the rule deck {}: {e}", path.display())))?;
     let code = blank_comments(&text).lines().map(str::to_string).collect();
-    sources.push(Source { path: path.to_path_buf(), code });
+    sources.push(Source {
+        path: path.to_path_buf(),
+        code,
+    });
     let dir = path.parent().unwrap_or(Path::new("."));
     for (n, line) in text.lines().enumerate() {
-        let Some(include) = line.trim_start().strip_prefix('#').map(str::trim_start)
-            .and_then(|rest| rest.strip_prefix("%include")) else { continue };
+        let Some(include) = line
+            .trim_start()
+            .strip_prefix('#')
+            .map(str::trim_start)
+            .and_then(|rest| rest.strip_prefix("%include"))
+        else {
+            continue;
+        };
         let target = dir.join(include.trim());
         if !target.is_file() {
-            return Err(Error(format!("{}:{} includes {}, which does not exist",
-                path.display(), n + 1, target.display())));
+            return Err(Error(format!(
+                "{}:{} includes {}, which does not exist",
+                path.display(),
+                n + 1,
+                target.display()
+            )));
         }
         load_sources(&target, depth + 1, sources)?;
     }
@@ -821,8 +963,16 @@ impl Val {
 }
 
 enum Definition {
-    Assign { line: usize, value: String },
-    Param { line: usize, receiver: String, method: String, params: Vec<String> },
+    Assign {
+        line: usize,
+        value: String,
+    },
+    Param {
+        line: usize,
+        receiver: String,
+        method: String,
+        params: Vec<String>,
+    },
 }
 
 impl Source {
@@ -859,7 +1009,12 @@ impl Source {
                 } else {
                     Some(receiver)
                 };
-                calls.push(OutputCall { line, receiver, name, message });
+                calls.push(OutputCall {
+                    line,
+                    receiver,
+                    name,
+                    message,
+                });
             }
             i += pattern.len();
         }
@@ -880,7 +1035,9 @@ impl Source {
             if !seen.insert((name.clone(), before)) {
                 continue;
             }
-            let Some(Definition::Assign { line: at, value }) = self.definition(&name, before, false) else { continue };
+            let Some(Definition::Assign { line: at, value }) = self.definition(&name, before, false) else {
+                continue;
+            };
             keys.extend(rule_reads(&value));
             work.extend(identifiers(&value).into_iter().map(|id| (id, at)));
         }
@@ -898,7 +1055,10 @@ impl Source {
                 let boundary = !rest.starts_with(|c: char| c.is_alphanumeric() || c == '_');
                 if boundary && rest_trim.starts_with('=') && !rest_trim[1..].starts_with(['=', '~', '>']) {
                     let column = code.len() - rest_trim.len() + 1;
-                    return Some(Definition::Assign { line: index + 1, value: self.statement(index, column) });
+                    return Some(Definition::Assign {
+                        line: index + 1,
+                        value: self.statement(index, column),
+                    });
                 }
             }
             if params {
@@ -981,7 +1141,12 @@ impl Source {
         if is_identifier(e) {
             return match self.definition(e, line, true)? {
                 Definition::Assign { line: at, value } => self.eval(&value, at, budget),
-                Definition::Param { line: at, receiver, method, params } => {
+                Definition::Param {
+                    line: at,
+                    receiver,
+                    method,
+                    params,
+                } => {
                     let mut items = &params[..];
                     if method == "each_with_index" && params.len() >= 2 {
                         items = &params[..params.len() - 1];
@@ -992,7 +1157,9 @@ impl Source {
                     }
                     let names: Vec<String> = match items {
                         [single] if single.starts_with('(') => split_top_level(single.trim_matches(['(', ')']))
-                            .iter().map(|n| n.trim().to_string()).collect(),
+                            .iter()
+                            .map(|n| n.trim().to_string())
+                            .collect(),
                         _ => items.to_vec(),
                     };
                     let position = names.iter().position(|n| n == e)?;
@@ -1015,9 +1182,17 @@ impl Source {
         }
         *budget -= 1;
         let e = expr.trim();
-        if let Some(words) = e.strip_prefix("%w[").and_then(|r| r.strip_suffix(']'))
-            .or_else(|| e.strip_prefix("%w(").and_then(|r| r.strip_suffix(')'))) {
-            return Some(words.split_whitespace().map(|w| Some(Val::Text(w.to_string()))).collect());
+        if let Some(words) = e
+            .strip_prefix("%w[")
+            .and_then(|r| r.strip_suffix(']'))
+            .or_else(|| e.strip_prefix("%w(").and_then(|r| r.strip_suffix(')')))
+        {
+            return Some(
+                words
+                    .split_whitespace()
+                    .map(|w| Some(Val::Text(w.to_string())))
+                    .collect(),
+            );
         }
         if let Some(items) = e.strip_prefix('[').and_then(|r| r.strip_suffix(']')) {
             if balance(items) == 0 {
@@ -1043,7 +1218,9 @@ impl Source {
             };
             let first = self.eval(from, line, budget)?;
             let last = self.eval(to, line, budget)?;
-            let ([Val::Int(a)], [Val::Int(b)]) = (&first[..], &last[..]) else { return None };
+            let ([Val::Int(a)], [Val::Int(b)]) = (&first[..], &last[..]) else {
+                return None;
+            };
             let end = if inclusive { *b } else { *b - 1 };
             if end - *a > EXPANSION_LIMIT as i64 {
                 return None;
@@ -1072,12 +1249,20 @@ fn block_params(code: &str, name: &str, line: usize) -> Option<Definition> {
         let rest = rest.strip_prefix("do").or_else(|| rest.strip_prefix('{'))?.trim_start();
         let inner = rest.strip_prefix('|')?;
         let close = inner.find('|')?;
-        let params: Vec<String> = split_top_level(&inner[..close]).iter().map(|p| p.trim().to_string()).collect();
+        let params: Vec<String> = split_top_level(&inner[..close])
+            .iter()
+            .map(|p| p.trim().to_string())
+            .collect();
         if !params.iter().any(|p| p == name) {
             return None;
         }
         let receiver = code[..at].trim().to_string();
-        return Some(Definition::Param { line, receiver, method: method.to_string(), params });
+        return Some(Definition::Param {
+            line,
+            receiver,
+            method: method.to_string(),
+            params,
+        });
     }
     None
 }
@@ -1189,7 +1374,9 @@ fn identifiers(code: &str) -> Vec<String> {
             }
             let before = if start > 0 { chars[start - 1] } else { ' ' };
             let word: String = chars[start..i].iter().collect();
-            if !matches!(before, '.' | ':' | '$' | '@') && word.starts_with(|c: char| c.is_ascii_lowercase() || c == '_') {
+            if !matches!(before, '.' | ':' | '$' | '@')
+                && word.starts_with(|c: char| c.is_ascii_lowercase() || c == '_')
+            {
                 out.push(word);
             }
             continue;
@@ -1268,7 +1455,11 @@ fn index_bracket(e: &str) -> Option<usize> {
             '[' => {
                 depth -= 1;
                 if depth == 0 {
-                    return if at > 0 && is_identifier(e[..at].trim()) { Some(at) } else { None };
+                    return if at > 0 && is_identifier(e[..at].trim()) {
+                        Some(at)
+                    } else {
+                        None
+                    };
                 }
             }
             _ => {}
@@ -1333,7 +1524,10 @@ mod tests {
     #[test]
     fn comments_blanked_but_not_interpolations() {
         let code = blank_comments("x = \"M#{n}.b\" # note\n# whole line\ny = 'a#b'\n");
-        assert_eq!(code.lines().collect::<Vec<_>>(), ["x = \"M#{n}.b\"       ", "            ", "y = 'a#b'"]);
+        assert_eq!(
+            code.lines().collect::<Vec<_>>(),
+            ["x = \"M#{n}.b\"       ", "            ", "y = 'a#b'"]
+        );
     }
 
     #[test]
@@ -1375,9 +1569,19 @@ mod tests {
             .collect(),
         };
         let mut budget = FLOW_STEPS;
-        let values: Vec<String> = source.eval("met_no", 8, &mut budget).unwrap().iter().map(Val::text).collect();
+        let values: Vec<String> = source
+            .eval("met_no", 8, &mut budget)
+            .unwrap()
+            .iter()
+            .map(Val::text)
+            .collect();
         assert_eq!(values, ["2", "3", "4", "5"]);
-        let letters: Vec<String> = source.eval("letter", 8, &mut budget).unwrap().iter().map(Val::text).collect();
+        let letters: Vec<String> = source
+            .eval("letter", 8, &mut budget)
+            .unwrap()
+            .iter()
+            .map(Val::text)
+            .collect();
         assert_eq!(letters, ["a", "b"]);
     }
 }

@@ -120,14 +120,13 @@ fn span(values: [f64; 2], what: &str, file: &str) -> Result<Span> {
 impl Template {
     pub fn load(path: &Path) -> Result<Template> {
         let file_name = path.display().to_string();
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| Error(format!("{file_name}: cannot read the template: {e}")))?;
+        let text =
+            std::fs::read_to_string(path).map_err(|e| Error(format!("{file_name}: cannot read the template: {e}")))?;
         Template::parse(&text, &file_name)
     }
 
     pub fn parse(text: &str, file_name: &str) -> Result<Template> {
-        let file: File =
-            toml::from_str(text).map_err(|e| Error(format!("{file_name}: {e}")))?;
+        let file: File = toml::from_str(text).map_err(|e| Error(format!("{file_name}: {e}")))?;
         let strip = |s: &StripFile, name: &str| -> Result<Strip> {
             Ok(Strip {
                 active: span(s.active, &format!("{name}.active"), file_name)?,
@@ -181,8 +180,16 @@ impl Template {
         // pitches from the technology LEF
         let lef_path = self.tech_lef.replace("$PDK_ROOT", &pdk_root.display().to_string());
         let (m1_pitch, m2_pitch) = lef_pitches(Path::new(&lef_path))?;
-        need(self.track == m1_pitch, "the Metal1 pitch of the technology LEF", format!("track {}", self.track));
-        need(self.site == m2_pitch, "the Metal2 pitch of the technology LEF", format!("site width {}", self.site));
+        need(
+            self.track == m1_pitch,
+            "the Metal1 pitch of the technology LEF",
+            format!("track {}", self.track),
+        );
+        need(
+            self.site == m2_pitch,
+            "the Metal2 pitch of the technology LEF",
+            format!("site width {}", self.site),
+        );
 
         // grid
         for (what, v) in self.all_values() {
@@ -222,71 +229,211 @@ impl Template {
 
         // strips: contacts inside the active, stripes clear of the rails
         for (name, strip) in [("n_strip", &self.n), ("p_strip", &self.p)] {
-            need(strip.contacts.0 - strip.active.0 >= cnt_c, "Cnt.c", format!("{name} contacts"));
-            need(strip.active.1 - strip.contacts.1 >= cnt_c, "Cnt.c", format!("{name} contacts"));
+            need(
+                strip.contacts.0 - strip.active.0 >= cnt_c,
+                "Cnt.c",
+                format!("{name} contacts"),
+            );
+            need(
+                strip.active.1 - strip.contacts.1 >= cnt_c,
+                "Cnt.c",
+                format!("{name} contacts"),
+            );
             need(strip.contacts.height() >= cnt_a, "Cnt.a", format!("{name} contacts"));
             for &t in &strip.tracks {
                 let y = self.track_y(t);
-                need(y - landing_half >= strip.contacts.0 - m1_c1 && y + landing_half <= strip.contacts.1 + m1_c1,
-                    "the strip's contact span", format!("{name} track {t}"));
-                need(y - landing_half >= rail_half + m1_b && y + landing_half <= h - rail_half - m1_b,
-                    "M1.b", format!("{name} track {t} against the rails"));
+                need(
+                    y - landing_half >= strip.contacts.0 - m1_c1 && y + landing_half <= strip.contacts.1 + m1_c1,
+                    "the strip's contact span",
+                    format!("{name} track {t}"),
+                );
+                need(
+                    y - landing_half >= rail_half + m1_b && y + landing_half <= h - rail_half - m1_b,
+                    "M1.b",
+                    format!("{name} track {t} against the rails"),
+                );
             }
         }
-        need(self.n.contacts.0 - m1_c1 >= rail_half + m1_b, "M1.b", "n stripes against the VSS rail".into());
-        need(self.p.contacts.1 + m1_c1 <= h - rail_half - m1_b, "M1.b", "p stripes against the VDD rail".into());
+        need(
+            self.n.contacts.0 - m1_c1 >= rail_half + m1_b,
+            "M1.b",
+            "n stripes against the VSS rail".into(),
+        );
+        need(
+            self.p.contacts.1 + m1_c1 <= h - rail_half - m1_b,
+            "M1.b",
+            "p stripes against the VDD rail".into(),
+        );
 
         // sides: diffusion keeps Act.b / 2 from a side edge, so the layers around it reach past
-        need(self.psd_side + act_b / 2 >= psd_c, "pSD.c", "pSD band beyond the side edges".into());
-        need(self.thick_oxide_side + act_b / 2 >= tgo_a, "TGO.a", "ThickGateOx beyond the side edges".into());
-        need(self.site + 2 * self.thick_oxide_side >= r("TGO.f", Kind::Length)?, "TGO.f", "ThickGateOx of a one-site cell".into());
-        need(self.site + 2 * self.nwell_side >= r("NW.a", Kind::Length)?, "NW.a", "NWell of a one-site cell".into());
+        need(
+            self.psd_side + act_b / 2 >= psd_c,
+            "pSD.c",
+            "pSD band beyond the side edges".into(),
+        );
+        need(
+            self.thick_oxide_side + act_b / 2 >= tgo_a,
+            "TGO.a",
+            "ThickGateOx beyond the side edges".into(),
+        );
+        need(
+            self.site + 2 * self.thick_oxide_side >= r("TGO.f", Kind::Length)?,
+            "TGO.f",
+            "ThickGateOx of a one-site cell".into(),
+        );
+        need(
+            self.site + 2 * self.nwell_side >= r("NW.a", Kind::Length)?,
+            "NW.a",
+            "NWell of a one-site cell".into(),
+        );
 
         // thick oxide covers the cell, its top and bottom edges on the boundary
-        need(self.n.active.0 >= tgo_c, "TGO.c", "n gates against the bottom edge".into());
-        need(h - self.p.active.1 >= tgo_c, "TGO.c", "p gates against the top edge".into());
-        need(self.ptap_active.0 >= tgo_a, "TGO.a", "ptap against the bottom edge".into());
-        need(h - self.ntap_active.1 >= tgo_a, "TGO.a", "ntap against the top edge".into());
+        need(
+            self.n.active.0 >= tgo_c,
+            "TGO.c",
+            "n gates against the bottom edge".into(),
+        );
+        need(
+            h - self.p.active.1 >= tgo_c,
+            "TGO.c",
+            "p gates against the top edge".into(),
+        );
+        need(
+            self.ptap_active.0 >= tgo_a,
+            "TGO.a",
+            "ptap against the bottom edge".into(),
+        );
+        need(
+            h - self.ntap_active.1 >= tgo_a,
+            "TGO.a",
+            "ntap against the top edge".into(),
+        );
 
         // gap tracks: clear of the stripes, poly contacts clear of the actives
         for &t in &self.gap_tracks {
             let y = self.track_y(t);
-            need(y - wire_half >= self.n.contacts.1 + m1_c1 + m1_b, "M1.b", format!("gap track {t} against n stripes"));
-            need(y + wire_half <= self.p.contacts.0 - m1_c1 - m1_b, "M1.b", format!("gap track {t} against p stripes"));
-            need(y - cnt_a / 2 - self.n.active.1 >= cnt_e, "Cnt.e", format!("gap track {t} poly contact against the n active"));
-            need(self.p.active.0 - (y + cnt_a / 2) >= cnt_e, "Cnt.e", format!("gap track {t} poly contact against the p active"));
+            need(
+                y - wire_half >= self.n.contacts.1 + m1_c1 + m1_b,
+                "M1.b",
+                format!("gap track {t} against n stripes"),
+            );
+            need(
+                y + wire_half <= self.p.contacts.0 - m1_c1 - m1_b,
+                "M1.b",
+                format!("gap track {t} against p stripes"),
+            );
+            need(
+                y - cnt_a / 2 - self.n.active.1 >= cnt_e,
+                "Cnt.e",
+                format!("gap track {t} poly contact against the n active"),
+            );
+            need(
+                self.p.active.0 - (y + cnt_a / 2) >= cnt_e,
+                "Cnt.e",
+                format!("gap track {t} poly contact against the p active"),
+            );
         }
         // gate end caps between the rails of flipped rows
-        need(2 * (self.n.active.0 - gat_c) >= gat_b, "Gat.b", "n gate end caps across the VSS rail".into());
-        need(2 * (h - self.p.active.1 - gat_c) >= gat_b, "Gat.b", "p gate end caps across the VDD rail".into());
+        need(
+            2 * (self.n.active.0 - gat_c) >= gat_b,
+            "Gat.b",
+            "n gate end caps across the VSS rail".into(),
+        );
+        need(
+            2 * (h - self.p.active.1 - gat_c) >= gat_b,
+            "Gat.b",
+            "p gate end caps across the VDD rail".into(),
+        );
 
         // NWell
-        need(self.nwell.0 - self.n.active.1 >= nw_d1, "NW.d1", "NWell bottom against the n active".into());
-        need(self.p.active.0 - self.nwell.0 >= nw_c1, "NW.c1", "NWell bottom around the p active".into());
-        need(self.nwell.1 - self.p.active.1 >= nw_c1, "NW.c1", "NWell top around the p active".into());
-        need(self.nwell.1 > h, "the shared VDD rail", "NWell top must pass the top edge to merge".into());
-        need(self.nwell_side + act_b / 2 >= nw_c1, "NW.c1", "NWell side extension around p actives at the edge margin".into());
-        need(self.ntap_active.0 - self.nwell.0 >= nw_e1 && self.nwell.1 - self.ntap_active.1 >= nw_e1,
-            "NW.e1", "NWell around the ntap".into());
-        need(self.nwell.0 - self.ptap_active.1 >= nw_f1, "NW.f1", "NWell against the ptap".into());
+        need(
+            self.nwell.0 - self.n.active.1 >= nw_d1,
+            "NW.d1",
+            "NWell bottom against the n active".into(),
+        );
+        need(
+            self.p.active.0 - self.nwell.0 >= nw_c1,
+            "NW.c1",
+            "NWell bottom around the p active".into(),
+        );
+        need(
+            self.nwell.1 - self.p.active.1 >= nw_c1,
+            "NW.c1",
+            "NWell top around the p active".into(),
+        );
+        need(
+            self.nwell.1 > h,
+            "the shared VDD rail",
+            "NWell top must pass the top edge to merge".into(),
+        );
+        need(
+            self.nwell_side + act_b / 2 >= nw_c1,
+            "NW.c1",
+            "NWell side extension around p actives at the edge margin".into(),
+        );
+        need(
+            self.ntap_active.0 - self.nwell.0 >= nw_e1 && self.nwell.1 - self.ntap_active.1 >= nw_e1,
+            "NW.e1",
+            "NWell around the ntap".into(),
+        );
+        need(
+            self.nwell.0 - self.ptap_active.1 >= nw_f1,
+            "NW.f1",
+            "NWell against the ptap".into(),
+        );
 
         // pSD band
-        need(self.psd.0 - self.n.active.1 >= psd_j1, "pSD.j1", "pSD band against the n gates".into());
-        need(self.psd.0 - self.n.active.1 >= psd_d, "pSD.d", "pSD band against the n active".into());
-        need(self.p.active.0 - self.psd.0 >= psd_i1, "pSD.i1", "pSD band around the p gates".into());
-        need(self.psd.1 - self.p.active.1 >= psd_i1, "pSD.i1", "pSD band around the p gates".into());
-        need(self.p.active.0 - self.psd.0 >= psd_c, "pSD.c", "pSD band around the p active".into());
+        need(
+            self.psd.0 - self.n.active.1 >= psd_j1,
+            "pSD.j1",
+            "pSD band against the n gates".into(),
+        );
+        need(
+            self.psd.0 - self.n.active.1 >= psd_d,
+            "pSD.d",
+            "pSD band against the n active".into(),
+        );
+        need(
+            self.p.active.0 - self.psd.0 >= psd_i1,
+            "pSD.i1",
+            "pSD band around the p gates".into(),
+        );
+        need(
+            self.psd.1 - self.p.active.1 >= psd_i1,
+            "pSD.i1",
+            "pSD band around the p gates".into(),
+        );
+        need(
+            self.p.active.0 - self.psd.0 >= psd_c,
+            "pSD.c",
+            "pSD band around the p active".into(),
+        );
         // bands of flipped rows stay apart: where they touched, band ends of the two rows made
         // necks narrower than pSD.a
-        need(2 * (h - self.psd.1) >= psd_b, "pSD.b", "pSD bands of flipped rows".into());
-        need(h - self.ntap_active.1 + (h - self.psd.1).min(0) >= psd_d1, "pSD.d1",
-            "ntap against the pSD band of the flipped row above".into());
+        need(
+            2 * (h - self.psd.1) >= psd_b,
+            "pSD.b",
+            "pSD bands of flipped rows".into(),
+        );
+        need(
+            h - self.ntap_active.1 + (h - self.psd.1).min(0) >= psd_d1,
+            "pSD.d1",
+            "ntap against the pSD band of the flipped row above".into(),
+        );
 
         // ptap pSD against the flipped row below
         let ptap_psd_bottom = self.ptap_active.0 - self.ptap_psd_enclosure;
         need(self.ptap_psd_enclosure >= psd_c, "pSD.c", "pSD around the ptap".into());
-        need(2 * ptap_psd_bottom >= psd_b || ptap_psd_bottom <= 0, "pSD.b", "ptap pSD of flipped rows".into());
-        need(ptap_psd_bottom + self.n.active.0 >= psd_j1, "pSD.j1", "ptap pSD against n gates of the flipped row below".into());
+        need(
+            2 * ptap_psd_bottom >= psd_b || ptap_psd_bottom <= 0,
+            "pSD.b",
+            "ptap pSD of flipped rows".into(),
+        );
+        need(
+            ptap_psd_bottom + self.n.active.0 >= psd_j1,
+            "pSD.j1",
+            "ptap pSD against n gates of the flipped row below".into(),
+        );
 
         if problems.is_empty() {
             Ok(())
@@ -300,7 +447,14 @@ impl Template {
             ("site.width".to_string(), self.site),
             ("site.track".to_string(), self.track),
             ("rails.width".to_string(), self.rail_width),
-            ("rails.width / 2".to_string(), if self.rail_width % 2 == 0 { self.rail_width / 2 } else { 1 }),
+            (
+                "rails.width / 2".to_string(),
+                if self.rail_width % 2 == 0 {
+                    self.rail_width / 2
+                } else {
+                    1
+                },
+            ),
             ("wells.nwell_side".to_string(), self.nwell_side),
             ("wells.thick_oxide_side".to_string(), self.thick_oxide_side),
             ("wells.psd_side".to_string(), self.psd_side),
@@ -335,9 +489,10 @@ fn lef_pitches(path: &Path) -> Result<(i64, i64)> {
         match words.as_slice() {
             ["LAYER", name, ..] if !line.contains(';') => layer = name.to_string(),
             ["PITCH", value, ..] => {
-                let v: f64 = value.trim_end_matches(';').parse().map_err(|_| {
-                    Error(format!("{}: unreadable PITCH of {layer}", path.display()))
-                })?;
+                let v: f64 = value
+                    .trim_end_matches(';')
+                    .parse()
+                    .map_err(|_| Error(format!("{}: unreadable PITCH of {layer}", path.display())))?;
                 let v = (v * 1000.0).round() as i64;
                 if layer == "Metal1" {
                     m1 = Some(v);

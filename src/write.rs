@@ -1,6 +1,7 @@
 use crate::compact::{CellKind, CellLayout, Lay, Rect};
 use crate::error::{Error, Result};
-use crate::netlist::{Model, Netlist};
+use crate::kit::{is_rail, VDD, VSS};
+use crate::netlist::{micrometres, Model, Netlist};
 use crate::rules::Rules;
 use crate::template::Template;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
@@ -8,14 +9,21 @@ use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefPin, LefPoint, LefPort, LefShape, LefSite,
 };
 use std::collections::BTreeMap;
+use std::fmt::Write as _;
 use std::path::Path;
 
 // GDS
 
 fn fixed_dates() -> GdsDateTimes {
     // a fixed stamp keeps two builds byte-identical
-    let stamp = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
-    GdsDateTimes { modified: stamp, accessed: stamp }
+    let stamp = chrono::NaiveDate::from_ymd_opt(2000, 1, 1)
+        .unwrap()
+        .and_hms_opt(0, 0, 0)
+        .unwrap();
+    GdsDateTimes {
+        modified: stamp,
+        accessed: stamp,
+    }
 }
 
 fn boundary(layer: (i16, i16), r: &Rect) -> Result<GdsElement> {
@@ -66,7 +74,11 @@ pub fn gds(cell: &CellLayout, rules: &Rules, path: &Path) -> Result<()> {
     let mut lib = GdsLibrary::new("onrow");
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs.push(GdsStruct { name: cell.name.clone(), dates: fixed_dates(), elems });
+    lib.structs.push(GdsStruct {
+        name: cell.name.clone(),
+        dates: fixed_dates(),
+        elems,
+    });
     lib.save(path).map_err(|e| Error(format!("{}: {e:?}", path.display())))
 }
 
@@ -101,7 +113,10 @@ fn um(v: i64) -> LefDecimal {
 }
 
 fn lef_rect(r: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(um(r.x0), um(r.y0)),
+        LefPoint::new(um(r.x1), um(r.y1)),
+    ))
 }
 
 fn metal_name(lay: Lay) -> Option<&'static str> {
@@ -121,7 +136,11 @@ pub fn site_lef(template: &Template) -> Result<String> {
         symmetry: Some(vec![lef21::LefSymmetry::Y]),
         row_pattern: Default::default(),
     };
-    let lib = LefLibrary { sites: vec![site], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
+    let lib = LefLibrary {
+        sites: vec![site],
+        version: Some(LefDecimal::new(58, 1)),
+        ..Default::default()
+    };
     let text = lib.to_string().map_err(|e| Error(format!("site LEF: {e:?}")))?;
     Ok(lef_grammar(&text, &[&template.site_name]))
 }
@@ -147,11 +166,17 @@ pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<
     let directions = port_directions(netlist);
     // pins in the order of the subckt's ports
     let mut pins: Vec<_> = cell.pins.iter().collect();
-    pins.sort_by_key(|p| netlist.ports.iter().position(|port| *port == p.net).unwrap_or(usize::MAX));
+    pins.sort_by_key(|p| {
+        netlist
+            .ports
+            .iter()
+            .position(|port| *port == p.net)
+            .unwrap_or(usize::MAX)
+    });
     for pin in pins {
         let use_ = match pin.net.as_str() {
-            "VDD" => Some(lef21::LefPinUse::Power),
-            "VSS" => Some(lef21::LefPinUse::Ground),
+            VDD => Some(lef21::LefPinUse::Power),
+            VSS => Some(lef21::LefPinUse::Ground),
             _ => Some(lef21::LefPinUse::Signal),
         };
         let direction = if pin.power {
@@ -193,8 +218,14 @@ pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<
             ..Default::default()
         });
     }
-    let lib = LefLibrary { macros: vec![m], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
-    let text = lib.to_string().map_err(|e| Error(format!("{} LEF: {e:?}", cell.name)))?;
+    let lib = LefLibrary {
+        macros: vec![m],
+        version: Some(LefDecimal::new(58, 1)),
+        ..Default::default()
+    };
+    let text = lib
+        .to_string()
+        .map_err(|e| Error(format!("{} LEF: {e:?}", cell.name)))?;
     Ok(lef_grammar(&text, &[&cell.name]))
 }
 
@@ -215,13 +246,56 @@ fn port_directions(netlist: &Netlist) -> BTreeMap<String, lef21::LefPinDirection
     out
 }
 
+// CDL
+
+/// The cell as CDL for the kit's KLayout LVS deck.
+///
+/// MOS devices are M lines as in the kit's own CDL. Taps are R lines, because the deck reads
+/// ntap1 and ptap1 as devices only from R lines and takes an X line for a call of an empty
+/// subcircuit.
+pub fn cdl(netlist: &Netlist) -> String {
+    let mut out = String::new();
+    let mut head = format!(".SUBCKT {}", netlist.name);
+    for port in &netlist.ports {
+        head.push(' ');
+        head.push_str(port);
+    }
+    let _ = writeln!(out, "{head}");
+    for device in &netlist.devices {
+        let nets = device.nets.join(" ");
+        let model = device.model.name();
+        if device.model.is_mos() {
+            let _ = writeln!(
+                out,
+                "M{} {nets} {model} m={} w={} l={} ng={}",
+                device.instance(),
+                device.m,
+                micrometres(device.w_nm),
+                micrometres(device.l_nm),
+                device.ng
+            );
+        } else {
+            let mut line = format!("R{} {nets} {model}", device.instance());
+            if device.w_nm > 0 {
+                let _ = write!(line, " w={}", micrometres(device.w_nm));
+            }
+            if device.l_nm > 0 {
+                let _ = write!(line, " l={}", micrometres(device.l_nm));
+            }
+            let _ = writeln!(out, "{line}");
+        }
+    }
+    out.push_str(".ENDS\n");
+    out
+}
+
 // VERILOG
 
 /// Output value of a static CMOS net for one input vector, by switch-level evaluation.
 fn evaluate(netlist: &Netlist, inputs: &BTreeMap<String, bool>, output: &str) -> Option<bool> {
     let mut value: BTreeMap<String, bool> = inputs.clone();
-    value.insert("VDD".into(), true);
-    value.insert("VSS".into(), false);
+    value.insert(VDD.into(), true);
+    value.insert(VSS.into(), false);
     // settle internal nets in a bounded number of rounds
     for _ in 0..netlist.devices.len() + 2 {
         let mut changed = false;
@@ -234,8 +308,8 @@ fn evaluate(netlist: &Netlist, inputs: &BTreeMap<String, bool>, output: &str) ->
         nets.sort();
         nets.dedup();
         for net in nets {
-            let up = conducts(netlist, &value, &net, "VDD", Model::HvPmos);
-            let down = conducts(netlist, &value, &net, "VSS", Model::HvNmos);
+            let up = conducts(netlist, &value, &net, VDD, Model::HvPmos);
+            let down = conducts(netlist, &value, &net, VSS, Model::HvNmos);
             match (up, down) {
                 (true, false) => {
                     value.insert(net, true);
@@ -285,12 +359,19 @@ fn conducts(netlist: &Netlist, value: &BTreeMap<String, bool>, net: &str, rail: 
 /// A Verilog model of the cell's function, derived from its transistors.
 pub fn verilog(netlist: &Netlist) -> Result<String> {
     let directions = port_directions(netlist);
-    let signals: Vec<&String> = netlist.ports.iter().filter(|p| *p != "VDD" && *p != "VSS").collect();
-    let inputs: Vec<&String> =
-        signals.iter().copied().filter(|p| matches!(directions[*p], lef21::LefPinDirection::Input)).collect();
+    let signals: Vec<&String> = netlist.ports.iter().filter(|p| !is_rail(p)).collect();
+    let inputs: Vec<&String> = signals
+        .iter()
+        .copied()
+        .filter(|p| matches!(directions[*p], lef21::LefPinDirection::Input))
+        .collect();
     let outputs: Vec<&String> = signals.iter().copied().filter(|p| !inputs.contains(p)).collect();
     let mut text = format!("// {}: generated by onrow from its netlist\n", netlist.name);
-    text += &format!("module {} ({});\n", netlist.name, signals.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", "));
+    text += &format!(
+        "module {} ({});\n",
+        netlist.name,
+        signals.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")
+    );
     for i in &inputs {
         text += &format!("  input {i};\n");
     }
@@ -303,13 +384,22 @@ pub fn verilog(netlist: &Netlist) -> Result<String> {
     for o in &outputs {
         let mut terms = Vec::new();
         for code in 0..(1u32 << inputs.len()) {
-            let vector: BTreeMap<String, bool> =
-                inputs.iter().enumerate().map(|(k, name)| ((*name).clone(), code >> k & 1 == 1)).collect();
+            let vector: BTreeMap<String, bool> = inputs
+                .iter()
+                .enumerate()
+                .map(|(k, name)| ((*name).clone(), code >> k & 1 == 1))
+                .collect();
             match evaluate(netlist, &vector, o) {
                 Some(true) => terms.push(
                     inputs
                         .iter()
-                        .map(|name| if vector[*name] { name.to_string() } else { format!("~{name}") })
+                        .map(|name| {
+                            if vector[*name] {
+                                name.to_string()
+                            } else {
+                                format!("~{name}")
+                            }
+                        })
                         .collect::<Vec<_>>()
                         .join(" & "),
                 ),

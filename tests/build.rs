@@ -29,7 +29,11 @@ fn two_builds_are_byte_identical() {
     for cell in ["hvinv_1", "hvtap", "hvfill_1"] {
         for (folder, ext) in [("gds", "gds"), ("lef", "lef"), ("cdl", "cdl"), ("verilog", "v")] {
             let name = format!("{folder}/{cell}.{ext}");
-            assert_eq!(read(&a.join(&name)), read(&b.join(&name)), "{name} differs between two builds");
+            assert_eq!(
+                read(&a.join(&name)),
+                read(&b.join(&name)),
+                "{name} differs between two builds"
+            );
         }
     }
     assert_eq!(read(&a.join("lef/onrow_hv33.lef")), read(&b.join("lef/onrow_hv33.lef")));
@@ -42,14 +46,25 @@ fn committed_lef_equals_the_build() {
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     for name in ["hvinv_1.lef", "hvtap.lef", "hvfill_1.lef", "onrow_hv33.lef"] {
         let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("lef").join(name);
-        assert_eq!(read(&committed), read(&dir.join("lef").join(name)), "lef/{name} is stale: run make views");
+        assert_eq!(
+            read(&committed),
+            read(&dir.join("lef").join(name)),
+            "lef/{name} is stale: run make views"
+        );
     }
 }
 
 #[test]
 fn wide_tapless_cell_stops_naming_lu_a() {
     let dir = scratch("wide");
-    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", "tests/cases/build", "hvwide"]);
+    let out = onrow(&[
+        "build",
+        "--out",
+        dir.to_str().unwrap(),
+        "--cells",
+        "tests/cases/build",
+        "hvwide",
+    ]);
     let stderr = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success());
     assert!(stderr.contains("LU.a"), "{stderr}");
@@ -59,7 +74,14 @@ fn wide_tapless_cell_stops_naming_lu_a() {
 #[test]
 fn fingers_build() {
     let dir = scratch("fingers");
-    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", "tests/cases/build", "hvinv_2f"]);
+    let out = onrow(&[
+        "build",
+        "--out",
+        dir.to_str().unwrap(),
+        "--cells",
+        "tests/cases/build",
+        "hvinv_2f",
+    ]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     assert!(dir.join("gds/hvinv_2f.gds").exists());
 }
@@ -67,7 +89,14 @@ fn fingers_build() {
 #[test]
 fn missing_netlist_fails() {
     let dir = scratch("missing");
-    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", "tests/cases/build", "hvnothing"]);
+    let out = onrow(&[
+        "build",
+        "--out",
+        dir.to_str().unwrap(),
+        "--cells",
+        "tests/cases/build",
+        "hvnothing",
+    ]);
     assert!(!out.status.success());
     assert!(String::from_utf8_lossy(&out.stderr).contains("hvnothing.sp"));
 }
@@ -97,7 +126,10 @@ fn rules_lists_each_value_with_its_file_and_line() {
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     let text = String::from_utf8_lossy(&out.stdout);
     let m1b = text.lines().find(|l| l.starts_with("M1.b ")).expect("M1.b listed");
-    assert!(m1b.contains("0.18") && m1b.contains(".json:") && m1b.contains("5_16_metal1.drc:"), "{m1b}");
+    assert!(
+        m1b.contains("0.18") && m1b.contains(".json:") && m1b.contains("5_16_metal1.drc:"),
+        "{m1b}"
+    );
     assert!(text.lines().any(|l| l.starts_with("Gat.a") || l.starts_with("NW.c1")));
     assert!(text.contains("tapless width"));
 }
@@ -106,7 +138,14 @@ fn rules_lists_each_value_with_its_file_and_line() {
 #[ignore = "known miss: the greedy pairing and chaining leave nine nets to cross three gap tracks, and AN cannot be routed"]
 fn xor_of_two_stacks_routes() {
     let dir = scratch("xor");
-    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", "tests/cases/build", "hvxor2_probe"]);
+    let out = onrow(&[
+        "build",
+        "--out",
+        dir.to_str().unwrap(),
+        "--cells",
+        "tests/cases/build",
+        "hvxor2_probe",
+    ]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
 }
 
@@ -125,8 +164,14 @@ fn every_signal_pin_holds_a_via_on_a_metal2_track() {
             power = true;
         }
         if let (false, Some(rect)) = (power || pin.is_empty(), line.strip_prefix("RECT ")) {
-            let v: Vec<f64> = rect.trim_end_matches(';').split_whitespace().map(|x| x.parse().unwrap()).collect();
-            let reach = (0..=10).map(|k| k as f64 * site).any(|x| v[0] <= x - half_landing && x + half_landing <= v[2]);
+            let v: Vec<f64> = rect
+                .trim_end_matches(';')
+                .split_whitespace()
+                .map(|x| x.parse().unwrap())
+                .collect();
+            let reach = (0..=10)
+                .map(|k| k as f64 * site)
+                .any(|x| v[0] <= x - half_landing && x + half_landing <= v[2]);
             assert!(reach, "pin {pin} ({rect}) holds no via landing on a Metal2 track");
             pin.clear();
         }

@@ -34,16 +34,27 @@ fn chain_of_three_is_one_piece_in_any_order() {
 #[test]
 fn minimum_area_just_met_and_just_missed() {
     use onrow::compact::{check_min_area, Lay, Shape};
-    let shape = |r: Rect| Shape { lay: Lay::Metal1, rect: r, net: None };
+    let shape = |r: Rect| Shape {
+        lay: Lay::Metal1,
+        rect: r,
+        net: None,
+    };
     // 0.09 um2 is 90,000 nm2
     let at = [shape(rect(0, 0, 300, 160)), shape(rect(300, 0, 400, 300))];
     assert_eq!(union_area(&[at[0].rect, at[1].rect]), 78_000);
-    assert!(check_min_area(&at, Lay::Metal1, 90_000, "c", "M1.d").unwrap_err().0.contains("M1.d"));
+    assert!(check_min_area(&at, Lay::Metal1, 90_000, "c", "M1.d")
+        .unwrap_err()
+        .0
+        .contains("M1.d"));
     let exact = [shape(rect(0, 0, 450, 200))];
     check_min_area(&exact, Lay::Metal1, 90_000, "c", "M1.d").unwrap();
     let short = [shape(rect(0, 0, 445, 200))];
     assert!(check_min_area(&short, Lay::Metal1, 90_000, "c", "M1.d").is_err());
     // another layer's shapes do not count
-    let other = [Shape { lay: Lay::Metal2, rect: rect(0, 0, 10, 10), net: None }];
+    let other = [Shape {
+        lay: Lay::Metal2,
+        rect: rect(0, 0, 10, 10),
+        net: None,
+    }];
     check_min_area(&other, Lay::Metal1, 90_000, "c", "M1.d").unwrap();
 }

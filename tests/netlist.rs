@@ -1,6 +1,6 @@
-use onrow::netlist::{
-    check_models, check_models_env, parse_nm, pdk_root_from, to_cdl, Model, Netlist,
-};
+use onrow::kit::pdk_root_from;
+use onrow::netlist::{check_models, check_models_env, parse_nm, Model, Netlist};
+use onrow::write::cdl as to_cdl;
 use std::ffi::OsString;
 use std::path::Path;
 
@@ -32,22 +32,12 @@ fn parse_error(name: &str) -> String {
 fn assert_fails(name: &str, line: usize, reason: &str) {
     let message = parse_error(name);
     let prefix = format!("{}:{line}: ", case(name));
-    assert!(
-        message.starts_with(&prefix),
-        "{message:?} should start with {prefix:?}"
-    );
-    assert!(
-        message.contains(reason),
-        "{message:?} should contain {reason:?}"
-    );
+    assert!(message.starts_with(&prefix), "{message:?} should start with {prefix:?}");
+    assert!(message.contains(reason), "{message:?} should contain {reason:?}");
 }
 
 fn device<'a>(netlist: &'a Netlist, name: &str) -> &'a onrow::netlist::Device {
-    netlist
-        .devices
-        .iter()
-        .find(|device| device.name == name)
-        .unwrap()
+    netlist.devices.iter().find(|device| device.name == name).unwrap()
 }
 
 // GOOD NETLISTS
@@ -126,76 +116,26 @@ macro_rules! fails {
     };
 }
 
-fails!(
-    element_letter,
-    "element_letter.sp",
-    3,
-    "element R1 is not supported"
-);
-fails!(
-    param_statement,
-    "param_statement.sp",
-    2,
-    ".param is not supported"
-);
+fails!(element_letter, "element_letter.sp", 3, "element R1 is not supported");
+fails!(param_statement, "param_statement.sp", 2, ".param is not supported");
 fails!(include, "include.sp", 1, ".include is not supported");
 fails!(second_subckt, "second_subckt.sp", 4, "a second .subckt");
-fails!(
-    nested_subckt,
-    "nested_subckt.sp",
-    3,
-    "a .subckt inside a .subckt"
-);
-fails!(
-    outside_after,
-    "outside_after.sp",
-    5,
-    "XM2 is outside the .subckt"
-);
-fails!(
-    outside_before,
-    "outside_before.sp",
-    1,
-    "XM2 is outside the .subckt"
-);
-fails!(
-    missing_ends,
-    "missing_ends.sp",
-    2,
-    ".subckt one has no .ends"
-);
+fails!(nested_subckt, "nested_subckt.sp", 3, "a .subckt inside a .subckt");
+fails!(outside_after, "outside_after.sp", 5, "XM2 is outside the .subckt");
+fails!(outside_before, "outside_before.sp", 1, "XM2 is outside the .subckt");
+fails!(missing_ends, "missing_ends.sp", 2, ".subckt one has no .ends");
 fails!(no_subckt, "no_subckt.sp", 1, "no .subckt");
-fails!(
-    ends_name,
-    "ends_name.sp",
-    3,
-    ".ends two does not match .subckt one"
-);
+fails!(ends_name, "ends_name.sp", 3, ".ends two does not match .subckt one");
 fails!(missing_w, "missing_w.sp", 2, "XM1 has no w");
 fails!(missing_l, "missing_l.sp", 2, "XM1 has no l");
 fails!(garbled_w, "garbled_w.sp", 2, "XM1: garbled w=1x");
 fails!(expression_w, "expression_w.sp", 2, "XM1: garbled w={wn}");
 fails!(negative_l, "negative_l.sp", 2, "XM1: garbled l=-0.45u");
-fails!(
-    zero_w,
-    "zero_w.sp",
-    2,
-    "XM1: garbled w=0: it must be positive"
-);
+fails!(zero_w, "zero_w.sp", 2, "XM1: garbled w=0: it must be positive");
 fails!(fraction_nm, "fraction_nm.sp", 2, "not a whole number of nm");
 fails!(garbled_ng, "garbled_ng.sp", 2, "XM1: garbled ng=1.5");
-fails!(
-    zero_m,
-    "zero_m.sp",
-    2,
-    "XM1: garbled m=0: it must be at least 1"
-);
-fails!(
-    empty_value,
-    "empty_value.sp",
-    2,
-    "XM1: parameter w has no value"
-);
+fails!(zero_m, "zero_m.sp", 2, "XM1: garbled m=0: it must be at least 1");
+fails!(empty_value, "empty_value.sp", 2, "XM1: parameter w has no value");
 fails!(
     parameter_twice,
     "parameter_twice.sp",
@@ -239,12 +179,7 @@ fails!(
     2,
     "unknown device model sg13_lv_nmos"
 );
-fails!(
-    tap_on_m_line,
-    "tap_on_m_line.sp",
-    2,
-    "M1: ntap1 must be on an X line"
-);
+fails!(tap_on_m_line, "tap_on_m_line.sp", 2, "M1: ntap1 must be on an X line");
 fails!(
     duplicate_device,
     "duplicate_device.sp",
@@ -258,31 +193,16 @@ fails!(
     "duplicate device name m1 (first on line 2)"
 );
 fails!(bare_x, "bare_x.sp", 2, "element X has no instance name");
-fails!(
-    duplicate_port,
-    "duplicate_port.sp",
-    1,
-    "port A is listed twice"
-);
+fails!(duplicate_port, "duplicate_port.sp", 1, "port A is listed twice");
 fails!(
     subckt_parameter,
     "subckt_parameter.sp",
     1,
     "parameter wn=1u on the .subckt line"
 );
-fails!(
-    subckt_no_name,
-    "subckt_no_name.sp",
-    1,
-    ".subckt has no name"
-);
+fails!(subckt_no_name, "subckt_no_name.sp", 1, ".subckt has no name");
 fails!(port_unused, "port_unused.sp", 1, "port B is on no device");
-fails!(
-    net_case,
-    "net_case.sp",
-    3,
-    "net y differs from Y only in case"
-);
+fails!(net_case, "net_case.sp", 3, "net y differs from Y only in case");
 fails!(ground_net, "ground_net.sp", 2, "net 0 is the global ground");
 fails!(garbled_net, "garbled_net.sp", 2, "net name A(0) contains (");
 fails!(
@@ -331,8 +251,7 @@ fn numbers_convert_exactly() {
         assert_eq!(parse_nm(text), Ok(nm), "{text}");
     }
     for text in [
-        "", "u", "1uu", "1um", "1x", "-1u", "+1u", "1e", "1e-", "1.2.3u", "0.1n", "1e-12", "1e99",
-        "1mil", "{w}",
+        "", "u", "1uu", "1um", "1x", "-1u", "+1u", "1e", "1e-", "1.2.3u", "0.1n", "1e-12", "1e99", "1mil", "{w}",
     ] {
         assert!(parse_nm(text).is_err(), "{text} should fail");
     }
@@ -343,10 +262,7 @@ fn numbers_convert_exactly() {
 #[test]
 fn nets_and_terminals() {
     let netlist = parse("cdl_small.sp");
-    assert_eq!(
-        netlist.nets(),
-        ["A", "B", "Y", "VDD", "VSS", "mid", "well", "sub!"]
-    );
+    assert_eq!(netlist.nets(), ["A", "B", "Y", "VDD", "VSS", "mid", "well", "sub!"]);
     assert_eq!(netlist.internal_nets(), ["mid", "well", "sub!"]);
     assert_eq!(netlist.signal_ports(), ["A", "B", "Y"]);
     assert!(netlist.is_power("VDD") && netlist.is_power("VSS") && !netlist.is_power("A"));
@@ -379,15 +295,9 @@ fn nets_and_terminals() {
 fn power_needs_vdd_and_vss() {
     assert_eq!(parse("inverter.sp").power().unwrap(), ("VDD", "VSS"));
     let message = parse("no_vss.sp").power().unwrap_err().to_string();
-    assert_eq!(
-        message,
-        "tests/cases/netlist/no_vss.sp:1: cell novss has no port VSS"
-    );
+    assert_eq!(message, "tests/cases/netlist/no_vss.sp:1: cell novss has no port VSS");
     let message = parse("no_vdd.sp").power().unwrap_err().to_string();
-    assert_eq!(
-        message,
-        "tests/cases/netlist/no_vdd.sp:1: cell novdd has no port VDD"
-    );
+    assert_eq!(message, "tests/cases/netlist/no_vdd.sp:1: cell novdd has no port VDD");
 }
 
 // GRID
@@ -420,28 +330,19 @@ fn grid_rejects_sizes_off_it() {
     ];
     for (name, expected) in cases {
         let grid = if name == "grid_finger.sp" { 10 } else { GRID };
-        assert_eq!(
-            parse(name).check_grid(grid).unwrap_err().to_string(),
-            expected
-        );
+        assert_eq!(parse(name).check_grid(grid).unwrap_err().to_string(), expected);
     }
 }
 
 #[test]
 fn grid_is_a_parameter() {
     parse("grid_w.sp").check_grid(1).unwrap();
-    let message = parse("inverter.sp")
-        .check_grid(100)
-        .unwrap_err()
-        .to_string();
+    let message = parse("inverter.sp").check_grid(100).unwrap_err().to_string();
     assert_eq!(
         message,
         "tests/cases/netlist/inverter.sp:4: XM1: l = 450 nm is not on the 100 nm grid"
     );
-    let message = parse("grid_finger.sp")
-        .check_grid(GRID)
-        .unwrap_err()
-        .to_string();
+    let message = parse("grid_finger.sp").check_grid(GRID).unwrap_err().to_string();
     assert_eq!(
         message,
         "tests/cases/netlist/grid_finger.sp:3: XM2: w/ng = 1000 nm / 3 is not a whole number of nm"
@@ -481,11 +382,7 @@ fn fold_at_and_past_the_limit() {
     assert_eq!(after, widths);
     assert_eq!(device(&netlist, "XN5").m, 2);
     netlist.check_grid(GRID).unwrap();
-    for device in netlist
-        .devices
-        .iter()
-        .filter(|device| device.model.is_mos())
-    {
+    for device in netlist.devices.iter().filter(|device| device.model.is_mos()) {
         assert!(device.finger_w_nm().unwrap() <= 1000 || device.model == Model::HvPmos);
     }
 
@@ -499,21 +396,12 @@ fn fold_at_and_past_the_limit() {
 fn fold_limits_apply_by_type() {
     let mut wide_p = parse("fold.sp");
     wide_p.fold(1000, 2000, GRID).unwrap();
-    assert_eq!(
-        (device(&wide_p, "XN6").ng, device(&wide_p, "XP1").ng),
-        (2, 1)
-    );
+    assert_eq!((device(&wide_p, "XN6").ng, device(&wide_p, "XP1").ng), (2, 1));
 
     let mut wide_n = parse("fold.sp");
     wide_n.fold(2000, 1000, GRID).unwrap();
-    assert_eq!(
-        (device(&wide_n, "XN6").ng, device(&wide_n, "XP1").ng),
-        (1, 2)
-    );
-    assert_eq!(
-        (device(&wide_n, "XN2").ng, device(&wide_n, "XN5").ng),
-        (1, 2)
-    );
+    assert_eq!((device(&wide_n, "XN6").ng, device(&wide_n, "XP1").ng), (1, 2));
+    assert_eq!((device(&wide_n, "XN2").ng, device(&wide_n, "XN5").ng), (1, 2));
 }
 
 #[test]
@@ -584,9 +472,7 @@ fn kit_without_a_model_fails() {
     let netlist = parse("inverter.sp");
     let root = Path::new("tests/cases/netlist/kit_no_pmos");
     let message = check_models(&netlist, root, KIT).unwrap_err().to_string();
-    assert!(message.starts_with(
-        "tests/cases/netlist/inverter.sp:5: M2: model sg13_hv_pmos is not a .subckt in "
-    ));
+    assert!(message.starts_with("tests/cases/netlist/inverter.sp:5: M2: model sg13_hv_pmos is not a .subckt in "));
     assert!(message.ends_with("sg13g2_moshv_mod.lib"), "{message}");
 
     // an unused model is still checked
@@ -603,9 +489,7 @@ fn kit_with_a_wrong_terminal_count_fails() {
     let netlist = parse("inverter.sp");
     let root = Path::new("tests/cases/netlist/kit_three_terminals");
     let message = check_models(&netlist, root, KIT).unwrap_err().to_string();
-    assert!(message.starts_with(
-        "tests/cases/netlist/inverter.sp:4: XM1: model sg13_hv_nmos has 3 terminals in "
-    ));
+    assert!(message.starts_with("tests/cases/netlist/inverter.sp:4: XM1: model sg13_hv_nmos has 3 terminals in "));
     assert!(
         message.ends_with("sg13g2_moshv_mod.lib:2, onrow expects 4"),
         "{message}"
@@ -618,24 +502,11 @@ fn kit_missing_fails() {
     let message = check_models(&netlist, Path::new("tests/cases/netlist/no_such_kit"), KIT)
         .unwrap_err()
         .to_string();
-    assert!(
-        message.contains("cannot read the kit's models"),
-        "{message}"
-    );
-    assert!(check_models(
-        &netlist,
-        Path::new("tests/cases/netlist/kit_no_pmos"),
-        "no-such-kit"
-    )
-    .is_err());
+    assert!(message.contains("cannot read the kit's models"), "{message}");
+    assert!(check_models(&netlist, Path::new("tests/cases/netlist/kit_no_pmos"), "no-such-kit").is_err());
+    assert_eq!(pdk_root_from(None).unwrap_err().to_string(), "PDK_ROOT is not set");
     assert_eq!(
-        pdk_root_from(None).unwrap_err().to_string(),
-        "PDK_ROOT is not set"
-    );
-    assert_eq!(
-        pdk_root_from(Some(OsString::new()))
-            .unwrap_err()
-            .to_string(),
+        pdk_root_from(Some(OsString::new())).unwrap_err().to_string(),
         "PDK_ROOT is not set"
     );
 }
@@ -643,13 +514,8 @@ fn kit_missing_fails() {
 #[test]
 fn parse_str_names_the_given_file() {
     let text = std::fs::read_to_string(case("garbled_w.sp")).unwrap();
-    let message = Netlist::parse_str(&text, "cells/x.sp")
-        .unwrap_err()
-        .to_string();
-    assert_eq!(
-        message,
-        "cells/x.sp:2: XM1: garbled w=1x: 1x has an unknown suffix x"
-    );
+    let message = Netlist::parse_str(&text, "cells/x.sp").unwrap_err().to_string();
+    assert_eq!(message, "cells/x.sp:2: XM1: garbled w=1x: 1x has an unknown suffix x");
     let text = std::fs::read_to_string(case("inverter.sp")).unwrap();
     assert_eq!(
         Netlist::parse_str(&text, &case("inverter.sp")).unwrap(),

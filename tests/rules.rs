@@ -8,7 +8,9 @@ const KIT: &str = "ihp-sg13g2";
 static ENVIRONMENT: Mutex<()> = Mutex::new(());
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/rules").join(name)
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/rules")
+        .join(name)
 }
 
 fn case_paths(json: &str, default_json: &str, extra: &str) -> Paths {
@@ -58,7 +60,11 @@ fn kit_json_is_the_one_run_drc_picks() {
     let rules = kit();
     let drc = rules.paths().main_deck.parent().unwrap().to_path_buf();
     let pycell = drc.join("../../python/sg13g2_pycell_lib/sg13g2_tech_mod.json");
-    let expected = if pycell.is_file() { pycell } else { drc.join("rule_decks/sg13g2_tech_default.json") };
+    let expected = if pycell.is_file() {
+        pycell
+    } else {
+        drc.join("rule_decks/sg13g2_tech_default.json")
+    };
     assert_eq!(rules.paths().json, expected.canonicalize().unwrap());
     assert_eq!(rules.grid_nm(), 5);
     let (path, line) = rules.grid_source();
@@ -123,7 +129,10 @@ fn kit_zero_enclosure() {
 fn kit_latchup() {
     let rules = kit();
     assert_eq!(rules.nm("LU.a", Kind::Length).unwrap(), 20_000);
-    assert_eq!(file_name(&rules.get("LU.a", Kind::Length).unwrap().deck), "sg13g2_maximal.drc");
+    assert_eq!(
+        file_name(&rules.get("LU.a", Kind::Length).unwrap().deck),
+        "sg13g2_maximal.drc"
+    );
     assert_eq!(rules.nm("LU.b", Kind::Length).unwrap(), 20_000);
 }
 
@@ -169,7 +178,10 @@ fn kit_named_nokit() {
         let _turn = ENVIRONMENT.lock().unwrap_or_else(|e| e.into_inner());
         std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set")
     };
-    fails_naming(Rules::open(Path::new(&root), "nokit").map(|_| ()), &["nokit", "run_drc.py"]);
+    fails_naming(
+        Rules::open(Path::new(&root), "nokit").map(|_| ()),
+        &["nokit", "run_drc.py"],
+    );
 }
 
 // RUNNER'S JSON CHOICE
@@ -290,7 +302,10 @@ fn family_key_missing_takes_the_typed_value() {
 
 #[test]
 fn no_key_and_no_typed_value() {
-    fails_naming(cases().get("M9.c1", Kind::Enclosure), &["M9.c1", "extra.drc", "rules.json", "M9_c1"]);
+    fails_naming(
+        cases().get("M9.c1", Kind::Enclosure),
+        &["M9.c1", "extra.drc", "rules.json", "M9_c1"],
+    );
 }
 
 #[test]
@@ -310,7 +325,10 @@ fn key_only_in_default_json() {
 #[test]
 fn message_without_value() {
     let rules = cases();
-    fails_naming(rules.get("Cnt.g", Kind::Length), &["Cnt.g", "extra.drc", "Cnt_g", "rules.json"]);
+    fails_naming(
+        rules.get("Cnt.g", Kind::Length),
+        &["Cnt.g", "extra.drc", "Cnt_g", "rules.json"],
+    );
 }
 
 #[test]
@@ -333,7 +351,15 @@ fn asked_rules_listed_once_in_order() {
     let names: Vec<String> = rules.asked().iter().map(|r| r.name.clone()).collect();
     assert_eq!(names, ["M1.b", "M2.d"]);
     let line = rules.asked()[1].to_string();
-    for word in ["M2.d", "0.144", "um2", "area", "rules.json:", "extra.drc:", "typed 0.144"] {
+    for word in [
+        "M2.d",
+        "0.144",
+        "um2",
+        "area",
+        "rules.json:",
+        "extra.drc:",
+        "typed 0.144",
+    ] {
         assert!(line.contains(word), "{line:?} lacks {word:?}");
     }
 }
@@ -342,22 +368,34 @@ fn asked_rules_listed_once_in_order() {
 
 #[test]
 fn length_off_grid() {
-    fails_naming(past().get("M1.b", Kind::Length), &["M1.b", "past.json", "0.1825", "off the 0.005 um grid"]);
+    fails_naming(
+        past().get("M1.b", Kind::Length),
+        &["M1.b", "past.json", "0.1825", "off the 0.005 um grid"],
+    );
 }
 
 #[test]
 fn length_off_grid_by_a_thousandth_of_the_grid() {
-    fails_naming(past().get("M1.a", Kind::Length), &["M1.a", "past.json", "off the 0.005 um grid"]);
+    fails_naming(
+        past().get("M1.a", Kind::Length),
+        &["M1.a", "past.json", "off the 0.005 um grid"],
+    );
 }
 
 #[test]
 fn length_zero() {
-    fails_naming(past().get("Act.a", Kind::Length), &["Act.a", "past.json", "not positive"]);
+    fails_naming(
+        past().get("Act.a", Kind::Length),
+        &["Act.a", "past.json", "not positive"],
+    );
 }
 
 #[test]
 fn length_negative() {
-    fails_naming(past().get("Act.b", Kind::Length), &["Act.b", "past.json", "not positive"]);
+    fails_naming(
+        past().get("Act.b", Kind::Length),
+        &["Act.b", "past.json", "not positive"],
+    );
 }
 
 #[test]
@@ -367,22 +405,34 @@ fn enclosure_negative() {
 
 #[test]
 fn area_not_a_multiple_of_grid_squared() {
-    fails_naming(past().get("Act.d", Kind::Area), &["Act.d", "past.json", "not a multiple of the grid squared"]);
+    fails_naming(
+        past().get("Act.d", Kind::Area),
+        &["Act.d", "past.json", "not a multiple of the grid squared"],
+    );
 }
 
 #[test]
 fn area_zero() {
-    fails_naming(past().get("M2.d", Kind::Area), &["M2.d", "past.json", "Mn_d", "not positive"]);
+    fails_naming(
+        past().get("M2.d", Kind::Area),
+        &["M2.d", "past.json", "Mn_d", "not positive"],
+    );
 }
 
 #[test]
 fn count_fractional() {
-    fails_naming(past().get("V1.b1_nr", Kind::Count), &["V1.b1_nr", "past.json", "not a whole number"]);
+    fails_naming(
+        past().get("V1.b1_nr", Kind::Count),
+        &["V1.b1_nr", "past.json", "not a whole number"],
+    );
 }
 
 #[test]
 fn value_not_a_number() {
-    fails_naming(past().get("TGO.a", Kind::Enclosure), &["TGO.a", "past.json", "not a number"]);
+    fails_naming(
+        past().get("TGO.a", Kind::Enclosure),
+        &["TGO.a", "past.json", "not a number"],
+    );
 }
 
 #[test]
@@ -395,34 +445,55 @@ fn nm_of_an_area() {
 #[test]
 fn extra_deck_types_more_than_json() {
     let rules = Rules::from_paths(&case_paths("rules.json", "default.json", "extra_mismatch.drc")).unwrap();
-    fails_naming(rules.get("Gat.a3", Kind::Length), &["Gat.a3", "extra_mismatch.drc", "rules.json", "0.46"]);
-    fails_naming(rules.get("Act.d", Kind::Area), &["Act.d", "extra_mismatch.drc", "rules.json", "0.125"]);
+    fails_naming(
+        rules.get("Gat.a3", Kind::Length),
+        &["Gat.a3", "extra_mismatch.drc", "rules.json", "0.46"],
+    );
+    fails_naming(
+        rules.get("Act.d", Kind::Area),
+        &["Act.d", "extra_mismatch.drc", "rules.json", "0.125"],
+    );
 }
 
 #[test]
 fn extra_deck_types_less_than_json() {
     let rules = Rules::from_paths(&case_paths("rules.json", "default.json", "extra_mismatch.drc")).unwrap();
-    fails_naming(rules.get("Gat.a4", Kind::Length), &["Gat.a4", "extra_mismatch.drc", "rules.json", "0.35"]);
-    fails_naming(rules.get("M2.d", Kind::Area), &["M2.d", "extra_mismatch.drc", "rules.json", "Mn_d", "0.143"]);
+    fails_naming(
+        rules.get("Gat.a4", Kind::Length),
+        &["Gat.a4", "extra_mismatch.drc", "rules.json", "0.35"],
+    );
+    fails_naming(
+        rules.get("M2.d", Kind::Area),
+        &["M2.d", "extra_mismatch.drc", "rules.json", "Mn_d", "0.143"],
+    );
 }
 
 #[test]
 fn default_json_larger() {
     let rules = Rules::from_paths(&case_paths("rules.json", "default_differs.json", "extra.drc")).unwrap();
-    fails_naming(rules.get("M1.b", Kind::Length), &["M1.b", "rules.json", "default_differs.json", "0.19"]);
+    fails_naming(
+        rules.get("M1.b", Kind::Length),
+        &["M1.b", "rules.json", "default_differs.json", "0.19"],
+    );
 }
 
 #[test]
 fn default_json_smaller() {
     let rules = Rules::from_paths(&case_paths("rules.json", "default_differs.json", "extra.drc")).unwrap();
-    fails_naming(rules.get("M1.a", Kind::Length), &["M1.a", "rules.json", "default_differs.json", "0.15"]);
+    fails_naming(
+        rules.get("M1.a", Kind::Length),
+        &["M1.a", "rules.json", "default_differs.json", "0.15"],
+    );
 }
 
 // MISSING AND GARBLED INPUTS
 
 #[test]
 fn rule_absent_from_every_deck() {
-    fails_naming(cases().get("Gat.z9", Kind::Length), &["Gat.z9", "main.drc", "extra.drc"]);
+    fails_naming(
+        cases().get("Gat.z9", Kind::Length),
+        &["Gat.z9", "main.drc", "extra.drc"],
+    );
 }
 
 #[test]
@@ -470,18 +541,27 @@ fn missing_extra_deck() {
 fn missing_table() {
     let mut paths = case_paths("rules.json", "default.json", "extra.drc");
     paths.main_deck = case("main_missing_include.drc");
-    fails_naming(Rules::from_paths(&paths).map(|_| ()), &["main_missing_include.drc", "5_99_absent.drc"]);
+    fails_naming(
+        Rules::from_paths(&paths).map(|_| ()),
+        &["main_missing_include.drc", "5_99_absent.drc"],
+    );
 }
 
 #[test]
 fn deck_without_outputs() {
     let paths = case_paths("rules.json", "default.json", "layers_def.drc");
-    fails_naming(Rules::from_paths(&paths).map(|_| ()), &["layers_def.drc", "no output()"]);
+    fails_naming(
+        Rules::from_paths(&paths).map(|_| ()),
+        &["layers_def.drc", "no output()"],
+    );
 }
 
 #[test]
 fn layer_table_without_layers() {
     let mut paths = case_paths("rules.json", "default.json", "extra.drc");
     paths.layers = case("extra.drc");
-    fails_naming(Rules::from_paths(&paths).map(|_| ()), &["extra.drc", "no layer definitions"]);
+    fails_naming(
+        Rules::from_paths(&paths).map(|_| ()),
+        &["extra.drc", "no layer definitions"],
+    );
 }

@@ -1,4 +1,5 @@
-use onrow::compact::{check_tapless, tapless_limit, DesignRules};
+use onrow::compact::{check_tapless, tapless_limit};
+use onrow::design_rules::DesignRules;
 use onrow::rules::Rules;
 use onrow::template::Template;
 use std::path::{Path, PathBuf};
@@ -73,9 +74,15 @@ fn site_not_the_metal2_pitch() {
 #[test]
 fn garbled_and_missing_templates_fail() {
     let garbled = std::fs::read_to_string(root().join("tests/cases/template/garbled.toml")).unwrap();
-    assert!(Template::parse(&garbled, "garbled.toml").unwrap_err().0.contains("garbled.toml"));
+    assert!(Template::parse(&garbled, "garbled.toml")
+        .unwrap_err()
+        .0
+        .contains("garbled.toml"));
     let missing_key = template_text().replace("height_tracks = 15\n", "");
-    assert!(Template::parse(&missing_key, "case.toml").unwrap_err().0.contains("height_tracks"));
+    assert!(Template::parse(&missing_key, "case.toml")
+        .unwrap_err()
+        .0
+        .contains("height_tracks"));
     assert!(Template::load(&root().join("tests/cases/template/none.toml")).is_err());
 }
 
@@ -98,6 +105,9 @@ fn tapless_limit_and_one_site_past_it() {
     let message = check_tapless("past", limit + site, limit).unwrap_err().0;
     assert!(message.contains("LU.a"), "{message}");
     // the tie farther from its edge sets the limit, whichever well it is in
-    assert_eq!(tapless_limit(&design, 500, 1500, site), tapless_limit(&design, 1500, 500, site));
+    assert_eq!(
+        tapless_limit(&design, 500, 1500, site),
+        tapless_limit(&design, 1500, 500, site)
+    );
     assert!(tapless_limit(&design, 500, 1500, site) < limit);
 }
