@@ -59,7 +59,7 @@ impl Rect {
 pub struct Shape {
     pub lay: Lay,
     pub rect: Rect,
-    pub net: Option<String>,
+    pub net: Option<String>, // metal, contacts and poly by net, gates by their gate net
 }
 
 /// A port's pin: a Metal1 rectangle with its label.
@@ -121,6 +121,7 @@ pub fn check_tapless(cell: &str, width: i64, limit: i64) -> Result<()> {
 struct Rel {
     lay: Class,
     group: String,
+    net: Option<String>, // the net of metal, contacts and poly, and of a gate its gate net
     from: (usize, i64),
     to: (usize, i64),
     y0: i64,
@@ -166,9 +167,14 @@ struct Geometry<'a> {
 
 impl<'a> Geometry<'a> {
     fn add(&mut self, lay: Class, group: &str, from: (usize, i64), to: (usize, i64), y0: i64, y1: i64) {
+        let named = matches!(
+            lay,
+            Class::M1 | Class::M2 | Class::Via1 | Class::DiffCont | Class::PolyCont | Class::Poly
+        );
         self.rels.push(Rel {
             lay,
             group: group.to_string(),
+            net: named.then(|| group.to_string()),
             from,
             to,
             y0,
@@ -242,6 +248,9 @@ pub fn compact(
                             span.0 - r.gat_c,
                             span.1 + r.gat_c,
                         );
+                        if let Some(rel) = g.rels.last_mut() {
+                            rel.net = Some(f.gate.clone());
+                        }
                     }
                     Slot::Sd(net) => {
                         let span = strip_span(t, strip, placement.sd_width(c, strip));
@@ -548,8 +557,11 @@ pub fn compact(
             y1: rel.y1,
         };
         if let Some(lay) = rel.lay.lay() {
-            let net = matches!(rel.lay, Class::M1 | Class::M2 | Class::Via1).then(|| rel.group.clone());
-            shapes.push(Shape { lay, rect, net });
+            shapes.push(Shape {
+                lay,
+                rect,
+                net: rel.net.clone(),
+            });
         }
     }
     let whole = Rect {
