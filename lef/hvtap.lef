@@ -13,6 +13,7 @@ MACRO hvtap
         PORT
             LAYER Metal1 ;
                 RECT 0 6.08 1.44 6.52 ;
+                RECT 0.64 4.99 0.8 6.3 ;
         END
     END VDD
     PIN VSS
@@ -22,13 +23,9 @@ MACRO hvtap
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 1.44 0.22 ;
+                RECT 0.64 0 0.8 1.37 ;
         END
     END VSS
-    OBS
-        LAYER Metal1 ;
-            RECT 0.64 0 0.8 1.37 ;
-            RECT 0.64 4.99 0.8 6.3 ;
-    END
 END hvtap
 END LIBRARY
 

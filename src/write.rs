@@ -1,4 +1,4 @@
-use crate::compact::{CellKind, CellLayout, Lay, Rect};
+use crate::compact::{pieces, union_area, CellKind, CellLayout, Lay, Rect};
 use crate::error::{Error, Result};
 use crate::kit::{is_rail, VDD, VSS};
 use crate::netlist::{micrometres, Model, Netlist};
@@ -84,24 +84,31 @@ pub fn gds(cell: &CellLayout, rules: &Rules, path: &Path) -> Result<()> {
 
 // LEF
 
-/// lef21 0.2 ends the SITE, MACRO and END lines of a site or macro with " ;" and writes a
-/// site's "CLASS CORE;" with no space before the semicolon. The LEF grammar and OpenROAD's
-/// reader refuse both, so this mends them and drops trailing spaces.
+/// lef21 0.2 ends the SITE, MACRO and END lines of a site or macro with " ;", writes a
+/// site's "CLASS CORE;" with no space before the semicolon and leaves two spaces before the
+/// semicolon of a class or an antenna area with no layer. The LEF grammar and OpenROAD's reader
+/// refuse the first two, so this mends them and writes every line with single spaces.
 fn lef_grammar(text: &str, names: &[&str]) -> String {
     let mut out = String::new();
     for line in text.lines() {
-        let mut line = line.trim_end().to_string();
+        let words = line.trim();
+        let indent = if words.is_empty() {
+            ""
+        } else {
+            &line[..line.len() - line.trim_start().len()]
+        };
+        let mut line = words.split_whitespace().collect::<Vec<_>>().join(" ");
         if line.ends_with(';') && !line.ends_with(" ;") {
             line.insert(line.len() - 1, ' ');
         }
         for keyword in ["SITE", "MACRO", "END"] {
             for name in names {
-                let wrong = format!("{keyword} {name} ;");
-                if line.trim_start() == wrong {
-                    line = line.replace(&wrong, &format!("{keyword} {name}"));
+                if line == format!("{keyword} {name} ;") {
+                    line = format!("{keyword} {name}");
                 }
             }
         }
+        out += indent;
         out += &line;
         out.push('\n');
     }
@@ -164,6 +171,15 @@ pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<
     m.symmetry = Some(vec![lef21::LefSymmetry::X, lef21::LefSymmetry::Y]);
     m.site = Some(template.site_name.clone());
     let directions = port_directions(netlist);
+    if let Some(port) = netlist
+        .ports
+        .iter()
+        .find(|port| !cell.pins.iter().any(|p| p.net == **port))
+    {
+        return Err(Error(format!("{}: port {port} has no pin in the layout", cell.name)));
+    }
+    let antenna = antenna_areas(cell)?;
+
     // pins in the order of the subckt's ports
     let mut pins: Vec<_> = cell.pins.iter().collect();
     pins.sort_by_key(|p| {
@@ -184,40 +200,55 @@ pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<
         } else {
             directions.get(&pin.net).cloned()
         };
+        let mut antenna_attrs = Vec::new();
+        if let (false, Some(area)) = (pin.power, antenna.get(&pin.net)) {
+            if area.gate > 0 {
+                antenna_attrs.push(antenna_attr("ANTENNAGATEAREA", area.gate)?);
+            }
+            if area.diffusion > 0 {
+                antenna_attrs.push(antenna_attr("ANTENNADIFFAREA", area.diffusion)?);
+            }
+        }
+        // every metal shape of the pin's net
+        let mut layers: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+        layers.entry("Metal1").or_default().push(pin.rect);
+        for s in cell
+            .shapes
+            .iter()
+            .filter(|s| s.net.as_deref() == Some(pin.net.as_str()))
+        {
+            if let Some(layer) = metal_name(s.lay) {
+                layers.entry(layer).or_default().push(s.rect);
+            }
+        }
         m.pins.push(LefPin {
             name: pin.net.clone(),
             ports: vec![LefPort {
                 class: None,
-                layers: vec![LefLayerGeometries {
-                    layer_name: "Metal1".into(),
-                    geometries: vec![lef_rect(&pin.rect)],
-                    ..Default::default()
-                }],
+                layers: layer_geometries(layers),
             }],
             direction,
             use_,
             shape: pin.power.then_some(lef21::LefPinShape::Abutment),
+            antenna_attrs,
             ..Default::default()
         });
     }
-    // every other metal shape is an obstruction
+
+    // metal of the nets that have no pin
     let mut obs: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
     for s in &cell.shapes {
         let Some(layer) = metal_name(s.lay) else { continue };
-        let is_pin = cell.pins.iter().any(|p| s.lay == Lay::Metal1 && p.rect == s.rect);
-        if !is_pin {
+        let pinned = s
+            .net
+            .as_deref()
+            .is_some_and(|net| cell.pins.iter().any(|p| p.net == net));
+        if !pinned {
             obs.entry(layer).or_default().push(s.rect);
         }
     }
-    for (layer, mut rects) in obs {
-        rects.sort();
-        rects.dedup();
-        m.obs.push(LefLayerGeometries {
-            layer_name: layer.into(),
-            geometries: rects.iter().map(lef_rect).collect(),
-            ..Default::default()
-        });
-    }
+    m.obs = layer_geometries(obs);
+
     let lib = LefLibrary {
         macros: vec![m],
         version: Some(LefDecimal::new(58, 1)),
@@ -227,6 +258,141 @@ pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<
         .to_string()
         .map_err(|e| Error(format!("{} LEF: {e:?}", cell.name)))?;
     Ok(lef_grammar(&text, &[&cell.name]))
+}
+
+fn layer_geometries(layers: BTreeMap<&str, Vec<Rect>>) -> Vec<LefLayerGeometries> {
+    let mut out = Vec::new();
+    for (layer, mut rects) in layers {
+        rects.sort();
+        rects.dedup();
+        out.push(LefLayerGeometries {
+            layer_name: layer.into(),
+            geometries: rects.iter().map(lef_rect).collect(),
+            ..Default::default()
+        });
+    }
+    out
+}
+
+/// An area in nm2 as square micrometres, exactly.
+pub fn area_um2(area_nm2: i64) -> String {
+    LefDecimal::new(area_nm2, 6).normalize().to_string()
+}
+
+/// lef21 0.2 keeps the fields of an antenna attribute private, so it is built from its serde form.
+fn antenna_attr(key: &str, area_nm2: i64) -> Result<lef21::LefPinAntennaAttr> {
+    let value = area_um2(area_nm2);
+    serde_json::from_value(serde_json::json!({ "key": key, "val": value, "layer": null }))
+        .map_err(|e| Error(format!("{key} {value}: {e}")))
+}
+
+/// Antenna areas of a net, in nm2.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct Antenna {
+    pub gate: i64,
+    pub diffusion: i64,
+}
+
+/// Antenna areas of every net from the drawn shapes. The gate area is GatPoly over Activ of
+/// the gates of the net. The diffusion area is the Activ outside GatPoly of every piece that
+/// holds a contact of the net.
+pub fn antenna_areas(cell: &CellLayout) -> Result<BTreeMap<String, Antenna>> {
+    let at = |r: &Rect| format!("({:.3}, {:.3})", r.x0 as f64 / 1000.0, r.y0 as f64 / 1000.0);
+    let of = |lay: Lay| cell.shapes.iter().filter(move |s| s.lay == lay);
+    let activ: Vec<Rect> = of(Lay::Activ).map(|s| s.rect).collect();
+    let poly: Vec<Rect> = of(Lay::GatPoly).map(|s| s.rect).collect();
+    let mut out: BTreeMap<String, Antenna> = BTreeMap::new();
+
+    // gates
+    let mut gates: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for s in of(Lay::GatPoly) {
+        for a in &activ {
+            let Some(gate) = overlap(&s.rect, a) else { continue };
+            let net = s
+                .net
+                .as_deref()
+                .ok_or_else(|| Error(format!("{}: the gate at {} carries no net", cell.name, at(&gate))))?;
+            gates.entry(net).or_default().push(gate);
+        }
+    }
+    for (net, rects) in gates {
+        out.entry(net.to_string()).or_default().gate = union_area(&rects);
+    }
+
+    // source and drain pieces
+    for piece in diffusion_pieces(&activ, &poly) {
+        let mut nets: Vec<&str> = Vec::new();
+        for s in of(Lay::Cont) {
+            if !piece.iter().any(|r| overlap(&s.rect, r).is_some()) {
+                continue;
+            }
+            let net = s
+                .net
+                .as_deref()
+                .ok_or_else(|| Error(format!("{}: the contact at {} carries no net", cell.name, at(&s.rect))))?;
+            if !nets.contains(&net) {
+                nets.push(net);
+            }
+        }
+        match nets[..] {
+            [] => {}
+            [net] => out.entry(net.to_string()).or_default().diffusion += union_area(&piece),
+            _ => {
+                return Err(Error(format!(
+                    "{}: the diffusion at {} holds contacts of nets {}",
+                    cell.name,
+                    at(&piece[0]),
+                    nets.join(" and ")
+                )))
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The common part of two rectangles, if it has an area.
+fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
+    let r = Rect {
+        x0: a.x0.max(b.x0),
+        y0: a.y0.max(b.y0),
+        x1: a.x1.min(b.x1),
+        y1: a.y1.min(b.y1),
+    };
+    (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
+}
+
+/// Activ outside GatPoly in connected pieces, each a list of rectangles along a grid of the
+/// shapes' own edges.
+fn diffusion_pieces(activ: &[Rect], poly: &[Rect]) -> Vec<Vec<Rect>> {
+    let edges = |f: fn(&Rect) -> [i64; 2]| {
+        let mut v: Vec<i64> = activ.iter().chain(poly).flat_map(f).collect();
+        v.sort();
+        v.dedup();
+        v
+    };
+    let xs = edges(|r| [r.x0, r.x1]);
+    let ys = edges(|r| [r.y0, r.y1]);
+    let mut runs = Vec::new();
+    for y in ys.windows(2) {
+        let mut run: Option<Rect> = None;
+        for x in xs.windows(2) {
+            let cell = Rect {
+                x0: x[0],
+                y0: y[0],
+                x1: x[1],
+                y1: y[1],
+            };
+            let inside = |r: &Rect| r.x0 <= cell.x0 && cell.x1 <= r.x1 && r.y0 <= cell.y0 && cell.y1 <= r.y1;
+            let open = activ.iter().any(inside) && !poly.iter().any(inside);
+            match (open, run.as_mut()) {
+                (true, Some(r)) => r.x1 = cell.x1,
+                (true, None) => run = Some(cell),
+                (false, _) => runs.extend(run.take()),
+            }
+        }
+        runs.extend(run);
+    }
+    pieces(&runs)
 }
 
 fn port_directions(netlist: &Netlist) -> BTreeMap<String, lef21::LefPinDirection> {

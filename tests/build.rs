@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -151,29 +152,52 @@ fn xor_of_two_stacks_routes() {
 
 #[test]
 fn every_signal_pin_holds_a_via_on_a_metal2_track() {
-    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("lef/hvinv_1.lef")).unwrap();
-    let (site, half_landing) = (0.48, 0.145);
-    let mut pin = String::new();
-    let mut power = false;
-    for line in text.lines().map(str::trim) {
-        if let Some(name) = line.strip_prefix("PIN ") {
-            pin = name.to_string();
-            power = false;
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("lef/hvinv_1.lef");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let (site, half_landing) = (480, 145);
+
+    // Metal1 rectangles of each pin, in nm
+    let mut rects: BTreeMap<String, Vec<[i64; 4]>> = BTreeMap::new();
+    let mut power = Vec::new();
+    let (mut pin, mut layer) = (None::<String>, String::new());
+    for (i, line) in text.lines().enumerate() {
+        let nm = |x: &str| -> i64 {
+            let v: f64 = x
+                .parse()
+                .unwrap_or_else(|_| panic!("{}:{}: {x} is not a number", path.display(), i + 1));
+            (v * 1000.0).round() as i64
+        };
+        match line.split_whitespace().collect::<Vec<_>>().as_slice() {
+            ["PIN", name] => pin = Some(name.to_string()),
+            ["END", name] if pin.as_deref() == Some(*name) => pin = None,
+            ["USE", "POWER" | "GROUND", ";"] => power.extend(pin.clone()),
+            ["LAYER", name, ";"] => layer = name.to_string(),
+            ["RECT", x0, y0, x1, y1, ";"] => {
+                if let (Some(name), "Metal1") = (&pin, layer.as_str()) {
+                    rects
+                        .entry(name.clone())
+                        .or_default()
+                        .push([nm(x0), nm(y0), nm(x1), nm(y1)]);
+                }
+            }
+            ["RECT", ..] => panic!("{}:{}: garbled RECT", path.display(), i + 1),
+            _ => {}
         }
-        if line.starts_with("USE POWER") || line.starts_with("USE GROUND") {
-            power = true;
-        }
-        if let (false, Some(rect)) = (power || pin.is_empty(), line.strip_prefix("RECT ")) {
-            let v: Vec<f64> = rect
-                .trim_end_matches(';')
-                .split_whitespace()
-                .map(|x| x.parse().unwrap())
-                .collect();
-            let reach = (0..=10)
-                .map(|k| k as f64 * site)
-                .any(|x| v[0] <= x - half_landing && x + half_landing <= v[2]);
-            assert!(reach, "pin {pin} ({rect}) holds no via landing on a Metal2 track");
-            pin.clear();
-        }
+    }
+    for name in &power {
+        rects.remove(name);
+    }
+
+    assert_eq!(rects.keys().collect::<Vec<_>>(), ["A", "Y"]);
+    for (name, pin_rects) in &rects {
+        let reach = pin_rects.iter().any(|v| {
+            (0..=10)
+                .map(|k| k * site)
+                .any(|x| v[0] <= x - half_landing && x + half_landing <= v[2])
+        });
+        assert!(
+            reach,
+            "pin {name} holds no via landing on a Metal2 track: {pin_rects:?}"
+        );
     }
 }
