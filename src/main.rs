@@ -1,10 +1,12 @@
 use onrow::compact::{self, CellKind};
 use onrow::design_rules::DesignRules;
 use onrow::error::{Error, Result};
+use onrow::kit::DeviceLimits;
 use onrow::netlist::Netlist;
 use onrow::rules::Rules;
 use onrow::template::Template;
 use onrow::{place, route, write};
+use std::io::Write;
 use std::path::{Path, PathBuf};
 
 const USAGE: &str =
@@ -53,6 +55,7 @@ struct Context {
     template: Template,
     rules: Rules,
     design: DesignRules,
+    limits: DeviceLimits,
     pdk_root: PathBuf,
 }
 
@@ -62,11 +65,13 @@ fn context(template_path: &Path, netlists: &Path) -> Result<Context> {
     let rules = Rules::open(&pdk_root, &template.kit)?;
     template.check(&rules, &pdk_root)?;
     let design = DesignRules::load(&rules)?;
+    let limits = DeviceLimits::load(&rules, &pdk_root, &template.kit)?;
     Ok(Context {
         netlists: netlists.to_path_buf(),
         template,
         rules,
         design,
+        limits,
         pdk_root,
     })
 }
@@ -83,12 +88,15 @@ fn synthesise(ctx: &Context, path: &Path) -> Result<(Netlist, compact::CellLayou
     }
     onrow::netlist::check_models(&netlist, &ctx.pdk_root, &ctx.template.kit)?;
     netlist.check_grid(ctx.design.grid)?;
+    netlist.check_limits(&ctx.limits)?;
+    netlist.check_ties(&ctx.design, &ctx.template)?;
     let original = netlist.clone();
     netlist.fold(
         ctx.template.n.active.height(),
         ctx.template.p.active.height(),
         ctx.design.grid,
     )?;
+    netlist.check_folded(&ctx.limits)?;
     let placement = place::place(&netlist)?;
     let routing = route::route(&placement, &ctx.template, &ctx.design, &netlist.ports)?;
     let layout = compact::compact(&placement, &routing, &ctx.template, &ctx.design, &netlist.ports)?;
@@ -143,16 +151,25 @@ fn build(options: &Options) -> Result<()> {
             &write::lef(&layout, &netlist, &ctx.template)?,
         )?;
         write_file(&out.join("cdl").join(format!("{cell}.cdl")), &write::cdl(&netlist))?;
-        write_file(
-            &out.join("verilog").join(format!("{cell}.v")),
-            &write::verilog(&netlist)?,
-        )?;
-        println!(
+        let verilog = out.join("verilog").join(format!("{cell}.v"));
+        match write::verilog(&netlist) {
+            Ok(text) => write_file(&verilog, &text)?,
+            Err(reason) => {
+                // a model from an earlier build would stand for a cell it no longer describes
+                match std::fs::remove_file(&verilog) {
+                    Ok(()) => {}
+                    Err(e) if e.kind() == std::io::ErrorKind::NotFound => {}
+                    Err(e) => return Err(Error(format!("{}: {e}", verilog.display()))),
+                }
+                note(&format!("{reason}, so no Verilog model is written"));
+            }
+        }
+        say(&format!(
             "{cell}: {:.3} x {:.3} um, {} sites",
             layout.width as f64 / 1000.0,
             layout.height as f64 / 1000.0,
             layout.width / ctx.template.site
-        );
+        ));
     }
     Ok(())
 }
@@ -160,10 +177,44 @@ fn build(options: &Options) -> Result<()> {
 fn rules_command(options: &Options) -> Result<()> {
     let ctx = context(&options.template, &options.netlists)?;
     for rule in ctx.rules.asked() {
-        println!("{rule}");
+        say(&rule.to_string());
     }
-    println!("tapless width {:.3} um", tapless_limit(&ctx)? as f64 / 1000.0);
+    for (model, limits) in [("sg13_hv_nmos", &ctx.limits.nmos), ("sg13_hv_pmos", &ctx.limits.pmos)] {
+        for (what, limit, unit) in [
+            ("l at least", &limits.min_l, " um"),
+            ("l at most", &limits.max_l, " um"),
+            ("w/ng at least", &limits.min_w, " um"),
+            ("w/ng at most", &limits.max_w, " um"),
+            ("ng at most", &limits.max_ng, ""),
+        ] {
+            let value = if unit.is_empty() {
+                limit.value.to_string()
+            } else {
+                format!("{}", limit.value as f64 / 1000.0)
+            };
+            say(&format!("{model} {what} {value}{unit}  {}", limit.source));
+        }
+    }
+    say(&format!("tapless width {:.3} um", tapless_limit(&ctx)? as f64 / 1000.0));
     Ok(())
+}
+
+/// Writes a line to standard output. A closed pipe (`onrow rules | head`) ends the program
+/// quietly with the status a shell gives a program stopped by SIGPIPE.
+fn say(line: &str) {
+    let mut out = std::io::stdout().lock();
+    if let Err(e) = writeln!(out, "{line}").and_then(|()| out.flush()) {
+        if e.kind() == std::io::ErrorKind::BrokenPipe {
+            std::process::exit(141);
+        }
+        let _ = writeln!(std::io::stderr(), "onrow: standard output: {e}");
+        std::process::exit(1);
+    }
+}
+
+/// A one-line note on standard error. A closed standard error is ignored.
+fn note(line: &str) {
+    let _ = writeln!(std::io::stderr(), "onrow: note: {line}");
 }
 
 fn main() {
@@ -174,7 +225,7 @@ fn main() {
         _ => Err(Error(USAGE.into())),
     };
     if let Err(e) = result {
-        eprintln!("onrow: {e}");
+        let _ = writeln!(std::io::stderr(), "onrow: {e}");
         std::process::exit(1);
     }
 }

@@ -1,5 +1,7 @@
+use crate::design_rules::DesignRules;
 use crate::error::{Error, Result};
-use crate::kit::{VDD, VSS};
+use crate::kit::{rail, DeviceLimits, VDD, VSS};
+use crate::template::Template;
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
 
@@ -59,13 +61,46 @@ impl Model {
     }
 }
 
+/// A port's direction as a `*.PININFO` line gives it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,  // I
+    Output, // O
+    Inout,  // B
+    Power,  // P, the VDD rail only
+    Ground, // G, the VSS rail only
+}
+
+impl Direction {
+    pub fn letter(self) -> char {
+        match self {
+            Direction::Input => 'I',
+            Direction::Output => 'O',
+            Direction::Inout => 'B',
+            Direction::Power => 'P',
+            Direction::Ground => 'G',
+        }
+    }
+
+    fn from_letter(text: &str) -> Option<Direction> {
+        match text {
+            "I" => Some(Direction::Input),
+            "O" => Some(Direction::Output),
+            "B" => Some(Direction::Inout),
+            "P" => Some(Direction::Power),
+            "G" => Some(Direction::Ground),
+            _ => None,
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Device {
     pub name: String,
     pub model: Model,
     pub nets: Vec<String>, // d g s b for a MOS device, tie and well for a tap
-    pub w_nm: i64,         // total width over all fingers; a tap's w, 0 when its line gives none
-    pub l_nm: i64,         // a tap's l, 0 when its line gives none
+    pub w_nm: i64,         // total width over all fingers; a tap's w
+    pub l_nm: i64,
     pub ng: u32,
     pub m: u32,
     pub line: usize,
@@ -108,9 +143,11 @@ pub struct Terminal<'a> {
 pub struct Netlist {
     pub name: String,
     pub ports: Vec<String>,
+    pub directions: Vec<Direction>, // one for each port, from the *.PININFO line
     pub devices: Vec<Device>,
-    pub file: String, // as given to the reader, for messages
-    pub line: usize,  // the .subckt line
+    pub file: String,        // as given to the reader, for messages
+    pub line: usize,         // the .subckt line
+    pub pininfo_line: usize, // the *.PININFO line
 }
 
 impl Netlist {
@@ -153,6 +190,11 @@ impl Netlist {
             }
         }
         Ok((VDD, VSS))
+    }
+
+    pub fn direction(&self, port: &str) -> Option<Direction> {
+        let index = self.ports.iter().position(|name| name == port)?;
+        self.directions.get(index).copied()
     }
 
     pub fn is_power(&self, net: &str) -> bool {
@@ -215,10 +257,128 @@ impl Netlist {
         Ok(())
     }
 
-    /// Splits every MOS device whose finger is wider than its strip into more, equal fingers.
+    /// Checks every MOS device as written against the kit's limits: its length, its total and
+    /// finger width, and its finger count.
+    pub fn check_limits(&self, limits: &DeviceLimits) -> Result<()> {
+        for device in &self.devices {
+            let Some(limit) = limits.of(device.model) else { continue };
+            let at = format!("{}:{}: {}", self.file, device.line, device.name);
+            let model = device.model.name();
+            let (w, l, ng) = (device.w_nm, device.l_nm, i64::from(device.ng));
+            if l < limit.min_l.value {
+                crate::fail!(
+                    "{at}: l = {} is below the minimum length {} of {model} ({})",
+                    micrometres(l),
+                    micrometres(limit.min_l.value),
+                    limit.min_l.source
+                );
+            }
+            if l > limit.max_l.value {
+                crate::fail!(
+                    "{at}: l = {} is above the maximum length {} of {model} ({})",
+                    micrometres(l),
+                    micrometres(limit.max_l.value),
+                    limit.max_l.source
+                );
+            }
+            if w < limit.min_w.value {
+                crate::fail!(
+                    "{at}: w = {} is below the minimum width {} of {model} ({})",
+                    micrometres(w),
+                    micrometres(limit.min_w.value),
+                    limit.min_w.source
+                );
+            }
+            if ng > limit.max_ng.value {
+                crate::fail!(
+                    "{at}: ng = {ng} is above the limit of {} fingers of {model} ({})",
+                    limit.max_ng.value,
+                    limit.max_ng.source
+                );
+            }
+            if w < limit.min_w.value * ng {
+                crate::fail!(
+                    "{at}: w/ng = {} / {ng} is below the minimum finger width {} of {model} ({})",
+                    micrometres(w),
+                    micrometres(limit.min_w.value),
+                    limit.min_w.source
+                );
+            }
+        }
+        Ok(())
+    }
+
+    /// Checks the fingers of every folded MOS device against the kit's limits.
+    pub fn check_folded(&self, limits: &DeviceLimits) -> Result<()> {
+        for device in &self.devices {
+            let Some(limit) = limits.of(device.model) else { continue };
+            let at = format!("{}:{}: {}", self.file, device.line, device.name);
+            let model = device.model.name();
+            let (w, ng) = (device.w_nm, i64::from(device.ng));
+            if ng > limit.max_ng.value {
+                crate::fail!(
+                    "{at}: w = {} folds into {ng} fingers to fit the strip, above the limit of {} fingers of {model} ({})",
+                    micrometres(w),
+                    limit.max_ng.value,
+                    limit.max_ng.source
+                );
+            }
+            if w > limit.max_w.value.saturating_mul(ng) {
+                crate::fail!(
+                    "{at}: w/ng = {} / {ng} after folding is above the maximum finger width {} of {model} ({})",
+                    micrometres(w),
+                    micrometres(limit.max_w.value),
+                    limit.max_w.source
+                );
+            }
+            if w < limit.min_w.value.saturating_mul(ng) {
+                crate::fail!(
+                    "{at}: w/ng = {} / {ng} after folding is below the minimum finger width {} of {model} ({})",
+                    micrometres(w),
+                    micrometres(limit.min_w.value),
+                    limit.min_w.source
+                );
+            }
+        }
+        Ok(())
+    }
+
+    /// Checks every tie's size: each side holds a contact and its enclosure (Cnt.a + 2 Cnt.c),
+    /// and l fits the template's tie zone.
+    pub fn check_ties(&self, rules: &DesignRules, template: &Template) -> Result<()> {
+        let least = rules.cnt_a + 2 * rules.cnt_c;
+        for device in self.devices.iter().filter(|device| !device.model.is_mos()) {
+            let at = format!("{}:{}: {}", self.file, device.line, device.name);
+            for (what, size) in [("w", device.w_nm), ("l", device.l_nm)] {
+                if size < least {
+                    crate::fail!(
+                        "{at}: {what} = {} is below {}, a contact and its enclosure (Cnt.a + 2 Cnt.c)",
+                        micrometres(size),
+                        micrometres(least)
+                    );
+                }
+            }
+            let (zone, key) = if device.model == Model::Ntap {
+                (template.ntap_active, "taps.ntap_active")
+            } else {
+                (template.ptap_active, "taps.ptap_active")
+            };
+            if device.l_nm > zone.height() {
+                crate::fail!(
+                    "{at}: l = {} is above {}, the height of the template's tie zone ({key})",
+                    micrometres(device.l_nm),
+                    micrometres(zone.height())
+                );
+            }
+        }
+        Ok(())
+    }
+
+    /// Splits every MOS device whose finger is wider than its strip into the fewest equal
+    /// fingers that fit the strip, keeping the total width.
     ///
-    /// The total width is kept and the new finger is the widest multiple of the grid that
-    /// fits the strip and divides the width, so the finger count is the least possible.
+    /// A width that does not split into that many fingers on the grid fails, naming the
+    /// nearest widths that do.
     pub fn fold(&mut self, max_finger_w_n_nm: i64, max_finger_w_p_nm: i64, grid_nm: i64) -> Result<()> {
         if grid_nm <= 0 {
             crate::fail!("{}: grid of {grid_nm} nm is not positive", self.file);
@@ -237,16 +397,34 @@ impl Netlist {
             if w % grid_nm != 0 {
                 crate::fail!("{at}: cannot fold w = {w} nm, which is not on the {grid_nm} nm grid");
             }
-
-            // widest grid multiple that divides w and fits
-            let steps = w / grid_nm;
-            let most = (max_finger / grid_nm).min(steps);
-            let Some(finger_steps) = (1..=most).rev().find(|j| steps % j == 0) else {
+            if max_finger < grid_nm {
                 crate::fail!(
                     "{at}: cannot fold w = {w} nm into fingers of at most {max_finger} nm on the {grid_nm} nm grid"
                 );
-            };
-            device.ng = u32::try_from(steps / finger_steps)
+            }
+
+            // fewest fingers that fit the strip
+            let count = w / max_finger + i64::from(w % max_finger != 0);
+            let step = count
+                .checked_mul(grid_nm)
+                .ok_or_else(|| Error(format!("{at}: folding w = {w} nm needs too many fingers")))?;
+            if w % step != 0 {
+                let below = w / step * step;
+                let above = below + step;
+                let nearest: Vec<String> = [below, above]
+                    .into_iter()
+                    .filter(|&width| width > 0 && width <= max_finger.saturating_mul(count))
+                    .map(micrometres)
+                    .collect();
+                crate::fail!(
+                    "{at}: w = {} does not split into {count} equal fingers on the {grid_nm} nm grid, the fewest \
+                     that fit the {} strip (nearest widths that split: {})",
+                    micrometres(w),
+                    micrometres(max_finger),
+                    nearest.join(" and ")
+                );
+            }
+            device.ng = u32::try_from(count)
                 .map_err(|_| Error(format!("{at}: folding w = {w} nm needs too many fingers")))?;
         }
         Ok(())
@@ -447,8 +625,10 @@ struct Reader<'a> {
     name: String,
     ports: Vec<String>,
     line: usize,
+    ends_line: usize,
     devices: Vec<Device>,
     instances: HashMap<String, usize>, // lower-case instance name, line
+    pininfo: Vec<Statement>,
 }
 
 impl<'a> Reader<'a> {
@@ -458,8 +638,10 @@ impl<'a> Reader<'a> {
             name: String::new(),
             ports: Vec::new(),
             line: 0,
+            ends_line: 0,
             devices: Vec::new(),
             instances: HashMap::new(),
+            pininfo: Vec::new(),
         }
     }
 
@@ -485,6 +667,7 @@ impl<'a> Reader<'a> {
                     (".subckt", State::After) => return self.error(line, "a second .subckt (one per file)"),
                     (".ends", State::Inside) => {
                         self.ends(&statement)?;
+                        self.ends_line = line;
                         state = State::After;
                     }
                     (".ends", _) => return self.error(line, ".ends with no open .subckt"),
@@ -503,12 +686,26 @@ impl<'a> Reader<'a> {
         }
     }
 
-    /// Joins continuation lines and drops comments and blank lines.
-    fn statements(&self, text: &str) -> Result<Vec<Statement>> {
+    /// Joins continuation lines and drops comments and blank lines. `*.PININFO` lines are kept
+    /// apart, so a continuation line never joins one.
+    fn statements(&mut self, text: &str) -> Result<Vec<Statement>> {
         let mut statements: Vec<Statement> = Vec::new();
         for (index, raw) in text.lines().enumerate() {
             let line = index + 1;
             let trimmed = raw.trim();
+            let mut words = trimmed.split_whitespace();
+            if words.next().is_some_and(|word| word.eq_ignore_ascii_case("*.PININFO")) {
+                self.pininfo.push(Statement {
+                    tokens: words
+                        .map(|word| Token {
+                            text: word.to_string(),
+                            line,
+                        })
+                        .collect(),
+                    line,
+                });
+                continue;
+            }
             if trimmed.is_empty() || trimmed.starts_with('*') {
                 continue;
             }
@@ -658,11 +855,9 @@ impl<'a> Reader<'a> {
                 Err(reason) => return self.error(token.line, format!("{name}: garbled {key}={value}: {reason}")),
             };
         }
-        if model.is_mos() {
-            for key in ["w", "l"] {
-                if !values.contains_key(key) {
-                    return self.error(line, format!("{name} has no {key}"));
-                }
+        for key in ["w", "l"] {
+            if !values.contains_key(key) {
+                return self.error(line, format!("{name} has no {key}"));
             }
         }
         let get = |key: &str, default: i64| values.get(key).map_or(default, |(number, _)| *number);
@@ -696,7 +891,7 @@ impl<'a> Reader<'a> {
         Ok(())
     }
 
-    fn finish(self) -> Result<Netlist> {
+    fn finish(mut self) -> Result<Netlist> {
         // names that ngspice and the LVS deck would merge
         let mut spelling: HashMap<String, &str> = HashMap::new();
         let named = self.ports.iter().map(|port| (port.as_str(), self.line)).chain(
@@ -711,6 +906,26 @@ impl<'a> Reader<'a> {
             }
         }
 
+        // rails: the kit's LVS reads vdd and Vss as the rails VDD and VSS, so the reader writes
+        // them VDD and VSS from here on
+        let spell_rail = |net: &mut String| {
+            if let Some(rail) = rail(net) {
+                *net = rail.to_string();
+            }
+        };
+        self.ports.iter_mut().for_each(spell_rail);
+        for device in &mut self.devices {
+            device.nets.iter_mut().for_each(spell_rail);
+        }
+        for rail in [VDD, VSS] {
+            if !self.ports.iter().any(|port| port == rail) {
+                return self.error(
+                    self.line,
+                    format!("cell {} has no port {rail} (in any case)", self.name),
+                );
+            }
+        }
+
         for port in &self.ports {
             let rail = port == VDD || port == VSS;
             if !rail && !self.devices.iter().any(|device| device.nets.contains(port)) {
@@ -718,13 +933,114 @@ impl<'a> Reader<'a> {
             }
         }
 
+        // bodies: the cell has one NWell on VDD and the substrate on VSS
+        for device in &self.devices {
+            let rail = match device.model {
+                Model::HvNmos => VSS,
+                Model::HvPmos => VDD,
+                Model::Ntap | Model::Ptap => continue,
+            };
+            let body = &device.nets[3];
+            if body != rail {
+                return self.error(
+                    device.line,
+                    format!(
+                        "{}: the body of {} is {body}, but it must be the {rail} port",
+                        device.name,
+                        device.model.name()
+                    ),
+                );
+            }
+        }
+
+        // ties
+        let mut first: HashMap<Model, usize> = HashMap::new();
+        for device in self.devices.iter().filter(|device| !device.model.is_mos()) {
+            let model = device.model.name();
+            if let Some(line) = first.insert(device.model, device.line) {
+                return self.error(
+                    device.line,
+                    format!("{}: a second {model} (first on line {line}), one is the most", device.name),
+                );
+            }
+            let rail = if device.model == Model::Ntap { VDD } else { VSS };
+            if device.nets[0] != rail {
+                return self.error(
+                    device.line,
+                    format!("{}: the {model} ties {}, but it must tie {rail}", device.name, device.nets[0]),
+                );
+            }
+        }
+
+        let (directions, pininfo_line) = self.directions()?;
         Ok(Netlist {
             name: self.name,
             ports: self.ports,
+            directions,
             devices: self.devices,
             file: self.file.to_string(),
             line: self.line,
+            pininfo_line,
         })
+    }
+
+    /// Port directions from the one `*.PININFO` line inside the .subckt, in port order.
+    fn directions(&self) -> Result<(Vec<Direction>, usize)> {
+        let Some(pininfo) = self.pininfo.first() else {
+            return self.error(
+                self.line,
+                format!(
+                    "cell {} has no *.PININFO line (such as *.PININFO A:I Y:O VDD:P VSS:G)",
+                    self.name
+                ),
+            );
+        };
+        let line = pininfo.line;
+        if let Some(second) = self.pininfo.get(1) {
+            return self.error(second.line, format!("a second *.PININFO (first on line {line})"));
+        }
+        if line < self.line || line > self.ends_line {
+            return self.error(line, "*.PININFO is outside the .subckt");
+        }
+
+        let mut given: HashMap<String, Direction> = HashMap::new();
+        for token in &pininfo.tokens {
+            let entry = &token.text;
+            let garbled = |reason: &str| self.error(line, format!("*.PININFO entry {entry} {reason}"));
+            let Some((name, letter)) = entry.rsplit_once(':') else {
+                return garbled("is not NAME:DIRECTION");
+            };
+            if name.is_empty() {
+                return garbled("has no name");
+            }
+            let Some(direction) = Direction::from_letter(letter) else {
+                return garbled("has a direction other than I, O, B, P or G");
+            };
+            let name = rail(name).unwrap_or(name);
+            if !self.ports.iter().any(|port| port == name) {
+                return garbled(&format!("names {name}, which is not a port of {}", self.name));
+            }
+            let allowed = match direction {
+                Direction::Power => name == VDD,
+                Direction::Ground => name == VSS,
+                Direction::Input | Direction::Output => name != VDD && name != VSS,
+                Direction::Inout => true,
+            };
+            if !allowed {
+                return garbled("gives a direction that is not allowed there (P on VDD, G on VSS, I and O on signals)");
+            }
+            if given.insert(name.to_string(), direction).is_some() {
+                return garbled(&format!("lists {name} a second time"));
+            }
+        }
+        let mut directions = Vec::new();
+        for port in &self.ports {
+            match given.get(port) {
+                Some(direction) => directions.push(*direction),
+                None => return self.error(line, format!("*.PININFO gives no direction for port {port}")),
+            }
+        }
+        Ok((directions, line))
     }
 }
 

@@ -1,7 +1,7 @@
 use crate::compact::{CellKind, CellLayout, Lay, Rect};
 use crate::error::{Error, Result};
 use crate::kit::{is_rail, VDD, VSS};
-use crate::netlist::{micrometres, Model, Netlist};
+use crate::netlist::{micrometres, Direction, Model, Netlist};
 use crate::rules::Rules;
 use crate::template::Template;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
@@ -229,21 +229,21 @@ pub fn lef(cell: &CellLayout, netlist: &Netlist, template: &Template) -> Result<
     Ok(lef_grammar(&text, &[&cell.name]))
 }
 
+/// LEF directions of the ports, from the netlist's `*.PININFO` line. Rails are INOUT.
 fn port_directions(netlist: &Netlist) -> BTreeMap<String, lef21::LefPinDirection> {
-    let mut out = BTreeMap::new();
-    for port in &netlist.ports {
-        let drives = netlist
-            .devices
-            .iter()
-            .any(|d| matches!(d.model, Model::HvNmos | Model::HvPmos) && (d.nets[0] == *port || d.nets[2] == *port));
-        let direction = if drives {
-            lef21::LefPinDirection::Output { tristate: false }
-        } else {
-            lef21::LefPinDirection::Input
-        };
-        out.insert(port.clone(), direction);
-    }
-    out
+    netlist
+        .ports
+        .iter()
+        .zip(&netlist.directions)
+        .map(|(port, direction)| {
+            let direction = match direction {
+                Direction::Input => lef21::LefPinDirection::Input,
+                Direction::Output => lef21::LefPinDirection::Output { tristate: false },
+                Direction::Inout | Direction::Power | Direction::Ground => lef21::LefPinDirection::Inout,
+            };
+            (port.clone(), direction)
+        })
+        .collect()
 }
 
 // CDL
@@ -256,33 +256,27 @@ fn port_directions(netlist: &Netlist) -> BTreeMap<String, lef21::LefPinDirection
 pub fn cdl(netlist: &Netlist) -> String {
     let mut out = String::new();
     let mut head = format!(".SUBCKT {}", netlist.name);
-    for port in &netlist.ports {
-        head.push(' ');
-        head.push_str(port);
+    let mut pininfo = "*.PININFO".to_string();
+    for (port, direction) in netlist.ports.iter().zip(&netlist.directions) {
+        let _ = write!(head, " {port}");
+        let _ = write!(pininfo, " {port}:{}", direction.letter());
     }
     let _ = writeln!(out, "{head}");
+    let _ = writeln!(out, "{pininfo}");
     for device in &netlist.devices {
         let nets = device.nets.join(" ");
         let model = device.model.name();
+        let (w, l) = (micrometres(device.w_nm), micrometres(device.l_nm));
         if device.model.is_mos() {
             let _ = writeln!(
                 out,
-                "M{} {nets} {model} m={} w={} l={} ng={}",
+                "M{} {nets} {model} m={} w={w} l={l} ng={}",
                 device.instance(),
                 device.m,
-                micrometres(device.w_nm),
-                micrometres(device.l_nm),
                 device.ng
             );
         } else {
-            let mut line = format!("R{} {nets} {model}", device.instance());
-            if device.w_nm > 0 {
-                let _ = write!(line, " w={}", micrometres(device.w_nm));
-            }
-            if device.l_nm > 0 {
-                let _ = write!(line, " l={}", micrometres(device.l_nm));
-            }
-            let _ = writeln!(out, "{line}");
+            let _ = writeln!(out, "R{} {nets} {model} w={w} l={l}", device.instance());
         }
     }
     out.push_str(".ENDS\n");
@@ -291,35 +285,32 @@ pub fn cdl(netlist: &Netlist) -> String {
 
 // VERILOG
 
-/// Output value of a static CMOS net for one input vector, by switch-level evaluation.
+/// Value of a net for one input vector by switch-level evaluation, or None where it floats,
+/// fights or hangs on a net that does (the storage node of a latch).
 fn evaluate(netlist: &Netlist, inputs: &BTreeMap<String, bool>, output: &str) -> Option<bool> {
-    let mut value: BTreeMap<String, bool> = inputs.clone();
-    value.insert(VDD.into(), true);
-    value.insert(VSS.into(), false);
-    // settle internal nets in a bounded number of rounds
-    for _ in 0..netlist.devices.len() + 2 {
+    let mut sources = inputs.clone();
+    sources.insert(VDD.into(), true);
+    sources.insert(VSS.into(), false);
+    let mut value = sources.clone();
+    let mut nets: Vec<&String> = netlist
+        .devices
+        .iter()
+        .flat_map(|d| d.nets.iter())
+        .filter(|n| !sources.contains_key(*n))
+        .collect();
+    nets.sort();
+    nets.dedup();
+
+    // a net once known keeps its value, so the rounds end
+    for _ in 0..=nets.len() {
         let mut changed = false;
-        let mut nets: Vec<String> = netlist
-            .devices
-            .iter()
-            .flat_map(|d| d.nets.iter().cloned())
-            .filter(|n| !value.contains_key(n))
-            .collect();
-        nets.sort();
-        nets.dedup();
-        for net in nets {
-            let up = conducts(netlist, &value, &net, VDD, Model::HvPmos);
-            let down = conducts(netlist, &value, &net, VSS, Model::HvNmos);
-            match (up, down) {
-                (true, false) => {
-                    value.insert(net, true);
-                    changed = true;
-                }
-                (false, true) => {
-                    value.insert(net, false);
-                    changed = true;
-                }
-                _ => {}
+        for net in &nets {
+            if value.contains_key(*net) {
+                continue;
+            }
+            if let Some(level) = conducts(netlist, &value, &sources, net) {
+                value.insert((*net).clone(), level);
+                changed = true;
             }
         }
         if !changed {
@@ -329,47 +320,75 @@ fn evaluate(netlist: &Netlist, inputs: &BTreeMap<String, bool>, output: &str) ->
     value.get(output).copied()
 }
 
-/// Whether a path of conducting devices of one kind joins `net` to `rail`.
-fn conducts(netlist: &Netlist, value: &BTreeMap<String, bool>, net: &str, rail: &str, model: Model) -> bool {
-    let mut seen = vec![net.to_string()];
+/// The level that conducting devices bring to `net` from the rails and inputs.
+///
+/// The net's group is every net it reaches through devices that conduct. Its level is known
+/// only when every device at the group has a known gate and the group reaches sources of one
+/// level. A group that reaches none floats, and one that reaches both fights.
+fn conducts(
+    netlist: &Netlist,
+    value: &BTreeMap<String, bool>,
+    sources: &BTreeMap<String, bool>,
+    net: &str,
+) -> Option<bool> {
+    let mut group = vec![net.to_string()];
     let mut frontier = vec![net.to_string()];
+    let mut levels = (false, false); // a source at 0, a source at 1
     while let Some(at) = frontier.pop() {
-        for d in netlist.devices.iter().filter(|d| d.model == model) {
-            let on = match value.get(&d.nets[1]) {
-                Some(&g) => g == (model == Model::HvNmos),
-                None => false,
+        for d in netlist.devices.iter().filter(|d| d.model.is_mos()) {
+            let (drain, gate, source) = (&d.nets[0], &d.nets[1], &d.nets[2]);
+            let other = if *drain == at {
+                source
+            } else if *source == at {
+                drain
+            } else {
+                continue;
             };
-            if !on {
+            let on = (*value.get(gate)?) == (d.model == Model::HvNmos);
+            if !on || group.contains(other) {
                 continue;
             }
-            for (a, b) in [(&d.nets[0], &d.nets[2]), (&d.nets[2], &d.nets[0])] {
-                if *a == at && !seen.contains(b) {
-                    if b == rail {
-                        return true;
-                    }
-                    seen.push(b.clone());
-                    frontier.push(b.clone());
-                }
+            group.push(other.clone());
+            match sources.get(other) {
+                Some(true) => levels.1 = true,
+                Some(false) => levels.0 = true,
+                None => frontier.push(other.clone()),
             }
         }
     }
-    false
+    match levels {
+        (false, true) => Some(true),
+        (true, false) => Some(false),
+        _ => None,
+    }
 }
 
-/// A Verilog model of the cell's function, derived from its transistors.
+/// A Verilog model of the cell's function, from its transistors and the directions of its
+/// `*.PININFO` line. A cell that this switch-level model cannot evaluate fails, naming the
+/// reason.
 pub fn verilog(netlist: &Netlist) -> Result<String> {
-    let directions = port_directions(netlist);
+    let name = &netlist.name;
     let signals: Vec<&String> = netlist.ports.iter().filter(|p| !is_rail(p)).collect();
-    let inputs: Vec<&String> = signals
-        .iter()
-        .copied()
-        .filter(|p| matches!(directions[*p], lef21::LefPinDirection::Input))
-        .collect();
-    let outputs: Vec<&String> = signals.iter().copied().filter(|p| !inputs.contains(p)).collect();
-    let mut text = format!("// {}: generated by onrow from its netlist\n", netlist.name);
+    let of = |wanted: Direction| -> Vec<&String> {
+        signals
+            .iter()
+            .copied()
+            .filter(|p| netlist.direction(p) == Some(wanted))
+            .collect()
+    };
+    let (inputs, outputs) = (of(Direction::Input), of(Direction::Output));
+    if let Some(port) = of(Direction::Inout).first() {
+        return Err(Error(format!("{name}: port {port} is an inout (B), which the model cannot drive")));
+    }
+    if inputs.len() > 8 {
+        return Err(Error(format!(
+            "{name}: {} inputs are too many for a truth table",
+            inputs.len()
+        )));
+    }
+    let mut text = format!("// {name}: generated by onrow from its netlist\n");
     text += &format!(
-        "module {} ({});\n",
-        netlist.name,
+        "module {name} ({});\n",
         signals.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")
     );
     for i in &inputs {
@@ -377,9 +396,6 @@ pub fn verilog(netlist: &Netlist) -> Result<String> {
     }
     for o in &outputs {
         text += &format!("  output {o};\n");
-    }
-    if inputs.len() > 8 {
-        return Err(Error(format!("{}: too many inputs for a truth table", netlist.name)));
     }
     for o in &outputs {
         let mut terms = Vec::new();
@@ -389,22 +405,30 @@ pub fn verilog(netlist: &Netlist) -> Result<String> {
                 .enumerate()
                 .map(|(k, name)| ((*name).clone(), code >> k & 1 == 1))
                 .collect();
+            let literals: Vec<String> = inputs
+                .iter()
+                .map(|name| {
+                    if vector[*name] {
+                        name.to_string()
+                    } else {
+                        format!("~{name}")
+                    }
+                })
+                .collect();
             match evaluate(netlist, &vector, o) {
-                Some(true) => terms.push(
-                    inputs
-                        .iter()
-                        .map(|name| {
-                            if vector[*name] {
-                                name.to_string()
-                            } else {
-                                format!("~{name}")
-                            }
-                        })
-                        .collect::<Vec<_>>()
-                        .join(" & "),
-                ),
+                Some(true) => terms.push(literals.join(" & ")),
                 Some(false) => {}
-                None => return Err(Error(format!("{}: {o} floats or fights for some input", netlist.name))),
+                None => {
+                    let at: Vec<String> = inputs.iter().map(|i| format!("{i}={}", u8::from(vector[*i]))).collect();
+                    return Err(Error(format!(
+                        "{name}: {o} floats or fights for {}",
+                        if at.is_empty() {
+                            "no input".to_string()
+                        } else {
+                            at.join(" ")
+                        }
+                    )));
+                }
             }
         }
         let expression = if terms.is_empty() {

@@ -47,7 +47,7 @@ fn inverter_parses() {
     let netlist = parse("inverter.sp");
     assert_eq!(netlist.name, "inv");
     assert_eq!(netlist.ports, ["A", "Y", "VDD", "VSS"]);
-    assert_eq!(netlist.line, 3);
+    assert_eq!((netlist.line, netlist.pininfo_line), (3, 4));
     assert_eq!(netlist.devices.len(), 2);
 
     let n = &netlist.devices[0];
@@ -55,13 +55,13 @@ fn inverter_parses() {
     assert_eq!(n.instance(), "M1");
     assert_eq!(n.model, Model::HvNmos);
     assert_eq!(n.nets, ["Y", "A", "VSS", "VSS"]);
-    assert_eq!((n.w_nm, n.l_nm, n.ng, n.m, n.line), (1000, 450, 1, 1, 4));
+    assert_eq!((n.w_nm, n.l_nm, n.ng, n.m, n.line), (1000, 450, 1, 1, 5));
 
     let p = &netlist.devices[1];
     assert_eq!(p.name, "M2");
     assert_eq!(p.model, Model::HvPmos);
     assert_eq!(p.nets, ["Y", "A", "VDD", "VDD"]);
-    assert_eq!((p.w_nm, p.l_nm, p.ng, p.m, p.line), (1000, 450, 2, 1, 5));
+    assert_eq!((p.w_nm, p.l_nm, p.ng, p.m, p.line), (1000, 450, 2, 1, 6));
 }
 
 #[test]
@@ -70,8 +70,8 @@ fn continuation_joins() {
     let n = device(&netlist, "XM1");
     assert_eq!(n.model, Model::HvNmos);
     assert_eq!(n.nets, ["Y", "A", "VSS", "VSS"]);
-    assert_eq!((n.w_nm, n.l_nm, n.ng, n.m, n.line), (1200, 450, 2, 3, 2));
-    assert_eq!(device(&netlist, "XM2").line, 8);
+    assert_eq!((n.w_nm, n.l_nm, n.ng, n.m, n.line), (1200, 450, 2, 3, 3));
+    assert_eq!(device(&netlist, "XM2").line, 9);
 }
 
 #[test]
@@ -116,83 +116,83 @@ macro_rules! fails {
     };
 }
 
-fails!(element_letter, "element_letter.sp", 3, "element R1 is not supported");
-fails!(param_statement, "param_statement.sp", 2, ".param is not supported");
+fails!(element_letter, "element_letter.sp", 4, "element R1 is not supported");
+fails!(param_statement, "param_statement.sp", 3, ".param is not supported");
 fails!(include, "include.sp", 1, ".include is not supported");
-fails!(second_subckt, "second_subckt.sp", 4, "a second .subckt");
-fails!(nested_subckt, "nested_subckt.sp", 3, "a .subckt inside a .subckt");
-fails!(outside_after, "outside_after.sp", 5, "XM2 is outside the .subckt");
+fails!(second_subckt, "second_subckt.sp", 5, "a second .subckt");
+fails!(nested_subckt, "nested_subckt.sp", 4, "a .subckt inside a .subckt");
+fails!(outside_after, "outside_after.sp", 6, "XM2 is outside the .subckt");
 fails!(outside_before, "outside_before.sp", 1, "XM2 is outside the .subckt");
 fails!(missing_ends, "missing_ends.sp", 2, ".subckt one has no .ends");
 fails!(no_subckt, "no_subckt.sp", 1, "no .subckt");
-fails!(ends_name, "ends_name.sp", 3, ".ends two does not match .subckt one");
-fails!(missing_w, "missing_w.sp", 2, "XM1 has no w");
-fails!(missing_l, "missing_l.sp", 2, "XM1 has no l");
-fails!(garbled_w, "garbled_w.sp", 2, "XM1: garbled w=1x");
-fails!(expression_w, "expression_w.sp", 2, "XM1: garbled w={wn}");
-fails!(negative_l, "negative_l.sp", 2, "XM1: garbled l=-0.45u");
-fails!(zero_w, "zero_w.sp", 2, "XM1: garbled w=0: it must be positive");
-fails!(fraction_nm, "fraction_nm.sp", 2, "not a whole number of nm");
-fails!(garbled_ng, "garbled_ng.sp", 2, "XM1: garbled ng=1.5");
-fails!(zero_m, "zero_m.sp", 2, "XM1: garbled m=0: it must be at least 1");
-fails!(empty_value, "empty_value.sp", 2, "XM1: parameter w has no value");
+fails!(ends_name, "ends_name.sp", 4, ".ends two does not match .subckt one");
+fails!(missing_w, "missing_w.sp", 3, "XM1 has no w");
+fails!(missing_l, "missing_l.sp", 3, "XM1 has no l");
+fails!(garbled_w, "garbled_w.sp", 3, "XM1: garbled w=1x");
+fails!(expression_w, "expression_w.sp", 3, "XM1: garbled w={wn}");
+fails!(negative_l, "negative_l.sp", 3, "XM1: garbled l=-0.45u");
+fails!(zero_w, "zero_w.sp", 3, "XM1: garbled w=0: it must be positive");
+fails!(fraction_nm, "fraction_nm.sp", 3, "not a whole number of nm");
+fails!(garbled_ng, "garbled_ng.sp", 3, "XM1: garbled ng=1.5");
+fails!(zero_m, "zero_m.sp", 3, "XM1: garbled m=0: it must be at least 1");
+fails!(empty_value, "empty_value.sp", 3, "XM1: parameter w has no value");
 fails!(
     parameter_twice,
     "parameter_twice.sp",
-    2,
+    3,
     "XM1: parameter w is given twice"
 );
 fails!(
     unknown_parameter,
     "unknown_parameter.sp",
-    2,
+    3,
     "XM1: unknown parameter as for sg13_hv_nmos"
 );
 fails!(
     tap_parameter,
     "tap_parameter.sp",
-    2,
+    3,
     "XR1: unknown parameter ng for ntap1"
 );
 fails!(
     net_after_parameters,
     "net_after_parameters.sp",
-    2,
+    3,
     "XM1: VSS after the parameters"
 );
 fails!(
     terminals_mos,
     "terminals_mos.sp",
-    2,
+    3,
     "XM1: sg13_hv_nmos takes 4 nets (d g s b), found 3"
 );
 fails!(
     terminals_tap,
     "terminals_tap.sp",
-    2,
+    3,
     "XR1: ntap1 takes 2 nets (tie well), found 3"
 );
-fails!(no_model, "no_model.sp", 2, "XM1 has no model");
+fails!(no_model, "no_model.sp", 3, "XM1 has no model");
 fails!(
     unknown_model,
     "unknown_model.sp",
-    2,
+    3,
     "unknown device model sg13_lv_nmos"
 );
-fails!(tap_on_m_line, "tap_on_m_line.sp", 2, "M1: ntap1 must be on an X line");
+fails!(tap_on_m_line, "tap_on_m_line.sp", 3, "M1: ntap1 must be on an X line");
 fails!(
     duplicate_device,
     "duplicate_device.sp",
-    3,
-    "duplicate device name XM1 (first on line 2)"
+    4,
+    "duplicate device name XM1 (first on line 3)"
 );
 fails!(
     duplicate_instance,
     "duplicate_instance.sp",
-    3,
-    "duplicate device name m1 (first on line 2)"
+    4,
+    "duplicate device name m1 (first on line 3)"
 );
-fails!(bare_x, "bare_x.sp", 2, "element X has no instance name");
+fails!(bare_x, "bare_x.sp", 3, "element X has no instance name");
 fails!(duplicate_port, "duplicate_port.sp", 1, "port A is listed twice");
 fails!(
     subckt_parameter,
@@ -202,9 +202,9 @@ fails!(
 );
 fails!(subckt_no_name, "subckt_no_name.sp", 1, ".subckt has no name");
 fails!(port_unused, "port_unused.sp", 1, "port B is on no device");
-fails!(net_case, "net_case.sp", 3, "net y differs from Y only in case");
-fails!(ground_net, "ground_net.sp", 2, "net 0 is the global ground");
-fails!(garbled_net, "garbled_net.sp", 2, "net name A(0) contains (");
+fails!(net_case, "net_case.sp", 4, "net y differs from Y only in case");
+fails!(ground_net, "ground_net.sp", 3, "net 0 is the global ground");
+fails!(garbled_net, "garbled_net.sp", 3, "net name A(0) contains (");
 fails!(
     continuation_first,
     "continuation_first.sp",
@@ -214,7 +214,7 @@ fails!(
 fails!(
     continuation_garbled,
     "continuation_garbled.sp",
-    4,
+    5,
     "XM1: garbled l=0.45q"
 );
 
@@ -294,10 +294,14 @@ fn nets_and_terminals() {
 #[test]
 fn power_needs_vdd_and_vss() {
     assert_eq!(parse("inverter.sp").power().unwrap(), ("VDD", "VSS"));
-    let message = parse("no_vss.sp").power().unwrap_err().to_string();
-    assert_eq!(message, "tests/cases/netlist/no_vss.sp:1: cell novss has no port VSS");
-    let message = parse("no_vdd.sp").power().unwrap_err().to_string();
-    assert_eq!(message, "tests/cases/netlist/no_vdd.sp:1: cell novdd has no port VDD");
+    assert_eq!(
+        parse_error("no_vss.sp"),
+        "tests/cases/netlist/no_vss.sp:1: cell novss has no port VSS (in any case)"
+    );
+    assert_eq!(
+        parse_error("no_vdd.sp"),
+        "tests/cases/netlist/no_vdd.sp:1: cell novdd has no port VDD (in any case)"
+    );
 }
 
 // GRID
@@ -313,19 +317,19 @@ fn grid_rejects_sizes_off_it() {
     let cases = [
         (
             "grid_w.sp",
-            "tests/cases/netlist/grid_w.sp:2: XM1: w = 1001 nm is not on the 5 nm grid",
+            "tests/cases/netlist/grid_w.sp:3: XM1: w = 1001 nm is not on the 5 nm grid",
         ),
         (
             "grid_l.sp",
-            "tests/cases/netlist/grid_l.sp:2: XM1: l = 452 nm is not on the 5 nm grid",
+            "tests/cases/netlist/grid_l.sp:3: XM1: l = 452 nm is not on the 5 nm grid",
         ),
         (
             "grid_finger.sp",
-            "tests/cases/netlist/grid_finger.sp:2: XM1: w/ng = 505 nm is not on the 10 nm grid",
+            "tests/cases/netlist/grid_finger.sp:3: XM1: w/ng = 505 nm is not on the 10 nm grid",
         ),
         (
             "grid_tap.sp",
-            "tests/cases/netlist/grid_tap.sp:3: XR2: w = 782 nm is not on the 5 nm grid",
+            "tests/cases/netlist/grid_tap.sp:4: XR2: w = 782 nm is not on the 5 nm grid",
         ),
     ];
     for (name, expected) in cases {
@@ -340,12 +344,12 @@ fn grid_is_a_parameter() {
     let message = parse("inverter.sp").check_grid(100).unwrap_err().to_string();
     assert_eq!(
         message,
-        "tests/cases/netlist/inverter.sp:4: XM1: l = 450 nm is not on the 100 nm grid"
+        "tests/cases/netlist/inverter.sp:5: XM1: l = 450 nm is not on the 100 nm grid"
     );
     let message = parse("grid_finger.sp").check_grid(GRID).unwrap_err().to_string();
     assert_eq!(
         message,
-        "tests/cases/netlist/grid_finger.sp:3: XM2: w/ng = 1000 nm / 3 is not a whole number of nm"
+        "tests/cases/netlist/grid_finger.sp:4: XM2: w/ng = 1000 nm / 3 is not a whole number of nm"
     );
     assert!(parse("inverter.sp").check_grid(0).is_err());
 }
@@ -369,7 +373,7 @@ fn fold_at_and_past_the_limit() {
         fingers(&netlist),
         [
             ("XN1", 1),
-            ("XN2", 3),
+            ("XN2", 2),
             ("XN3", 2),
             ("XN4", 2),
             ("XN5", 3),
@@ -411,14 +415,14 @@ fn fold_fails_when_impossible() {
     let message = netlist.fold(1000, 1000, GRID).unwrap_err().to_string();
     assert_eq!(
         message,
-        "tests/cases/netlist/fold_off_grid.sp:3: XN2: cannot fold w = 1003 nm, which is not on the 5 nm grid"
+        "tests/cases/netlist/fold_off_grid.sp:4: XN2: cannot fold w = 1003 nm, which is not on the 5 nm grid"
     );
 
     let mut netlist = parse("inverter.sp");
     let message = netlist.fold(4, 4, GRID).unwrap_err().to_string();
     assert_eq!(
         message,
-        "tests/cases/netlist/inverter.sp:4: XM1: cannot fold w = 1000 nm into fingers of at most 4 nm on the 5 nm grid"
+        "tests/cases/netlist/inverter.sp:5: XM1: cannot fold w = 1000 nm into fingers of at most 4 nm on the 5 nm grid"
     );
     assert!(parse("inverter.sp").fold(1000, 1000, 0).is_err());
 }
@@ -438,12 +442,13 @@ fn cdl_of_the_cells() {
     assert_eq!(
         to_cdl(&inverter),
         ".SUBCKT hvinv_1 A Y VDD VSS\n\
+         *.PININFO A:I Y:O VDD:P VSS:G\n\
          MM1 Y A VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1\n\
          MM2 Y A VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=1\n\
          .ENDS\n"
     );
     let fill = cell("hvfill_1");
-    assert_eq!(to_cdl(&fill), ".SUBCKT hvfill_1 VDD VSS\n.ENDS\n");
+    assert_eq!(to_cdl(&fill), ".SUBCKT hvfill_1 VDD VSS\n*.PININFO VDD:P VSS:G\n.ENDS\n");
 }
 
 #[test]
@@ -452,7 +457,7 @@ fn cdl_of_a_folded_device() {
     netlist.fold(1000, 2000, GRID).unwrap();
     let cdl = to_cdl(&netlist);
     assert!(
-        cdl.contains("\nMN2 Y A VSS VSS sg13_hv_nmos m=1 w=1.005u l=0.45u ng=3\n"),
+        cdl.contains("\nMN2 Y A VSS VSS sg13_hv_nmos m=1 w=1.05u l=0.45u ng=2\n"),
         "{cdl}"
     );
 }
@@ -472,7 +477,7 @@ fn kit_without_a_model_fails() {
     let netlist = parse("inverter.sp");
     let root = Path::new("tests/cases/netlist/kit_no_pmos");
     let message = check_models(&netlist, root, KIT).unwrap_err().to_string();
-    assert!(message.starts_with("tests/cases/netlist/inverter.sp:5: M2: model sg13_hv_pmos is not a .subckt in "));
+    assert!(message.starts_with("tests/cases/netlist/inverter.sp:6: M2: model sg13_hv_pmos is not a .subckt in "));
     assert!(message.ends_with("sg13g2_moshv_mod.lib"), "{message}");
 
     // an unused model is still checked
@@ -489,7 +494,7 @@ fn kit_with_a_wrong_terminal_count_fails() {
     let netlist = parse("inverter.sp");
     let root = Path::new("tests/cases/netlist/kit_three_terminals");
     let message = check_models(&netlist, root, KIT).unwrap_err().to_string();
-    assert!(message.starts_with("tests/cases/netlist/inverter.sp:4: XM1: model sg13_hv_nmos has 3 terminals in "));
+    assert!(message.starts_with("tests/cases/netlist/inverter.sp:5: XM1: model sg13_hv_nmos has 3 terminals in "));
     assert!(
         message.ends_with("sg13g2_moshv_mod.lib:2, onrow expects 4"),
         "{message}"
@@ -515,7 +520,7 @@ fn kit_missing_fails() {
 fn parse_str_names_the_given_file() {
     let text = std::fs::read_to_string(case("garbled_w.sp")).unwrap();
     let message = Netlist::parse_str(&text, "cells/x.sp").unwrap_err().to_string();
-    assert_eq!(message, "cells/x.sp:2: XM1: garbled w=1x: 1x has an unknown suffix x");
+    assert_eq!(message, "cells/x.sp:3: XM1: garbled w=1x: 1x has an unknown suffix x");
     let text = std::fs::read_to_string(case("inverter.sp")).unwrap();
     assert_eq!(
         Netlist::parse_str(&text, &case("inverter.sp")).unwrap(),

@@ -8,6 +8,7 @@ fn model(text: &str) -> Result<String, String> {
 
 const NAND2: &str = "\
 .subckt nand2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:P VSS:G
 XM1 Y A n1 VSS sg13_hv_nmos w=1u l=0.45u
 XM2 n1 B VSS VSS sg13_hv_nmos w=1u l=0.45u
 XM3 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
@@ -26,6 +27,7 @@ fn nand2_from_its_transistors() {
 fn nor2_from_its_transistors() {
     let nor = "\
 .subckt nor2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:P VSS:G
 XM1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
 XM2 Y B VSS VSS sg13_hv_nmos w=1u l=0.45u
 XM3 Y A p1 VDD sg13_hv_pmos w=2u l=0.4u
@@ -39,6 +41,7 @@ XM4 p1 B VDD VDD sg13_hv_pmos w=2u l=0.4u
 fn floating_output_fails() {
     let open = "\
 .subckt half A Y VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
 XM1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends half
 ";

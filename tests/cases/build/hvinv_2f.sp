@@ -1,5 +1,6 @@
 * an inverter with two fingers a device
 .subckt hvinv_2f A Y VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
 XM1 Y A VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=1
 XM2 Y A VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 m=1
 .ends hvinv_2f

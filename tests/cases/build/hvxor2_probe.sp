@@ -1,5 +1,6 @@
 * a static XOR of two inverters and two stacks, to probe the placer and router
 .subckt hvxor2_probe A B X VDD VSS
+*.PININFO A:I B:I X:O VDD:P VSS:G
 XM1 AN A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XM2 AN A VDD VDD sg13_hv_pmos w=1.2u l=0.4u
 XM3 BN B VSS VSS sg13_hv_nmos w=0.6u l=0.45u

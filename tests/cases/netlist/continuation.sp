@@ -1,4 +1,5 @@
 .subckt cont A Y VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
 XM1 Y A VSS VSS
 * a comment between the lines
 + sg13_hv_nmos

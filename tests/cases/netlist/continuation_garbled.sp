@@ -1,4 +1,5 @@
 .subckt cont A Y VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
 XM1 Y A VSS VSS sg13_hv_nmos
 + w=1.2u
 + l=0.45q

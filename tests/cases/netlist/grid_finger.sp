@@ -1,4 +1,5 @@
 .subckt grid A Y VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
 XM1 Y A VSS VSS sg13_hv_nmos w=1.01u l=0.5u ng=2
 XM2 Y A VDD VDD sg13_hv_pmos w=1u l=0.4u ng=3
 .ends

@@ -1,4 +1,5 @@
 .subckt grid VDD VSS
+*.PININFO VDD:P VSS:G
 XR1 VDD well ntap1 w=1u l=1u
-XR2 VSS sub! ptap1 w=0.782u
+XR2 VSS sub! ptap1 w=0.782u l=1u
 .ends

@@ -1,3 +1,4 @@
 .subckt bad A Y VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
 XM1 w=1u l=0.45u
 .ends
