@@ -72,8 +72,12 @@ impl DeviceLimits {
     /// minimum lengths against Gat.a3 (3.3 V NFET) and Gat.a4 (3.3 V PFET).
     pub fn load(rules: &Rules, pdk_root: &Path, kit: &str) -> Result<DeviceLimits> {
         let file = pycell_json(pdk_root, kit)?;
-        let text = std::fs::read_to_string(&file)
-            .map_err(|e| Error(format!("{}: cannot read the PyCell technology JSON: {e}", file.display())))?;
+        let text = std::fs::read_to_string(&file).map_err(|e| {
+            Error(format!(
+                "{}: cannot read the PyCell technology JSON: {e}",
+                file.display()
+            ))
+        })?;
         let rule = |name: &str| -> Result<LengthRule> {
             let found = rules.get(name, Kind::Length)?;
             Ok(LengthRule {
@@ -172,8 +176,12 @@ impl DeviceLimits {
 pub fn pycell_json(pdk_root: &Path, kit: &str) -> Result<PathBuf> {
     let folder = pdk_root.join(kit).join(PYCELL_FOLDER);
     let script = folder.join(PYCELL_TECH);
-    let text = std::fs::read_to_string(&script)
-        .map_err(|e| Error(format!("kit {kit}: cannot read the PyCell technology {}: {e}", script.display())))?;
+    let text = std::fs::read_to_string(&script).map_err(|e| {
+        Error(format!(
+            "kit {kit}: cannot read the PyCell technology {}: {e}",
+            script.display()
+        ))
+    })?;
     let changed = |what: &str| Error(format!("{} no longer {what} as onrow expects", script.display()));
     let name = text
         .lines()

@@ -81,8 +81,9 @@ fn synthesise(ctx: &Context, path: &Path) -> Result<(Netlist, compact::CellLayou
     let cell = path.file_stem().and_then(|s| s.to_str()).unwrap_or_default();
     if netlist.name != cell {
         return Err(Error(format!(
-            "{}: the subckt is {}, not {cell}",
+            "{}:{}: the subckt is {}, not {cell}",
             path.display(),
+            netlist.line,
             netlist.name
         )));
     }

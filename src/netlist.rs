@@ -1,11 +1,12 @@
 use crate::design_rules::DesignRules;
 use crate::error::{Error, Result};
-use crate::kit::{rail, DeviceLimits, VDD, VSS};
+use crate::kit::{rail, DeviceLimits, MosLimits, VDD, VSS};
 use crate::template::Template;
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
 
 const MOS_PARAMETERS: [&str; 4] = ["w", "l", "ng", "m"];
+const GDS_RANGE_NM: i64 = i32::MAX as i64; // GDS coordinates are 32-bit database units of 1 nm
 const TAP_PARAMETERS: [&str; 2] = ["w", "l"];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
@@ -222,7 +223,9 @@ impl Netlist {
             .collect()
     }
 
-    /// Checks that every size, and every MOS finger width, lies on the grid.
+    /// Checks that every size, and every MOS finger width, lies on the grid, and that a gate's
+    /// length and a tie's width are even counts of grid steps, because the layout centres gates
+    /// and ties on their columns.
     pub fn check_grid(&self, grid_nm: i64) -> Result<()> {
         if grid_nm <= 0 {
             crate::fail!("{}: grid of {grid_nm} nm is not positive", self.file);
@@ -252,6 +255,20 @@ impl Netlist {
                         device.name
                     );
                 }
+            }
+            let (what, centred) = if device.model.is_mos() {
+                ("l", device.l_nm)
+            } else {
+                ("w", device.w_nm)
+            };
+            if centred % (2 * grid_nm) != 0 {
+                crate::fail!(
+                    "{}:{}: {}: {what} = {centred} nm is an odd count of {grid_nm} nm grid steps, so its half, \
+                     drawn each side of the column centre, is off the grid",
+                    self.file,
+                    device.line,
+                    device.name
+                );
             }
         }
         Ok(())
@@ -289,13 +306,7 @@ impl Netlist {
                     limit.min_w.source
                 );
             }
-            if ng > limit.max_ng.value {
-                crate::fail!(
-                    "{at}: ng = {ng} is above the limit of {} fingers of {model} ({})",
-                    limit.max_ng.value,
-                    limit.max_ng.source
-                );
-            }
+            check_fingers(&at, device, limit, model)?;
             if w < limit.min_w.value * ng {
                 crate::fail!(
                     "{at}: w/ng = {} / {ng} is below the minimum finger width {} of {model} ({})",
@@ -323,6 +334,7 @@ impl Netlist {
                     limit.max_ng.source
                 );
             }
+            check_fingers(&at, device, limit, model)?;
             if w > limit.max_w.value.saturating_mul(ng) {
                 crate::fail!(
                     "{at}: w/ng = {} / {ng} after folding is above the maximum finger width {} of {model} ({})",
@@ -424,11 +436,32 @@ impl Netlist {
                     nearest.join(" and ")
                 );
             }
-            device.ng = u32::try_from(count)
-                .map_err(|_| Error(format!("{at}: folding w = {w} nm needs too many fingers")))?;
+            device.ng =
+                u32::try_from(count).map_err(|_| Error(format!("{at}: folding w = {w} nm needs too many fingers")))?;
         }
         Ok(())
     }
+}
+
+/// The kit's finger limit holds for ng and for m * ng, because the m copies of a device are
+/// drawn as one row of m * ng fingers.
+fn check_fingers(at: &str, device: &Device, limit: &MosLimits, model: &str) -> Result<()> {
+    let (ng, m) = (i64::from(device.ng), i64::from(device.m));
+    if ng > limit.max_ng.value {
+        crate::fail!(
+            "{at}: ng = {ng} is above the limit of {} fingers of {model} ({})",
+            limit.max_ng.value,
+            limit.max_ng.source
+        );
+    }
+    if m.saturating_mul(ng) > limit.max_ng.value {
+        crate::fail!(
+            "{at}: m * ng = {m} * {ng} fingers in one row is above the limit of {} fingers of {model} ({})",
+            limit.max_ng.value,
+            limit.max_ng.source
+        );
+    }
+    Ok(())
 }
 
 fn instance_name(name: &str) -> &str {
@@ -841,10 +874,12 @@ impl<'a> Reader<'a> {
             }
             let parsed = if key == "w" || key == "l" {
                 parse_nm(value).and_then(|nm| {
-                    if nm > 0 {
-                        Ok(nm)
-                    } else {
+                    if nm <= 0 {
                         Err("it must be positive".to_string())
+                    } else if nm > GDS_RANGE_NM {
+                        Err(format!("it is beyond the {GDS_RANGE_NM} nm that GDS coordinates hold"))
+                    } else {
+                        Ok(nm)
                     }
                 })
             } else {
@@ -960,14 +995,20 @@ impl<'a> Reader<'a> {
             if let Some(line) = first.insert(device.model, device.line) {
                 return self.error(
                     device.line,
-                    format!("{}: a second {model} (first on line {line}), one is the most", device.name),
+                    format!(
+                        "{}: a second {model} (first on line {line}), one is the most",
+                        device.name
+                    ),
                 );
             }
             let rail = if device.model == Model::Ntap { VDD } else { VSS };
             if device.nets[0] != rail {
                 return self.error(
                     device.line,
-                    format!("{}: the {model} ties {}, but it must tie {rail}", device.name, device.nets[0]),
+                    format!(
+                        "{}: the {model} ties {}, but it must tie {rail}",
+                        device.name, device.nets[0]
+                    ),
                 );
             }
         }

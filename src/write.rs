@@ -378,7 +378,9 @@ pub fn verilog(netlist: &Netlist) -> Result<String> {
     };
     let (inputs, outputs) = (of(Direction::Input), of(Direction::Output));
     if let Some(port) = of(Direction::Inout).first() {
-        return Err(Error(format!("{name}: port {port} is an inout (B), which the model cannot drive")));
+        return Err(Error(format!(
+            "{name}: port {port} is an inout (B), which the model cannot drive"
+        )));
     }
     if inputs.len() > 8 {
         return Err(Error(format!(

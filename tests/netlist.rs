@@ -448,7 +448,10 @@ fn cdl_of_the_cells() {
          .ENDS\n"
     );
     let fill = cell("hvfill_1");
-    assert_eq!(to_cdl(&fill), ".SUBCKT hvfill_1 VDD VSS\n*.PININFO VDD:P VSS:G\n.ENDS\n");
+    assert_eq!(
+        to_cdl(&fill),
+        ".SUBCKT hvfill_1 VDD VSS\n*.PININFO VDD:P VSS:G\n.ENDS\n"
+    );
 }
 
 #[test]

@@ -3,7 +3,7 @@
 MM1 Y A mid VSS sg13_hv_nmos m=1 w=1.2u l=0.45u ng=1
 MM2 mid B VSS VSS sg13_hv_nmos m=2 w=1.2u l=0.45u ng=2
 MM3 Y A VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
-MMP4 Y B VDD VDD sg13_hv_pmos m=1 w=12.345u l=1.005u ng=3
+MMP4 Y B VDD VDD sg13_hv_pmos m=1 w=12.345u l=1.01u ng=3
 RR1 VDD well ntap1 w=1u l=0.78u
 RR2 VSS sub! ptap1 w=0.3u l=0.5u
 .ENDS

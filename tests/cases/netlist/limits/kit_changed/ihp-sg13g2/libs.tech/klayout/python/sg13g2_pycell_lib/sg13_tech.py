@@ -1,0 +1,8 @@
+import os
+
+
+class Tech:
+    def __init__(self):
+        techName = "sg13g2"
+        jsonTechFile = techName + "_tech_mod.json"
+        techFilePath = os.path.join(os.path.dirname(__file__), jsonTechFile)

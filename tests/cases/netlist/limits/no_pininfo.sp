@@ -1,0 +1,4 @@
+.subckt no_pininfo A Y VDD VSS
+XM1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
+XM2 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
+.ends

@@ -1,0 +1,5 @@
+.subckt p_length_on_n A Y VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
+XM1 Y A VSS VSS sg13_hv_nmos w=1u l=0.42u
+XM2 Y A VDD VDD sg13_hv_pmos w=2u l=0.42u
+.ends

@@ -1,0 +1,6 @@
+.subckt two_ptaps VDD VSS
+*.PININFO VDD:P VSS:G
+XR1 VDD well ntap1 w=0.3u l=1u
+XR2 VSS sub! ptap1 w=0.3u l=1u
+XR3 VSS sub2 ptap1 w=0.3u l=1u
+.ends
