@@ -154,7 +154,12 @@ pub struct Netlist {
 impl Netlist {
     pub fn parse_file(path: &Path) -> Result<Netlist> {
         let file = path.display().to_string();
-        let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{file}: cannot read the netlist: {e}")))?;
+        let bytes = std::fs::read(path).map_err(|e| Error(format!("{file}: cannot read the netlist: {e}")))?;
+        let text = String::from_utf8(bytes).map_err(|e| {
+            let good = &e.as_bytes()[..e.utf8_error().valid_up_to()];
+            let line = good.iter().filter(|&&b| b == b'\n').count() + 1;
+            Error(format!("{file}:{line}: the netlist is not UTF-8 text"))
+        })?;
         Netlist::parse_str(&text, &file)
     }
 

@@ -218,6 +218,8 @@ fails!(
     "XM1: garbled l=0.45q"
 );
 
+fails!(not_utf8, "not_utf8.sp", 3, "the netlist is not UTF-8 text");
+
 #[test]
 fn missing_file_fails() {
     let message = parse_error("no_such_file.sp");
@@ -528,5 +530,17 @@ fn parse_str_names_the_given_file() {
     assert_eq!(
         Netlist::parse_str(&text, &case("inverter.sp")).unwrap(),
         parse("inverter.sp")
+    );
+}
+
+#[test]
+fn sizes_beyond_the_gds_range_fail() {
+    let tie = |w: &str| format!(".subckt t VDD VSS\n*.PININFO VDD:P VSS:G\nXR1 VDD well ntap1 w={w} l=1u\n.ends\n");
+    let netlist = Netlist::parse_str(&tie("2147483.64u"), "t.sp").unwrap();
+    assert_eq!(netlist.devices[0].w_nm, 2_147_483_640);
+    let message = Netlist::parse_str(&tie("2147483.65u"), "t.sp").unwrap_err().to_string();
+    assert_eq!(
+        message,
+        "t.sp:3: XR1: garbled w=2147483.65u: it is beyond the 2147483647 nm that GDS coordinates hold"
     );
 }

@@ -33,11 +33,11 @@ hvfill_1 comes before the other cells, drawn with the template as its empty site
 
 1. `rules` reads the kit's DRC JSON, decks and layer table at run time; `onrow rules` prints each value with the file and line it came from.
 2. `template` reads `templates/hv33.toml` and checks it against the rules (see `doc/template.md`).
-3. `netlist` reads `cells/NAME.sp`, checks the device models against the kit's model files and folds wide devices into fingers.
+3. `netlist` reads `cells/NAME.sp` and the port directions of its `*.PININFO` line, checks the device models against the kit's model files, checks lengths, widths and finger counts against the limits of the kit's PyCells and tie sizes against the template, and folds wide devices into the fewest equal fingers that fit the strip.
 4. `place` pairs n and p fingers by gate and orders them into chains of shared diffusion.
 5. `route` connects the nets over Metal1 tracks and Metal2 columns with a maze router and rip-up, bounded by counts, and gives each port a pin on a gap track.
 6. `compact` solves the column positions as a longest path over rule constraints, runs pins to minimum spacing, and rounds the width up to whole sites.
-7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist.
+7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist. A cell that the evaluation cannot model, such as a latch, is built with a note and no Verilog model.
 
 ## Own checks
 
