@@ -1,4 +1,6 @@
 use crate::error::{Error, Result};
+use rust_decimal::prelude::ToPrimitive;
+use rust_decimal::Decimal;
 use serde_json::Value;
 use std::collections::{BTreeSet, HashMap, HashSet};
 use std::fmt;
@@ -14,7 +16,7 @@ const INCLUDE_DEPTH: usize = 8;
 const STATEMENT_LINES: usize = 64;
 const FLOW_STEPS: usize = 256; // per output, for data flow and loop ranges
 const EXPANSION_LIMIT: usize = 4096;
-const TOLERANCE: f64 = 1e-6; // in grid units
+const FOLLOW_LIMIT: usize = 8; // assignments followed from a block that only names a layer set
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
@@ -50,11 +52,12 @@ pub struct Rule {
     pub name: String, // deck name, such as "M1.b"
     pub kind: Kind,
     pub value: f64,    // um, um2 or a count
-    pub json: PathBuf, // the JSON that run_drc.py picks, or the default it falls back on
+    pub json: PathBuf, // the JSON the main deck takes the value from, or the extra deck for a typed value
     pub json_line: usize,
     pub deck: PathBuf, // the deck whose output() names the rule
     pub deck_line: usize,
     pub typed: Option<(PathBuf, usize, f64)>, // value typed into the extra deck's message
+    pub code: Option<(PathBuf, usize, f64)>,  // the number in the extra deck's code that gives the value
 }
 
 impl fmt::Display for Rule {
@@ -77,6 +80,9 @@ impl fmt::Display for Rule {
         )?;
         if let Some((path, line, typed)) = &self.typed {
             write!(f, "  typed {typed} at {}:{line}", path.display())?;
+        }
+        if let Some((path, line, code)) = &self.code {
+            write!(f, "  code {code} at {}:{line}", path.display())?;
         }
         Ok(())
     }
@@ -141,7 +147,9 @@ pub struct Rules {
     main: Deck,
     extra: Deck,
     layers: HashMap<String, (i16, i16)>,
-    grid: f64,
+    grid: Decimal, // um
+    grid_nm: i64,
+    grid_area: Decimal, // um2
     grid_source: (PathBuf, usize),
     asked: Mutex<Vec<Rule>>,
 }
@@ -181,7 +189,9 @@ impl Rules {
             main,
             extra,
             layers,
-            grid: 0.0,
+            grid: Decimal::ZERO,
+            grid_nm: 0,
+            grid_area: Decimal::ZERO,
             grid_source: (PathBuf::new(), 0),
             asked: Mutex::new(Vec::new()),
         };
@@ -190,14 +200,19 @@ impl Rules {
         let (grid, path, line) = rules
             .json_number("grid", "grid")?
             .ok_or_else(|| Error(format!("no key grid in {}", rules.paths.json.display())))?;
-        let nm = grid * 1000.0;
-        if grid <= 0.0 || (nm - nm.round()).abs() > TOLERANCE || nm.round() < 1.0 {
+        let nm = grid
+            .checked_mul(Decimal::ONE_THOUSAND)
+            .filter(|nm| nm.fract().is_zero() && nm.is_sign_positive() && !nm.is_zero())
+            .and_then(|nm| nm.to_i64());
+        let (Some(nm), Some(area)) = (nm, grid.checked_mul(grid)) else {
             return Err(Error(format!(
-                "grid = {grid} in {}:{line} is not a whole number of nm",
+                "grid = {grid} in {}:{line} is not a positive whole number of nm",
                 path.display()
             )));
-        }
+        };
         rules.grid = grid;
+        rules.grid_nm = nm;
+        rules.grid_area = area;
         rules.grid_source = (path, line);
         Ok(rules)
     }
@@ -241,12 +256,11 @@ impl Rules {
         };
         self.check_kind(name, kind, value, &key, &json, json_line)?;
 
-        // values typed into the extra deck
-        let unit = self.unit(kind);
+        // values typed into the extra deck's messages
         let mut typed = None;
         for hit in extra_hits.into_iter().flatten() {
             if let Some(t) = hit.typed {
-                if ((t - value) / unit).abs() > TOLERANCE {
+                if t != value {
                     return Err(Error(format!(
                         "rule {name}: {}:{} types {t}, but {}:{json_line} gives {key} = {value}",
                         hit.file.display(),
@@ -255,20 +269,32 @@ impl Rules {
                     )));
                 }
                 if typed.is_none() {
-                    typed = Some((hit.file.clone(), hit.line, t));
+                    typed = Some((hit.file.clone(), hit.line, to_f64(t)));
                 }
+            }
+        }
+
+        // numbers in the extra deck's code
+        let mut code = None;
+        let source = format!("{}:{json_line} gives {key} = {value}", json.display());
+        for hit in extra_hits.into_iter().flatten() {
+            let Some(numbers) = &hit.code else { continue };
+            let number = code_number(name, kind, hit, numbers, value, &source)?;
+            if code.is_none() {
+                code = Some((hit.file.clone(), number.line, to_f64(number.value)));
             }
         }
 
         let rule = Rule {
             name: name.to_string(),
             kind,
-            value,
+            value: to_f64(value),
             json,
             json_line,
             deck: deck_hit.file.clone(),
             deck_line: deck_hit.line,
             typed,
+            code,
         };
         let mut asked = self.asked.lock().unwrap_or_else(|e| e.into_inner());
         if !asked.iter().any(|r| r.name == rule.name && r.kind == rule.kind) {
@@ -298,7 +324,7 @@ impl Rules {
     }
 
     pub fn grid_nm(&self) -> i64 {
-        (self.grid * 1e3).round() as i64
+        self.grid_nm
     }
 
     /// The JSON file and line of the grid.
@@ -386,7 +412,7 @@ impl Rules {
     }
 
     // value, file and line of KEY, with the default file as the main deck merges it
-    fn json_number(&self, name: &str, key: &str) -> Result<Option<(f64, PathBuf, usize)>> {
+    fn json_number(&self, name: &str, key: &str) -> Result<Option<(Decimal, PathBuf, usize)>> {
         let own = self.json.values.get(key).map(|v| (v, &self.json));
         let fallback = self
             .default
@@ -403,14 +429,21 @@ impl Rules {
                 )));
             }
         }
-        let Some((value, table)) = own.or(fallback) else {
+        // tech_rules.merge(default_rules), so the default file wins for every key it holds
+        let Some((value, table)) = fallback.or(own) else {
             return Ok(None);
         };
         let line = table.line(key);
-        match value.as_f64() {
-            Some(v) if v.is_finite() => Ok(Some((v, table.path.clone(), line))),
-            _ => Err(Error(format!(
+        let Some(number) = value.as_f64().filter(|v| v.is_finite()) else {
+            return Err(Error(format!(
                 "rule {name}: {key} = {value} in {}:{line} is not a number",
+                table.path.display()
+            )));
+        };
+        match exact(number) {
+            Some(exact) => Ok(Some((exact, table.path.clone(), line))),
+            None => Err(Error(format!(
+                "rule {name}: {key} = {value} in {}:{line} cannot be held exactly as a decimal",
                 table.path.display()
             ))),
         }
@@ -418,29 +451,28 @@ impl Rules {
 
     // KIND CHECKS
 
-    fn unit(&self, kind: Kind) -> f64 {
+    fn unit(&self, kind: Kind) -> Decimal {
         match kind {
             Kind::Length | Kind::Enclosure => self.grid,
-            Kind::Area => self.grid * self.grid,
-            Kind::Count => 1.0,
+            Kind::Area => self.grid_area,
+            Kind::Count => Decimal::ONE,
         }
     }
 
-    fn check_kind(&self, name: &str, kind: Kind, value: f64, key: &str, json: &Path, line: usize) -> Result<()> {
-        let steps = value / self.unit(kind);
-        let whole = (steps - steps.round()).abs() <= TOLERANCE;
+    fn check_kind(&self, name: &str, kind: Kind, value: Decimal, key: &str, json: &Path, line: usize) -> Result<()> {
+        let whole = value.checked_rem(self.unit(kind)).is_some_and(|rest| rest.is_zero());
         let problem = match kind {
             Kind::Length if !whole => Some(format!("is off the {} um grid", self.grid)),
-            Kind::Length if steps.round() < 1.0 => Some("is not positive".to_string()),
+            Kind::Length if value <= Decimal::ZERO => Some("is not positive".to_string()),
             Kind::Enclosure if !whole => Some(format!("is off the {} um grid", self.grid)),
-            Kind::Enclosure if steps.round() < 0.0 => Some("is negative".to_string()),
+            Kind::Enclosure if value < Decimal::ZERO => Some("is negative".to_string()),
             Kind::Area if !whole => Some(format!(
                 "is not a multiple of the grid squared ({} um2)",
-                self.grid * self.grid
+                self.grid_area
             )),
-            Kind::Area if steps.round() < 1.0 => Some("is not positive".to_string()),
+            Kind::Area if value <= Decimal::ZERO => Some("is not positive".to_string()),
             Kind::Count if !whole => Some("is not a whole number".to_string()),
-            Kind::Count if steps.round() < 0.0 => Some("is negative".to_string()),
+            Kind::Count if value < Decimal::ZERO => Some("is negative".to_string()),
             _ => None,
         };
         match problem {
@@ -477,8 +509,62 @@ impl Rules {
     }
 }
 
+// The number of an extra-deck block that gives VALUE. A block may hold several numbers in the
+// rule's unit (a sizing step beside the distance it checks, the size of a via beside its
+// enclosure), so the code agrees when one of them equals VALUE and stops when none does.
+// SOURCE says where VALUE comes from.
+fn code_number<'a>(
+    name: &str,
+    kind: Kind,
+    hit: &Hit,
+    numbers: &'a Code,
+    value: Decimal,
+    source: &str,
+) -> Result<&'a CodeNumber> {
+    let file = hit.file.display();
+    let at = format!("the block that outputs it at {file}:{}", hit.line);
+    let numbers = numbers
+        .as_ref()
+        .map_err(|reason| Error(format!("rule {name}: {at} cannot be read, because {reason}")))?;
+    let area = match kind {
+        Kind::Length | Kind::Enclosure => false,
+        Kind::Area => true,
+        Kind::Count => {
+            return Err(Error(format!(
+                "rule {name}: {at} gives a count, which is not read from code"
+            )))
+        }
+    };
+    let unit = kind.unit();
+    let candidates: Vec<&CodeNumber> = numbers.iter().filter(|n| n.area == area).collect();
+    if candidates.is_empty() {
+        return Err(Error(format!("rule {name}: {at} holds no number in {unit}")));
+    }
+    if let Some(number) = candidates.iter().find(|n| n.value == value) {
+        return Ok(number);
+    }
+    let found: Vec<String> = candidates
+        .iter()
+        .map(|n| format!("{} {unit} at {file}:{}", n.value, n.line))
+        .collect();
+    Err(Error(format!(
+        "rule {name}: {at} gives {}, but {source}",
+        found.join(" and ")
+    )))
+}
+
 fn underscore(name: &str) -> String {
     name.replace('.', "_")
+}
+
+// The shortest decimal that reads back as V. The main deck's JSON parser gives it the same double,
+// so a value is judged on the grid exactly, without a float tolerance.
+fn exact(v: f64) -> Option<Decimal> {
+    Decimal::from_str_exact(&v.to_string()).ok()
+}
+
+fn to_f64(v: Decimal) -> f64 {
+    v.to_string().parse().unwrap_or(f64::NAN)
 }
 
 fn same_number(a: &Value, b: &Value) -> bool {
@@ -623,10 +709,21 @@ fn load_layers(path: &Path) -> Result<HashMap<String, (i16, i16)>> {
 struct Hit {
     file: PathBuf,
     line: usize,
-    template: bool,      // the name came from a #{...} in a loop
-    key: Option<String>, // for a template, the drc_rules key that feeds it
-    typed: Option<f64>,  // the value typed at the end of the message
+    template: bool,         // the name came from a #{...} in a loop
+    key: Option<String>,    // for a template, the drc_rules key that feeds it
+    typed: Option<Decimal>, // the value typed at the end of the message
+    code: Option<Code>,     // the numbers of the extra deck's block
 }
+
+#[derive(Debug)]
+struct CodeNumber {
+    value: Decimal,
+    area: bool, // written as um2
+    line: usize,
+}
+
+// numbers of a block, or why they cannot be read
+type Code = std::result::Result<Vec<CodeNumber>, String>;
 
 struct Family {
     prefix: String, // "M" of "M#{met_no}.b"
@@ -720,6 +817,7 @@ impl Deck {
                 template: false,
                 key: None,
                 typed,
+                code: (!main).then(|| source.block_numbers(call.line)),
             });
             return;
         }
@@ -775,6 +873,7 @@ impl Deck {
                     template: true,
                     key: key.clone(),
                     typed: None,
+                    code: (!main).then(|| Err("its name is built in a loop".to_string())),
                 });
         }
         if let (Some(sigma), Some(dot)) = (sigma, suffix.find('.')) {
@@ -791,14 +890,14 @@ impl Deck {
 }
 
 // the number after the last "=" of a message, such as "... = 0.45"
-fn typed_value(message: &str) -> Option<f64> {
+fn typed_value(message: &str) -> Option<Decimal> {
     let (_, tail) = message.rsplit_once('=')?;
     let tail = tail.trim();
     let digits = tail.strip_prefix('-').unwrap_or(tail);
     if digits.is_empty() || !digits.chars().all(|c| c.is_ascii_digit() || c == '.') {
         return None;
     }
-    tail.parse().ok()
+    Decimal::from_str_exact(tail).ok()
 }
 
 // Whether KEY reads as the template PREFIX#{..}SUFFIX with the dots as underscores and some
@@ -1276,6 +1375,177 @@ fn zip_parts(receiver: &str) -> Option<Vec<String>> {
     Some(parts)
 }
 
+// CODE NUMBERS
+
+impl Source {
+    // The numbers of the `-> do ... end.()` block around the output() at LINE, or why they cannot
+    // be read. A block that only names a layer set (Activ_Act_d.dup) is read from the assignment
+    // of that set, followed up to FOLLOW_LIMIT times.
+    fn block_numbers(&self, line: usize) -> Code {
+        let (open, close) = self.block(line)?;
+        let mut text = self.code[open + 1..close].join("\n");
+        let mut first = open + 2;
+        for _ in 0..=FOLLOW_LIMIT {
+            let Some(set) = named_set(&text) else {
+                return numbers(&text, first);
+            };
+            match self.definition(set, first, false) {
+                Some(Definition::Assign { line, value }) => {
+                    text = value;
+                    first = line;
+                }
+                _ => return Err(format!("{set} is not assigned above line {first}")),
+            }
+        }
+        Err(format!(
+            "more than {FOLLOW_LIMIT} assignments pass one layer set on to the next"
+        ))
+    }
+
+    // the lines (0-based) of the `-> do` that opens the block around LINE and of its `end.()`
+    fn block(&self, line: usize) -> std::result::Result<(usize, usize), String> {
+        let starts = |index: usize, word: &str| self.code[index].trim_start().starts_with(word);
+        let mut close = line.saturating_sub(1).min(self.code.len().saturating_sub(1));
+        while !starts(close, "end.()") {
+            close += 1;
+            if close == self.code.len() || starts(close, "->") {
+                return Err(format!("no end.() below line {line} closes a -> do block"));
+            }
+        }
+        let mut open = close;
+        loop {
+            if open == 0 {
+                return Err(format!("no -> do above line {line} opens its block"));
+            }
+            open -= 1;
+            if starts(open, "->") {
+                break;
+            }
+            if starts(open, "end") {
+                return Err(format!("line {} ends another block before line {line}", open + 1));
+            }
+        }
+        if !self.code[open].trim_end().ends_with("do") {
+            return Err(format!(
+                "the block that opens at line {} holds code after its ->",
+                open + 1
+            ));
+        }
+        Ok((open, close))
+    }
+}
+
+// the layer set named by a block or assignment that holds nothing else, as in "Activ_Act_d.dup"
+fn named_set(text: &str) -> Option<&str> {
+    let text = text.trim();
+    let name = text.strip_suffix(".dup").unwrap_or(text);
+    let first = name.chars().next()?;
+    let plain = name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    (plain && (first.is_ascii_alphabetic() || first == '_')).then_some(name)
+}
+
+// Numbers written as 0.62.um or 0.122.um2 outside strings, in TEXT that starts at line FIRST.
+// Angles in degrees (max_angle: 180) are passed over. Any other number, or a unit on anything
+// but a plain number, makes the text unreadable, because it could be the value that the block
+// checks.
+fn numbers(text: &str, first: usize) -> Code {
+    let chars: Vec<char> = text.chars().collect();
+    let mut out = Vec::new();
+    let mut line = first;
+    let mut i = 0;
+    while i < chars.len() {
+        let c = chars[i];
+        if c == '\'' || c == '"' {
+            let end = string_literal(&chars, i).map_or(chars.len(), |(_, end)| end);
+            line += chars[i..end].iter().filter(|&&c| c == '\n').count();
+            i = end;
+            continue;
+        }
+        if c.is_alphabetic() || c == '_' {
+            let start = i;
+            while i < chars.len() && (chars[i].is_alphanumeric() || chars[i] == '_') {
+                i += 1;
+            }
+            let word: String = chars[start..i].iter().collect();
+            if start > 0 && chars[start - 1] == '.' && ["um", "um2", "micron", "micron2"].contains(&word.as_str()) {
+                return Err(format!(
+                    "line {line} puts .{word} on something other than a plain number"
+                ));
+            }
+            continue;
+        }
+        if !c.is_ascii_digit() {
+            if c == '\n' {
+                line += 1;
+            }
+            i += 1;
+            continue;
+        }
+
+        // a number literal and its unit
+        let start = i;
+        let digits = |mut i: usize| {
+            while i < chars.len() && chars[i].is_ascii_digit() {
+                i += 1;
+            }
+            i
+        };
+        i = digits(i);
+        if chars.get(i) == Some(&'.') && chars.get(i + 1).is_some_and(char::is_ascii_digit) {
+            i = digits(i + 1);
+        }
+        let literal: String = chars[start..i].iter().collect();
+        let unit_end = if chars.get(i) == Some(&'.') {
+            let mut j = i + 1;
+            while j < chars.len() && (chars[j].is_alphanumeric() || chars[j] == '_') {
+                j += 1;
+            }
+            j
+        } else {
+            i
+        };
+        let unit: String = chars[(i + 1).min(unit_end)..unit_end].iter().collect();
+        let previous = chars[..start].iter().rposition(|c| !c.is_whitespace());
+        let before = previous.map(|p| chars[p]);
+        let operand = previous.and_then(|p| chars[..p].iter().rev().find(|c| !c.is_whitespace()));
+        let after = chars[unit_end..].iter().find(|c| !c.is_whitespace()).copied();
+        let area = match unit.as_str() {
+            "um" => false,
+            "um2" => true,
+            "" if angle_keyword(&chars[..start]) => {
+                i = unit_end;
+                continue;
+            }
+            "" => return Err(format!("line {line} has the number {literal} without .um or .um2")),
+            _ => return Err(format!("line {line} has {literal}.{unit}, which is not read")),
+        };
+        let negative = before == Some('-') && operand.is_none_or(|c| "(,[=<>:".contains(*c));
+        let operator = |c: Option<char>| c.is_some_and(|c| "+-*/%.".contains(c));
+        if (operator(before) && !negative) || operator(after) {
+            return Err(format!("line {line} computes with {literal}.{unit}"));
+        }
+        let Ok(mut value) = Decimal::from_str_exact(&literal) else {
+            return Err(format!(
+                "line {line} has the number {literal}, which cannot be held exactly"
+            ));
+        };
+        value.set_sign_negative(negative);
+        out.push(CodeNumber { value, area, line });
+        i = unit_end;
+    }
+    Ok(out)
+}
+
+// whether TEXT ends in "min_angle:" or "max_angle:" and spaces
+fn angle_keyword(text: &[char]) -> bool {
+    let text: String = text.iter().collect();
+    let text = text.trim_end();
+    ["min_angle:", "max_angle:"].iter().any(|keyword| {
+        text.strip_suffix(keyword)
+            .is_some_and(|rest| !rest.ends_with(|c: char| c.is_alphanumeric() || c == '_'))
+    })
+}
+
 fn skip_space(text: &[char], mut i: usize) -> usize {
     while i < text.len() && text[i].is_whitespace() {
         i += 1;
@@ -1514,9 +1784,10 @@ mod tests {
 
     #[test]
     fn typed_values() {
-        assert_eq!(typed_value("Min. GatPoly width = 0.45"), Some(0.45));
-        assert_eq!(typed_value("Min. Metal1 area (µm²) = 0.09"), Some(0.09));
-        assert_eq!(typed_value("Max. space = 20.00"), Some(20.0));
+        let decimal = |text: &str| Decimal::from_str_exact(text).ok();
+        assert_eq!(typed_value("Min. GatPoly width = 0.45"), decimal("0.45"));
+        assert_eq!(typed_value("Min. Metal1 area (µm²) = 0.09"), decimal("0.09"));
+        assert_eq!(typed_value("Max. space = 20.00"), decimal("20"));
         assert_eq!(typed_value("Cont must be covered with Metal1"), None);
         assert_eq!(typed_value("a = b"), None);
     }
@@ -1548,6 +1819,55 @@ mod tests {
         assert_eq!(lines.get("grid"), Some(&4));
         assert_eq!(lines.get("M1_b"), Some(&5));
         assert_eq!(lines.get("other"), None);
+    }
+
+    #[test]
+    fn json_key_lines_pass_over_string_values() {
+        let text = "{\n \"drc_rules\": {\n  \"M1_b\": 0.18,\n  \"note\": \"M1_b\"\n }\n}\n";
+        let lines = rule_key_lines(text);
+        assert_eq!(lines.get("M1_b"), Some(&3));
+        assert_eq!(lines.len(), 2);
+    }
+
+    #[test]
+    fn json_key_lines_of_a_text_that_ends_after_a_string() {
+        assert!(rule_key_lines("{\"drc_rules\": {\"grid\"").is_empty());
+    }
+
+    #[test]
+    fn code_numbers() {
+        let read = |text: &str| -> Vec<(String, bool, usize)> {
+            numbers(text, 10)
+                .unwrap()
+                .iter()
+                .map(|n| (n.value.to_string(), n.area, n.line))
+                .collect()
+        };
+        assert_eq!(
+            read("x = -0.1.um\n  a.sized(6.um, \"0.5.um\")\n  [[\"<\", 0.122.um2]]"),
+            [
+                ("-0.1".to_string(), false, 10),
+                ("6".to_string(), false, 11),
+                ("0.122".to_string(), true, 12)
+            ]
+        );
+        assert!(read("metal1_drw.ext_not(M1_Nsram)").is_empty());
+        assert_eq!(read("a(\"two\nlines\",\n 0.5.um)"), [("0.5".to_string(), false, 12)]);
+        assert!(numbers("0.1.um**2", 1).unwrap_err().contains("computes with 0.1.um"));
+        assert!(numbers("0.62.um.round", 1)
+            .unwrap_err()
+            .contains("computes with 0.62.um"));
+        assert!(numbers("a -0.1.um", 1).unwrap_err().contains("computes with 0.1.um"));
+        assert!(numbers("1e-3.um", 1).unwrap_err().contains("number 1 without"));
+    }
+
+    #[test]
+    fn named_sets() {
+        assert_eq!(named_set("\n    Activ_Act_d.dup\n"), Some("Activ_Act_d"));
+        assert_eq!(named_set("NWell_1"), Some("NWell_1"));
+        assert_eq!(named_set("NWell.ext_width(0.62.um)"), None);
+        assert_eq!(named_set("1_set"), None);
+        assert_eq!(named_set(""), None);
     }
 
     #[test]

@@ -36,6 +36,23 @@ fn kit() -> Rules {
     Rules::from_env(KIT).unwrap()
 }
 
+// the number of the one line of PATH that holds TEXT
+fn line_with(path: &Path, text: &str) -> usize {
+    let file = std::fs::read_to_string(path).unwrap();
+    let lines: Vec<usize> = (1..)
+        .zip(file.lines())
+        .filter(|(_, l)| l.contains(text))
+        .map(|(n, _)| n)
+        .collect();
+    assert_eq!(lines.len(), 1, "{text:?} in {}", path.display());
+    lines[0]
+}
+
+// where the line holding TEXT in the case NAME is, as messages name it
+fn at(name: &str, text: &str) -> String {
+    format!("{name}:{}", line_with(&case(name), text))
+}
+
 fn line_of(path: &Path, line: usize) -> String {
     let text = std::fs::read_to_string(path).unwrap();
     text.lines().nth(line - 1).unwrap_or_default().to_string()
@@ -117,12 +134,54 @@ fn kit_metal2_area() {
 }
 
 #[test]
-fn kit_zero_enclosure() {
+fn kit_zero_enclosure_coded_without_a_number() {
+    // the extra deck checks M1.c as Cont_Nsram.ext_not(M1_Nsram), which holds no number
     let rules = kit();
-    let rule = rules.get("M1.c", Kind::Enclosure).unwrap();
-    assert_eq!(rule.value, 0.0);
-    assert_eq!(rules.nm("M1.c", Kind::Enclosure).unwrap(), 0);
+    let line = line_with(&rules.paths().extra_deck, "output(\"M1.c\"");
+    fails_naming(
+        rules.get("M1.c", Kind::Enclosure),
+        &["M1.c", &format!("sg13g2_maximal.drc:{line}"), "no number in um"],
+    );
     fails_naming(rules.get("M1.c", Kind::Length), &["M1.c", "not positive", "json"]);
+}
+
+#[test]
+fn kit_extra_deck_code_gives_each_value_the_build_uses() {
+    use Kind::*;
+    let rules = kit();
+    for (name, kind, text) in [
+        ("M1.c1", Enclosure, "< 0.05.um"),
+        ("TGO.a", Enclosure, "0.27.um"),
+        ("TGO.c", Enclosure, "0.34.um"),
+        ("NW.a", Length, "NWell_NW_a = NWell.ext_width(0.62.um)"),
+        ("NW.c1", Enclosure, "0.62.um"),
+        ("NW.d1", Length, "0.62.um"),
+        ("NW.e1", Enclosure, "0.62.um"),
+        ("pSD.b", Length, "0.31.um"),
+        ("pSD.c", Enclosure, "0.18.um"),
+        ("pSD.d", Length, "0.18.um"),
+        ("pSD.d1", Length, "0.03.um"),
+        ("pSD.i1", Enclosure, "0.4.um"),
+        ("pSD.j1", Length, "0.4.um"),
+        ("Act.d", Area, "Activ_Act_d = Activ.ext_with_area([[\"<\", 0.122.um2]])"),
+        ("Gat.a3", Length, "0.45.um"),
+        ("Gat.a4", Length, "0.4.um"),
+        ("Gat.b1", Length, "GP_mosHV_Gat_b1 = GP_mosHV.ext_space(0.25.um"),
+        ("Gat.c", Enclosure, "0.18.um"),
+        ("Cnt.f", Length, "0.11.um"),
+        ("M1.d", Area, "0.09.um2"),
+        ("V1.c1", Enclosure, "< 0.05.um"),
+        ("M2.c", Enclosure, "0.005.um"),
+        ("M2.c1", Enclosure, "< 0.05.um"),
+        ("M2.d", Area, "0.144.um2"),
+        ("LU.a", Length, "20.0.um, 0.1.um"),
+    ] {
+        let rule = rules.get(name, kind).unwrap();
+        let (path, line, value) = rule.code.clone().unwrap_or_else(|| panic!("{name} has no code value"));
+        assert_eq!(path, rules.paths().extra_deck, "{name}");
+        assert_eq!(value, rule.value, "{name}");
+        assert!(line_of(&path, line).contains(text), "{name}: {}", line_of(&path, line));
+    }
 }
 
 #[test]
@@ -217,7 +276,6 @@ fn length_on_grid() {
     assert_eq!(rules.nm("M1.b", Kind::Length).unwrap(), 185);
     assert_eq!(rule.deck, case("tables/5_16_metal1.drc"));
     assert_eq!(rule.deck_line, 17);
-    assert_eq!(rule.json, case("rules.json"));
     assert!(line_of(&rule.json, rule.json_line).contains("\"M1_b\": 0.185"));
 }
 
@@ -335,7 +393,7 @@ fn message_without_value() {
 fn grid_and_layers() {
     let rules = cases();
     assert_eq!(rules.grid_nm(), 5);
-    assert_eq!(rules.grid_source(), (case("rules.json").as_path(), 8));
+    assert_eq!(rules.grid_source(), (case("default.json").as_path(), 3));
     assert_eq!(rules.layer("activ_drw").unwrap(), (1, 0));
     assert_eq!(rules.layer("metal1_text").unwrap(), (8, 25));
     fails_naming(rules.layer("ps"), &["ps", "layers_def.drc"]);
@@ -447,11 +505,11 @@ fn extra_deck_types_more_than_json() {
     let rules = Rules::from_paths(&case_paths("rules.json", "default.json", "extra_mismatch.drc")).unwrap();
     fails_naming(
         rules.get("Gat.a3", Kind::Length),
-        &["Gat.a3", "extra_mismatch.drc", "rules.json", "0.46"],
+        &["Gat.a3", "extra_mismatch.drc", "default.json", "0.46"],
     );
     fails_naming(
         rules.get("Act.d", Kind::Area),
-        &["Act.d", "extra_mismatch.drc", "rules.json", "0.125"],
+        &["Act.d", "extra_mismatch.drc", "default.json", "0.125"],
     );
 }
 
@@ -563,5 +621,349 @@ fn layer_table_without_layers() {
     fails_naming(
         Rules::from_paths(&paths).map(|_| ()),
         &["extra.drc", "no layer definitions"],
+    );
+}
+
+// WHICH JSON THE MAIN DECK TAKES
+
+#[test]
+fn value_from_the_default_file_when_both_hold_the_key() {
+    let rule = cases().get("M1.b", Kind::Length).unwrap();
+    assert_eq!(rule.json, case("default.json"));
+    assert_eq!(rule.json_line, line_with(&case("default.json"), "\"M1_b\""));
+}
+
+#[test]
+fn value_from_the_picked_file_when_only_it_holds_the_key() {
+    let rule = cases().get("Gat.a4", Kind::Length).unwrap();
+    assert_eq!(rule.json, case("rules.json"));
+    assert_eq!(rule.json_line, line_with(&case("rules.json"), "\"Gat_a4\""));
+}
+
+#[test]
+fn kit_value_named_from_the_file_the_main_deck_takes() {
+    let rules = kit();
+    let rule = rules.get("M1.b", Kind::Length).unwrap();
+    assert_eq!(rule.json, rules.paths().default_json);
+    assert_eq!(rules.grid_source().0, rules.paths().default_json);
+}
+
+// CODE OF THE EXTRA DECK
+
+const CODE: &str = "extra_code.drc";
+
+fn code_cases() -> Rules {
+    Rules::from_paths(&case_paths("code.json", "code.json", CODE)).unwrap()
+}
+
+#[track_caller]
+fn coded(name: &str, kind: Kind, value: f64, text: &str) {
+    let rule = code_cases().get(name, kind).unwrap();
+    assert_eq!(rule.value, value);
+    assert_eq!(rule.code, Some((case(CODE), line_with(&case(CODE), text), value)));
+}
+
+#[test]
+fn code_message_and_json_agree() {
+    coded("TGO.a", Kind::Enclosure, 0.27, "0.27.um");
+    coded("Gat.c", Kind::Enclosure, 0.18, "0.18.um");
+    let line = code_cases().get("TGO.a", Kind::Enclosure).unwrap().to_string();
+    assert!(
+        line.contains(&format!("code 0.27 at {}", case(CODE).display())),
+        "{line}"
+    );
+}
+
+#[test]
+fn code_differs_from_message_and_json() {
+    fails_naming(
+        code_cases().get("Gat.a3", Kind::Length),
+        &[
+            "Gat.a3",
+            &at(CODE, "0.50.um"),
+            &at(CODE, "\"Gat.a3\""),
+            "0.50",
+            "code.json",
+            "0.45",
+        ],
+    );
+}
+
+#[test]
+fn message_differs_from_code_and_json() {
+    fails_naming(
+        code_cases().get("TGO.c", Kind::Enclosure),
+        &[
+            "TGO.c",
+            &at(CODE, "\"TGO.c\""),
+            "types 0.35",
+            "code.json",
+            "TGO_c = 0.34",
+        ],
+    );
+}
+
+#[test]
+fn code_one_grid_step_above_json() {
+    fails_naming(
+        code_cases().get("Gat.a4", Kind::Length),
+        &["Gat.a4", &at(CODE, "0.405.um"), "code.json", "0.4"],
+    );
+}
+
+#[test]
+fn code_followed_to_an_assignment() {
+    coded("Act.d", Kind::Area, 0.122, "Activ_Act_d = ");
+}
+
+#[test]
+fn code_followed_through_two_assignments() {
+    coded("Gat.b1", Kind::Length, 0.25, "GP_mosHV_Gat_b1 = ");
+}
+
+#[test]
+fn code_of_a_followed_assignment_one_grid_step_below_json() {
+    fails_naming(
+        code_cases().get("M2.d", Kind::Area),
+        &["M2.d", &at(CODE, "Metal2_M2_d = "), "0.143975", "Mn_d = 0.144"],
+    );
+}
+
+#[test]
+fn code_followed_up_to_the_limit() {
+    coded("NW.a", Kind::Length, 0.62, "NWell_1 = ");
+}
+
+#[test]
+fn code_followed_past_the_limit() {
+    fails_naming(
+        code_cases().get("NW.b", Kind::Length),
+        &["NW.b", &at(CODE, "\"NW.b\""), "more than 8 assignments"],
+    );
+}
+
+#[test]
+fn code_names_a_set_never_assigned() {
+    fails_naming(
+        code_cases().get("NW.c", Kind::Enclosure),
+        &["NW.c", &at(CODE, "\"NW.c\""), "NWell_unassigned is not assigned"],
+    );
+}
+
+#[test]
+fn code_value_first_of_several_numbers() {
+    coded("LU.a", Kind::Length, 20.0, "20.0.um, 0.1.um");
+}
+
+#[test]
+fn code_value_last_of_several_numbers() {
+    coded("V1.c1", Kind::Enclosure, 0.05, "0.05.um))))");
+}
+
+#[test]
+fn code_none_of_several_numbers() {
+    let line = line_with(&case(CODE), "25.0.um, 0.1.um");
+    fails_naming(
+        code_cases().get("LU.b", Kind::Length),
+        &[
+            "LU.b",
+            &format!("25.0 um at {}:{line}", case(CODE).display()),
+            &format!("0.1 um at {}:{line}", case(CODE).display()),
+            "LU_b = 20",
+        ],
+    );
+}
+
+#[test]
+fn code_area_beside_a_length() {
+    coded("M1.d", Kind::Area, 0.09, "0.09.um2");
+}
+
+#[test]
+fn code_of_a_length_holds_only_an_area() {
+    fails_naming(
+        code_cases().get("M1.a", Kind::Length),
+        &["M1.a", &at(CODE, "\"M1.a\""), "no number in um"],
+    );
+}
+
+#[test]
+fn code_of_a_count() {
+    fails_naming(
+        code_cases().get("V1.b1_nr", Kind::Count),
+        &["V1.b1_nr", &at(CODE, "\"V1.b1_nr\""), "count"],
+    );
+}
+
+#[test]
+fn code_negative_number_beside_the_value() {
+    coded("M9.b", Kind::Length, 0.9, "sized(-0.1.um)");
+}
+
+#[test]
+fn code_with_angles_in_degrees() {
+    coded("M2.c", Kind::Enclosure, 0.005, "min_angle: 0, max_angle: 180)");
+}
+
+#[test]
+fn code_with_a_number_under_another_keyword() {
+    fails_naming(
+        code_cases().get("M3.c", Kind::Enclosure),
+        &["M3.c", &at(CODE, "\"M3.c\""), "180 without .um"],
+    );
+}
+
+#[test]
+fn code_unit_on_a_variable() {
+    fails_naming(
+        code_cases().get("M3.c1", Kind::Enclosure),
+        &[
+            "M3.c1",
+            &at(CODE, "\"M3.c1\""),
+            ".um on something other than a plain number",
+        ],
+    );
+}
+
+#[test]
+fn code_computes_with_a_number() {
+    fails_naming(
+        code_cases().get("M4.c1", Kind::Enclosure),
+        &["M4.c1", &at(CODE, "\"M4.c1\""), "computes with 5.0.um"],
+    );
+    fails_naming(
+        code_cases().get("M9.i", Kind::Length),
+        &["M9.i", &at(CODE, "\"M9.i\""), "computes with 1.0.um"],
+    );
+}
+
+#[test]
+fn code_number_without_a_unit() {
+    fails_naming(
+        code_cases().get("M5.c1", Kind::Enclosure),
+        &["M5.c1", &at(CODE, "\"M5.c1\""), "0.05 without .um"],
+    );
+}
+
+#[test]
+fn code_number_in_another_unit() {
+    fails_naming(
+        code_cases().get("M9.c", Kind::Length),
+        &["M9.c", &at(CODE, "\"M9.c\""), "0.9.micron"],
+    );
+}
+
+#[test]
+fn code_output_outside_a_block() {
+    fails_naming(
+        code_cases().get("M9.e", Kind::Length),
+        &["M9.e", &at(CODE, "\"M9.e\""), "ends another block"],
+    );
+    fails_naming(
+        code_cases().get("M9.a", Kind::Length),
+        &["M9.a", &at(CODE, "\"M9.a\""), "no -> do above"],
+    );
+    fails_naming(
+        code_cases().get("M9.h", Kind::Length),
+        &["M9.h", &at(CODE, "\"M9.h\""), "no end.() below"],
+    );
+    fails_naming(
+        code_cases().get("M9.j", Kind::Length),
+        &["M9.j", &at(CODE, "\"M9.j\""), "no end.() below"],
+    );
+}
+
+#[test]
+fn code_on_the_line_that_opens_the_block() {
+    fails_naming(
+        code_cases().get("M9.g", Kind::Length),
+        &["M9.g", &at(CODE, "\"M9.g\""), "holds code after its ->"],
+    );
+}
+
+#[test]
+fn code_of_a_name_built_in_a_loop() {
+    fails_naming(
+        code_cases().get("V3.z", Kind::Length),
+        &["V3.z", &at(CODE, "V#{via_no}.z"), "built in a loop"],
+    );
+}
+
+// LOOPS IN THE MAIN DECK
+
+fn loop_cases() -> Rules {
+    let mut paths = case_paths("loops.json", "loops.json", "extra.drc");
+    paths.main_deck = case("main_loops.drc");
+    Rules::from_paths(&paths).unwrap()
+}
+
+#[test]
+fn exclusive_range_leaves_out_its_end() {
+    let rules = loop_cases();
+    for name in ["M2.f", "M3.f", "M4.f", "M5.f"] {
+        assert_eq!(rules.nm(name, Kind::Length).unwrap(), 300, "{name}");
+    }
+    fails_naming(rules.get("M6.f", Kind::Length), &["M6.f", "main_loops.drc"]);
+    fails_naming(rules.get("M1.f", Kind::Length), &["M1.f", "main_loops.drc"]);
+}
+
+#[test]
+fn list_over_three_lines() {
+    let rules = loop_cases();
+    for name in ["V1.g", "V2.g", "V3.g"] {
+        assert_eq!(rules.nm(name, Kind::Length).unwrap(), 250, "{name}");
+    }
+    fails_naming(rules.get("V4.g", Kind::Length), &["V4.g", "main_loops.drc"]);
+}
+
+// GRID LIMITS
+
+fn grid(json: &str) -> onrow::error::Result<Rules> {
+    Rules::from_paths(&case_paths(json, json, "extra.drc"))
+}
+
+#[test]
+fn grid_of_one_nanometre() {
+    assert_eq!(grid("grid_1nm.json").unwrap().grid_nm(), 1);
+}
+
+#[test]
+fn grid_of_half_a_nanometre() {
+    fails_naming(
+        grid("grid_half_nm.json").map(|_| ()),
+        &["grid_half_nm.json:3", "0.0005", "whole number of nm"],
+    );
+}
+
+#[test]
+fn grid_zero() {
+    fails_naming(grid("grid_zero.json").map(|_| ()), &["grid_zero.json:3", "positive"]);
+}
+
+#[test]
+fn grid_negative() {
+    fails_naming(
+        grid("grid_negative.json").map(|_| ()),
+        &["grid_negative.json:3", "positive"],
+    );
+}
+
+// EXACT VALUES
+
+#[test]
+fn length_off_grid_by_one_float_step() {
+    // 0.16000000000000003 is the double just above 0.16
+    fails_naming(
+        past().get("Gat.a4", Kind::Length),
+        &["Gat.a4", "past.json", "0.16000000000000003", "off the 0.005 um grid"],
+    );
+}
+
+#[test]
+fn value_too_large_for_a_decimal() {
+    let line = line_with(&case("past.json"), "\"Gat_a3\"");
+    fails_naming(
+        past().get("Gat.a3", Kind::Length),
+        &["Gat.a3", &format!("past.json:{line}"), "cannot be held exactly"],
     );
 }

@@ -26,6 +26,7 @@ end.().output("Gat.a3", "Min. GatPoly width for channel length of 3.3 V NFET = 0
     b = Activ.ext_not(pmosHV).ext_interacting(pmosHV).ext_space(0.4.um, metric: projection, polygon_output: true)
     b.ext_and(Activ)
 end.().output("Gat.a4", "Min. GatPoly width for channel length of 3.3 V PFET = 0.4")
+GP_mosHV_Gat_b1 = GP_mosHV.ext_space(0.25.um, consider_intersecting_edges: false, polygon_output: true)
 -> do
     GP_mosHV_Gat_b1.dup
 end.().output("Gat.b1", "Min. space between unrelated 3.3 V GatPoly over Activ regions = 0.25")
