@@ -1,4 +1,4 @@
-use crate::design_rules::{contact_row, sd_contacts, strip_span, stripe_of, via_landing_m1, DesignRules};
+use crate::design_rules::{sd_contacts, strip_span, stripe_of, tie_rows, via_landing_m1, via_landing_m2, DesignRules};
 use crate::error::{Error, Result};
 use crate::kit::{is_rail, VDD, VSS};
 use crate::place::{Column, Placement, Slot, Strip};
@@ -38,6 +38,16 @@ impl Lay {
             Lay::Substrate => "substrate_drw",
             Lay::PrBoundary => "prboundary_drw",
         }
+    }
+
+    /// The layer's name after "a" or "an", for messages.
+    pub fn with_article(self) -> String {
+        let article = if matches!(self, Lay::Activ | Lay::NWell) {
+            "an"
+        } else {
+            "a"
+        };
+        format!("{article} {self:?}")
     }
 }
 
@@ -91,6 +101,8 @@ pub struct CellLayout {
     pub ties: Vec<(bool, Rect)>,
 }
 
+/// A cell with any MOS device is logic, one with ties and no MOS device is the tap, and one
+/// with neither is fill.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum CellKind {
     Logic,
@@ -112,6 +124,172 @@ pub fn check_tapless(cell: &str, width: i64, limit: i64) -> Result<()> {
             width as f64 / 1000.0,
             limit as f64 / 1000.0
         )));
+    }
+    Ok(())
+}
+
+// LATCH-UP REACH
+
+/// Gap between a side edge of the tap cell and the near side of its tie, from whichever edge
+/// gives the larger gap, so that both orientations of the tap cell are covered.
+pub fn tie_offset(tap_width: i64, tie: &Rect) -> i64 {
+    tie.x0.max(tap_width - tie.x1)
+}
+
+/// Ties of the tap cell placed against both side edges of a cell of the given width.
+pub fn abutting_ties(tap: &CellLayout, width: i64) -> Vec<(bool, Rect)> {
+    let mut ties = Vec::new();
+    for &(is_ntap, rect) in &tap.ties {
+        let offset = tie_offset(tap.width, &rect);
+        let w = rect.x1 - rect.x0;
+        ties.push((
+            is_ntap,
+            Rect {
+                x0: -offset - w,
+                x1: -offset,
+                ..rect
+            },
+        ));
+        ties.push((
+            is_ntap,
+            Rect {
+                x0: width + offset,
+                x1: width + offset + w,
+                ..rect
+            },
+        ));
+    }
+    ties
+}
+
+/// The point of a diffusion that lies farthest from its nearest tie, in nanometres.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Farthest {
+    pub distance: f64,
+    pub x: f64,
+    pub y: i64,
+}
+
+/// Farthest point of a diffusion from the nearest of the ties, by straight-line distance; none
+/// without ties. Each tie is measured from the diffusion's row farther from it in y, which can
+/// only overstate the distance.
+pub fn farthest_from_ties(diffusion: Rect, ties: &[Rect]) -> Option<Farthest> {
+    if ties.is_empty() {
+        return None;
+    }
+    let d = diffusion;
+    // per tie: gap in y and the row it is taken at
+    let rows: Vec<(f64, i64)> = ties
+        .iter()
+        .map(|t| {
+            let below = t.y0 - d.y0;
+            let above = d.y1 - t.y1;
+            if below >= above {
+                (below.max(0) as f64, d.y0)
+            } else {
+                (above.max(0) as f64, d.y1)
+            }
+        })
+        .collect();
+    let reach = |i: usize, x: f64| {
+        let t = &ties[i];
+        let gap = (t.x0 as f64 - x).max(x - t.x1 as f64).max(0.0);
+        gap.hypot(rows[i].0)
+    };
+    let nearest = |x: f64| {
+        (0..ties.len())
+            .map(|i| (reach(i, x), i))
+            .min_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)))
+            .unwrap_or((0.0, 0))
+    };
+
+    // The nearest distance is the least of convex functions of x, so its maximum lies at an
+    // end of the diffusion or where two of them cross.
+    let mut xs = vec![d.x0 as f64, d.x1 as f64];
+    for (i, a) in ties.iter().enumerate() {
+        xs.extend([a.x0 as f64, a.x1 as f64]);
+        for (j, b) in ties.iter().enumerate() {
+            let (ga, gb) = (rows[i].0, rows[j].0);
+            for ea in [a.x0 as f64, a.x1 as f64] {
+                if gb >= ga {
+                    let s = (gb * gb - ga * ga).sqrt();
+                    xs.extend([ea - s, ea + s]);
+                }
+                for eb in [b.x0 as f64, b.x1 as f64] {
+                    if ea != eb {
+                        xs.push((eb * eb - ea * ea + gb * gb - ga * ga) / (2.0 * (eb - ea)));
+                    }
+                }
+            }
+        }
+    }
+    let mut best: Option<Farthest> = None;
+    for x in xs {
+        if !(x >= d.x0 as f64 && x <= d.x1 as f64) {
+            continue;
+        }
+        let (distance, i) = nearest(x);
+        if best.is_none_or(|b| distance > b.distance) {
+            best = Some(Farthest {
+                distance,
+                x,
+                y: rows[i].1,
+            });
+        }
+    }
+    best
+}
+
+/// Farthest P+ diffusion from an ntap and farthest N+ diffusion from a ptap, counting the
+/// cell's own ties and the given ties of abutting cells. MOS diffusion inside the NWell is P+.
+pub fn latchup_reach(layout: &CellLayout, abutting: &[(bool, Rect)]) -> Result<[Option<Farthest>; 2]> {
+    let well = layout
+        .shapes
+        .iter()
+        .find(|s| s.lay == Lay::NWell)
+        .map(|s| s.rect)
+        .ok_or_else(|| Error(format!("{}: no NWell to tell P+ from N+ diffusion", layout.name)))?;
+    let ties: Vec<(bool, Rect)> = layout.ties.iter().chain(abutting).copied().collect();
+    let mut worst: [Option<Farthest>; 2] = [None, None];
+    for s in layout.shapes.iter().filter(|s| s.lay == Lay::Activ) {
+        if layout.ties.iter().any(|(_, t)| *t == s.rect) {
+            continue;
+        }
+        let is_p = well.y0 <= s.rect.y0 && s.rect.y1 <= well.y1;
+        let kind: Vec<Rect> = ties.iter().filter(|(n, _)| *n == is_p).map(|(_, r)| *r).collect();
+        let (rule, tie) = if is_p { ("LU.a", "ntap") } else { ("LU.b", "ptap") };
+        let far = farthest_from_ties(s.rect, &kind).ok_or_else(|| {
+            Error(format!(
+                "{}: no {tie} to measure {rule} from, in the cell or in the abutting tap cells",
+                layout.name
+            ))
+        })?;
+        let slot = &mut worst[if is_p { 0 } else { 1 }];
+        if slot.is_none_or(|w| far.distance > w.distance) {
+            *slot = Some(far);
+        }
+    }
+    Ok(worst)
+}
+
+/// Fails, naming LU.a or LU.b and the cell, when MOS diffusion lies out of reach of every tie.
+pub fn check_reach(layout: &CellLayout, abutting: &[(bool, Rect)], rules: &DesignRules) -> Result<()> {
+    let [p, n] = latchup_reach(layout, abutting)?;
+    for (far, rule, limit, what) in [
+        (p, "LU.a", rules.lu_a, "P+ diffusion to an ntap"),
+        (n, "LU.b", rules.lu_b, "N+ diffusion to a ptap"),
+    ] {
+        let Some(far) = far else { continue };
+        if far.distance > limit as f64 {
+            return Err(Error(format!(
+                "{}: {what} is {:.3} um at ({:.3}, {:.3}), past {rule}'s {:.3} um, counting the cell's ties and those of abutting tap cells",
+                layout.name,
+                far.distance / 1000.0,
+                far.x / 1000.0,
+                far.y as f64 / 1000.0,
+                limit as f64 / 1000.0
+            )));
+        }
     }
     Ok(())
 }
@@ -147,8 +325,8 @@ enum Class {
 }
 
 impl Class {
-    fn lay(self) -> Option<Lay> {
-        Some(match self {
+    fn lay(self) -> Lay {
+        match self {
             Class::Active | Class::PActive | Class::NtapActive | Class::PtapActive => Lay::Activ,
             Class::PGate | Class::NGate | Class::Poly => Lay::GatPoly,
             Class::DiffCont | Class::PolyCont => Lay::Cont,
@@ -156,7 +334,7 @@ impl Class {
             Class::Via1 => Lay::Via1,
             Class::M2 => Lay::Metal2,
             Class::PtapPsd => Lay::PSD,
-        })
+        }
     }
 }
 
@@ -191,20 +369,14 @@ impl<'a> Geometry<'a> {
     }
 
     fn landing_m2(&self) -> (i64, i64) {
-        let via = self.r.v1_a / 2;
-        (
-            self.r.up((via + self.r.m2_c).max(self.r.m2_a / 2)),
-            self.r.up(via + self.r.m2_c1),
-        )
-    }
-
-    fn contacts(&self, lo: i64, hi: i64) -> Vec<i64> {
-        contact_row(lo, hi, self.r)
+        via_landing_m2(self.r)
     }
 }
 
 // pins: Metal2 tracks reached, length, then the lower track and the left column
 type PinScore = (i64, i64, Reverse<i64>, Reverse<usize>);
+
+const GROWTH_ROUNDS: usize = 8; // solves after widening pieces under their minimum area
 
 /// Turns the placed and routed columns into coordinates and shapes.
 pub fn compact(
@@ -304,6 +476,7 @@ pub fn compact(
                 (None, None) => 0,
             } / 2;
             let gap_half = gap_half.max(pad_half);
+            let missing = || Error(format!("{}: a poly contact at column {c} has no gate", placement.cell));
             for (track, side, net) in &contacts {
                 let y = t.track_y(*track);
                 g.column(Class::PolyCont, net, c, cont_half, y - cont_half, y + cont_half);
@@ -319,26 +492,20 @@ pub fn compact(
                 match side {
                     GateSide::Both => {}
                     GateSide::N => {
-                        let from = n_top.unwrap();
+                        let from = n_top.ok_or_else(missing)?;
                         g.column(Class::Poly, net, c, gap_half, from - r.gat_c, y + pad_half);
                     }
                     GateSide::P => {
-                        let to = p_bottom.unwrap();
+                        let to = p_bottom.ok_or_else(missing)?;
                         g.column(Class::Poly, net, c, gap_half, y - pad_half, to + r.gat_c);
                     }
                 }
             }
-            let shared = contacts.iter().any(|(_, side, _)| *side == GateSide::Both);
-            if shared {
-                let net = &contacts.iter().find(|c| c.1 == GateSide::Both).unwrap().2;
-                g.column(
-                    Class::Poly,
-                    net,
-                    c,
-                    gap_half,
-                    n_top.unwrap() - r.gat_c,
-                    p_bottom.unwrap() + r.gat_c,
-                );
+            if let Some((_, _, net)) = contacts.iter().find(|c| c.1 == GateSide::Both) {
+                let (Some(n_top), Some(p_bottom)) = (n_top, p_bottom) else {
+                    return Err(missing());
+                };
+                g.column(Class::Poly, net, c, gap_half, n_top - r.gat_c, p_bottom + r.gat_c);
             }
         }
     }
@@ -349,19 +516,8 @@ pub fn compact(
         if let Column::Tap { ntap, ptap } = column {
             for (tie, is_ntap) in [(ntap, true), (ptap, false)] {
                 let Some(tie) = tie else { continue };
-                let zone = if is_ntap { t.ntap_active } else { t.ptap_active };
-                if tie.l_nm > zone.height() || tie.w_nm < r.cnt_a + 2 * r.cnt_c {
-                    return Err(Error(format!(
-                        "{}: a {} nm by {} nm tie does not fit the template's tie zone and contacts",
-                        placement.cell, tie.w_nm, tie.l_nm
-                    )));
-                }
-                // the ntap sits under the VDD rail, the ptap over the VSS rail
-                let span = if is_ntap {
-                    Span(zone.1 - tie.l_nm, zone.1)
-                } else {
-                    Span(zone.0, zone.0 + tie.l_nm)
-                };
+                let rows = tie_rows(&placement.cell, tie, is_ntap, t, r)?;
+                let span = rows.span;
                 let half = tie.w_nm / 2;
                 let class = if is_ntap { Class::NtapActive } else { Class::PtapActive };
                 g.column(class, if is_ntap { "ntap" } else { "ptap" }, c, half, span.0, span.1);
@@ -369,16 +525,10 @@ pub fn compact(
                     let e = t.ptap_psd_enclosure;
                     g.column(Class::PtapPsd, "ptap", c, half + e, span.0 - e, span.1 + e);
                 }
-                let ys = g.contacts(span.0 + r.cnt_c, span.1 - r.cnt_c);
-                for &y in &ys {
+                for &y in &rows.contacts {
                     g.column(Class::DiffCont, &tie.net, c, cont_half, y - cont_half, y + cont_half);
                 }
-                let (y0, y1) = if is_ntap {
-                    (ys[0] - cont_half - r.m1_c1, h)
-                } else {
-                    (0, ys[ys.len() - 1] + cont_half + r.m1_c1)
-                };
-                g.column(Class::M1, &tie.net, c, m1_half, y0, y1);
+                g.column(Class::M1, &tie.net, c, m1_half, rows.stripe.0, rows.stripe.1);
                 ties.push((c, is_ntap, half, span));
             }
         }
@@ -437,95 +587,183 @@ pub fn compact(
         merged.push(run);
     }
     for (net, c, t0, t1) in merged {
-        let mut y0 = t.track_y(t0) - land2_y;
-        let mut y1 = t.track_y(t1) + land2_y;
-        let width = 2 * land2_x;
-        let need = (r.m2_d + width - 1) / width;
-        if y1 - y0 < need {
-            let grow = r.up((need - (y1 - y0) + 1) / 2);
-            y0 -= grow;
-            y1 += grow;
-        }
+        let (y0, y1) = lengthen_to_area(
+            t.track_y(t0) - land2_y,
+            t.track_y(t1) + land2_y,
+            2 * land2_x,
+            r.m2_d,
+            r.grid,
+        );
         g.column(Class::M2, &net, c, land2_x, y0, y1);
     }
 
-    // X POSITIONS
-    let columns = placement.columns.len();
-    let margin = |class: Class| -> i64 {
-        match class {
-            Class::Active => r.half_up(r.act_b),
-            // pSD bands of neighbours reach psd_side into the cell
-            Class::PActive => r.half_up(r.act_b).max(r.nw_c1 - t.nwell_side).max(r.psd_c - t.psd_side),
-            Class::NtapActive => r
-                .half_up(r.act_b)
-                .max(r.nw_e1 - t.nwell_side)
-                .max(t.psd_side + r.psd_d1),
-            Class::PtapPsd => (r.psd_d - r.half_up(r.act_b)).max(r.half_up(r.psd_b)),
-            Class::PtapActive => r.half_up(r.act_b),
-            Class::Poly => r.half_up(r.gat_b),
-            Class::PGate => r.half_up(r.gat_b1).max(r.psd_i1),
-            Class::NGate => r.half_up(r.gat_b1).max(r.psd_j1 - (r.psd_d - r.half_up(r.act_b))),
-            Class::DiffCont | Class::PolyCont => r.half_up(r.cnt_b),
-            Class::M1 => r.half_up(r.m1_b),
-            Class::Via1 => r.half_up(r.v1_b),
-            Class::M2 => r.half_up(r.m2_b),
-        }
+    let kind = if !placement.fingers.is_empty() {
+        CellKind::Logic
+    } else if placement.columns.iter().any(|c| matches!(c, Column::Tap { .. })) {
+        CellKind::Tap
+    } else {
+        CellKind::Fill
     };
-    let spacing = |a: &Rel, b: &Rel| -> Option<i64> {
-        use Class::*;
-        let same = a.group == b.group;
-        let pair = |x: Class, y: Class| (a.lay == x && b.lay == y) || (a.lay == y && b.lay == x);
-        let actives = [Active, PActive, NtapActive, PtapActive];
-        let gates = [PGate, NGate];
-        if actives.contains(&a.lay) && actives.contains(&b.lay) {
-            return (!same).then_some(r.act_b);
+
+    // SOLVE, DRAW, WIDEN
+    // Metal1 and Activ pieces under their minimum area are widened in x and solved again, so
+    // that the spacing solve sees the wider shapes.
+    let mut round = 0;
+    let (width, drawn) = loop {
+        let (x, width) = solve(&g.rels, placement.columns.len(), t, r);
+        let frame = Frame {
+            placement,
+            routing,
+            template: t,
+            rules: r,
+            ports,
+            kind,
+            x: &x,
+            width,
+            land1_x,
+        };
+        let drawn = draw(&frame, &g.rels, &ties)?;
+        let short = short_pieces(&drawn, r);
+        let Some(first) = short.first() else {
+            break (width, drawn);
+        };
+        if round == GROWTH_ROUNDS {
+            return Err(Error(format!(
+                "{}: {} after {GROWTH_ROUNDS} rounds of widening",
+                placement.cell,
+                first.describe()
+            )));
         }
-        if gates.contains(&a.lay) && gates.contains(&b.lay) {
-            return (!same).then_some(r.gat_b1);
+        for piece in &short {
+            widen(&mut g.rels, &x, &drawn, piece, &placement.cell, r.grid)?;
         }
-        let polys = [PGate, NGate, Poly];
-        if polys.contains(&a.lay) && polys.contains(&b.lay) {
-            return (!same).then_some(r.gat_b);
-        }
-        if (polys.contains(&a.lay) && actives.contains(&b.lay)) || (polys.contains(&b.lay) && actives.contains(&a.lay))
-        {
-            let poly_is_gate = gates.contains(&a.lay) || gates.contains(&b.lay);
-            // a gate lies on its own chain's diffusion
-            return (!poly_is_gate).then_some(r.gat_d);
-        }
-        if pair(DiffCont, NGate) || pair(DiffCont, PGate) {
-            return Some(r.cnt_f);
-        }
-        if pair(DiffCont, DiffCont) || pair(PolyCont, PolyCont) || pair(DiffCont, PolyCont) {
-            return Some(r.cnt_b);
-        }
-        // metal of one net in two columns is joined only by a wire that spans both
-        if pair(M1, M1) {
-            return Some(r.m1_b);
-        }
-        if pair(Via1, Via1) {
-            return Some(r.v1_b);
-        }
-        if pair(M2, M2) {
-            return Some(r.m2_b);
-        }
-        if pair(PtapPsd, Active) {
-            return Some(r.psd_d);
-        }
-        if pair(PtapPsd, NGate) {
-            return Some(r.psd_j1);
-        }
-        None
+        round += 1;
     };
+
+    check_min_area(&drawn.shapes, Lay::Metal1, r.m1_d, &placement.cell, "M1.d")?;
+    check_min_area(&drawn.shapes, Lay::Metal2, r.m2_d, &placement.cell, "M2.d")?;
+    check_min_area(&drawn.shapes, Lay::Activ, r.act_d, &placement.cell, "Act.d")?;
+    for s in &drawn.shapes {
+        let on_grid = [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1]
+            .iter()
+            .all(|v| v % r.grid == 0);
+        if !on_grid {
+            return Err(Error(format!(
+                "{}: a {:?} shape is off the grid: {:?}",
+                placement.cell, s.lay, s.rect
+            )));
+        }
+    }
+    Ok(CellLayout {
+        name: placement.cell.clone(),
+        width,
+        height: h,
+        shapes: drawn.shapes,
+        pins: drawn.pins,
+        markers: drawn.markers,
+        kind,
+        ties: drawn.ties,
+    })
+}
+
+// X POSITIONS
+
+fn margin(class: Class, t: &Template, r: &DesignRules) -> i64 {
+    match class {
+        Class::Active => r.half_up(r.act_b),
+        // pSD bands of neighbours reach psd_side into the cell
+        Class::PActive => r.half_up(r.act_b).max(r.nw_c1 - t.nwell_side).max(r.psd_c - t.psd_side),
+        Class::NtapActive => r
+            .half_up(r.act_b)
+            .max(r.nw_e1 - t.nwell_side)
+            .max(t.psd_side + r.psd_d1),
+        Class::PtapPsd => (r.psd_d - r.half_up(r.act_b)).max(r.half_up(r.psd_b)),
+        Class::PtapActive => r.half_up(r.act_b),
+        Class::Poly => r.half_up(r.gat_b),
+        Class::PGate => r.half_up(r.gat_b1).max(r.psd_i1),
+        Class::NGate => r.half_up(r.gat_b1).max(r.psd_j1 - (r.psd_d - r.half_up(r.act_b))),
+        Class::DiffCont | Class::PolyCont => r.half_up(r.cnt_b),
+        Class::M1 => r.half_up(r.m1_b),
+        Class::Via1 => r.half_up(r.v1_b),
+        Class::M2 => r.half_up(r.m2_b),
+    }
+}
+
+/// Gap that the pSD band leaves on each side of an ntap of width w: pSD.d1, widened so that the
+/// gap is no narrower than pSD.b.
+pub fn ntap_clearance(w: i64, r: &DesignRules) -> i64 {
+    r.psd_d1.max(r.half_up(r.psd_b - w))
+}
+
+fn spacing(a: &Rel, b: &Rel, r: &DesignRules) -> Option<i64> {
+    use Class::*;
+    let same = a.group == b.group;
+    let pair = |x: Class, y: Class| (a.lay == x && b.lay == y) || (a.lay == y && b.lay == x);
+    let actives = [Active, PActive, NtapActive, PtapActive];
+    let gates = [PGate, NGate];
+    // the pSD band stops ntap_clearance short of an ntap and still encloses P+ diffusion and p gates
+    let ntap = [a, b].into_iter().find(|s| s.lay == NtapActive);
+    if let Some(ntap) = ntap {
+        let clearance = ntap_clearance(ntap.to.1 - ntap.from.1, r);
+        if pair(PActive, NtapActive) {
+            return Some(r.act_b.max(r.psd_c + clearance));
+        }
+        if pair(PGate, NtapActive) {
+            return Some(r.psd_i1 + clearance);
+        }
+    }
+    if actives.contains(&a.lay) && actives.contains(&b.lay) {
+        return (!same).then_some(r.act_b);
+    }
+    if gates.contains(&a.lay) && gates.contains(&b.lay) {
+        return (!same).then_some(r.gat_b1);
+    }
+    let polys = [PGate, NGate, Poly];
+    if polys.contains(&a.lay) && polys.contains(&b.lay) {
+        return (!same).then_some(r.gat_b);
+    }
+    if (polys.contains(&a.lay) && actives.contains(&b.lay)) || (polys.contains(&b.lay) && actives.contains(&a.lay)) {
+        let poly_is_gate = gates.contains(&a.lay) || gates.contains(&b.lay);
+        // a gate lies on its own chain's diffusion
+        return (!poly_is_gate).then_some(r.gat_d);
+    }
+    if pair(DiffCont, NGate) || pair(DiffCont, PGate) {
+        return Some(r.cnt_f);
+    }
+    if pair(DiffCont, DiffCont) || pair(PolyCont, PolyCont) || pair(DiffCont, PolyCont) {
+        return Some(r.cnt_b);
+    }
+    // metal of one net in two columns is joined only by a wire that spans both
+    if pair(M1, M1) {
+        return Some(r.m1_b);
+    }
+    if pair(Via1, Via1) {
+        return Some(r.v1_b);
+    }
+    if pair(M2, M2) {
+        return Some(r.m2_b);
+    }
+    if pair(PtapPsd, Active) {
+        return Some(r.psd_d);
+    }
+    if pair(PtapPsd, NGate) {
+        return Some(r.psd_j1);
+    }
+    None
+}
+
+/// Column centres by a longest-path solve from the left edge, and the cell width in whole
+/// sites with the columns centred in it.
+fn solve(rels: &[Rel], columns: usize, t: &Template, r: &DesignRules) -> (Vec<i64>, i64) {
     let mut x = vec![0i64; columns];
     for j in 0..columns {
         let mut best = 0;
-        for rel in g.rels.iter().filter(|s| s.from.0 == j) {
-            best = best.max(margin(rel.lay) - rel.from.1);
+        for rel in rels.iter().filter(|s| s.from.0 == j) {
+            best = best.max(margin(rel.lay, t, r) - rel.from.1);
         }
-        for a in g.rels.iter().filter(|s| s.to.0 < j) {
-            for b in g.rels.iter().filter(|s| s.from.0 == j) {
-                if let Some(space) = spacing(a, b) {
+        for a in rels.iter().filter(|s| s.to.0 < j) {
+            for b in rels.iter().filter(|s| s.from.0 == j) {
+                if let Some(space) = spacing(a, b, r) {
                     let overlap = a.y0 < b.y1 + space && b.y0 < a.y1 + space;
                     if overlap {
                         best = best.max(x[a.to.0] + a.to.1 + space - b.from.1);
@@ -535,10 +773,9 @@ pub fn compact(
         }
         x[j] = r.up(best);
     }
-    let used = g
-        .rels
+    let used = rels
         .iter()
-        .map(|s| x[s.to.0] + s.to.1 + margin(s.lay))
+        .map(|s| x[s.to.0] + s.to.1 + margin(s.lay, t, r))
         .max()
         .unwrap_or(0);
     let width = ((used + t.site - 1).div_euclid(t.site)).max(1) * t.site;
@@ -546,36 +783,54 @@ pub fn compact(
     for v in &mut x {
         *v += shift;
     }
+    (x, width)
+}
 
-    // SHAPES
+// SHAPES
+
+struct Frame<'a> {
+    placement: &'a Placement,
+    routing: &'a Routing,
+    template: &'a Template,
+    rules: &'a DesignRules,
+    ports: &'a [String],
+    kind: CellKind,
+    x: &'a [i64],
+    width: i64,
+    land1_x: i64,
+}
+
+struct Drawn {
+    shapes: Vec<Shape>,
+    origin: Vec<Option<usize>>, // the rel that each shape is drawn from
+    pins: Vec<Pin>,
+    markers: Vec<Marker>,
+    ties: Vec<(bool, Rect)>,
+}
+
+fn draw(f: &Frame, rels: &[Rel], ties: &[(usize, bool, i64, Span)]) -> Result<Drawn> {
+    let (t, r, x, width) = (f.template, f.rules, f.x, f.width);
+    let h = t.height();
     let mut shapes = Vec::new();
-    for rel in &g.rels {
+    for rel in rels {
         let rect = Rect {
             x0: x[rel.from.0] + rel.from.1,
             y0: rel.y0,
             x1: x[rel.to.0] + rel.to.1,
             y1: rel.y1,
         };
-        if let Some(lay) = rel.lay.lay() {
-            shapes.push(Shape {
-                lay,
-                rect,
-                net: rel.net.clone(),
-            });
-        }
+        shapes.push(Shape {
+            lay: rel.lay.lay(),
+            rect,
+            net: rel.net.clone(),
+        });
     }
+    let mut origin: Vec<Option<usize>> = (0..shapes.len()).map(Some).collect();
     let whole = Rect {
         x0: 0,
         y0: 0,
         x1: width,
         y1: h,
-    };
-    let kind = if placement.columns.iter().any(|c| matches!(c, Column::Tap { .. })) {
-        CellKind::Tap
-    } else if placement.fingers.is_empty() {
-        CellKind::Fill
-    } else {
-        CellKind::Logic
     };
     let side = t.thick_oxide_side;
     shapes.push(Shape {
@@ -603,34 +858,44 @@ pub fn compact(
         },
         net: None,
     });
-    if kind != CellKind::Tap {
-        let rect = Rect {
+    let tie_rects: Vec<(bool, Rect)> = ties
+        .iter()
+        .map(|&(c, is_ntap, half, span)| {
+            let rect = Rect {
+                x0: x[c] - half,
+                y0: span.0,
+                x1: x[c] + half,
+                y1: span.1,
+            };
+            (is_ntap, rect)
+        })
+        .collect();
+    // the P+ diffusion of the p strip gets pSD from the band, which stands back from the ntaps
+    if f.kind != CellKind::Tap {
+        let band = Rect {
             x0: -t.psd_side,
             y0: t.psd.0,
             x1: width + t.psd_side,
             y1: t.psd.1,
         };
-        shapes.push(Shape {
-            lay: Lay::PSD,
-            rect,
-            net: None,
-        });
+        let ntaps: Vec<Rect> = tie_rects.iter().filter(|(n, _)| *n).map(|(_, rect)| *rect).collect();
+        for rect in psd_band(band, &ntaps, r) {
+            shapes.push(Shape {
+                lay: Lay::PSD,
+                rect,
+                net: None,
+            });
+        }
     }
-    // the P+ diffusion of the p strip gets pSD from the band; ptap markers come from its pSD
+    // ptap markers come from its pSD
     let mut markers = Vec::new();
-    let mut tie_rects = Vec::new();
-    for &(c, is_ntap, half, span) in &ties {
-        let rect = Rect {
-            x0: x[c] - half,
-            y0: span.0,
-            x1: x[c] + half,
-            y1: span.1,
-        };
-        let y = (span.0 + span.1) / 2;
+    for &(is_ntap, rect) in &tie_rects {
+        let xc = (rect.x0 + rect.x1) / 2;
+        let y = (rect.y0 + rect.y1) / 2;
         if is_ntap {
             markers.push(Marker {
                 text: "well".into(),
-                x: x[c],
+                x: xc,
                 y,
             });
         } else {
@@ -648,11 +913,10 @@ pub fn compact(
             });
             markers.push(Marker {
                 text: "sub!".into(),
-                x: x[c],
+                x: xc,
                 y,
             });
         }
-        tie_rects.push((is_ntap, rect));
     }
     let rail_half = t.rail_width / 2;
     let rails = [
@@ -692,15 +956,17 @@ pub fn compact(
     // PINS: each pin runs along its track to the nearest other-net Metal1, at M1.b. Of the
     // port's nodes on pin tracks, the one whose pin holds via landings on the most Metal2
     // tracks of the block (whole sites from the cell's edge) wins.
-    let landing = land1_x;
-    for port in ports {
+    let cell = &f.placement.cell;
+    let landing = f.land1_x;
+    for port in f.ports {
         if is_rail(port) {
             continue;
         }
-        let route = routing
+        let route = f
+            .routing
             .nets
             .get(port)
-            .ok_or_else(|| Error(format!("{}: port {port} has no route", placement.cell)))?;
+            .ok_or_else(|| Error(format!("{cell}: port {port} has no route")))?;
         let mut best: Option<(PinScore, Rect)> = None;
         for node in &route.pin_nodes {
             let Some(rect) = pin_along_track(&shapes, port, x[node.column], t.track_y(node.track), width, r) else {
@@ -714,7 +980,7 @@ pub fn compact(
                 best = Some((score, rect));
             }
         }
-        let (_, rect) = best.ok_or_else(|| Error(format!("{}: port {port} has no room for a pin", placement.cell)))?;
+        let (_, rect) = best.ok_or_else(|| Error(format!("{cell}: port {port} has no room for a pin")))?;
         shapes.push(Shape {
             lay: Lay::Metal1,
             rect,
@@ -726,33 +992,181 @@ pub fn compact(
             power: false,
         });
     }
-
-    // minimum areas
-    check_min_area(&shapes, Lay::Metal1, r.m1_d, &placement.cell, "M1.d")?;
-    check_min_area(&shapes, Lay::Metal2, r.m2_d, &placement.cell, "M2.d")?;
-    check_min_area(&shapes, Lay::Activ, r.act_d, &placement.cell, "Act.d")?;
-
-    for s in &shapes {
-        let on_grid = [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1]
-            .iter()
-            .all(|v| v % r.grid == 0);
-        if !on_grid {
-            return Err(Error(format!(
-                "{}: a {:?} shape is off the grid: {:?}",
-                placement.cell, s.lay, s.rect
-            )));
-        }
-    }
-    Ok(CellLayout {
-        name: placement.cell.clone(),
-        width,
-        height: h,
+    origin.resize(shapes.len(), None);
+    Ok(Drawn {
         shapes,
+        origin,
         pins,
         markers,
-        kind,
         ties: tie_rects,
     })
+}
+
+/// The pSD band less a notch over each ntap: pSD.d1 (or half of pSD.b) to its sides and below
+/// it, and up through the band's top so that no sliver is left above it. Where the notch comes
+/// within pSD.a of a band end, it runs out to that end.
+pub fn psd_band(band: Rect, ntaps: &[Rect], r: &DesignRules) -> Vec<Rect> {
+    let mut rects = vec![band];
+    for n in ntaps {
+        let clearance = ntap_clearance(n.x1 - n.x0, r);
+        let mut notch = Rect {
+            x0: n.x0 - clearance,
+            y0: n.y0 - r.psd_d1,
+            x1: n.x1 + clearance,
+            y1: band.y1.max(n.y1 + r.psd_d1),
+        };
+        if notch.x0 - band.x0 < r.psd_a {
+            notch.x0 = band.x0.min(notch.x0);
+        }
+        if band.x1 - notch.x1 < r.psd_a {
+            notch.x1 = band.x1.max(notch.x1);
+        }
+        if notch.y0 - band.y0 < r.psd_a {
+            notch.y0 = band.y0.min(notch.y0);
+        }
+        rects = rects.into_iter().flat_map(|rect| subtract(rect, notch)).collect();
+    }
+    rects
+}
+
+/// A rectangle less another: below, left, right and above the cut, as far as each exists.
+fn subtract(a: Rect, cut: Rect) -> Vec<Rect> {
+    let overlap = a.x0 < cut.x1 && cut.x0 < a.x1 && a.y0 < cut.y1 && cut.y0 < a.y1;
+    if !overlap {
+        return vec![a];
+    }
+    let (y0, y1) = (a.y0.max(cut.y0), a.y1.min(cut.y1));
+    [
+        Rect { y1: cut.y0, ..a },
+        Rect {
+            x1: cut.x0,
+            y0,
+            y1,
+            ..a
+        },
+        Rect {
+            x0: cut.x1,
+            y0,
+            y1,
+            ..a
+        },
+        Rect { y0: cut.y1, ..a },
+    ]
+    .into_iter()
+    .filter(|rect| rect.x0 < rect.x1 && rect.y0 < rect.y1)
+    .collect()
+}
+
+// MINIMUM AREAS
+
+// A connected piece of one layer under its minimum area, by shape index.
+struct ShortPiece {
+    lay: Lay,
+    rule: &'static str,
+    min_area: i64,
+    area: i64,
+    members: Vec<usize>,
+    bounds: Rect,
+}
+
+impl ShortPiece {
+    fn describe(&self) -> String {
+        format!(
+            "{} piece at ({:.3}, {:.3}) has {:.4} um2, under {}'s {:.4} um2",
+            self.lay.with_article(),
+            self.bounds.x0 as f64 / 1000.0,
+            self.bounds.y0 as f64 / 1000.0,
+            self.area as f64 / 1e6,
+            self.rule,
+            self.min_area as f64 / 1e6
+        )
+    }
+}
+
+fn short_pieces(drawn: &Drawn, r: &DesignRules) -> Vec<ShortPiece> {
+    let mut short = Vec::new();
+    for (lay, rule, min_area) in [(Lay::Metal1, "M1.d", r.m1_d), (Lay::Activ, "Act.d", r.act_d)] {
+        let index: Vec<usize> = (0..drawn.shapes.len())
+            .filter(|&i| drawn.shapes[i].lay == lay)
+            .collect();
+        let rects: Vec<Rect> = index.iter().map(|&i| drawn.shapes[i].rect).collect();
+        for piece in piece_indices(&rects) {
+            let members: Vec<usize> = piece.iter().map(|&k| index[k]).collect();
+            let own: Vec<Rect> = piece.iter().map(|&k| rects[k]).collect();
+            let area = union_area(&own);
+            if area >= min_area {
+                continue;
+            }
+            let bounds = Rect {
+                x0: own.iter().map(|r| r.x0).min().unwrap_or(0),
+                y0: own.iter().map(|r| r.y0).min().unwrap_or(0),
+                x1: own.iter().map(|r| r.x1).max().unwrap_or(0),
+                y1: own.iter().map(|r| r.y1).max().unwrap_or(0),
+            };
+            short.push(ShortPiece {
+                lay,
+                rule,
+                min_area,
+                area,
+                members,
+                bounds,
+            });
+        }
+    }
+    short
+}
+
+/// Widens the tallest shape of a short piece that may grow past the piece's left and right
+/// ends, by the least whole-grid width that makes up the missing area.
+fn widen(rels: &mut [Rel], x: &[i64], drawn: &Drawn, piece: &ShortPiece, cell: &str, grid: i64) -> Result<()> {
+    let growable = |class: Class| match piece.lay {
+        Lay::Metal1 => class == Class::M1,
+        Lay::Activ => matches!(class, Class::Active | Class::PActive),
+        _ => false,
+    };
+    let chosen = piece
+        .members
+        .iter()
+        .filter_map(|&i| drawn.origin[i])
+        .filter(|&k| growable(rels[k].lay))
+        .max_by_key(|&k| (rels[k].y1 - rels[k].y0, Reverse(k)));
+    let Some(k) = chosen else {
+        return Err(Error(format!(
+            "{cell}: {}, and none of its shapes can be widened (a tie keeps the size that its netlist gives)",
+            piece.describe()
+        )));
+    };
+    let (left, right) = widening(piece.area, rels[k].y1 - rels[k].y0, piece.min_area, grid);
+    let rel = &mut rels[k];
+    rel.from.1 = rel.from.1.min(piece.bounds.x0 - left - x[rel.from.0]);
+    rel.to.1 = rel.to.1.max(piece.bounds.x1 + right - x[rel.to.0]);
+    Ok(())
+}
+
+fn up(value: i64, grid: i64) -> i64 {
+    (value + grid - 1).div_euclid(grid) * grid
+}
+
+/// Extra width on the left and the right, in whole grid steps, that brings a piece of the given
+/// area to the minimum by a strip of the given height; nothing when the area is met.
+pub fn widening(area: i64, height: i64, min_area: i64, grid: i64) -> (i64, i64) {
+    if area >= min_area || height <= 0 {
+        return (0, 0);
+    }
+    let total = up((min_area - area + height - 1) / height, grid);
+    let left = (total / 2).div_euclid(grid) * grid;
+    (left, total - left)
+}
+
+/// A vertical run of the given width from y0 to y1, lengthened evenly at both ends to the
+/// minimum area.
+pub fn lengthen_to_area(y0: i64, y1: i64, width: i64, min_area: i64, grid: i64) -> (i64, i64) {
+    let need = (min_area + width - 1) / width;
+    if y1 - y0 >= need {
+        return (y0, y1);
+    }
+    let grow = up((need - (y1 - y0) + 1) / 2, grid);
+    (y0 - grow, y1 + grow)
 }
 
 /// A pin on the track at y through the node at x, run out to M1.b from other nets' Metal1
@@ -794,7 +1208,8 @@ pub fn check_min_area(shapes: &[Shape], lay: Lay, min_area: i64, cell: &str, rul
         if area < min_area {
             let r = piece[0];
             return Err(Error(format!(
-                "{cell}: a {lay:?} piece at ({:.3}, {:.3}) has {:.4} um2, under {rule}'s {:.4} um2",
+                "{cell}: {} piece at ({:.3}, {:.3}) has {:.4} um2, under {rule}'s {:.4} um2",
+                lay.with_article(),
                 r.x0 as f64 / 1000.0,
                 r.y0 as f64 / 1000.0,
                 area as f64 / 1e6,
@@ -807,6 +1222,14 @@ pub fn check_min_area(shapes: &[Shape], lay: Lay, min_area: i64, cell: &str, rul
 
 /// Groups rectangles that overlap or touch along an edge.
 pub fn pieces(rects: &[Rect]) -> Vec<Vec<Rect>> {
+    piece_indices(rects)
+        .into_iter()
+        .map(|piece| piece.into_iter().map(|i| rects[i]).collect())
+        .collect()
+}
+
+/// The same groups as indices into the rectangles, each group in order of its first member.
+fn piece_indices(rects: &[Rect]) -> Vec<Vec<usize>> {
     let joined = |a: &Rect, b: &Rect| {
         let x = a.x0 <= b.x1 && b.x0 <= a.x1;
         let y = a.y0 <= b.y1 && b.y0 <= a.y1;
@@ -830,10 +1253,10 @@ pub fn pieces(rects: &[Rect]) -> Vec<Vec<Rect>> {
             }
         }
     }
-    let mut out: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
-    for (i, rect) in rects.iter().enumerate() {
+    let mut out: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    for i in 0..rects.len() {
         let g = root(&mut group, i);
-        out.entry(g).or_default().push(*rect);
+        out.entry(g).or_default().push(i);
     }
     out.into_values().collect()
 }

@@ -1,5 +1,5 @@
 use crate::error::{Error, Result};
-use crate::place::{Placement, Strip};
+use crate::place::{Placement, Strip, Tie};
 use crate::rules::{Kind, Rule, Rules};
 use crate::template::{Span, Template};
 
@@ -33,6 +33,7 @@ pub struct DesignRules {
     pub m2_d: i64,
     pub nw_c1: i64,
     pub nw_e1: i64,
+    pub psd_a: i64,
     pub psd_b: i64,
     pub psd_c: i64,
     pub psd_d: i64,
@@ -85,6 +86,7 @@ impl DesignRules {
             m2_d: get("M2.d", Area)?,
             nw_c1: get("NW.c1", Enclosure)?,
             nw_e1: get("NW.e1", Enclosure)?,
+            psd_a: get("pSD.a", Length)?,
             psd_b: get("pSD.b", Length)?,
             psd_c: get("pSD.c", Enclosure)?,
             psd_d: get("pSD.d", Length)?,
@@ -144,6 +146,12 @@ pub fn via_landing_m1(r: &DesignRules) -> (i64, i64) {
     (r.up(via + r.v1_c1), r.up(via + r.v1_c))
 }
 
+/// Half width and half height of the Metal2 landing of a via.
+pub fn via_landing_m2(r: &DesignRules) -> (i64, i64) {
+    let via = r.v1_a / 2;
+    (r.up((via + r.m2_c).max(r.m2_a / 2)), r.up(via + r.m2_c1))
+}
+
 /// Contact centres in a span, at the contact pitch, centred.
 pub fn contact_row(lo: i64, hi: i64, r: &DesignRules) -> Vec<i64> {
     let size = r.cnt_a;
@@ -155,4 +163,37 @@ pub fn contact_row(lo: i64, hi: i64, r: &DesignRules) -> Vec<i64> {
     let used = (count - 1) * pitch + size;
     let start = lo + ((hi - lo - used) / 2).div_euclid(r.grid) * r.grid + size / 2;
     (0..count).map(|k| start + k * pitch).collect()
+}
+
+/// A tie's rows in y: its diffusion, its contact centres and its Metal1 stripe to the rail.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TieRows {
+    pub span: Span,
+    pub contacts: Vec<i64>,
+    pub stripe: (i64, i64),
+}
+
+/// Places a tie in the template's tie zone: the ntap at the top of its zone under the VDD rail,
+/// the ptap at the bottom of its zone over the VSS rail.
+pub fn tie_rows(cell: &str, tie: &Tie, is_ntap: bool, t: &Template, r: &DesignRules) -> Result<TieRows> {
+    let zone = if is_ntap { t.ntap_active } else { t.ptap_active };
+    let span = if is_ntap {
+        Span(zone.1 - tie.l_nm, zone.1)
+    } else {
+        Span(zone.0, zone.0 + tie.l_nm)
+    };
+    let contacts = contact_row(span.0 + r.cnt_c, span.1 - r.cnt_c, r);
+    if tie.l_nm > zone.height() || tie.w_nm < r.cnt_a + 2 * r.cnt_c || contacts.is_empty() {
+        return Err(Error(format!(
+            "{cell}: a {} nm by {} nm tie does not fit the template's tie zone and contacts",
+            tie.w_nm, tie.l_nm
+        )));
+    }
+    let half = r.cnt_a / 2;
+    let stripe = if is_ntap {
+        (contacts[0] - half - r.m1_c1, t.height())
+    } else {
+        (0, contacts[contacts.len() - 1] + half + r.m1_c1)
+    };
+    Ok(TieRows { span, contacts, stripe })
 }

@@ -102,7 +102,7 @@ fn tapless_limit(ctx: &Context) -> Result<i64> {
     let ptap = tap.ties.iter().find(|t| !t.0).map(|t| &t.1);
     let offset = |r: Option<&compact::Rect>, what: &str| -> Result<i64> {
         let r = r.ok_or_else(|| Error(format!("{}: no {what} diffusion", ctx.template.tap_netlist)))?;
-        Ok(r.x0.max(tap.width - r.x1))
+        Ok(compact::tie_offset(tap.width, r))
     };
     Ok(compact::tapless_limit(
         &ctx.design,
@@ -132,9 +132,11 @@ fn build(options: &Options) -> Result<()> {
     )?;
     for cell in &options.cells {
         let (netlist, layout) = synthesise(&ctx, &ctx.netlists.join(format!("{cell}.sp")))?;
-        if layout.kind == CellKind::Logic {
+        if layout.kind == CellKind::Logic && layout.ties.is_empty() {
             compact::check_tapless(cell, layout.width, limit)?;
         }
+        let (_, tap) = synthesise(&ctx, Path::new(&ctx.template.tap_netlist))?;
+        compact::check_reach(&layout, &compact::abutting_ties(&tap, layout.width), &ctx.design)?;
         let gds = out.join("gds").join(format!("{cell}.gds"));
         std::fs::create_dir_all(gds.parent().unwrap()).map_err(|e| Error(format!("{e}")))?;
         write::gds(&layout, &ctx.rules, &gds)?;

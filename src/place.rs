@@ -288,9 +288,6 @@ pub fn place(netlist: &Netlist) -> Result<Placement> {
     // columns
     let mut placed = Vec::new();
     let mut columns = Vec::new();
-    if ntap.is_some() || ptap.is_some() {
-        columns.push(Column::Tap { ntap, ptap });
-    }
     let sd = |f: &Option<Finger>, right: bool| match f {
         Some(f) => Slot::Sd(if right { f.right.clone() } else { f.left.clone() }),
         None => Slot::Empty,
@@ -325,10 +322,55 @@ pub fn place(netlist: &Netlist) -> Result<Placement> {
         });
         previous = Some((n, p));
     }
+    if ntap.is_some() || ptap.is_some() {
+        insert_tie_column(&mut columns, Column::Tap { ntap, ptap });
+    }
 
     Ok(Placement {
         cell: netlist.name.clone(),
         fingers: placed,
         columns,
     })
+}
+
+/// Puts the tie column at the diffusion break nearest the middle of the columns, so that the
+/// cell's own ties serve both halves and the ties of abutting taps serve the ends. Where the
+/// middle falls inside a chain, the chain is split at one of its contact columns, which then
+/// stands on both sides of the ties.
+fn insert_tie_column(columns: &mut Vec<Column>, tap: Column) {
+    let len = columns.len();
+    let is_sd = |i: usize| matches!(columns[i], Column::Sd { .. });
+    let is_gate = |i: usize| matches!(columns[i], Column::Gate { .. });
+    let on_rails = |i: usize| match &columns[i] {
+        Column::Sd { n, p } => [n, p].iter().all(|slot| match slot {
+            Slot::Sd(net) => is_rail(net),
+            _ => true,
+        }),
+        _ => false,
+    };
+    // larger side in columns, then breaks before rail splits before signal splits, then leftmost
+    let mut best = ((len, 0u8, 0usize), false);
+    for k in 1..=len {
+        if k == len || (is_sd(k - 1) && is_sd(k)) {
+            let candidate = ((k.max(len - k), 0, k), false);
+            if candidate.0 < best.0 {
+                best = candidate;
+            }
+        }
+        if k + 1 < len && is_sd(k) && is_gate(k - 1) && is_gate(k + 1) {
+            let rank = if on_rails(k) { 1 } else { 2 };
+            let candidate = (((k + 1).max(len - k), rank, k), true);
+            if candidate.0 < best.0 {
+                best = candidate;
+            }
+        }
+    }
+    let ((_, _, k), split) = best;
+    if split {
+        let copy = columns[k].clone();
+        columns.insert(k + 1, copy);
+        columns.insert(k + 1, tap);
+    } else {
+        columns.insert(k, tap);
+    }
 }

@@ -1,4 +1,4 @@
-use crate::design_rules::{sd_contacts, stripe_of, via_landing_m1, DesignRules};
+use crate::design_rules::{sd_contacts, stripe_of, tie_rows, via_landing_m1, DesignRules};
 use crate::error::{Error, Result};
 use crate::kit::{is_rail as is_power, VDD, VSS};
 use crate::place::{Column, Placement, Slot, Strip};
@@ -253,7 +253,25 @@ fn terminals(
                     (None, None) => {}
                 }
             }
-            Column::Tap { .. } => {}
+            Column::Tap { ntap, ptap } => {
+                // a tie column between chains blocks the tracks that its stripes to the rails cross
+                let (_, half) = via_landing_m1(rules);
+                for (tie, is_ntap) in [(ntap, true), (ptap, false)] {
+                    let Some(tie) = tie else { continue };
+                    let (y0, y1) = tie_rows(&placement.cell, tie, is_ntap, template, rules)?.stripe;
+                    for track in usable_tracks(template, rules) {
+                        let y = template.track_y(track);
+                        if y - half - rules.m1_b < y1 && y + half + rules.m1_b > y0 {
+                            let node = Node {
+                                column: c,
+                                track,
+                                layer: Layer::M1,
+                            };
+                            fixed.insert(node, tie.net.clone());
+                        }
+                    }
+                }
+            }
         }
     }
     Ok((nets, fixed))

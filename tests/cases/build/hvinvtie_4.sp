@@ -1,0 +1,8 @@
+* an inverter of four fingers with its own ntap and ptap
+.subckt hvinvtie_4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
+XM1 Y A VSS VSS sg13_hv_nmos w=4u l=0.45u ng=4 m=1
+XM2 Y A VDD VDD sg13_hv_pmos w=8u l=0.4u ng=4 m=1
+XR1 VDD well ntap1 w=0.3u l=1u
+XR2 VSS sub! ptap1 w=0.3u l=1u
+.ends hvinvtie_4

@@ -58,12 +58,39 @@ No cell carries DigiBnd or any other marker that selects relaxed rules in the ki
 | ptap zone | y 0.40 to 1.86 | TGO.a (0.27) from the bottom edge; NW.f1 (0.62) below the NWell |
 | ptap pSD | 0.18 around the ptap | pSD.c; in x at least pSD.b / 2 from a side edge, so that two abutting hvtaps keep pSD.b |
 | ntap zone | y 3.18 to 5.96 | NW.e1 inside the NWell, TGO.a under the top edge |
+| pSD notch over an ntap | 0.03 beside and below the ntap, up through the band's top | pSD.d1, widened where needed so that the notch is pSD.b (0.31) wide |
 
 hvtap holds one `ntap1` and one `ptap1`. Their drawn sizes are the w (across) and l (along the strip) of the netlist, so that the CDL written from the netlist matches the area and perimeter that the kit's LVS deck extracts. The ntap sits at the top of its zone and the ptap at the bottom of its zone. The kit's deck extracts them as devices from a TEXT label `well` on the ntap's NWell and a TEXT label `sub!` on a Substrate shape over the ptap. hvtap has no pSD band, so the ntap keeps pSD.d1 from the bands that its neighbours extend into it.
 
+The kind of a cell follows its devices. A cell with any MOS device is a logic cell (LEF CLASS CORE), a cell with ties and no MOS device is a tap (CORE WELLTAP), and a cell with neither is fill (CORE SPACER).
+
+A logic cell may hold its own `ntap1` and `ptap1` in one tie column, drawn as in hvtap. The cell keeps its pSD band, with a notch over the ntap. The notch runs up through the top of the band, because the 0.155 um of band above the ntap would be narrower than pSD.a (0.31). Where the notch comes within pSD.a of a band end, it runs out to that end. The compactor keeps the P+ diffusion beside the ntap pSD.c inside the band and the p gates pSD.i1 inside it. The tie column's stripes to the rails block the Metal1 tracks that they cross, so that routes pass the column on the other tracks. With ties 1 um long, the ptap blocks tracks 2 and 3 and the ntap blocks tracks 12 and 13.
+
 ## Tap policy
 
-Logic cells carry no taps. A cell placed between two hvtaps has every point of its diffusion within half its width plus the tie's offset in hvtap of a tie. LU.a and LU.b (20 um each) therefore allow a tapless width of 2 × (LU − offset), in whole sites. hvtap's ties are 0.57 um from its side edges, which gives 38.40 um. The compactor stops with an error that names LU.a when a tapless cell is wider. A wider cell needs its own tap column.
+Every cell is checked for latch-up reach after compaction. Every point of MOS diffusion inside the NWell (P+) must lie within LU.a of an ntap, and every point of MOS diffusion outside it (N+) within LU.b of a ptap. LU.a and LU.b are 20 um each. The ties counted are the cell's own and those of two hvtaps assumed to abut it, one on each side. Each hvtap tie is placed at the larger of its two offsets from hvtap's side edges, so that either orientation of hvtap is covered. Distances are straight lines, and each tie is measured from the row of the diffusion that lies farther from it in y, which can only overstate a distance. A cell out of reach stops the build with an error that names LU.a or LU.b, the cell and the farthest point.
+
+A cell without ties relies on the hvtaps alone. Every point of its diffusion then lies within half its width plus the tie's offset in hvtap of a tie, which gives a tapless width of 2 × (LU − offset), in whole sites. hvtap's ties are 0.57 um from its side edges, which gives 38.40 um. A wider tapless cell stops with an error that names LU.a and asks for a tap column.
+
+A wider cell holds its own ties. The placer puts the tie column at the diffusion break nearest the middle of the cell's columns, so that the cell's ties serve both halves and the hvtaps serve the ends. Where the middle falls inside a chain of shared diffusion, the chain is split at a contact column, which then stands on both sides of the ties. A column on the rails is taken before one on a signal net, because the rails join the two halves without a route. The position is chosen by column count, not by width, so a cell close to the limit may be refused where another position would have held.
+
+With one tie column in the middle, an inverter of 92 fingers (78.24 um) lies within 19.81 um of a tie and builds, and one of 93 fingers (79.20 um) reaches 20.25 um and is refused. Placed between two hvtaps, the 92-finger inverter has no error in the kit's DRC (both decks, without the density rules), and the 93-finger one has an LU.a error and no LU.b error. Our measure of LU.b is therefore the stricter of the two.
+
+## Minimum areas
+
+| rule | um2 | met by |
+|---|---|---|
+| M1.d | 0.09 | widening a Metal1 piece in x |
+| Act.d | 0.122 | widening a piece of MOS diffusion in x |
+| M2.d | 0.144 | lengthening a Metal2 run at both ends |
+
+Metal2 runs are vertical, and each run is lengthened evenly at both ends before the positions are solved. A one-step run (0.71 um with its via landings) grows to 0.72 um.
+
+Metal1 and Activ pieces are measured after the positions are solved and the pins are drawn. The tallest shape of each short piece is widened past both ends of the piece by the least whole-grid width that makes up the area, and the positions are solved again, so that every spacing sees the wider shape. Widening in x never moves a shape in y, so shapes in one column stay apart. This repeats for at most 8 rounds. A piece still short after the last round stops the build with an error that names the rule and the piece.
+
+The usual short piece is the Metal1 pad of a poly contact (0.26 by 0.16 um, 0.0416 um2) whose pin is hemmed in by the stripes of other nets. In a single transmission gate, the pad of the p gate between the stripes of its two terminals grows to 0.565 um.
+
+Ties are never widened, because their drawn size must match the w and l of the netlist. A tie under Act.d stops the build with an error that names Act.d.
 
 ## hvfill_1
 
