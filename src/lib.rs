@@ -1,5 +1,6 @@
 //! Cell-layout synthesis for upset-hardened 3.3 V rows on IHP SG13G2.
 
+pub mod build;
 pub mod compact;
 pub mod design_rules;
 pub mod error;

@@ -1,11 +1,6 @@
-use onrow::compact::{self, CellKind};
-use onrow::design_rules::DesignRules;
+use onrow::build::Context;
 use onrow::error::{Error, Result};
-use onrow::kit::DeviceLimits;
-use onrow::netlist::Netlist;
-use onrow::rules::Rules;
-use onrow::template::Template;
-use onrow::{place, route, write};
+use onrow::write;
 use std::io::Write;
 use std::path::{Path, PathBuf};
 
@@ -50,77 +45,6 @@ fn parse(args: &[String]) -> Result<Options> {
     Ok(options)
 }
 
-struct Context {
-    netlists: PathBuf,
-    template: Template,
-    rules: Rules,
-    design: DesignRules,
-    limits: DeviceLimits,
-    pdk_root: PathBuf,
-}
-
-fn context(template_path: &Path, netlists: &Path) -> Result<Context> {
-    let template = Template::load(template_path)?;
-    let pdk_root = onrow::kit::pdk_root()?;
-    let rules = Rules::open(&pdk_root, &template.kit)?;
-    template.check(&rules, &pdk_root)?;
-    let design = DesignRules::load(&rules)?;
-    let limits = DeviceLimits::load(&rules, &pdk_root, &template.kit)?;
-    Ok(Context {
-        netlists: netlists.to_path_buf(),
-        template,
-        rules,
-        design,
-        limits,
-        pdk_root,
-    })
-}
-
-fn synthesise(ctx: &Context, path: &Path) -> Result<(Netlist, compact::CellLayout)> {
-    let mut netlist = Netlist::parse_file(path)?;
-    let cell = path.file_stem().and_then(|s| s.to_str()).unwrap_or_default();
-    if netlist.name != cell {
-        return Err(Error(format!(
-            "{}:{}: the subckt is {}, not {cell}",
-            path.display(),
-            netlist.line,
-            netlist.name
-        )));
-    }
-    onrow::netlist::check_models(&netlist, &ctx.pdk_root, &ctx.template.kit)?;
-    netlist.check_grid(ctx.design.grid)?;
-    netlist.check_limits(&ctx.limits)?;
-    netlist.check_ties(&ctx.design, &ctx.template)?;
-    let original = netlist.clone();
-    netlist.fold(
-        ctx.template.n.active.height(),
-        ctx.template.p.active.height(),
-        ctx.design.grid,
-    )?;
-    netlist.check_folded(&ctx.limits)?;
-    let placement = place::place(&netlist)?;
-    let routing = route::route(&placement, &ctx.template, &ctx.design, &netlist.ports)?;
-    let layout = compact::compact(&placement, &routing, &ctx.template, &ctx.design, &netlist.ports)?;
-    Ok((original, layout))
-}
-
-/// Widest tapless cell, from the ties of the template's tap cell.
-fn tapless_limit(ctx: &Context) -> Result<i64> {
-    let (_, tap) = synthesise(ctx, Path::new(&ctx.template.tap_netlist))?;
-    let ntap = tap.ties.iter().find(|t| t.0).map(|t| &t.1);
-    let ptap = tap.ties.iter().find(|t| !t.0).map(|t| &t.1);
-    let offset = |r: Option<&compact::Rect>, what: &str| -> Result<i64> {
-        let r = r.ok_or_else(|| Error(format!("{}: no {what} diffusion", ctx.template.tap_netlist)))?;
-        Ok(compact::tie_offset(tap.width, r))
-    };
-    Ok(compact::tapless_limit(
-        &ctx.design,
-        offset(ntap, "ntap")?,
-        offset(ptap, "ptap")?,
-        ctx.template.site,
-    ))
-}
-
 fn write_file(path: &Path, text: &str) -> Result<()> {
     if let Some(dir) = path.parent() {
         std::fs::create_dir_all(dir).map_err(|e| Error(format!("{}: {e}", dir.display())))?;
@@ -132,20 +56,16 @@ fn build(options: &Options) -> Result<()> {
     if options.cells.is_empty() {
         return Err(Error(format!("no cell named\n{USAGE}")));
     }
-    let ctx = context(&options.template, &options.netlists)?;
-    let limit = tapless_limit(&ctx)?;
+    let ctx = Context::load(&options.template)?;
+    let tap = ctx.tap()?;
     let out = &options.out;
     write_file(
         &out.join("lef").join(format!("{}.lef", ctx.template.site_name)),
         &write::site_lef(&ctx.template)?,
     )?;
     for cell in &options.cells {
-        let (netlist, layout) = synthesise(&ctx, &ctx.netlists.join(format!("{cell}.sp")))?;
-        if layout.kind == CellKind::Logic && layout.ties.is_empty() {
-            compact::check_tapless(cell, layout.width, limit)?;
-        }
-        let (_, tap) = synthesise(&ctx, Path::new(&ctx.template.tap_netlist))?;
-        compact::check_reach(&layout, &compact::abutting_ties(&tap, layout.width), &ctx.design)?;
+        let (netlist, layout) = ctx.synthesise(&options.netlists.join(format!("{cell}.sp")))?;
+        ctx.check_ties(&layout, &tap)?;
         let gds = out.join("gds").join(format!("{cell}.gds"));
         std::fs::create_dir_all(gds.parent().unwrap()).map_err(|e| Error(format!("{e}")))?;
         write::gds(&layout, &ctx.rules, &gds)?;
@@ -178,7 +98,7 @@ fn build(options: &Options) -> Result<()> {
 }
 
 fn rules_command(options: &Options) -> Result<()> {
-    let ctx = context(&options.template, &options.netlists)?;
+    let ctx = Context::load(&options.template)?;
     for rule in ctx.rules.asked() {
         say(&rule.to_string());
     }
@@ -198,7 +118,10 @@ fn rules_command(options: &Options) -> Result<()> {
             say(&format!("{model} {what} {value}{unit}  {}", limit.source));
         }
     }
-    say(&format!("tapless width {:.3} um", tapless_limit(&ctx)? as f64 / 1000.0));
+    say(&format!(
+        "tapless width {:.3} um",
+        ctx.tapless_limit(&ctx.tap()?)? as f64 / 1000.0
+    ));
     Ok(())
 }
 

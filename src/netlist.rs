@@ -375,6 +375,14 @@ impl Netlist {
                     );
                 }
             }
+            if device.w_nm * device.l_nm < rules.act_d {
+                crate::fail!(
+                    "{at}: w x l = {} x {} is below Act.d ({} um2), and a tie is drawn at its own size",
+                    micrometres(device.w_nm),
+                    micrometres(device.l_nm),
+                    rules.act_d as f64 / 1e6
+                );
+            }
             let (zone, key) = if device.model == Model::Ntap {
                 (template.ntap_active, "taps.ntap_active")
             } else {

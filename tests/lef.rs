@@ -1,11 +1,9 @@
-use onrow::compact::{self, pieces, union_area, CellKind, CellLayout, Lay, Pin, Rect, Shape};
-use onrow::design_rules::DesignRules;
+use onrow::build::Context;
+use onrow::compact::{pieces, union_area, CellKind, CellLayout, Lay, Pin, Rect, Shape};
 use onrow::netlist::Netlist;
-use onrow::rules::Rules;
 use onrow::template::Template;
 use onrow::write::{self, antenna_areas, area_um2, Antenna};
-use onrow::{place, route};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 use std::sync::OnceLock;
 
@@ -168,26 +166,20 @@ fn built() -> &'static [Built] {
             assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
         }
 
-        let template = Template::load(&root().join("templates/hv33.toml")).unwrap();
-        let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set"));
-        let rules = Rules::open(&pdk_root, &template.kit).unwrap();
-        let design = DesignRules::load(&rules).unwrap();
+        let ctx = Context::load(&root().join("templates/hv33.toml")).unwrap();
         let mut cells = Vec::new();
         for (folder, name) in CELLS {
-            let original = Netlist::parse_file(&root().join(folder).join(format!("{name}.sp"))).unwrap();
-            let mut netlist = original.clone();
-            netlist
-                .fold(template.n.active.height(), template.p.active.height(), design.grid)
-                .unwrap();
-            let placement = place::place(&netlist).unwrap();
-            let routing = route::route(&placement, &template, &design, &netlist.ports).unwrap();
-            let layout = compact::compact(&placement, &routing, &template, &design, &netlist.ports).unwrap();
+            let (original, layout) = ctx.synthesise(&root().join(folder).join(format!("{name}.sp"))).unwrap();
 
             let lef_path = out.join(format!("lef/{name}.lef"));
             let text = std::fs::read_to_string(&lef_path).unwrap();
-            assert_eq!(write::lef(&layout, &original, &template).unwrap(), text, "{name}: LEF");
+            assert_eq!(
+                write::lef(&layout, &original, &ctx.template).unwrap(),
+                text,
+                "{name}: LEF"
+            );
             let gds_path = out.join(format!("{name}.again.gds"));
-            write::gds(&layout, &rules, &gds_path).unwrap();
+            write::gds(&layout, &ctx.rules, &gds_path).unwrap();
             assert!(
                 std::fs::read(&gds_path).unwrap() == std::fs::read(out.join(format!("gds/{name}.gds"))).unwrap(),
                 "{name}: the GDS laid out again differs from the built one"

@@ -1,8 +1,6 @@
-use onrow::design_rules::DesignRules;
-use onrow::kit::{pdk_root, pycell_json, DeviceLimits, LengthRule};
+use onrow::build::Context;
+use onrow::kit::{pycell_json, DeviceLimits, LengthRule};
 use onrow::netlist::{Direction, Netlist};
-use onrow::rules::Rules;
-use onrow::template::Template;
 use onrow::write;
 use std::io::Read;
 use std::path::{Path, PathBuf};
@@ -58,32 +56,14 @@ fn parse(cell: &str) -> Netlist {
     Netlist::parse_file(Path::new(&path)).unwrap_or_else(|e| panic!("{path} should parse: {e}"))
 }
 
-struct Kit {
-    design: DesignRules,
-    template: Template,
-    limits: DeviceLimits,
-}
-
-fn kit() -> Kit {
-    let root = pdk_root().unwrap();
-    let rules = Rules::open(&root, KIT).unwrap();
-    Kit {
-        design: DesignRules::load(&rules).unwrap(),
-        template: Template::load(Path::new("templates/hv33.toml")).unwrap(),
-        limits: DeviceLimits::load(&rules, &root, KIT).unwrap(),
-    }
+fn kit() -> Context {
+    Context::load(Path::new("templates/hv33.toml")).unwrap()
 }
 
 /// Runs the netlist checks of `onrow build` up to and including folding.
-fn checked(cell: &str, kit: &Kit) -> Result<Netlist, String> {
-    let mut netlist = parse(cell);
-    netlist.check_grid(kit.design.grid).map_err(|e| e.0)?;
-    netlist.check_limits(&kit.limits).map_err(|e| e.0)?;
-    netlist.check_ties(&kit.design, &kit.template).map_err(|e| e.0)?;
-    let (n, p) = (kit.template.n.active.height(), kit.template.p.active.height());
-    netlist.fold(n, p, kit.design.grid).map_err(|e| e.0)?;
-    netlist.check_folded(&kit.limits).map_err(|e| e.0)?;
-    Ok(netlist)
+fn checked(cell: &str, kit: &Context) -> Result<Netlist, String> {
+    let path = format!("{CASES}/{cell}.sp");
+    kit.netlist(Path::new(&path)).map(|(_, folded)| folded).map_err(|e| e.0)
 }
 
 // LIMITS FROM THE KIT
@@ -545,13 +525,17 @@ fn tie_sizes_are_checked_at_the_netlist() {
         "XR1: garbled w=1e9: it is beyond the 2147483647 nm that GDS coordinates hold",
     );
     builds("tie_tallest");
-    checked("tie_smallest", &kit()).unwrap();
 }
 
 #[test]
-#[ignore = "known miss: the compactor stops at Act.d, because a 0.3 um by 0.3 um tie has 0.09 um2 of Activ and it does not grow Activ"]
-fn smallest_ties_build() {
-    builds("tie_smallest");
+fn ties_below_act_d_fail_at_the_netlist() {
+    fails_at("tie_smallest", 3, "XR1: w x l = 0.3u x 0.3u is below Act.d (0.122 um2)");
+    fails_at(
+        "tie_under_area",
+        4,
+        "XR2: w x l = 0.3u x 0.405u is below Act.d (0.122 um2)",
+    );
+    builds("tie_least_area");
 }
 
 #[test]
@@ -664,7 +648,6 @@ fn transmission_gate_input_reads_as_an_input() {
 }
 
 #[test]
-#[ignore = "known miss: the compactor stops tgate at M1.d (a Metal1 piece of 0.0416 um2), before the LEF is written"]
 fn transmission_gate_lef_has_an_input() {
     let dir = builds("tgate");
     let lef = std::fs::read_to_string(dir.join("lef/tgate.lef")).unwrap();

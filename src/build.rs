@@ -1,0 +1,104 @@
+use crate::compact::{self, CellKind, CellLayout, Rect};
+use crate::design_rules::DesignRules;
+use crate::error::{Error, Result};
+use crate::kit::DeviceLimits;
+use crate::netlist::Netlist;
+use crate::rules::Rules;
+use crate::template::Template;
+use crate::{place, route};
+use std::path::{Path, PathBuf};
+
+/// What every cell of a build reads once: the template, the kit's rules and device limits.
+pub struct Context {
+    pub template: Template,
+    pub rules: Rules,
+    pub design: DesignRules,
+    pub limits: DeviceLimits,
+    pub pdk_root: PathBuf,
+}
+
+impl Context {
+    pub fn load(template_path: &Path) -> Result<Context> {
+        let template = Template::load(template_path)?;
+        let pdk_root = crate::kit::pdk_root()?;
+        let rules = Rules::open(&pdk_root, &template.kit)?;
+        template.check(&rules, &pdk_root)?;
+        let design = DesignRules::load(&rules)?;
+        let limits = DeviceLimits::load(&rules, &pdk_root, &template.kit)?;
+        Ok(Context {
+            template,
+            rules,
+            design,
+            limits,
+            pdk_root,
+        })
+    }
+
+    /// Reads a cell netlist and runs every netlist check. Returns the netlist as written and
+    /// the netlist folded into fingers.
+    pub fn netlist(&self, path: &Path) -> Result<(Netlist, Netlist)> {
+        let mut netlist = Netlist::parse_file(path)?;
+        let cell = path.file_stem().and_then(|s| s.to_str()).unwrap_or_default();
+        if netlist.name != cell {
+            return Err(Error(format!(
+                "{}:{}: the subckt is {}, not {cell}",
+                path.display(),
+                netlist.line,
+                netlist.name
+            )));
+        }
+        crate::netlist::check_models(&netlist, &self.pdk_root, &self.template.kit)?;
+        netlist.check_grid(self.design.grid)?;
+        netlist.check_limits(&self.limits)?;
+        netlist.check_ties(&self.design, &self.template)?;
+        let original = netlist.clone();
+        netlist.fold(
+            self.template.n.active.height(),
+            self.template.p.active.height(),
+            self.design.grid,
+        )?;
+        netlist.check_folded(&self.limits)?;
+        Ok((original, netlist))
+    }
+
+    /// The layout of a cell netlist, with the netlist as written.
+    pub fn synthesise(&self, path: &Path) -> Result<(Netlist, CellLayout)> {
+        let (original, netlist) = self.netlist(path)?;
+        let placement = place::place(&netlist)?;
+        let routing = route::route(&placement, &self.template, &self.design, &netlist.ports)?;
+        let layout = compact::compact(&placement, &routing, &self.template, &self.design, &netlist.ports)?;
+        Ok((original, layout))
+    }
+
+    /// The template's tap cell, whose ties stand beside every cell of a row.
+    pub fn tap(&self) -> Result<CellLayout> {
+        Ok(self.synthesise(Path::new(&self.template.tap_netlist))?.1)
+    }
+
+    /// Widest tapless cell, from the ties of the tap cell.
+    pub fn tapless_limit(&self, tap: &CellLayout) -> Result<i64> {
+        let offset = |ntap: bool, what: &str| -> Result<i64> {
+            let r: &Rect = tap
+                .ties
+                .iter()
+                .find(|t| t.0 == ntap)
+                .map(|t| &t.1)
+                .ok_or_else(|| Error(format!("{}: no {what} diffusion", self.template.tap_netlist)))?;
+            Ok(compact::tie_offset(tap.width, r))
+        };
+        Ok(compact::tapless_limit(
+            &self.design,
+            offset(true, "ntap")?,
+            offset(false, "ptap")?,
+            self.template.site,
+        ))
+    }
+
+    /// Checks the latch-up reach of a cell placed between two tap cells.
+    pub fn check_ties(&self, layout: &CellLayout, tap: &CellLayout) -> Result<()> {
+        if layout.kind == CellKind::Logic && layout.ties.is_empty() {
+            compact::check_tapless(&layout.name, layout.width, self.tapless_limit(tap)?)?;
+        }
+        compact::check_reach(layout, &compact::abutting_ties(tap, layout.width), &self.design)
+    }
+}
