@@ -32,9 +32,12 @@ First review
        ``onrow build hvinv_1`` stops before placing anything.
      - Blocker
      - A rule is confirmed by its dotted name in an ``output()`` of either deck
-       and its value is taken from the JSON. A value typed into the extra deck
-       is parsed, and a mismatch stops the run. Values are validated by kind
-       (length, enclosure, area, count). A rule that only the extra deck holds,
+       and its value is taken from the JSON. A value typed into the extra
+       deck's message and the number written in its code are both parsed, and
+       a mismatch among message, code and JSON stops the run. The JSON file
+       named is the one that the main deck takes after its merge, where the
+       default file wins. Values are validated by kind (length, enclosure,
+       area, count), exactly in decimal. A rule that only the extra deck holds,
        with no JSON key of its own or of its metal family (M2.c1), takes the
        value typed into its message, and names that line as its source.
      - This part. Rule-reader tests on the deck on disk, one case per kind just

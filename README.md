@@ -7,7 +7,7 @@ onrow is a cell-layout synthesiser for upset-hardened 3.3 V standard-cell rows o
 The kits must lie in `$PDK_ROOT` and `$PYTHON_EXE` must be a Python with the `klayout` module. Rust comes from rustup (set `RUSTUP_HOME` when HOME is empty).
 
     make          # builds every cell into build/
-    make test     # unit tests, our own checks and signoff run signoff/onrow.toml
+    make test     # format and lint checks, unit tests, our own checks and signoff run signoff/onrow.toml
 
 `.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
 
@@ -29,15 +29,17 @@ hvfill_1 comes before the other cells, drawn with the template as its empty site
 
 ## Synthesis
 
-`onrow build [--out DIR] [--cells DIR] CELL...` runs these stages for each cell, each a module of the crate:
+`onrow build [--out DIR] [--cells DIR] CELL...` runs these stages for each cell, each a module of the crate. The module `build` holds the pipeline, which the command and the tests share, and `design_rules` the rule values and contact and landing sizes that every stage uses.
 
-1. `rules` reads the kit's DRC JSON, decks and layer table at run time; `onrow rules` prints each value with the file and line it came from.
+1. `rules` reads the kit's DRC JSON, decks and layer table at run time. A value typed into the extra deck's message or written in its code must equal the JSON value. `onrow rules` prints each value with the file and line it came from, and the device limits below.
 2. `template` reads `templates/hv33.toml` and checks it against the rules (see `doc/template.md`).
-3. `netlist` reads `cells/NAME.sp` and the port directions of its `*.PININFO` line, checks the device models against the kit's model files, checks lengths, widths and finger counts against the limits of the kit's PyCells and tie sizes against the template, and folds wide devices into the fewest equal fingers that fit the strip.
-4. `place` pairs n and p fingers by gate and orders them into chains of shared diffusion.
+3. `netlist` reads `cells/NAME.sp` and the port directions of its `*.PININFO` line, matches the rails VDD and VSS without regard to case as the kit's LVS does, checks the device models against the kit's model files, lengths, widths and finger counts against the limits of the kit's PyCells, the bodies against the rails and tie sizes against the rules and the template, and folds wide devices into the fewest equal fingers that fit the strip.
+4. `place` pairs n and p fingers by gate and orders them into chains of shared diffusion. A cell with its own ties gets its tie column near its middle.
 5. `route` connects the nets over Metal1 tracks and Metal2 columns with a maze router and rip-up, bounded by counts, and gives each port a pin on a gap track.
-6. `compact` solves the column positions as a longest path over rule constraints, runs pins to minimum spacing, and rounds the width up to whole sites.
-7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist. A cell that the evaluation cannot model, such as a latch, is built with a note and no Verilog model.
+6. `compact` solves the column positions as a longest path over rule constraints, runs pins to minimum spacing, widens Metal1 and Activ pieces to their minimum areas, and rounds the width up to whole sites. Every cell is then checked for latch-up reach (LU.a, LU.b) between two hvtaps.
+7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist. A LEF pin holds all Metal1, Via1 and Metal2 of its net, with ANTENNAGATEAREA and ANTENNADIFFAREA measured on the drawn gates and diffusion. A cell that the evaluation cannot model, such as a latch, is built with a note and no Verilog model.
+
+A cell netlist is one `.subckt` with a `*.PININFO` line in the kit's CDL form (`*.PININFO A:I Y:O VDD:P VSS:G`), `M` or `X` lines of `sg13_hv_nmos` and `sg13_hv_pmos` (w, l, ng, m) and `X` lines of `ntap1` and `ptap1` (w, l). `doc/template.md` gives the limits.
 
 ## Own checks
 

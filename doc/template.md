@@ -60,6 +60,8 @@ No cell carries DigiBnd or any other marker that selects relaxed rules in the ki
 | ntap zone | y 3.18 to 5.96 | NW.e1 inside the NWell, TGO.a under the top edge |
 | pSD notch over an ntap | 0.03 beside and below the ntap, up through the band's top | pSD.d1, widened where needed so that the notch is pSD.b (0.31) wide |
 
+Every tie is checked at the netlist, with file and line. Its w and l must each hold a contact and its enclosure (Cnt.a + 2 Cnt.c, 0.30 um), w × l must reach Act.d, l must fit the tie zone, and w must be an even count of grid steps because the tie is centred on its column. The PyCell library gives 0.78 um as the least size of its own `ntap1` and `ptap1`. That figure sizes the PyCell's drawing and is not applied here, and the kit's DRC accepts hvtap's 0.30 um ties.
+
 hvtap holds one `ntap1` and one `ptap1`. Their drawn sizes are the w (across) and l (along the strip) of the netlist, so that the CDL written from the netlist matches the area and perimeter that the kit's LVS deck extracts. The ntap sits at the top of its zone and the ptap at the bottom of its zone. The kit's deck extracts them as devices from a TEXT label `well` on the ntap's NWell and a TEXT label `sub!` on a Substrate shape over the ptap. hvtap has no pSD band, so the ntap keeps pSD.d1 from the bands that its neighbours extend into it.
 
 The kind of a cell follows its devices. A cell with any MOS device is a logic cell (LEF CLASS CORE), a cell with ties and no MOS device is a tap (CORE WELLTAP), and a cell with neither is fill (CORE SPACER).
@@ -76,6 +78,20 @@ A wider cell holds its own ties. The placer puts the tie column at the diffusion
 
 With one tie column in the middle, an inverter of 92 fingers (78.24 um) lies within 19.81 um of a tie and builds, and one of 93 fingers (79.20 um) reaches 20.25 um and is refused. Placed between two hvtaps, the 92-finger inverter has no error in the kit's DRC (both decks, without the density rules), and the 93-finger one has an LU.a error and no LU.b error. Our measure of LU.b is therefore the stricter of the two.
 
+## Devices
+
+The netlist reader takes the limits of `sg13_hv_nmos` and `sg13_hv_pmos` from the technology JSON that the kit's PyCells read (`nmosHV_minL`, `nmosHV_minW`, `nmosHV_maxL`, `nmosHV_maxW`, `nmosHV_maxNG` and the same for `pmosHV`). The least lengths must equal Gat.a3 (0.45 um, nMOS) and Gat.a4 (0.40 um, pMOS) of the extra deck, or the build stops. `onrow rules` prints every limit with its source.
+
+| limit | nMOS | pMOS |
+|---|---|---|
+| l | 0.45 to 10 um | 0.40 to 10 um |
+| w of one finger | 0.30 to 10 um | 0.30 to 10 um |
+| fingers (ng × m) | at most 100 | at most 100 |
+
+A gate length must be an even count of grid steps, because the gate is centred on its column. A device wider than its strip (1.46 um for the nMOS, 2.565 um for the pMOS) is folded into the fewest fingers that fit the strip. The fingers are of equal width on the grid, and a width that cannot be split that way stops the build and names the nearest widths that can (2.93 um in the n strip needs three fingers, and 2.925 um or 2.94 um would split). The body of an nMOS must be VSS and that of a pMOS VDD, because the cell has no other wells.
+
+Rail names are matched as the kit's KLayout LVS matches them, without regard to case, so a port vdd is the VDD rail. Every cell must have both rails. The port directions come from the netlist's `*.PININFO` line in the kit's CDL form (I, O, B, and P or G on the rails), which is copied into the CDL and sets the LEF directions.
+
 ## Minimum areas
 
 | rule | um2 | met by |
@@ -90,7 +106,7 @@ Metal1 and Activ pieces are measured after the positions are solved and the pins
 
 The usual short piece is the Metal1 pad of a poly contact (0.26 by 0.16 um, 0.0416 um2) whose pin is hemmed in by the stripes of other nets. In a single transmission gate, the pad of the p gate between the stripes of its two terminals grows to 0.565 um.
 
-Ties are never widened, because their drawn size must match the w and l of the netlist. A tie under Act.d stops the build with an error that names Act.d.
+Ties are never widened, because their drawn size must match the w and l of the netlist. The netlist reader therefore stops a tie under Act.d with its file and line, and the compactor stops one that reaches it by another way.
 
 ## hvfill_1
 
