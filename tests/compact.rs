@@ -9,7 +9,9 @@ use onrow::route::{self, Edge, Layer, Node, Routing};
 use onrow::rules::Rules;
 use onrow::template::Template;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+
+mod common;
+use common::{onrow, scratch};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -47,20 +49,6 @@ fn case(name: &str) -> PathBuf {
 
 fn hvtap(t: &Template, r: &DesignRules) -> CellLayout {
     synthesise(&root().join("cells/hvtap.sp"), t, r).unwrap()
-}
-
-fn onrow(args: &[&str]) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_onrow"))
-        .args(args)
-        .current_dir(root())
-        .output()
-        .expect("onrow runs")
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("onrow-compact-{}-{name}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    dir
 }
 
 fn build_case(cell: &str) -> (std::process::Output, PathBuf) {

@@ -6,22 +6,11 @@ use std::io::Read;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output, Stdio};
 
+mod common;
+use common::{onrow, scratch};
+
 const KIT: &str = "ihp-sg13g2";
 const CASES: &str = "tests/cases/netlist/limits";
-
-fn onrow(args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_onrow"))
-        .args(args)
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .output()
-        .expect("onrow runs")
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("onrow-limits-{}-{name}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    dir
-}
 
 fn build(cell: &str) -> (Output, PathBuf) {
     let dir = scratch(cell);

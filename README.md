@@ -37,7 +37,7 @@ hvfill_1 comes before the other cells, drawn with the template as its empty site
 4. `place` pairs n and p fingers by gate and orders them into chains of shared diffusion. A cell with its own ties gets its tie column near its middle.
 5. `route` connects the nets over Metal1 tracks and Metal2 columns with a maze router and rip-up, bounded by counts, and gives each port a pin on a gap track.
 6. `compact` solves the column positions as a longest path over rule constraints, runs pins to minimum spacing, widens Metal1 and Activ pieces to their minimum areas, and rounds the width up to whole sites. Every cell is then checked for latch-up reach (LU.a, LU.b) between two hvtaps.
-7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist. A LEF pin holds all Metal1, Via1 and Metal2 of its net, with ANTENNAGATEAREA and ANTENNADIFFAREA measured on the drawn gates and diffusion. A cell that the evaluation cannot model, such as a latch, is built with a note and no Verilog model.
+7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist. A LEF pin holds all Metal1, Via1 and Metal2 of its net, with ANTENNAGATEAREA and ANTENNADIFFAREA measured on the drawn gates and diffusion. The areas carry no ANTENNAMODEL, because the kit's antenna deck takes every gate alike (GatPoly over Activ, with no term for ThickGateOx) and its technology LEF defines only OXIDE1. A cell that the evaluation cannot model, such as a latch, is built with a note and no Verilog model.
 
 A cell netlist is one `.subckt` with a `*.PININFO` line in the kit's CDL form (`*.PININFO A:I Y:O VDD:P VSS:G`), `M` or `X` lines of `sg13_hv_nmos` and `sg13_hv_pmos` (w, l, ng, m) and `X` lines of `ntap1` and `ptap1` (w, l). `doc/template.md` gives the limits.
 
