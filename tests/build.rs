@@ -3,7 +3,7 @@ use std::path::Path;
 use std::process::Command;
 
 mod common;
-use common::{onrow, scratch};
+use common::{build_in, onrow, scratch};
 
 fn read(path: &Path) -> Vec<u8> {
     std::fs::read(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
@@ -46,15 +46,7 @@ fn committed_lef_equals_the_build() {
 
 #[test]
 fn wide_tapless_cell_stops_naming_lu_a() {
-    let dir = scratch("wide");
-    let out = onrow(&[
-        "build",
-        "--out",
-        dir.to_str().unwrap(),
-        "--cells",
-        "tests/cases/build",
-        "hvwide",
-    ]);
+    let (out, dir) = build_in("tests/cases/build", "hvwide");
     let stderr = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success());
     assert!(stderr.contains("LU.a"), "{stderr}");
@@ -63,30 +55,14 @@ fn wide_tapless_cell_stops_naming_lu_a() {
 
 #[test]
 fn fingers_build() {
-    let dir = scratch("fingers");
-    let out = onrow(&[
-        "build",
-        "--out",
-        dir.to_str().unwrap(),
-        "--cells",
-        "tests/cases/build",
-        "hvinv_2f",
-    ]);
+    let (out, dir) = build_in("tests/cases/build", "hvinv_2f");
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     assert!(dir.join("gds/hvinv_2f.gds").exists());
 }
 
 #[test]
 fn missing_netlist_fails() {
-    let dir = scratch("missing");
-    let out = onrow(&[
-        "build",
-        "--out",
-        dir.to_str().unwrap(),
-        "--cells",
-        "tests/cases/build",
-        "hvnothing",
-    ]);
+    let (out, _) = build_in("tests/cases/build", "hvnothing");
     assert!(!out.status.success());
     assert!(String::from_utf8_lossy(&out.stderr).contains("hvnothing.sp"));
 }
@@ -127,15 +103,7 @@ fn rules_lists_each_value_with_its_file_and_line() {
 #[test]
 #[ignore = "known miss: the greedy pairing and chaining leave nine nets to cross three gap tracks, and AN cannot be routed"]
 fn xor_of_two_stacks_routes() {
-    let dir = scratch("xor");
-    let out = onrow(&[
-        "build",
-        "--out",
-        dir.to_str().unwrap(),
-        "--cells",
-        "tests/cases/build",
-        "hvxor2_probe",
-    ]);
+    let (out, _) = build_in("tests/cases/build", "hvxor2_probe");
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
 }
 

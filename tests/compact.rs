@@ -11,7 +11,7 @@ use onrow::template::Template;
 use std::path::{Path, PathBuf};
 
 mod common;
-use common::{onrow, scratch};
+use common::build_in;
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -52,16 +52,7 @@ fn hvtap(t: &Template, r: &DesignRules) -> CellLayout {
 }
 
 fn build_case(cell: &str) -> (std::process::Output, PathBuf) {
-    let dir = scratch(cell);
-    let out = onrow(&[
-        "build",
-        "--out",
-        dir.to_str().unwrap(),
-        "--cells",
-        "tests/cases/build",
-        cell,
-    ]);
-    (out, dir)
+    build_in("tests/cases/build", cell)
 }
 
 fn clip(a: &Rect, b: &Rect) -> Option<Rect> {

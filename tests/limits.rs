@@ -7,15 +7,13 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output, Stdio};
 
 mod common;
-use common::{onrow, scratch};
+use common::{build_in, onrow, scratch};
 
 const KIT: &str = "ihp-sg13g2";
 const CASES: &str = "tests/cases/netlist/limits";
 
 fn build(cell: &str) -> (Output, PathBuf) {
-    let dir = scratch(cell);
-    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", CASES, cell]);
-    (out, dir)
+    build_in(CASES, cell)
 }
 
 fn stderr(out: &Output) -> String {

@@ -16,3 +16,10 @@ pub fn scratch(name: &str) -> PathBuf {
     let _ = std::fs::remove_dir_all(&dir);
     dir
 }
+
+/// Builds one cell of a netlist folder into a scratch folder of its own name.
+pub fn build_in(folder: &str, cell: &str) -> (Output, PathBuf) {
+    let dir = scratch(cell);
+    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "--cells", folder, cell]);
+    (out, dir)
+}
