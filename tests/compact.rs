@@ -19,7 +19,7 @@ fn root() -> &'static Path {
 
 fn kit() -> (Template, DesignRules) {
     let template = Template::load(&root().join("templates/hv33.toml")).unwrap();
-    let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set for the kit's rules"));
+    let pdk_root = onrow::kit::pdk_root().expect("PDK_ROOT must be set for the kit's rules");
     let rules = Rules::open(&pdk_root, &template.kit).unwrap();
     (template, DesignRules::load(&rules).unwrap())
 }

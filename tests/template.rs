@@ -9,7 +9,7 @@ fn root() -> &'static Path {
 }
 
 fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT must be set for the kit's rules"))
+    onrow::kit::pdk_root().expect("PDK_ROOT must be set for the kit's rules")
 }
 
 fn template_text() -> String {
