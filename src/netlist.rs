@@ -361,7 +361,7 @@ impl Netlist {
     }
 
     /// Checks every tie's size: each side holds a contact and its enclosure (Cnt.a + 2 Cnt.c),
-    /// and l fits the template's tie zone.
+    /// w x l reaches Act.d, and l fits the template's tie zone.
     pub fn check_ties(&self, rules: &DesignRules, template: &Template) -> Result<()> {
         let least = rules.cnt_a + 2 * rules.cnt_c;
         for device in self.devices.iter().filter(|device| !device.model.is_mos()) {
