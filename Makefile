@@ -1,4 +1,4 @@
-CELLS := hvinv_1 hvtap hvfill_1
+CELLS := hvinv_1 hvxor2 hvtap hvfill_1
 PROBES := hvxor2_probe hvstahl_probe hvmux2_probe hvbuf_2_probe
 ONROW := target/release/onrow
 PY := $(or $(PYTHON_EXE),python3)
