@@ -1,0 +1,81 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from logic import CharError
+
+KIT = "ihp-sg13g2"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([a-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)", re.I)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+).*failed!)", re.I)
+BROKEN = re.compile(r"timestep too small|singular matrix|iteration limit|simulation\(s\) aborted|"
+                    r"^\s*error\b(?!: measure)|^error on line|could not find|unable to open|no such command", re.I | re.M)
+
+
+def models(corner):
+    """The kit's model sections for a corner, as signoff's simulations load them."""
+    folder = f"{os.environ['PDK_ROOT']}/{KIT}/libs.tech/ngspice/models"
+    process = corner["process"]
+    sections = {
+        "MOSlv": f"mos_{process}", "MOShv": f"mos_{process}",
+        "RES": f"res_{corner.get('res', 'typ')}", "CAP": f"cap_{corner.get('cap', 'typ')}",
+        "HBT": f"hbt_{corner.get('hbt', 'typ')}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}",
+    }
+    lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
+    return lines + [f".include {folder}/sg13g2_bondpad.lib"]
+
+
+def osdi_lines():
+    folder = Path(os.environ["PDK_ROOT"], KIT, "libs.tech/ngspice/osdi")
+    found = sorted(folder.glob("*.osdi"))
+    if not any(path.name == "psp103.osdi" for path in found):
+        raise CharError(f"no psp103.osdi in {folder}")
+    return [f"pre_osdi {path}" for path in found]
+
+
+def deck(title, corner, netlist, body, control):
+    """A whole ngspice deck: models, temperature, the cell's netlist, a body and a control block."""
+    lines = [f"* {title}", *models(corner), f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
+             f".include {netlist}", *body, ".control", *osdi_lines(), "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(text, folder, name, core=None):
+    """Runs a deck in its worker's folder on one core and returns the log. Any error in the log fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    command = ["ngspice", "-n", "-b", path.name]
+    if core is not None:
+        command = ["taskset", "-c", str(core)] + command
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise CharError(f"{name}: cannot start {error.filename}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if broken := BROKEN.search(log):
+        raise CharError(f"{name}: ngspice reports '{broken[0].strip()}'; see {folder / name}.log")
+    if done.returncode != 0:
+        raise CharError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
+    return log
+
+
+def measures(log, names, where):
+    """The named values of a log. A measure that failed, is missing or is not a finite number fails."""
+    failed = [match[1] or match[2] for match in map(FAILED.match, log.split("\n")) if match]
+    if failed:
+        raise CharError(f"{where}: measure {failed[0].lower()} failed")
+    found = {}
+    for match in filter(None, map(VALUE.match, log.split("\n"))):
+        found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise CharError(f"{where}: no value for {missing[0]} in the log")
+    values = {name: found[name.lower()] for name in names}
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise CharError(f"{where}: {bad[0]} is not a finite number")
+    return values
