@@ -4,7 +4,7 @@ ONROW := target/release/onrow
 PY := $(or $(PYTHON_EXE),python3)
 STEP = @start=$$(date +%s); trap 'echo "step $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all cells views test lint unit checks signoff probes route-score on-current lock clean
+.PHONY: all cells extract char views test lint unit checks signoff probes route-score on-current lock clean
 
 all: cells
 
@@ -16,9 +16,18 @@ cells: $(ONROW)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(STEP) $(ONROW) build --out build $(CELLS)
 
-# committed LEF views, equal to the built ones
-views: cells
+# the netlists that signoff simulates, and Liberty and Verilog from them
+extract: cells
+	$(STEP) signoff extract signoff/onrow.toml
+
+char: extract
+	$(STEP) $(PY) char/characterise.py && $(PY) char/verilog.py --lib build/lib/onrow_hv_tt_3p3V_25C.lib --out build/models
+
+# committed views, equal to the built ones
+views: cells char
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/models/*.v verilog/
 
 lint:
 	$(STEP) cargo fmt --check && cargo clippy --release --locked --all-targets -- -D warnings
@@ -26,10 +35,10 @@ lint:
 unit:
 	$(STEP) cargo test --release --locked
 
-checks: cells
-	$(STEP) $(PY) check/tapcheck.py --gds build/gds/hvtap.gds --cdl build/cdl/hvtap.cdl --cell hvtap --work build/tapcheck/hvtap && $(PY) -m pytest -q -p no:cacheprovider check
+checks: cells char
+	$(STEP) $(PY) check/tapcheck.py --gds build/gds/hvtap.gds --cdl build/cdl/hvtap.cdl --cell hvtap --work build/tapcheck/hvtap && $(PY) -m pytest -q -p no:cacheprovider check char
 
-signoff: cells
+signoff: cells char
 	$(STEP) signoff run signoff/onrow.toml
 
 test: lint unit checks signoff
@@ -47,7 +56,7 @@ route-score:
 on-current:
 	@mkdir -p build/bench
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|g' bench/on_current.sp > build/bench/on_current.sp
-	cd build/bench && taskset -c 0 ngspice -b on_current.sp 2>&1 | grep -E '^(-i\(vdn\)|i\(vdp\))'
+	cd build/bench && taskset -c 0 ngspice -b on_current.sp 2>&1 | grep -E '^(-i\(vdn2?\)|i\(vdp2?\))'
 
 # a developer's copy of the locked files; CI compares, never copies
 lock:
