@@ -4,7 +4,7 @@ ONROW := target/release/onrow
 PY := $(or $(PYTHON_EXE),python3)
 STEP = @start=$$(date +%s); trap 'echo "step $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all cells views test lint unit checks signoff probes route-score on-current lock clean
+.PHONY: all cells views pictures test lint unit checks signoff probes route-score on-current lock clean
 
 all: cells
 
@@ -19,6 +19,10 @@ cells: $(ONROW)
 # committed LEF views, equal to the built ones
 views: cells
 	cp build/lef/*.lef lef/
+
+# a picture of every cell beside its drawing script
+pictures: cells
+	$(STEP) for cell in $(CELLS); do klayout -zz -r doc/pictures/draw.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd out=doc/pictures/$$cell.png -rd width=800 || exit 1; done
 
 lint:
 	$(STEP) cargo fmt --check && cargo clippy --release --locked --all-targets -- -D warnings
