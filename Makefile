@@ -4,7 +4,7 @@ ONROW := target/release/onrow
 PY := $(or $(PYTHON_EXE),python3)
 STEP = @start=$$(date +%s); trap 'echo "step $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all cells extract char views test lint unit checks signoff probes route-score on-current lock clean
+.PHONY: all cells extract char views pictures results test lint unit checks signoff probes route-score on-current lock clean
 
 all: cells
 
@@ -28,6 +28,10 @@ views: cells char
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/models/*.v verilog/
+
+# a picture of every cell beside its drawing script
+pictures: cells
+	$(STEP) for cell in $(CELLS); do klayout -zz -r doc/pictures/draw.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd out=doc/pictures/$$cell.png -rd width=800 || exit 1; done
 
 lint:
 	$(STEP) cargo fmt --check && cargo clippy --release --locked --all-targets -- -D warnings
