@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import liberty  # noqa: E402
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+DELAY = re.compile(r"\d+(\.\d+)?([eE][-+]?\d+)?")  # a Verilog real or integer literal
+TIME_UNIT = "1ns"  # the unit of `timescale below
+DEFAULT_POSITION = 2
+MAX_NESTING = 64
+SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+KEYWORDS = frozenset("""
+    always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config deassign default defparam
+    design disable edge else end endcase endconfig endfunction endgenerate endmodule endprimitive endspecify endtable
+    endtask event for force forever fork function generate genvar highz0 highz1 if ifnone incdir include initial inout
+    input instance integer join large liblist library localparam macromodule medium module nand negedge nmos nor
+    noshowcancelled not notif0 notif1 or output parameter pmos posedge primitive pull0 pull1 pulldown pullup
+    pulsestyle_ondetect pulsestyle_onevent rcmos real realtime reg release repeat rnmos rpmos rtran rtranif0 rtranif1
+    scalared showcancelled signed small specify specparam strong0 strong1 supply0 supply1 table task time tran
+    tranif0 tranif1 tri tri0 tri1 triand trior trireg unsigned use uwire vectored wait wand weak0 weak1 while wire
+    wor xnor xor bit byte logic int shortint longint string chandle var void
+""".split())
+
+OPERATORS = {"!": "not", "&": "and", "*": "and", "|": "or", "+": "or", "^": "xor"}
+VERILOG = {"and": "&", "or": "|", "xor": "^"}
+
+
+class ModelError(Exception):
+    pass
+
+
+# FUNCTIONS
+
+def _tokens(text, fail):
+    found = []
+    for match in re.finditer(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9]+)|(.))", text):
+        name, digits, other = match.groups()
+        if name:
+            found.append(("pin", name))
+        elif digits:
+            if digits not in ("0", "1"):
+                fail(f"the constant {digits} is not 0 or 1")
+            found.append(("constant", digits))
+        elif other in OPERATORS or other in "()":
+            found.append((other, other))
+        elif other == "'":
+            fail("the postfix inversion ' is not translated")
+        elif other is not None and not other.isspace():
+            fail(f"the character {other!r} is not a Liberty operator")
+    return found
+
+
+def translate(text, inputs, where, what):
+    """A Verilog expression for a Liberty boolean expression over the input pins.
+
+    Liberty binds ^ tighter than & and &, * tighter than |, +, unlike Verilog, so every
+    mixed operand is written in parentheses.
+    """
+
+    def fail(reason):
+        raise ModelError(f"{where}: cannot translate {what} {text!r}: {reason}")
+
+    tokens = _tokens(text, fail)
+    position = 0
+
+    def peek():
+        return tokens[position][0] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def binary(operator, operand, depth):
+        operands = [operand(depth)]
+        while peek() is not None and OPERATORS.get(peek()) == operator:
+            take()
+            operands.append(operand(depth))
+        return operands[0] if len(operands) == 1 else (operator, *operands)
+
+    def disjunction(depth):
+        if depth > MAX_NESTING:
+            fail(f"more than {MAX_NESTING} levels of inversions and parentheses")
+        return binary("or", conjunction, depth)
+
+    def conjunction(depth):
+        return binary("and", exclusive, depth)
+
+    def exclusive(depth):
+        return binary("xor", unary, depth)
+
+    def unary(depth):
+        kind = peek()
+        if kind == "!":
+            take()
+            if depth + 1 > MAX_NESTING:
+                fail(f"more than {MAX_NESTING} levels of inversions and parentheses")
+            return ("not", unary(depth + 1))
+        if kind == "(":
+            take()
+            node = disjunction(depth + 1)
+            if peek() != ")":
+                fail("a parenthesis is not closed")
+            take()
+            return node
+        if kind == "pin":
+            name = take()[1]
+            if name not in inputs:
+                fail(f"{name} is not an input pin of the cell")
+            return ("pin", name)
+        if kind == "constant":
+            return ("constant", take()[1])
+        fail("an operand is missing" if kind is None or kind in OPERATORS or kind == ")" else f"unexpected {kind}")
+
+    if not tokens:
+        fail("it is empty")
+    tree = disjunction(0)
+    if position < len(tokens):
+        kind = peek()
+        if kind in ("pin", "constant", "(", "!"):
+            fail("operands side by side (an implicit AND) are not translated")
+        fail(f"unexpected {tokens[position][1]!r}")
+    return _write(tree, None)
+
+
+def _write(node, parent):
+    kind = node[0]
+    if kind == "pin":
+        return node[1]
+    if kind == "constant":
+        return f"1'b{node[1]}"
+    if kind == "not":
+        return "~" + _write(node[1], "not")
+    text = f" {VERILOG[kind]} ".join(_write(operand, kind) for operand in node[1:])
+    return text if parent is None or parent == kind else f"({text})"
+
+
+# MODELS
+
+def _identifier(name, where, what):
+    if not IDENTIFIER.fullmatch(name) or name in KEYWORDS:
+        raise ModelError(f"{where}: {what} {name!r} is not a plain Verilog identifier")
+    return name
+
+
+def _delay(table, kind, output, related, row, column):
+    where = f"{table.path}:{table.line}"
+    if not table.index_2:
+        raise ModelError(f"{where}: {kind} of {output} from {related} has one variable, and a delay needs two")
+    if row >= len(table.index_1) or column >= len(table.index_2):
+        raise ModelError(f"{where}: {kind} of {output} from {related} has {len(table.index_1)} by"
+                         f" {len(table.index_2)} entries, so no index_1[{row}], index_2[{column}]")
+    text = table.entry(row, column).text
+    if not DELAY.fullmatch(text):
+        reason = "a negative path delay" if text.startswith("-") else "not a Verilog number as written"
+        raise ModelError(f"{where}: {kind} of {output} from {related} at index_1[{row}], index_2[{column}]"
+                         f" is {text}, {reason}")
+    return text
+
+
+def _paths(library, cell_group, inputs, outputs, row, column):
+    """Specify lines (statement, comment) for every timing group of the outputs."""
+    paths = []
+    seen = {}
+    for output, pin in outputs:
+        for timing in liberty.timings(pin):
+            where = timing.where()
+            kind = timing.value("timing_type", "combinational")
+            if kind != "combinational":
+                raise ModelError(f"{where}: timing_type {kind} of {output} is not modelled")
+            related_text = timing.value("related_pin")
+            if related_text is None:
+                raise ModelError(f"{where}: a timing group of {output} has no related_pin")
+            when = timing.value("when")
+            if when is not None:
+                when = when.strip()
+                condition = translate(when, inputs, timing.where(timing.attribute("when").line), "when")
+            tables = {}
+            for table_kind in ("cell_rise", "cell_fall"):
+                tables[table_kind] = liberty.table_of(library, timing, table_kind)
+                if tables[table_kind] is None:
+                    raise ModelError(f"{where}: the timing group of {output} from {related_text} has no {table_kind}")
+            for related in related_text.split():
+                if related not in inputs:
+                    raise ModelError(f"{where}: related_pin {related} of {output} is not an input pin")
+                key = (related, output, None if when is None else "".join(when.split()))
+                if key in seen:
+                    condition_text = f"when {when}" if when else "without when"
+                    raise ModelError(f"{where}: a second timing group of {output} from {related} {condition_text}"
+                                     f" (the first is at line {seen[key]})")
+                seen[key] = timing.line
+                rise, fall = (_delay(tables[k], k, output, related, row, column) for k in ("cell_rise", "cell_fall"))
+                paths.append((related, output, when, condition if when else None, rise, fall))
+    conditional = {(related, output) for related, output, when, *_ in paths if when is not None}
+    lines = []
+    for related, output, when, condition, rise, fall in paths:
+        path = f"({related} => {output}) = ({rise}, {fall});"
+        if when is not None:
+            statement = f"if ({condition}) {path}"
+        elif (related, output) in conditional:
+            statement = f"ifnone {path}"
+        else:
+            statement = path
+        source = f"cell_rise, cell_fall of {output} from {related}{' when ' + when if when else ''}"
+        lines.append((statement, f"// {source} at index_1[{row}], index_2[{column}]"))
+    return lines
+
+
+def model(library, cell_group, source, row, column):
+    """The Verilog text of one cell."""
+    where = cell_group.where()
+    name = _identifier(cell_group.name, where, "cell name")
+    for kind in SEQUENTIAL:
+        if cell_group.all(kind):
+            raise ModelError(f"{cell_group.all(kind)[0].where()}: {name} holds a {kind} group, which is not modelled")
+    inputs, outputs, names = [], [], set()
+    for pin_name, pin in liberty.pins(cell_group):
+        _identifier(pin_name, pin.where(), "pin name")
+        if pin_name in names:
+            raise ModelError(f"{pin.where()}: pin {pin_name} of {name} is given twice")
+        names.add(pin_name)
+        direction = pin.value("direction")
+        if direction == "input":
+            inputs.append(pin_name)
+        elif direction == "output":
+            if pin.value("three_state") is not None:
+                raise ModelError(f"{pin.where()}: the three-state output {pin_name} is not modelled")
+            outputs.append((pin_name, pin))
+        elif direction is None:
+            raise ModelError(f"{pin.where()}: pin {pin_name} of {name} has no direction")
+        else:
+            raise ModelError(f"{pin.where()}: pin {pin_name} of {name} has direction {direction},"
+                             " which is not modelled")
+
+    text = f"// generated by char/verilog.py from {source}, do not edit\n`timescale 1ns/1ps\n\n"
+    ports = [*inputs, *(output for output, _ in outputs)]
+    if not ports:
+        return text + f"module {name} ();\nendmodule\n"
+    text += f"module {name} ({', '.join(ports)});\n"
+    text += "".join(f"  input {pin};\n" for pin in inputs)
+    text += "".join(f"  output {pin};\n" for pin, _ in outputs)
+    text += "\n"
+    for output, pin in outputs:
+        function = pin.attribute("function")
+        if function is None or function.complex:
+            raise ModelError(f"{pin.where()}: output {output} of {name} has no function")
+        expression = translate(function.value, inputs, pin.where(function.line), "function")
+        text += f"  assign {output} = {expression};\n"
+    lines = _paths(library, cell_group, inputs, outputs, row, column)
+    if lines:
+        width = max(len(statement) for statement, _ in lines)
+        text += "\n  specify\n"
+        text += "".join(f"    {statement.ljust(width)}  {comment}\n" for statement, comment in lines)
+        text += "  endspecify\n"
+    return text + "endmodule\n"
+
+
+def models(library, source, row=DEFAULT_POSITION, column=DEFAULT_POSITION):
+    """{cell: Verilog text} for every cell of the library."""
+    unit = library.attribute("time_unit")
+    if unit is None:
+        raise ModelError(f"{library.where()}: the library has no time_unit")
+    if unit.complex or unit.value.replace(" ", "") != TIME_UNIT:
+        raise ModelError(f"{library.where(unit.line)}: time_unit is {unit.value}, and the models are written in"
+                         f" {TIME_UNIT}")
+    written = {}
+    for cell_group in liberty.cells(library):
+        if cell_group.name in written:
+            raise ModelError(f"{cell_group.where()}: cell {cell_group.name} is given twice")
+        written[cell_group.name] = model(library, cell_group, source, row, column)
+    if not written:
+        raise ModelError(f"{library.where()}: the library holds no cell")
+    return written
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a Verilog model of every cell of a Liberty file.")
+    parser.add_argument("--lib", required=True, type=Path, help="Liberty file")
+    parser.add_argument("--out", required=True, type=Path, help="folder for CELL.v")
+    parser.add_argument("--index-1", type=int, default=DEFAULT_POSITION,
+                        help="position in index_1 of the delays, from 0 (default %(default)s)")
+    parser.add_argument("--index-2", type=int, default=DEFAULT_POSITION,
+                        help="position in index_2 of the delays, from 0 (default %(default)s)")
+    options = parser.parse_args(argv)
+    if options.index_1 < 0 or options.index_2 < 0:
+        parser.error("table positions count from 0")
+    try:
+        library = liberty.read(options.lib)
+        written = models(library, options.lib.name, options.index_1, options.index_2)
+        options.out.mkdir(parents=True, exist_ok=True)
+        for name, text in written.items():
+            (options.out / f"{name}.v").write_text(text)
+    except (liberty.LibertyError, ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    for name in written:
+        print(options.out / f"{name}.v")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
