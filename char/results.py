@@ -112,7 +112,11 @@ def document(ours, kit, bounds, pitch, height, source, kit_path):
             name, kit_name, f"{mine['area']:.3f}", f"{theirs['area']:.3f}", f"{mine['area'] / theirs['area']:.2f}",
             f"{mine['delay']:.4f}", f"{theirs['delay']:.4f}", f"{mine['delay'] / theirs['delay']:.2f}",
             f"{mine['energy'] * 1e3:.1f}", f"{theirs['energy'] * 1e3:.1f}", f"{mine['energy'] / theirs['energy']:.2f}"]))
+    squared = (ours[0]["vdd"] / kit[0]["vdd"]) ** 2
     lines += [
+        "",
+        f"The supply voltages alone give an energy ratio of ({ours[0]['vdd']:g} / {kit[0]['vdd']:g})^2 = {squared:.2f} "
+        "at equal capacitance.",
         "",
         "The internal energy alone (without the load's share) is:",
         "",
