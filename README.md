@@ -1,25 +1,26 @@
 # onrow
 
-onrow is a cell-layout synthesiser for upset-hardened 3.3 V standard-cell rows on IHP SG13G2. It takes a transistor netlist of the kit's thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`, with `ntap1` and `ptap1` ties), the row template and the rule values of the kit's KLayout DRC deck, and writes GDS, LEF, CDL and a Verilog model of each cell. The library exists to carry PRBS, serialiser and deserialiser logic whose flip-flops tolerate single-event upsets and still test out on a production scan flow. The central cells, the scan-test-aware hardened latch and its scan flip-flop, come later; this first part builds the whole synthesis path for the simplest cells.
+onrow is a cell-layout synthesiser for upset-hardened 3.3 V standard-cell rows on IHP SG13G2. It takes a transistor netlist of the kit's thick-oxide devices (`sg13_hv_nmos`, `sg13_hv_pmos`, with `ntap1` and `ptap1` ties), the row template and the rule values of the kit's KLayout DRC deck, and writes GDS, LEF, CDL and a switch-level Verilog model of each cell. A characteriser in Python drives ngspice on the extracted cells and writes the Liberty files and the library's Verilog models. The library exists to carry PRBS, serialiser and deserialiser logic whose flip-flops tolerate single-event upsets and still test out on a production scan flow. The central cells, the scan-test-aware hardened latch and its scan flip-flop, come later; this first part builds the whole synthesis path for the simplest cells.
 
 ## Set-up on a fresh machine
 
 The kits must lie in `$PDK_ROOT` and `$PYTHON_EXE` must be a Python with the `klayout` module. Rust comes from rustup (set `RUSTUP_HOME` when HOME is empty).
 
     make          # builds every cell into build/
-    make test     # format and lint checks, unit tests, our own checks and signoff run signoff/onrow.toml
+    make test     # format and lint checks, unit tests, characterisation, our own checks and signoff run signoff/onrow.toml
 
 `.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
 
 ## Sign-off
 
-The project needs the installed command `signoff`. `make test` runs `signoff run signoff/onrow.toml` whole, and only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt and faults pass for every cell, and logic, liberty, arcs and routed are open until the characteriser and the first block exist. Every open item and every part of the plan not built yet has a row in `signoff/pending`, which CI prints.
+The project needs the installed command `signoff`. `make test` runs `signoff run signoff/onrow.toml` whole, and only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass for every cell, and routed is open until the first block exists. Every open item and every part of the plan not built yet has a row in `signoff/pending`, which CI prints.
 
 ## Cells
 
 | cell | function | width (sites) | area (um2) | LEF class |
 |---|---|---|---|---|
 | hvinv_1 | Y = !A | 3 | 9.072 | CORE |
+| hvxor2 | X = A ^ B | 13 | 39.312 | CORE |
 | hvtap | one `ntap1`, one `ptap1` | 3 | 9.072 | CORE WELLTAP |
 | hvfill_1 | empty site | 1 | 3.024 | CORE SPACER |
 
@@ -37,11 +38,19 @@ hvfill_1 comes before the other cells, drawn with the template as its empty site
 4. `place` pairs n and p fingers and orders them into chains of shared diffusion, then improves the order by a seeded local search of fixed length that keeps the largest crossing count low against the free tracks of each boundary. A cell with its own ties gets its tie column near its middle.
 5. `route` connects the nets over Metal1 tracks and Metal2 columns by negotiated congestion (PathFinder), bounded by counts, reaches each source/drain at one track so that the rest of its strip stays free, and gives each port a pin on a gap track.
 6. `compact` solves the column positions from the left edge as a longest path over rule constraints, puts every column with Metal2 on a whole site, runs pins to minimum spacing, widens Metal1 and Activ pieces to their minimum areas, and rounds the width up to whole sites. Every cell is then checked for latch-up reach (LU.a, LU.b) between two hvtaps.
-7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist. A LEF pin holds all Metal1, Via1 and Metal2 of its net, with ANTENNAGATEAREA and ANTENNADIFFAREA measured on the drawn gates and diffusion. The areas carry no ANTENNAMODEL, because the kit's antenna deck takes every gate alike (GatPoly over Activ, with no term for ThickGateOx) and its technology LEF defines only OXIDE1. A cell that the evaluation cannot model, such as a latch, is built with a note and no Verilog model.
+7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist into `build/verilog/` (the library's Verilog views are the models written from the Liberty files). A LEF pin holds all Metal1, Via1 and Metal2 of its net, with ANTENNAGATEAREA and ANTENNADIFFAREA measured on the drawn gates and diffusion. The areas carry no ANTENNAMODEL, because the kit's antenna deck takes every gate alike (GatPoly over Activ, with no term for ThickGateOx) and its technology LEF defines only OXIDE1. A cell that the evaluation cannot model, such as a latch, is built with a note and no Verilog model.
 
 `onrow build` prints each cell's size, its columns, its crossing count with the free tracks of that boundary, and the Metal1 tracks that the routes use at their busiest boundary. `doc/routing.md` gives the rules of placement and routing.
 
 A cell netlist is one `.subckt` with a `*.PININFO` line in the kit's CDL form (`*.PININFO A:I Y:O VDD:P VSS:G`), `M` or `X` lines of `sg13_hv_nmos` and `sg13_hv_pmos` (w, l, ng, m) and `X` lines of `ntap1` and `ptap1` (w, l). `doc/template.md` gives the limits.
+
+## Characterisation
+
+`make char` runs `signoff extract` on every cell and `char/characterise.py` on the extracted netlists at the two corners of `signoff/onrow.limits.toml` (tt at 3.3 V and 25 C, ss at 3.0 V and 125 C). It writes `build/lib/onrow_hv_tt_3p3V_25C.lib` and `build/lib/onrow_hv_ss_3p0V_125C.lib`, with 5 × 5 delay, transition and energy tables, pin capacitances and the leakage of every input state, for every logic cell, and area and power pins for hvtap and hvfill_1. `char/verilog.py` writes a Verilog model of every cell into `build/models/` from the tt file, each specify delay taken from a named table entry. `make views` copies the Liberty files into `lib/` and the models into `verilog/`, which signoff compares with the rebuilt ones. `doc/characterisation.md` gives the method, `doc/cells.md` the cells' topologies and sizes, and `doc/results.md` (`make results`) our cells beside the kit's.
+
+The runs are shared by as many workers as `nproc` gives, each with its own run folder and core, and each ngspice run uses one thread.
+
+`make pictures` draws every cell into `doc/pictures/` with a KLayout script.
 
 ## Routing probes
 
@@ -59,9 +68,11 @@ A cell netlist is one `.subckt` with a `*.PININFO` line in the kit's CDL form (`
 | `cells/` | netlists |
 | `templates/` | the row template |
 | `check/` | our own checks and their tests |
+| `char/` | the characteriser, the Liberty reader and the Verilog writer, with their tests |
+| `bench/` | SPICE benches behind figures in the docs |
 | `signoff/` | configuration, locked limits, pending list |
-| `lef/` | committed LEF views, equal to the built ones (`make views`) |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, equal to the built ones (`make views`) |
 | `tests/` | `cases/` (our own inputs), `faults/` (planted bugs as patches) |
-| `doc/` | template, design review and budget |
+| `doc/` | template, cells, routing, characterisation, results, design review, budget and pictures |
 
 `make lock` copies the locked files in for a developer; CI only compares them.
