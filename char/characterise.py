@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from logic import CharError, Function, arcs, condition, greatest_load, slowest, states  # noqa: E402
+from logic import CharError, Function, arcs, at_level, condition, output_limit, slowest, states  # noqa: E402
 import libwrite  # noqa: E402
 import spice  # noqa: E402
 
@@ -176,7 +176,7 @@ def dc(job, folder, core):
         for output, function in cell.functions.items():
             level = values[f"s{k}_{output.lower()}"]
             expected = function(state) * vdd
-            if abs(level - expected) > LEVEL * vdd:
+            if not at_level(level, expected, vdd, LEVEL):
                 raise CharError(f"{where}: {output} is {level:.3g} V with {state}, where the function {function.text} gives {expected:g} V")
         power = -values[f"s{k}_supply"] * vdd
         if power < 0:
@@ -272,7 +272,7 @@ def point(job, folder, core):
     found = []
     for edge in edges:
         level = values[f"{edge['tag']}_v"]
-        if abs(level - (vdd if edge["edge"] == "rise" else 0)) > SETTLED * vdd:
+        if not at_level(level, vdd if edge["edge"] == "rise" else 0, vdd, SETTLED):
             raise CharError(f"{where}: {edge['output']} sits at {level:.3g} V at the end of the {edge['pin']} {edge['pin_edge']} window")
         found.append({**edge, "delay": values[f"{edge['tag']}_d"], "transition": values[f"{edge['tag']}_t"],
                       "supply_energy": -values[f"{edge['tag']}_s"] * vdd, "input_charge": -values[f"{edge['tag']}_q"],
@@ -320,10 +320,8 @@ def assemble(cell, corner, table, dc_result, points):
                             for part in ("delay", "transition", "energy")} for edge in ("rise", "fall")}
             timing.append(arc(pin, senses.pop() if len(senses) == 1 else "non_unate", None, worst))
         transitions = [one[part] for one in timing for part in ("rise_transition", "fall_transition")]
-        limit = table["slews"][-1]
-        bounds = [greatest_load(table["slews"], table["loads"], values, limit) for values in transitions]
-        pins[output] = {"timing": timing, "max_capacitance": min(bound for bound, _ in bounds),
-                        "bound_by_slew": any(bound_by for _, bound_by in bounds)}
+        load, bound = output_limit(table["slews"], table["loads"], transitions, table["slews"][-1])
+        pins[output] = {"timing": timing, "max_capacitance": load, "bound_by_slew": bound}
 
     capacitance = {}
     i, j = table["capacitance_point"]

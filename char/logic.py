@@ -157,3 +157,17 @@ def greatest_load(index_1, index_2, transitions, limit):
             share = (limit - worst[j - 1]) / (worst[j] - worst[j - 1])
             return index_2[j - 1] + share * (index_2[j] - index_2[j - 1]), True
     return index_2[-1], False
+
+
+def output_limit(index_1, index_2, tables, limit):
+    """The least of greatest_load over an output's transition tables, and whether the slew bounds it."""
+    if not tables:
+        raise CharError("an output with no transition table has no load limit")
+    bounds = [greatest_load(index_1, index_2, table, limit) for table in tables]
+    least = min(load for load, _ in bounds)
+    return least, any(bound for load, bound in bounds if load == least)
+
+
+def at_level(level, expected, vdd, share):
+    """A node within share of the supply of its expected level."""
+    return abs(level - expected) <= share * vdd

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import characterise  # noqa: E402
 import spice  # noqa: E402
-from logic import CharError, Function, arcs, greatest_load, interpolate, slowest  # noqa: E402
+from logic import CharError, Function, arcs, at_level, greatest_load, interpolate, output_limit, slowest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/char"
@@ -77,6 +77,24 @@ def test_greatest_load_takes_the_slower_row_in_both_orders():
     rows = [[0.5, 4.0], [1.0, 2.0]]
     assert greatest_load(SLEWS, LOADS, rows, 3.0)[0] == pytest.approx(1.0 + 2.0 * 2.0 / 3.0)
     assert greatest_load(SLEWS, LOADS, rows[::-1], 3.0)[0] == pytest.approx(1.0 + 2.0 * 2.0 / 3.0)
+
+
+def test_the_output_limit_is_the_least_over_arcs_in_both_orders():
+    weak, strong = [[0.5, 4.0], [1.0, 2.0]], [[0.5, 1.0], [1.0, 2.0]]
+    assert output_limit(SLEWS, LOADS, [weak, strong], 3.0) == (pytest.approx(1.0 + 2.0 * 2.0 / 3.0), True)
+    assert output_limit(SLEWS, LOADS, [strong, weak], 3.0) == (pytest.approx(1.0 + 2.0 * 2.0 / 3.0), True)
+    assert output_limit(SLEWS, LOADS, [strong], 3.0) == (3.0, False)
+
+
+def test_an_output_with_no_transition_table_fails():
+    with pytest.raises(CharError):
+        output_limit(SLEWS, LOADS, [], 3.0)
+
+
+@pytest.mark.parametrize("level, inside", [(3.3 * 0.9 + 0.001, True), (3.3 * 0.9 - 0.001, False), (0.329, True), (0.331, False)])
+def test_a_level_just_inside_and_just_past_ten_percent(level, inside):
+    expected = 3.3 if level > 1.65 else 0.0
+    assert at_level(level, expected, 3.3, 0.10) is inside
 
 
 def test_a_slew_past_the_limit_at_the_lightest_load_fails():

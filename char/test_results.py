@@ -1,0 +1,33 @@
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import liberty  # noqa: E402
+import results  # noqa: E402
+from logic import CharError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/char"
+TEMPLATE = tomllib.loads((ROOT / "templates/hv33.toml").read_text())
+
+
+def test_figures_against_a_hand_interpolation():
+    # At slew 0.1 ns and load 0.02 pF, the middle of the 2 x 2 table: each figure is the mean of its four entries.
+    found = results.figures(liberty.read(CASES / "results_inverter.lib"), "case_inv")
+    assert found["delay"] == pytest.approx((0.25 + 0.35) / 2)
+    assert found["internal"] == pytest.approx((0.001 + 0.003) / 2)
+    assert found["energy"] == pytest.approx(0.002 + 0.02 * 3.3 ** 2 / 2)
+
+
+def test_a_point_past_a_table_is_refused():
+    with pytest.raises(CharError, match="outside the table's range"):
+        results.figures(liberty.read(CASES / "results_inverter.lib"), "case_narrow")
+
+
+def test_gate_columns_of_xor2_and_of_a_folded_device():
+    assert results.gate_columns(ROOT / "cells/hvxor2.sp", TEMPLATE) == 6
+    assert results.gate_columns(CASES / "wide_nmos.sp", TEMPLATE) == 3
