@@ -1,18 +1,33 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 9d07f10 with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 0,1`, on a machine with 8 cores and 24 GiB. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the wall time of the whole script, timed around it.
+CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 5a37baf with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 0,1`, on a machine with 8 cores and 24 GiB. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the wall time of the whole script, timed around it.
 
 | step | what it runs | measured | target |
 |---|---|---|---|
-| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 48 s | 4 min (with the unit tests) |
-| crate build and unit tests | `cargo test --release` | 154 s | 4 min (with lint) |
-| cells | `onrow build` of hvinv_1, hvtap, hvfill_1 | under 1 s | 2 min (with extraction) |
-| own checks | tap check (one kit LVS run) and the check tests (three more kit LVS runs) | 31 s | 6 min (with the CI part of the studies) |
-| signoff run | every check and the one fault | 95 s | 20 min |
-| characterisation | not built yet | none | 18 min |
+| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 40 s | 4 min (with the unit tests) |
+| crate build and unit tests | `cargo test --release` | 137 s | 4 min (with lint) |
+| cells | `onrow build` of hvinv_1, hvxor2, hvtap, hvfill_1 | under 1 s | 2 min (with extraction) |
+| extraction | `signoff extract` of every cell | 3 s | 2 min (with the cells) |
+| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 105 s | 18 min |
+| own checks | tap check (one kit LVS run) and the Python tests of check/ and char/ | 34 s | 6 min (with the CI part of the studies) |
+| signoff run | every check and both faults | 104 s | 20 min |
 | block flow | not built yet | none | 6 min |
-| whole `.ci/run` | with the pytest install | 330 s | 60 min |
+| whole `.ci/run` | with the pytest install | 425 s | 60 min |
 
-The signoff run's largest parts were the fault (65 s, a release rebuild in a copy and the kit's DRC), abutment (29 s) and drc (28 s). The unit tests grew from 85 s at commit 6def9e0 with the placer's search and the view checks. Their slowest binary builds the 91- and 92-finger tie-reach inverters (19 s), whose placement search takes about a second each. The characterisation and the studies have no measured time yet, so their rows stay as targets. The first timed run of an extracted cell at ss has its own row in `signoff/pending`.
+The signoff run's largest parts were the faults (77 s, two rebuilds in copies, the kit's DRC and LVS), abutment (26 s), arcs (24 s), logic (21 s) and drc (17 s). The Python tests take 28 s, most of it the KLayout runs of the picture script's tests and the ngspice runs of the characteriser's tests.
 
-`make probes` is not part of CI. It builds the four routing probes and runs the kit's DRC and LVS on them in 19 to 24 s on two cores (`taskset -c 4,5 make probes`, commit 5dd4995).
+## Characterisation
+
+One table point of hvxor2 at ss was timed on its extracted netlist before the table size was fixed, and again on the decks that `make char` wrote at commit 8e81e26, run with `taskset -c 4 ngspice -n -b` on one core. The figures below are from the second timing:
+
+| table point (slew, load) | transient | time |
+|---|---|---|
+| 0.02 ns, 1 fF | 24.0 ns, eleven edges | 3.1 s |
+| 0.4 ns, 40 fF | 56.7 ns | 2.6 s |
+| 3 ns, 0.3 pF | 276 ns | 9.8 s |
+
+hvinv_1 at the same corner took 0.45 s and 0.73 s at the first and last point. A whole 5 × 5 characterisation of both cells at both corners is 100 transients and 4 DC runs, 105 s on two cores in CI. The heaviest points are long because each edge's window grows by 60 ns per pF of load, so that the output settles within 2 % before the next edge.
+
+The tables stay 5 × 5. The measured time would allow 7 × 7 for these two cells (about twice as long), but the latch and the flip-flop have more arcs, longer transients and setup and hold searches on top, and the review of the plan put their full 7 × 7 characterisation at 30 to 80 minutes on two cores. One grid serves every cell, so the size is fixed for all of them now and revisited with the first timed run of hvstahl.
+
+`make probes` is not part of CI. It builds the four routing probes and runs the kit's DRC and LVS on them in 19 to 24 s on two cores (`taskset -c 4,5 make probes`, commit 5dd4995). `make pictures` (13 to 15 s with the synthesiser built) and `make results` (1 s) are not part of CI either.
