@@ -21,7 +21,8 @@ def tokens(text):
 
 
 class Function:
-    """A Liberty function over named pins: ! & | ^ and parentheses, with * and + as & and |."""
+    """A Liberty function over named pins: ! & | ^ and parentheses, with * and + as & and |. As in Liberty, ^ binds
+    tighter than &, and & tighter than |."""
 
     def __init__(self, text):
         self.text = text
@@ -45,24 +46,24 @@ class Function:
         return token
 
     def either(self):
-        tree = self.exclusive()
+        tree = self.both()
         while self.peek() in ("|", "+"):
             self.take()
-            tree = ("|", tree, self.exclusive())
-        return tree
-
-    def exclusive(self):
-        tree = self.both()
-        while self.peek() == "^":
-            self.take()
-            tree = ("^", tree, self.both())
+            tree = ("|", tree, self.both())
         return tree
 
     def both(self):
-        tree = self.single()
+        tree = self.exclusive()
         while self.peek() in ("&", "*"):
             self.take()
-            tree = ("&", tree, self.single())
+            tree = ("&", tree, self.exclusive())
+        return tree
+
+    def exclusive(self):
+        tree = self.single()
+        while self.peek() == "^":
+            self.take()
+            tree = ("^", tree, self.single())
         return tree
 
     def single(self):

@@ -23,6 +23,11 @@ def test_xor_function_and_its_senses():
     assert found["A"] == [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")]
 
 
+def test_xor_binds_tighter_than_and_as_in_liberty():
+    assert Function("A&B^C")({"A": 0, "B": 0, "C": 1}) == 0
+    assert Function("A^B&C")({"A": 1, "B": 0, "C": 0}) == 0
+
+
 def test_precedence_of_and_over_or():
     function = Function("A|B&!C")
     assert function({"A": 0, "B": 1, "C": 1}) == 0
