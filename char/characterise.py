@@ -3,6 +3,7 @@ import argparse
 import concurrent.futures
 import itertools
 import json
+import math
 import os
 import re
 import subprocess
@@ -23,9 +24,17 @@ LEVEL = 0.10  # share of the supply within which a DC output must sit at its rai
 
 # CELLS
 
+def read(path):
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as error:
+        line = path.read_bytes()[: error.start].count(b"\n") + 1
+        raise CharError(f"{path}:{line}: not UTF-8 text") from None
+
+
 def pininfo(path):
     """Ports and directions of a cell netlist's *.PININFO line."""
-    for line in path.read_text().splitlines():
+    for line in read(path).splitlines():
         if line.upper().startswith("*.PININFO"):
             ports = {}
             for word in line.split()[1:]:
@@ -38,7 +47,7 @@ def pininfo(path):
 
 
 def lef_size(path):
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", read(path), re.M)
     if not match:
         raise CharError(f"{path}: no SIZE line")
     return float(match[1]), float(match[2])
@@ -46,7 +55,7 @@ def lef_size(path):
 
 def nets(path, cell):
     """Every net of the extracted subcircuit, ports first."""
-    text = path.read_text()
+    text = read(path)
     match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise CharError(f"{path}: no subcircuit {cell}")
@@ -243,7 +252,8 @@ def point(job, folder, core):
             edge = "rise" if high else "fall"
             pin_edge = "rise" if value else "fall"
             tag = f"e{k}_{output.lower()}"
-            first, last = (0.2, 0.8) if high else (0.8, 0.2)
+            lower, upper = table["slew_lower"], table["slew_upper"]
+            first, last = (lower, upper) if high else (upper, lower)
             control += [
                 f"meas tran {tag}_d trig v({pin}) val={vdd / 2} {pin_edge}=1 td={time:.6e} targ v({output}) val={vdd / 2} {edge}=1 td={time:.6e}",
                 f"meas tran {tag}_t trig v({output}) val={first * vdd} {edge}=1 td={time:.6e} targ v({output}) val={last * vdd} {edge}=1 td={time:.6e}",
@@ -351,19 +361,58 @@ def library_name(corner):
     return f"onrow_hv_{corner['process']}_{volts}V_{corner['temp']:g}C"
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def table_line(text, name):
+    """The line of a [table] entry, or of the [table] header when the entry is not found."""
+    section, header = None, 1
+    for number, line in enumerate(text.splitlines(), 1):
+        if match := re.match(r"\s*\[\s*([^\]]*?)\s*\]", line):
+            section = match[1]
+            header = number if section == "table" else header
+        elif section == "table" and re.match(rf"\s*{name}\s*=", line):
+            return number
+    return header
+
+
 def settings(path):
-    config = tomllib.loads(path.read_text())
+    text = read(path)
+    config = tomllib.loads(text)
     table = config.get("table")
-    if not table:
+    if not isinstance(table, dict) or not table:
         raise CharError(f"{path}: no [table]")
     needed = ("slews_ns", "loads_pf", "slew_lower", "slew_upper", "settle_ns", "settle_ns_per_pf", "start_ns", "step_ps",
               "capacitance_point")
     if missing := [name for name in needed if name not in table]:
-        raise CharError(f"{path}: [table] has no {missing[0]}")
+        raise CharError(f"{path}:{table_line(text, missing[0])}: [table] has no {missing[0]}")
+
+    def refuse(name, reason):
+        raise CharError(f"{path}:{table_line(text, name)}: {name} {reason}")
+
     for name in ("slews_ns", "loads_pf"):
         values = table[name]
-        if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
-            raise CharError(f"{path}: {name} must rise from above zero, with two entries at least")
+        if (not isinstance(values, list) or not all(map(is_number, values)) or len(values) < 2
+                or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0):
+            refuse(name, "must rise from above zero, with two entries at least")
+    for name in ("slew_lower", "slew_upper", "settle_ns", "settle_ns_per_pf", "start_ns", "step_ps"):
+        if not is_number(table[name]):
+            refuse(name, "must be a finite number")
+    if not 0 < table["slew_lower"] < 1:
+        refuse("slew_lower", "must lie between 0 and 1")
+    if not table["slew_lower"] < table["slew_upper"] < 1:
+        refuse("slew_upper", "must lie above slew_lower and below 1")
+    for name in ("start_ns", "step_ps"):
+        if table[name] <= 0:
+            refuse(name, "must be above zero")
+    for name in ("settle_ns", "settle_ns_per_pf"):
+        if table[name] < 0:
+            refuse(name, "must not be below zero")
+    point = table["capacitance_point"]
+    if (not isinstance(point, list) or len(point) != 2 or not all(isinstance(k, int) and not isinstance(k, bool) for k in point)
+            or not 0 <= point[0] < len(table["slews_ns"]) or not 0 <= point[1] < len(table["loads_pf"])):
+        refuse("capacitance_point", "must be a slew index and a load index of the table")
     table["slews"] = [value * 1e-9 for value in table["slews_ns"]]
     table["loads"] = [value * 1e-12 for value in table["loads_pf"]]
     table["ramp_per_slew"] = 1 / (table["slew_upper"] - table["slew_lower"])
@@ -385,7 +434,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         config, table = settings(args.config)
-        corners = tomllib.loads(args.limits.read_text()).get("corner", [])
+        corners = tomllib.loads(read(args.limits)).get("corner", [])
         if not corners:
             raise CharError(f"{args.limits}: no [[corner]]")
         if args.corner:

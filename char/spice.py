@@ -14,9 +14,16 @@ BROKEN = re.compile(r"timestep too small|singular matrix|iteration limit|simulat
                     r"^\s*error\b(?!: measure)|^error on line|could not find|unable to open|no such command", re.I | re.M)
 
 
+def kit(*parts):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set")
+    return Path(root, KIT, *parts)
+
+
 def models(corner):
     """The kit's model sections for a corner, as signoff's simulations load them."""
-    folder = f"{os.environ['PDK_ROOT']}/{KIT}/libs.tech/ngspice/models"
+    folder = kit("libs.tech/ngspice/models")
     process = corner["process"]
     sections = {
         "MOSlv": f"mos_{process}", "MOShv": f"mos_{process}",
@@ -28,7 +35,7 @@ def models(corner):
 
 
 def osdi_lines():
-    folder = Path(os.environ["PDK_ROOT"], KIT, "libs.tech/ngspice/osdi")
+    folder = kit("libs.tech/ngspice/osdi")
     found = sorted(folder.glob("*.osdi"))
     if not any(path.name == "psp103.osdi" for path in found):
         raise CharError(f"no psp103.osdi in {folder}")
