@@ -18,7 +18,7 @@ from logic import CharError, Function, arcs, at_level, condition, output_limit, 
 import libwrite  # noqa: E402
 import spice  # noqa: E402
 
-SETTLED = 0.02  # share of the supply within which an output must sit before the next edge
+SETTLED = 0.002  # share of the supply within which every output must sit at the end of every window
 LEVEL = 0.10  # share of the supply within which a DC output must sit at its rail
 
 
@@ -237,12 +237,17 @@ def point(job, folder, core):
 
     state = dict.fromkeys(cell.inputs, 0)
     waves = {pin: [(0.0, 0.0)] for pin in cell.inputs}
-    control, names, edges = [], [], []
+    control, names, edges, ends = [], [], [], []
     for k, (pin, value, arc) in enumerate(events):
         time = start + k * period
         before = dict(state)
         state[pin] = value
         waves[pin] += [(time, (1 - value) * vdd), (time + ramp, value * vdd)]
+        for output, function in cell.functions.items():
+            tag = f"w{k}_{output.lower()}"
+            control.append(f"meas tran {tag} find v({output}) at={time + period * 0.999:.6e}")
+            names.append(tag)
+            ends.append((tag, output, function(state) * vdd, pin, value))
         if arc is None:
             continue
         for output, function in cell.functions.items():
@@ -259,9 +264,8 @@ def point(job, folder, core):
                 f"meas tran {tag}_t trig v({output}) val={first * vdd} {edge}=1 td={time:.6e} targ v({output}) val={last * vdd} {edge}=1 td={time:.6e}",
                 f"meas tran {tag}_s integ i(v{cell.supply()}) from={time:.6e} to={time + period:.6e}",
                 f"meas tran {tag}_q integ i(v{pin.lower()}) from={time:.6e} to={time + period:.6e}",
-                f"meas tran {tag}_v find v({output}) at={time + period * 0.999:.6e}",
             ]
-            names += [f"{tag}_{part}" for part in "dtsqv"]
+            names += [f"{tag}_{part}" for part in "dtsq"]
             edges.append({"tag": tag, "pin": pin, "side": arc[1], "output": output, "edge": edge,
                           "pin_edge": pin_edge, "after": dict(state)})
 
@@ -277,13 +281,14 @@ def point(job, folder, core):
     name = f"{cell.name}_{corner['name']}_s{i}_l{j}"
     where = f"{cell.name} at {corner['name']}, slew {slew * 1e9:g} ns, load {load * 1e12:g} pF"
     log = spice.run(spice.deck(where, corner, cell.netlist.resolve(), body, control), folder, name, core)
-    values = spice.measures(log, names, where)
-
+    levels = spice.measures(log, [tag for tag, *_ in ends], where)
+    for tag, output, expected, pin, value in ends:
+        if not at_level(levels[tag], expected, vdd, SETTLED):
+            raise CharError(f"{where}: {output} sits at {levels[tag]:.4g} V at the end of the window of {pin} "
+                            f"{'rising' if value else 'falling'}, where the function gives {expected:g} V")
+    values = spice.measures(log, [name for name in names if name not in levels], where)
     found = []
     for edge in edges:
-        level = values[f"{edge['tag']}_v"]
-        if not at_level(level, vdd if edge["edge"] == "rise" else 0, vdd, SETTLED):
-            raise CharError(f"{where}: {edge['output']} sits at {level:.3g} V at the end of the {edge['pin']} {edge['pin_edge']} window")
         found.append({**edge, "delay": values[f"{edge['tag']}_d"], "transition": values[f"{edge['tag']}_t"],
                       "supply_energy": -values[f"{edge['tag']}_s"] * vdd, "input_charge": -values[f"{edge['tag']}_q"],
                       "window": period})

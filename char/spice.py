@@ -71,8 +71,9 @@ def run(text, folder, name, core=None):
 
 
 def measures(log, names, where):
-    """The named values of a log. A measure that failed, is missing or is not a finite number fails."""
-    failed = [match[1] or match[2] for match in map(FAILED.match, log.split("\n")) if match]
+    """The named values of a log. A named measure that failed, is missing or is not a finite number fails."""
+    wanted = {name.lower() for name in names}
+    failed = [name for match in map(FAILED.match, log.split("\n")) if match and (name := (match[1] or match[2])).lower() in wanted]
     if failed:
         raise CharError(f"{where}: measure {failed[0].lower()} failed")
     found = {}

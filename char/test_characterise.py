@@ -179,3 +179,15 @@ def test_the_schedule_makes_every_arc_edge_of_xor(tmp_path):
     measured = [(pin, value, tuple(arc[1].items())) for pin, value, arc in characterise.schedule(Xor) if arc]
     assert len(measured) == 8
     assert ("A", 1, (("B", 1),)) in measured and ("B", 0, (("A", 1),)) in measured
+
+
+def test_a_window_too_short_for_the_output_to_settle_fails(tmp_path):
+    cell = schematic(tmp_path, "!A")
+    saved = characterise.dc((cell, TT), tmp_path / "run", None)["saved"]
+    table = {"slews": [0.1e-9], "loads": [1e-12], "ramp_per_slew": 1 / 0.6, "settle_ns": 0.1, "settle_ns_per_pf": 0.0,
+             "start_ns": 0.5, "step_ps": 10.0, "slew_lower": 0.2, "slew_upper": 0.8}
+    with pytest.raises(CharError, match="sits at"):
+        characterise.point((cell, TT, table, saved, 0, 0), tmp_path / "run", None)
+    table["settle_ns"] = 40.0
+    result = characterise.point((cell, TT, table, saved, 0, 0), tmp_path / "run", None)
+    assert [edge["edge"] for edge in result["edges"]] == ["fall", "rise"]

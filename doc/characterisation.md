@@ -17,7 +17,7 @@ Every logic cell gets one DC run and one transient for each table point, at each
 
 - The DC run steps through every input state. It fails when an output is more than 10 % of the supply away from the level that the cell's function in `char/cells.toml` gives. It records the leakage of each state (VDD times the supply current) and saves the voltage of every net of the cell in the all-low state.
 - Each transient starts from that saved state, given to ngspice as `.ic` on every net. The inputs then walk through every arc: for each input and each side state in which the output follows it, the other inputs are set and the input rises and falls. hvxor2 needs eleven edges, eight of them measured.
-- Each edge is a straight ramp from rail to rail that lasts the slew divided by 0.6, so that its 20 to 80 % time equals the table's slew. Its window lasts the ramp plus 2 ns plus 60 ns per pF of load. An output that is not within 2 % of its rail at the end of a window fails the run.
+- Each edge is a straight ramp from rail to rail that lasts the slew divided by 0.6, so that its 20 to 80 % time equals the table's slew. Its window lasts the ramp plus 2 ns plus 60 ns per pF of load. Every output must be within 0.2 % of the supply of the level that the function gives at the end of every window, measured or not, or the run fails. This bounds the error of the load's energy at 0.2 % of C VDD^2, and the worst window at both corners ends 0.044 % away.
 - The time step is at most 10 ps and at most a tenth of the ramp.
 
 The measurements of each edge are ngspice `meas` lines. A measure that fails or is missing, a value that is not a number, an ngspice error (such as a singular matrix or a time step too small) and a non-zero exit all fail the run with the cell, corner and table point.
@@ -41,7 +41,7 @@ The tables are 5 × 5, input slew by load, with one grid for every cell:
 | input_net_transition (ns) | 0.02, 0.1, 0.4, 1.2, 3.0 |
 | total_output_net_capacitance (pF) | 0.001, 0.01, 0.04, 0.1, 0.3 |
 
-An input whose side states all give the same sense gets one arc with no `when`, whose tables hold the slowest side state at each point. An input whose sense changes with the side state (each input of hvxor2) gets a conditional arc for each side state, with `when` and `sdf_cond`, and a `non_unate` arc with no `when` that holds the slowest side state at each point. The internal_power groups follow the conditional arcs where there are any.
+An input that moves the output in one side state only (the input of hvinv_1) gets one arc with no `when`. An input that moves it in several side states (each input of hvxor2) gets a conditional arc for each side state, with `when` and `sdf_cond`, and an arc with no `when` whose every table holds, at each point, the greatest value over the side states. That default arc is `non_unate` where the senses differ, as in hvxor2. The internal_power groups follow the conditional arcs where there are any.
 
 Every input has `max_transition` equal to the last slew index. Every output's `max_capacitance` is the load at which the slowest output transition over all arcs and input slews reaches that slew (linear between load points), or the last load index when it never does. The characteriser prints a line for each output whose limit is set by the slew. At the CI corners these are hvxor2's output (0.293 pF at tt, 0.178 pF at ss), while hvinv_1 keeps 0.3 pF. A look-up past either index (`char/logic.py`, used for `doc/results.md`) is an error, never an extrapolation.
 
