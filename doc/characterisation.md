@@ -17,7 +17,7 @@ Every logic cell gets one DC run and one transient for each table point, at each
 
 - The DC run steps through every input state. It fails when an output is more than 10 % of the supply away from the level that the cell's function in `char/cells.toml` gives. It records the leakage of each state (VDD times the supply current) and saves the voltage of every net of the cell in the all-low state.
 - Each transient starts from that saved state, given to ngspice as `.ic` on every net. The inputs then walk through every arc: for each input and each side state in which the output follows it, the other inputs are set and the input rises and falls. hvxor2 needs eleven edges, eight of them measured.
-- Each edge is a straight ramp from rail to rail that lasts the slew divided by 0.6, so that its 20 to 80 % time equals the table's slew. Its window lasts the ramp plus 2 ns plus 60 ns per pF of load. Every output must be within 0.2 % of the supply of the level that the function gives at the end of every window, measured or not, or the run fails. This bounds the error of the load's energy at 0.2 % of C VDD^2, and the worst window at both corners ends 0.044 % away.
+- Each edge is a straight ramp from rail to rail that lasts the slew divided by 0.6, so that its 20 to 80 % time equals the table's slew. Its window lasts the ramp plus 2 ns plus 60 ns per pF of load. Every output must be within 0.2 % of the supply of the level that the function gives at the end of every window, measured or not, or the run fails. This bounds the error of the load's energy at 0.2 % of C VDD^2, and in `make char` at commit 7993060 the worst window of both corners ended 0.044 % away (hvxor2 at ss, slew 0.02 ns, load 0.3 pF).
 - The time step is at most 10 ps and at most a tenth of the ramp.
 
 The measurements of each edge are ngspice `meas` lines. A measure that fails or is missing, a value that is not a number, an ngspice error (such as a singular matrix or a time step too small) and a non-zero exit all fail the run with the cell, corner and table point.
