@@ -8,90 +8,135 @@ class CharError(Exception):
 
 # FUNCTIONS
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!()&|^*+'])|(\S))")
+OPERATORS = {"!": "not", "&": "and", "*": "and", "|": "or", "+": "or", "^": "xor"}
+MAX_NESTING = 64
 
 
-def tokens(text):
+def _tokens(text, fail):
     found = []
-    for match in TOKEN.finditer(text):
-        if match[3]:
-            raise CharError(f"function {text!r}: unexpected {match[3]!r}")
-        found.append(match[1] or match[2])
+    for match in re.finditer(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9]+)|(.))", text):
+        name, digits, other = match.groups()
+        if name:
+            found.append(("pin", name))
+        elif digits:
+            if digits not in ("0", "1"):
+                fail(f"the constant {digits} is not 0 or 1")
+            found.append(("constant", digits))
+        elif other in OPERATORS or other in "()":
+            found.append((other, other))
+        elif other == "'":
+            fail("the postfix inversion ' is not translated")
+        elif other is not None and not other.isspace():
+            fail(f"the character {other!r} is not a Liberty operator")
     return found
 
 
+def parse(text, inputs, fail):
+    """The tree of a Liberty boolean expression: ("pin", name), ("constant", "0" or "1"), ("not", node) or
+    (operator, *operands). Liberty binds ^ tighter than & and * and those tighter than | and +. Any fault calls fail
+    with its reason; a pin not in inputs is one, unless inputs is None."""
+    tokens = _tokens(text, fail)
+    position = 0
+
+    def peek():
+        return tokens[position][0] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def binary(operator, operand, depth):
+        operands = [operand(depth)]
+        while peek() is not None and OPERATORS.get(peek()) == operator:
+            take()
+            operands.append(operand(depth))
+        return operands[0] if len(operands) == 1 else (operator, *operands)
+
+    def disjunction(depth):
+        if depth > MAX_NESTING:
+            fail(f"more than {MAX_NESTING} levels of inversions and parentheses")
+        return binary("or", conjunction, depth)
+
+    def conjunction(depth):
+        return binary("and", exclusive, depth)
+
+    def exclusive(depth):
+        return binary("xor", unary, depth)
+
+    def unary(depth):
+        kind = peek()
+        if kind == "!":
+            take()
+            if depth + 1 > MAX_NESTING:
+                fail(f"more than {MAX_NESTING} levels of inversions and parentheses")
+            return ("not", unary(depth + 1))
+        if kind == "(":
+            take()
+            node = disjunction(depth + 1)
+            if peek() != ")":
+                fail("a parenthesis is not closed")
+            take()
+            return node
+        if kind == "pin":
+            name = take()[1]
+            if inputs is not None and name not in inputs:
+                fail(f"{name} is not an input pin of the cell")
+            return ("pin", name)
+        if kind == "constant":
+            return ("constant", take()[1])
+        fail("an operand is missing" if kind is None or kind in OPERATORS or kind == ")" else f"unexpected {kind}")
+
+    if not tokens:
+        fail("it is empty")
+    tree = disjunction(0)
+    if position < len(tokens):
+        if peek() in ("pin", "constant", "(", "!"):
+            fail("operands side by side (an implicit AND) are not translated")
+        fail(f"unexpected {tokens[position][1]!r}")
+    return tree
+
+
+def pins_of(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "constant":
+        return set()
+    return set().union(*(pins_of(node) for node in tree[1:]))
+
+
 class Function:
-    """A Liberty function over named pins: ! & | ^ and parentheses, with * and + as & and |. As in Liberty, ^ binds
-    tighter than &, and & tighter than |."""
+    """A Liberty function over named pins, read by parse."""
 
     def __init__(self, text):
         self.text = text
-        self.tokens = tokens(text)
-        if not self.tokens:
-            raise CharError(f"function {text!r} is empty")
-        self.at = 0
-        self.tree = self.either()
-        if self.at != len(self.tokens):
-            raise CharError(f"function {text!r}: unexpected {self.tokens[self.at]!r}")
-        self.pins = sorted(set(name for name in self.tokens if re.match(r"[A-Za-z_]", name)))
 
-    def peek(self):
-        return self.tokens[self.at] if self.at < len(self.tokens) else None
+        def fail(reason):
+            raise CharError(f"function {text!r}: {reason}")
 
-    def take(self):
-        token = self.peek()
-        if token is None:
-            raise CharError(f"function {self.text!r} ends early")
-        self.at += 1
-        return token
-
-    def either(self):
-        tree = self.both()
-        while self.peek() in ("|", "+"):
-            self.take()
-            tree = ("|", tree, self.both())
-        return tree
-
-    def both(self):
-        tree = self.exclusive()
-        while self.peek() in ("&", "*"):
-            self.take()
-            tree = ("&", tree, self.exclusive())
-        return tree
-
-    def exclusive(self):
-        tree = self.single()
-        while self.peek() == "^":
-            self.take()
-            tree = ("^", tree, self.single())
-        return tree
-
-    def single(self):
-        token = self.take()
-        if token == "!":
-            return ("!", self.single())
-        if token == "(":
-            tree = self.either()
-            if self.take() != ")":
-                raise CharError(f"function {self.text!r}: unbalanced parentheses")
-            return tree
-        if not re.match(r"[A-Za-z_]", token):
-            raise CharError(f"function {self.text!r}: unexpected {token!r}")
-        return token
+        self.tree = parse(text, None, fail)
+        self.pins = sorted(pins_of(self.tree))
 
     def __call__(self, state):
         return evaluate(self.tree, state)
 
 
 def evaluate(tree, state):
-    if isinstance(tree, str):
-        if tree not in state:
-            raise CharError(f"pin {tree} has no value")
-        return state[tree]
-    if tree[0] == "!":
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in state:
+            raise CharError(f"pin {tree[1]} has no value")
+        return state[tree[1]]
+    if kind == "constant":
+        return int(tree[1])
+    if kind == "not":
         return 1 - evaluate(tree[1], state)
-    left, right = evaluate(tree[1], state), evaluate(tree[2], state)
-    return {"&": left & right, "|": left | right, "^": left ^ right}[tree[0]]
+    values = [evaluate(node, state) for node in tree[1:]]
+    if kind == "and":
+        return int(all(values))
+    if kind == "or":
+        return int(any(values))
+    return sum(values) % 2
 
 
 # ARCS

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import liberty  # noqa: E402
+import logic  # noqa: E402
 import verilog  # noqa: E402
 
 WRITER = Path(__file__).resolve().parent / "verilog.py"
@@ -377,7 +378,7 @@ endmodule
 
 @pytest.mark.parametrize("opening, closing", [("(", ")"), ("!", ""), ("!(", ")")])
 def test_nesting_limit(opening, closing):
-    depth = verilog.MAX_NESTING // len(opening)
+    depth = logic.MAX_NESTING // len(opening)
     inside = opening * depth + "A" + closing * depth
     assert verilog.translate(inside, {"A"}, "case.lib:7", "function").endswith("A")
     past = opening * (depth + 1) + "A" + closing * (depth + 1)

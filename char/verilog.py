@@ -6,12 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import liberty  # noqa: E402
+from logic import parse  # noqa: E402
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 DELAY = re.compile(r"\d+(\.\d+)?([eE][-+]?\d+)?")  # a Verilog real or integer literal
 TIME_UNIT = "1ns"  # the unit of `timescale below
 DEFAULT_POSITION = 2
-MAX_NESTING = 64
 SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 KEYWORDS = frozenset("""
     always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config deassign default defparam
@@ -25,7 +25,6 @@ KEYWORDS = frozenset("""
     wor xnor xor bit byte logic int shortint longint string chandle var void
 """.split())
 
-OPERATORS = {"!": "not", "&": "and", "*": "and", "|": "or", "+": "or", "^": "xor"}
 VERILOG = {"and": "&", "or": "|", "xor": "^"}
 
 
@@ -34,25 +33,6 @@ class ModelError(Exception):
 
 
 # FUNCTIONS
-
-def _tokens(text, fail):
-    found = []
-    for match in re.finditer(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9]+)|(.))", text):
-        name, digits, other = match.groups()
-        if name:
-            found.append(("pin", name))
-        elif digits:
-            if digits not in ("0", "1"):
-                fail(f"the constant {digits} is not 0 or 1")
-            found.append(("constant", digits))
-        elif other in OPERATORS or other in "()":
-            found.append((other, other))
-        elif other == "'":
-            fail("the postfix inversion ' is not translated")
-        elif other is not None and not other.isspace():
-            fail(f"the character {other!r} is not a Liberty operator")
-    return found
-
 
 def translate(text, inputs, where, what):
     """A Verilog expression for a Liberty boolean expression over the input pins.
@@ -64,67 +44,7 @@ def translate(text, inputs, where, what):
     def fail(reason):
         raise ModelError(f"{where}: cannot translate {what} {text!r}: {reason}")
 
-    tokens = _tokens(text, fail)
-    position = 0
-
-    def peek():
-        return tokens[position][0] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def binary(operator, operand, depth):
-        operands = [operand(depth)]
-        while peek() is not None and OPERATORS.get(peek()) == operator:
-            take()
-            operands.append(operand(depth))
-        return operands[0] if len(operands) == 1 else (operator, *operands)
-
-    def disjunction(depth):
-        if depth > MAX_NESTING:
-            fail(f"more than {MAX_NESTING} levels of inversions and parentheses")
-        return binary("or", conjunction, depth)
-
-    def conjunction(depth):
-        return binary("and", exclusive, depth)
-
-    def exclusive(depth):
-        return binary("xor", unary, depth)
-
-    def unary(depth):
-        kind = peek()
-        if kind == "!":
-            take()
-            if depth + 1 > MAX_NESTING:
-                fail(f"more than {MAX_NESTING} levels of inversions and parentheses")
-            return ("not", unary(depth + 1))
-        if kind == "(":
-            take()
-            node = disjunction(depth + 1)
-            if peek() != ")":
-                fail("a parenthesis is not closed")
-            take()
-            return node
-        if kind == "pin":
-            name = take()[1]
-            if name not in inputs:
-                fail(f"{name} is not an input pin of the cell")
-            return ("pin", name)
-        if kind == "constant":
-            return ("constant", take()[1])
-        fail("an operand is missing" if kind is None or kind in OPERATORS or kind == ")" else f"unexpected {kind}")
-
-    if not tokens:
-        fail("it is empty")
-    tree = disjunction(0)
-    if position < len(tokens):
-        kind = peek()
-        if kind in ("pin", "constant", "(", "!"):
-            fail("operands side by side (an implicit AND) are not translated")
-        fail(f"unexpected {tokens[position][1]!r}")
-    return _write(tree, None)
+    return _write(parse(text, inputs, fail), None)
 
 
 def _write(node, parent):
