@@ -60,7 +60,7 @@ probes: $(ONROW)
 route-score:
 	$(STEP) taskset -c 0 cargo run --release --locked --example route_score | tail -1
 
-# the saturation currents behind the count of contacts (doc/routing.md)
+# the saturation currents behind the count of contacts and the stack figures (doc/template.md, doc/cells.md)
 on-current:
 	@mkdir -p build/bench
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|g' bench/on_current.sp > build/bench/on_current.sp
