@@ -1,6 +1,5 @@
 use onrow::build::Context;
-use onrow::kit::VSS;
-use onrow::netlist::Model;
+use onrow::kit::{Model, VSS};
 use onrow::place::{Column, Finger, Placement, Slot};
 use onrow::route;
 use std::path::Path;

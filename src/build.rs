@@ -1,7 +1,7 @@
 use crate::compact::{self, CellKind, CellLayout, Rect};
 use crate::design_rules::DesignRules;
 use crate::error::{Error, Result};
-use crate::kit::DeviceLimits;
+use crate::limits::DeviceLimits;
 use crate::netlist::Netlist;
 use crate::rules::Rules;
 use crate::template::Template;

@@ -1,7 +1,7 @@
-use crate::design_rules::{rail_access, sd_access, strip_span, tie_rows, via_landing_m1, via_landing_m2, DesignRules};
+use crate::design_rules::{via_landing_m1, via_landing_m2, DesignRules};
 use crate::error::{Error, Result};
 use crate::kit::{is_rail, VDD, VSS};
-use crate::place::{Column, Placement, Slot, Strip};
+use crate::place::{rail_access, sd_access, strip_span, tie_rows, Column, Placement, Slot, Strip};
 use crate::route::{GateSide, Layer, Node, Routing};
 use crate::template::{Span, Template};
 use std::cmp::Reverse;

@@ -1,66 +1,15 @@
 use crate::design_rules::DesignRules;
 use crate::error::{Error, Result};
-use crate::kit::{rail, DeviceLimits, MosLimits, VDD, VSS};
+use crate::kit::{other_oxide, rail, Model, VDD, VSS};
+use crate::limits::{DeviceLimits, MosLimits};
 use crate::template::Template;
+use crate::units::{micrometres, parse_nm};
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
 
 const MOS_PARAMETERS: [&str; 4] = ["w", "l", "ng", "m"];
 const GDS_RANGE_NM: i64 = i32::MAX as i64; // GDS coordinates are 32-bit database units of 1 nm
 const TAP_PARAMETERS: [&str; 2] = ["w", "l"];
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
-pub enum Model {
-    HvNmos, // sg13_hv_nmos
-    HvPmos, // sg13_hv_pmos
-    Ntap,   // ntap1
-    Ptap,   // ptap1
-}
-
-impl Model {
-    pub const ALL: [Model; 4] = [Model::HvNmos, Model::HvPmos, Model::Ntap, Model::Ptap];
-
-    /// The kit's subcircuit name.
-    pub fn name(self) -> &'static str {
-        match self {
-            Model::HvNmos => "sg13_hv_nmos",
-            Model::HvPmos => "sg13_hv_pmos",
-            Model::Ntap => "ntap1",
-            Model::Ptap => "ptap1",
-        }
-    }
-
-    pub fn from_name(name: &str) -> Option<Model> {
-        Model::ALL
-            .into_iter()
-            .find(|model| model.name().eq_ignore_ascii_case(name))
-    }
-
-    pub fn is_mos(self) -> bool {
-        matches!(self, Model::HvNmos | Model::HvPmos)
-    }
-
-    /// Terminal names in netlist order.
-    ///
-    /// A tap's first terminal is the contacted tie and its second the well or substrate,
-    /// as the kit's LVS deck names them (TIE, WELL) and as its PyCells number their pins.
-    pub fn terminals(self) -> &'static [&'static str] {
-        if self.is_mos() {
-            &["d", "g", "s", "b"]
-        } else {
-            &["tie", "well"]
-        }
-    }
-
-    /// The file under the kit's ngspice models folder that defines the subcircuit.
-    pub fn kit_file(self) -> &'static str {
-        if self.is_mos() {
-            "sg13g2_moshv_mod.lib"
-        } else {
-            "resistors_mod.lib"
-        }
-    }
-}
 
 /// A port's direction as a `*.PININFO` line gives it.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -399,11 +348,12 @@ impl Netlist {
         Ok(())
     }
 
-    /// Splits every MOS device whose finger is wider than its strip into the fewest equal
-    /// fingers that fit the strip, keeping the total width.
+    /// Splits every MOS device whose finger is wider than its strip into equal fingers on the
+    /// grid that fit the strip, keeping the total width. The count is the fewest that fit, or the
+    /// next larger one that splits, up to FOLD_EXTRA_FINGERS more.
     ///
-    /// A width that does not split into that many fingers on the grid fails, naming the
-    /// nearest widths that do.
+    /// A width that no count in that range splits fails, naming the nearest widths that do
+    /// and the finger count of each.
     pub fn fold(&mut self, max_finger_w_n_nm: i64, max_finger_w_p_nm: i64, grid_nm: i64) -> Result<()> {
         if grid_nm <= 0 {
             crate::fail!("{}: grid of {grid_nm} nm is not positive", self.file);
@@ -427,33 +377,71 @@ impl Netlist {
                     "{at}: cannot fold w = {w} nm into fingers of at most {max_finger} nm on the {grid_nm} nm grid"
                 );
             }
-
-            // fewest fingers that fit the strip
-            let count = w / max_finger + i64::from(w % max_finger != 0);
-            let step = count
-                .checked_mul(grid_nm)
-                .ok_or_else(|| Error(format!("{at}: folding w = {w} nm needs too many fingers")))?;
-            if w % step != 0 {
-                let below = w / step * step;
-                let above = below + step;
-                let nearest: Vec<String> = [below, above]
+            let too_many = || Error(format!("{at}: folding w = {w} nm needs too many fingers"));
+            let count = match fold_count(w, max_finger, grid_nm).ok_or_else(too_many)? {
+                Ok(count) => count,
+                Err(fewest) => {
+                    let nearest: Vec<String> = [
+                        nearest_fold(w, max_finger, grid_nm, -1),
+                        nearest_fold(w, max_finger, grid_nm, 1),
+                    ]
                     .into_iter()
-                    .filter(|&width| width > 0 && width <= max_finger.saturating_mul(count))
-                    .map(micrometres)
+                    .flatten()
+                    .map(|(width, count)| format!("{} with ng = {count}", micrometres(width)))
                     .collect();
-                crate::fail!(
-                    "{at}: w = {} does not split into {count} equal fingers on the {grid_nm} nm grid, the fewest \
-                     that fit the {} strip (nearest widths that split: {})",
-                    micrometres(w),
-                    micrometres(max_finger),
-                    nearest.join(" and ")
-                );
-            }
-            device.ng =
-                u32::try_from(count).map_err(|_| Error(format!("{at}: folding w = {w} nm needs too many fingers")))?;
+                    let nearest = if nearest.is_empty() {
+                        "none near it".to_string()
+                    } else {
+                        nearest.join(" and ")
+                    };
+                    crate::fail!(
+                        "{at}: w = {} does not split into {fewest} to {} equal fingers on the {grid_nm} nm grid, \
+                         from the fewest that fit the {} strip (nearest widths that split: {})",
+                        micrometres(w),
+                        fewest + FOLD_EXTRA_FINGERS,
+                        micrometres(max_finger),
+                        nearest
+                    );
+                }
+            };
+            device.ng = u32::try_from(count).map_err(|_| too_many())?;
         }
         Ok(())
     }
+}
+
+/// Fingers beyond the fewest that fit the strip that folding may take to split a width equally.
+pub const FOLD_EXTRA_FINGERS: i64 = 3;
+
+/// The finger count that folding gives a width of w: Ok with the first count from the fewest
+/// that fit up to FOLD_EXTRA_FINGERS more that splits w equally on the grid, Err with the
+/// fewest when none does. None when the counts overflow.
+fn fold_count(w: i64, max_finger: i64, grid: i64) -> Option<std::result::Result<i64, i64>> {
+    let fewest = (w / max_finger + i64::from(w % max_finger != 0)).max(1);
+    for count in fewest..=fewest.checked_add(FOLD_EXTRA_FINGERS)? {
+        if w % count.checked_mul(grid)? == 0 {
+            return Some(Ok(count));
+        }
+    }
+    Some(Err(fewest))
+}
+
+/// The nearest positive width below (direction -1) or above (+1) w that folding splits, with
+/// its finger count.
+fn nearest_fold(w: i64, max_finger: i64, grid: i64, direction: i64) -> Option<(i64, i64)> {
+    let mut width = w;
+    // multiples of the fewest count of grid steps split, and so do whole strips, so one lies
+    // within that count of steps
+    for _ in 0..=w / max_finger + 1 {
+        width = width.checked_add(direction * grid)?;
+        if width <= 0 {
+            return None;
+        }
+        if let Ok(count) = fold_count(width, max_finger, grid)? {
+            return Some((width, count));
+        }
+    }
+    None
 }
 
 /// The kit's finger limit holds for ng and for m * ng, because the m copies of a device are
@@ -534,107 +522,6 @@ fn find_subckt(text: &str, name: &str) -> Option<(usize, usize)> {
         }
         Some((index + 1, words.take_while(|word| !word.contains('=')).count()))
     })
-}
-
-// NUMBERS
-
-/// Nanometres written exactly in micrometres (450 gives 0.45u).
-pub fn micrometres(nm: i64) -> String {
-    let sign = if nm < 0 { "-" } else { "" };
-    let nm = nm.unsigned_abs();
-    let (whole, fraction) = (nm / 1000, nm % 1000);
-    if fraction == 0 {
-        format!("{sign}{whole}u")
-    } else {
-        let digits = format!("{fraction:03}");
-        format!("{sign}{whole}.{}u", digits.trim_end_matches('0'))
-    }
-}
-
-/// A SPICE number with an optional scale suffix (1u, 0.45u, 1e-6, 450n) as whole nanometres.
-pub fn parse_nm(text: &str) -> std::result::Result<i64, String> {
-    let lower = text.to_ascii_lowercase();
-    let bytes = lower.as_bytes();
-    let mut at = 0;
-
-    // mantissa
-    let mut digits = String::new();
-    let mut fraction_digits: i64 = 0;
-    let mut seen_point = false;
-    while at < bytes.len() && (bytes[at].is_ascii_digit() || (bytes[at] == b'.' && !seen_point)) {
-        if bytes[at] == b'.' {
-            seen_point = true;
-        } else {
-            digits.push(bytes[at] as char);
-            if seen_point {
-                fraction_digits += 1;
-            }
-        }
-        at += 1;
-    }
-    if digits.is_empty() {
-        return Err(format!("{text} is not a number"));
-    }
-
-    // exponent
-    let mut exponent: i64 = 0;
-    if at < bytes.len() && bytes[at] == b'e' {
-        let mut end = at + 1;
-        if end < bytes.len() && (bytes[end] == b'+' || bytes[end] == b'-') {
-            end += 1;
-        }
-        let start_digits = end;
-        while end < bytes.len() && bytes[end].is_ascii_digit() {
-            end += 1;
-        }
-        if end == start_digits || end - start_digits > 3 {
-            return Err(format!("{text} has a garbled exponent"));
-        }
-        exponent = lower[at + 1..end]
-            .parse()
-            .map_err(|_| format!("{text} has a garbled exponent"))?;
-        at = end;
-    }
-
-    // scale suffix
-    let suffix = &lower[at..];
-    let scale: i64 = match suffix {
-        "" => 0,
-        "t" => 12,
-        "g" => 9,
-        "meg" => 6,
-        "k" => 3,
-        "m" => -3,
-        "u" => -6,
-        "n" => -9,
-        "p" => -12,
-        "f" => -15,
-        _ => return Err(format!("{text} has an unknown suffix {suffix}")),
-    };
-
-    let significant = digits.trim_start_matches('0');
-    if significant.is_empty() {
-        return Ok(0);
-    }
-    if significant.len() > 30 {
-        return Err(format!("{text} has too many digits"));
-    }
-    let mantissa: i128 = significant.parse().map_err(|_| format!("{text} is not a number"))?;
-    let power = exponent + scale + 9 - fraction_digits;
-    let too_large = || format!("{text} is too large");
-    let nm = if power >= 0 {
-        let factor = 10i128
-            .checked_pow(u32::try_from(power).map_err(|_| too_large())?)
-            .ok_or_else(too_large)?;
-        mantissa.checked_mul(factor).ok_or_else(too_large)?
-    } else {
-        let divisor = u32::try_from(-power).ok().and_then(|p| 10i128.checked_pow(p));
-        match divisor {
-            Some(divisor) if mantissa % divisor == 0 => mantissa / divisor,
-            _ => return Err(format!("{text} is not a whole number of nm")),
-        }
-    };
-    i64::try_from(nm).map_err(|_| too_large())
 }
 
 fn parse_count(text: &str) -> std::result::Result<u32, String> {
@@ -840,7 +727,16 @@ impl<'a> Reader<'a> {
         }
         let model_token = &positional[positional.len() - 1];
         let Some(model) = Model::from_name(&model_token.text) else {
-            return self.error(model_token.line, format!("unknown device model {}", model_token.text));
+            let message = match other_oxide(&model_token.text) {
+                Some(other) => format!(
+                    "{name}: {other} is the kit's thin-oxide device, and the row template takes the thick-oxide \
+                     devices {} and {}",
+                    Model::HvNmos.name(),
+                    Model::HvPmos.name()
+                ),
+                None => format!("unknown device model {}", model_token.text),
+            };
+            return self.error(model_token.line, message);
         };
         if letter == b'M' && !model.is_mos() {
             return self.error(line, format!("{name}: {} must be on an X line", model.name()));

@@ -1,7 +1,7 @@
-use crate::design_rules::{blocked_tracks, free_tracks, sd_access, usable_tracks, DesignRules};
+use crate::design_rules::{usable_tracks, DesignRules};
 use crate::error::{Error, Result};
 use crate::kit::{is_rail, VDD, VSS};
-use crate::place::{Column, Placement, Slot, Strip};
+use crate::place::{blocked_tracks, free_tracks, sd_access, Column, Placement, Slot, Strip};
 use crate::template::Template;
 use std::cmp::{Ordering, Reverse};
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};

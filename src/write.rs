@@ -1,9 +1,10 @@
 use crate::compact::{pieces, union_area, CellKind, CellLayout, Lay, Rect};
 use crate::error::{Error, Result};
-use crate::kit::{is_rail, VDD, VSS};
-use crate::netlist::{micrometres, Direction, Model, Netlist};
+use crate::kit::{is_rail, Model, VDD, VSS};
+use crate::netlist::{Direction, Netlist};
 use crate::rules::Rules;
 use crate::template::Template;
+use crate::units::micrometres;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefPin, LefPoint, LefPort, LefShape, LefSite,

@@ -1,5 +1,5 @@
 use onrow::build::Context;
-use onrow::kit::{pycell_json, DeviceLimits, LengthRule};
+use onrow::limits::{pycell_json, DeviceLimits, LengthRule};
 use onrow::netlist::{Direction, Netlist};
 use onrow::write;
 use std::io::Read;
@@ -61,7 +61,7 @@ fn limits_come_from_the_json_that_the_pycells_read() {
     assert!(kit.limits.file.ends_with("sg13g2_pycell_lib/sg13g2_tech.json"));
     let n = &kit.limits.nmos;
     let p = &kit.limits.pmos;
-    let values = |l: &onrow::kit::MosLimits| {
+    let values = |l: &onrow::limits::MosLimits| {
         [
             l.min_l.value,
             l.max_l.value,
@@ -380,26 +380,48 @@ fn folding_past_the_finger_limit_fails() {
 
 // FOLDING
 
+fn finger_counts(cell: &str) -> Vec<(u32, Option<i64>)> {
+    let netlist = checked(cell, &kit()).unwrap_or_else(|e| panic!("{cell}: {e}"));
+    netlist.devices.iter().map(|d| (d.ng, d.finger_w_nm())).collect()
+}
+
 #[test]
-fn folding_takes_the_fewest_fingers_or_fails() {
+fn folding_takes_the_fewest_fingers_that_split() {
+    assert_eq!(finger_counts("fold_294"), [(3, Some(980)), (1, Some(2000))]);
+    builds("fold_294");
+
+    // 4u does not split into 3 fingers, the fewest that fit the n strip
+    assert_eq!(finger_counts("fold_4u_8u"), [(4, Some(1000)), (4, Some(2000))]);
+    builds("fold_4u_8u");
+
+    // 2.95u splits into neither 3 nor 4 fingers
+    assert_eq!(finger_counts("fold_295"), [(5, Some(590)), (1, Some(2000))]);
+}
+
+#[test]
+fn folding_tries_counts_up_to_its_bound() {
+    // 4.445u is 889 grid steps: fewest 4, and 7 = 4 + FOLD_EXTRA_FINGERS is the first that splits
+    assert_eq!(finger_counts("fold_4445"), [(7, Some(635)), (1, Some(2000))]);
+    builds("fold_4445");
+
+    // 3.185u is 637 grid steps: fewest 3, and 7, one past the bound, is the first that splits
+    fails_at(
+        "fold_3185",
+        3,
+        "XM1: w = 3.185u does not split into 3 to 6 equal fingers on the 5 nm grid, from the fewest that fit the \
+         1.46u strip (nearest widths that split: 3.18u with ng = 3 and 3.195u with ng = 3)",
+    );
     fails_at(
         "fold_293",
         3,
-        "XM1: w = 2.93u does not split into 3 equal fingers on the 5 nm grid, the fewest that fit the 1.46u strip \
-         (nearest widths that split: 2.925u and 2.94u)",
+        "XM1: w = 2.93u does not split into 3 to 6 equal fingers on the 5 nm grid, from the fewest that fit the \
+         1.46u strip (nearest widths that split: 2.925u with ng = 3 and 2.94u with ng = 3)",
     );
-    fails_at(
-        "fold_295",
-        3,
-        "XM1: w = 2.95u does not split into 3 equal fingers on the 5 nm grid, the fewest that fit the 1.46u strip \
-         (nearest widths that split: 2.94u and 2.955u)",
-    );
-    let netlist = checked("fold_294", &kit()).unwrap();
-    assert_eq!(
-        (netlist.devices[0].ng, netlist.devices[0].finger_w_nm()),
-        (3, Some(980))
-    );
-    builds("fold_294");
+}
+
+#[test]
+fn folding_keeps_an_explicit_finger_count() {
+    assert_eq!(finger_counts("fold_4u_ng5"), [(5, Some(800)), (5, Some(1600))]);
 }
 
 #[test]
@@ -414,8 +436,8 @@ fn folding_at_the_edge_of_each_strip() {
     fails_at(
         "fold_odd",
         3,
-        "XM1: w = 1.465u does not split into 2 equal fingers on the 5 nm grid, the fewest that fit the 1.46u strip \
-         (nearest widths that split: 1.46u and 1.47u)",
+        "XM1: w = 1.465u does not split into 2 to 5 equal fingers on the 5 nm grid, from the fewest that fit the \
+         1.46u strip (nearest widths that split: 1.46u with ng = 1 and 1.47u with ng = 2)",
     );
 }
 

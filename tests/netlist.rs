@@ -1,5 +1,6 @@
-use onrow::kit::pdk_root_from;
-use onrow::netlist::{check_models, check_models_env, parse_nm, Model, Netlist};
+use onrow::kit::{pdk_root_from, Model, OTHER_OXIDE};
+use onrow::netlist::{check_models, check_models_env, Netlist};
+use onrow::units::parse_nm;
 use onrow::write::cdl as to_cdl;
 use std::ffi::OsString;
 use std::path::Path;
@@ -177,7 +178,20 @@ fails!(
     unknown_model,
     "unknown_model.sp",
     3,
-    "unknown device model sg13_lv_nmos"
+    "unknown device model sg13_hv_nfet"
+);
+fails!(
+    wrong_oxide,
+    "wrong_oxide.sp",
+    3,
+    "XM1: sg13_lv_nmos is the kit's thin-oxide device, and the row template takes the thick-oxide devices \
+     sg13_hv_nmos and sg13_hv_pmos"
+);
+fails!(
+    wrong_oxide_p,
+    "wrong_oxide_p.sp",
+    4,
+    "XM2: sg13_lv_pmos is the kit's thin-oxide device"
 );
 fails!(tap_on_m_line, "tap_on_m_line.sp", 3, "M1: ntap1 must be on an X line");
 fails!(
@@ -474,6 +488,21 @@ fn kit_defines_the_models() {
     for name in ["hvinv_1", "hvtap", "hvfill_1"] {
         let netlist = cell(name);
         check_models_env(&netlist, KIT).unwrap_or_else(|e| panic!("{name}: {e}"));
+    }
+}
+
+#[test]
+fn kit_defines_the_devices_of_the_other_oxide() {
+    let root = onrow::kit::pdk_root().unwrap();
+    let path = root.join(KIT).join("libs.tech/ngspice/models/sg13g2_moslv_mod.lib");
+    let text = std::fs::read_to_string(&path).unwrap();
+    for name in OTHER_OXIDE {
+        let opening = format!(".subckt {name} d g s b");
+        assert!(
+            text.lines().any(|line| line.trim() == opening),
+            "{name} in {}",
+            path.display()
+        );
     }
 }
 

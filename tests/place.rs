@@ -1,8 +1,7 @@
 use onrow::build::Context;
-use onrow::design_rules::{free_tracks, usable_tracks};
-use onrow::kit::is_rail;
-use onrow::netlist::Model;
-use onrow::place::{self, Column, Cost, Crossing, Finger, Placement, Slot, Strip, Tie};
+use onrow::design_rules::usable_tracks;
+use onrow::kit::{is_rail, Model};
+use onrow::place::{self, free_tracks, Column, Cost, Crossing, Finger, Placement, Slot, Strip, Tie};
 use std::collections::BTreeMap;
 use std::path::Path;
 

@@ -1,8 +1,10 @@
 use onrow::build::Context;
-use onrow::design_rules::{contact_count, free_tracks, rail_access, sd_access, DesignRules};
-use onrow::kit::{VDD, VSS};
-use onrow::netlist::{Model, Netlist};
-use onrow::place::{self, Column, Finger, Placement, Slot, Strip, Tie};
+use onrow::design_rules::DesignRules;
+use onrow::kit::{Model, VDD, VSS};
+use onrow::netlist::Netlist;
+use onrow::place::{
+    self, contact_count, free_tracks, rail_access, sd_access, Column, Finger, Placement, Slot, Strip, Tie,
+};
 use onrow::route::{self, Layer, Routing};
 use onrow::template::Template;
 use std::collections::BTreeMap;

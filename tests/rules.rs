@@ -857,7 +857,11 @@ fn code_number_in_another_unit() {
 fn code_output_outside_a_block() {
     fails_naming(
         code_cases().get("M9.e", Kind::Length),
-        &["M9.e", &at(CODE, "\"M9.e\""), "ends another block"],
+        &[
+            "M9.e",
+            &at(CODE, "\"M9.e\""),
+            &format!("line {} ends another block", line_with(&case(CODE), "\"M9.c\"")),
+        ],
     );
     fails_naming(
         code_cases().get("M9.a", Kind::Length),
@@ -875,9 +879,14 @@ fn code_output_outside_a_block() {
 
 #[test]
 fn code_on_the_line_that_opens_the_block() {
+    let opening = line_with(&case(CODE), "-> do Metal9.ext_width(0.9.um)");
     fails_naming(
         code_cases().get("M9.g", Kind::Length),
-        &["M9.g", &at(CODE, "\"M9.g\""), "holds code after its ->"],
+        &[
+            "M9.g",
+            &at(CODE, "\"M9.g\""),
+            &format!("the block that opens at line {opening} holds code after its ->"),
+        ],
     );
 }
 
