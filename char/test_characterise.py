@@ -1,5 +1,7 @@
+import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -8,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import spice  # noqa: E402
 from logic import CharError, Function, arcs, at_level, greatest_load, interpolate, output_limit, slowest  # noqa: E402
+from logic import states  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/char"
@@ -137,6 +140,17 @@ def test_a_run_that_does_not_converge_fails(tmp_path):
         spice.run((CASES / "source_loop.sp").read_text(), tmp_path, "source_loop")
 
 
+def test_a_run_folder_is_made_with_its_parents(tmp_path, monkeypatch):
+    def ngspice(command, cwd, **options):
+        assert Path(cwd, command[-1]).read_text() == "* case\n"
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", ngspice)
+    folder = tmp_path / "work" / "worker0"
+    assert spice.run("* case\n", folder, "case") == ""
+    assert (folder / "case.log").exists()
+
+
 # CELLS
 
 def schematic(tmp_path, function):
@@ -145,6 +159,12 @@ def schematic(tmp_path, function):
     (extracted / "hvinv_1.spice").write_text((ROOT / "cells/hvinv_1.sp").read_text())
     return characterise.Cell("hvinv_1", {"function": {"Y": function}},
                              {"cells": ROOT / "cells", "lef": ROOT / "lef", "extracted": extracted})
+
+
+def test_nets_named_first_on_r_and_c_lines_are_kept():
+    ports, found = characterise.nets(CASES / "extracted_parasitics.spice", "hvinv_1")
+    assert ports == ["A", "Y", "VDD", "VSS"]
+    assert found == ["A", "Y", "VDD", "VSS", "a_gate", "y_strap", "a_well"]
 
 
 def test_dc_levels_follow_the_function(tmp_path):
@@ -191,3 +211,40 @@ def test_a_window_too_short_for_the_output_to_settle_fails(tmp_path):
     table["settle_ns"] = 40.0
     result = characterise.point((cell, TT, table, saved, 0, 0), tmp_path / "run", None)
     assert [edge["edge"] for edge in result["edges"]] == ["fall", "rise"]
+
+
+# TIMING GROUPS
+
+def timing_groups(text, inputs):
+    """The timing groups of output Y of a cell with that function, from equal figures at every table point."""
+    function = Function(text)
+    cell = SimpleNamespace(name="case", inputs=inputs, arcs={"Y": arcs(function, inputs)})
+    edges = []
+    for pin, sides in cell.arcs["Y"].items():
+        for side, _ in sides:
+            for value in (1, 0):
+                after = {**side, pin: value}
+                edges.append({"pin": pin, "side": side, "output": "Y", "edge": "rise" if function(after) else "fall",
+                              "pin_edge": "rise" if value else "fall", "after": after, "delay": 0.1e-9,
+                              "transition": 0.2e-9, "supply_energy": 1e-15, "input_charge": -5e-15, "window": 5e-9})
+    table = {"slews": [0.1e-9, 1e-9], "loads": [1e-12, 3e-12], "capacitance_point": [0, 0]}
+    points = [{"i": i, "j": j, "edges": edges} for i in (0, 1) for j in (0, 1)]
+    leakage = {"leakage": [(state, 1e-9) for state in states(inputs)]}
+    timing = characterise.assemble(cell, TT, table, leakage, points)["pins"]["Y"]["timing"]
+    return [(group["pin"], group["sense"], group["when"]) for group in timing]
+
+
+def test_an_inverter_has_one_timing_group_without_when():
+    assert timing_groups("!A", ["A"]) == [("A", "negative_unate", None)]
+
+
+def test_xor_has_a_group_per_side_state_and_a_non_unate_one_without_when():
+    assert timing_groups("A^B", ["A", "B"]) == [
+        ("A", "positive_unate", "!B"), ("A", "negative_unate", "B"), ("A", "non_unate", None),
+        ("B", "positive_unate", "!A"), ("B", "negative_unate", "A"), ("B", "non_unate", None)]
+
+
+def test_side_states_of_one_sense_keep_that_sense_without_when():
+    assert timing_groups("A&(B|C)", ["A", "B", "C"]) == [
+        ("A", "positive_unate", "!B&C"), ("A", "positive_unate", "B&!C"), ("A", "positive_unate", "B&C"),
+        ("A", "positive_unate", None), ("B", "positive_unate", None), ("C", "positive_unate", None)]

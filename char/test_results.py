@@ -31,3 +31,23 @@ def test_a_point_past_a_table_is_refused():
 def test_gate_columns_of_xor2_and_of_a_folded_device():
     assert results.gate_columns(ROOT / "cells/hvxor2.sp", TEMPLATE) == 6
     assert results.gate_columns(CASES / "wide_nmos.sp", TEMPLATE) == 3
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_onrow_rules_is_judged_by_its_exit_status(tmp_path, monkeypatch, capsys, status):
+    # the stand-in prints its rules either way, so only its exit status tells a failure
+    onrow = tmp_path / "onrow"
+    onrow.write_text(f"#!/bin/sh\nprintf 'Gat.a3 0.45 um\\nCnt.a 0.16 um\\nCnt.f 0.11 um\\n'\nexit {status}\n")
+    onrow.chmod(0o755)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/case_inv.sp").write_text((ROOT / "cells/hvinv_1.sp").read_text())
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(results, "PAIRS", [("case_inv", "case_inv")])
+    case, out = str(CASES / "results_inverter.lib"), tmp_path / "results.md"
+    found = results.main(["--lib", case, "--kit", case, "--onrow", str(onrow),
+                          "--template", str(ROOT / "templates/hv33.toml"), "--out", str(out)])
+    if status:
+        assert found == 1 and not out.exists()
+        assert "results: onrow rules failed" in capsys.readouterr().err
+    else:
+        assert found == 0 and "| case_inv | case_inv |" in out.read_text()

@@ -71,7 +71,7 @@ def test_transition_thresholds_and_ramp_follow_the_table(tmp_path, monkeypatch, 
 @pytest.mark.parametrize("name, value", [
     ("slew_upper", "0.2001"), ("slew_upper", "0.9999"), ("slew_lower", "0.0001"), ("slew_lower", "0.7999"),
     ("capacitance_point", "[4, 4]"), ("capacitance_point", "[0, 0]"), ("step_ps", "0.001"), ("start_ns", "0.001"),
-    ("settle_ns", "0"), ("settle_ns_per_pf", "0")])
+    ("settle_ns", "0"), ("settle_ns_per_pf", "0"), ("slews_ns", "[0.02, 0.1]"), ("loads_pf", "[0.001, 0.01]")])
 def test_table_settings_just_inside_are_taken(tmp_path, name, value):
     path, _ = changed(tmp_path, name, value)
     characterise.settings(path)
@@ -84,7 +84,8 @@ def test_table_settings_just_inside_are_taken(tmp_path, name, value):
     ("capacitance_point", "[1]"), ("capacitance_point", "[1.0, 0]"), ("capacitance_point", "[true, 0]"),
     ("step_ps", "0"), ("start_ns", "0"), ("settle_ns", "-0.001"), ("settle_ns_per_pf", "-1"),
     ("settle_ns", '"2"'), ("slew_lower", "true"), ("slews_ns", '[0.02, "x"]'), ("loads_pf", "0.3"),
-    ("settle_ns", "inf"), ("step_ps", "nan"), ("slews_ns", "[0.02, inf]")])
+    ("settle_ns", "inf"), ("step_ps", "nan"), ("slews_ns", "[0.02, inf]"), ("slews_ns", "[0.02]"),
+    ("loads_pf", "[0.3]")])
 def test_table_settings_past_a_limit_fail_with_file_and_line(tmp_path, name, value):
     path, line = changed(tmp_path, name, value)
     with pytest.raises(CharError, match=rf"^{re.escape(str(path))}:{line}: {name} "):

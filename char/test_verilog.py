@@ -158,6 +158,8 @@ def test_table_reads_template_and_own_indices():
     ("garbled_string.lib", 15, "string is not closed on its line"),
     ("garbled_empty.lib", 1, "no library group in the file"),
     ("garbled_not_utf8.lib", 12, "not UTF-8 text"),
+    ("garbled_semicolon.lib", 10, "cannot parse ';'"),
+    ("garbled_value_line.lib", 11, "attribute has no value"),
 ])
 def test_garbled_liberty_fails_with_file_and_line(case, line, reason, tmp_path):
     result = run_writer(CASES / case, tmp_path / "out")
@@ -165,6 +167,23 @@ def test_garbled_liberty_fails_with_file_and_line(case, line, reason, tmp_path):
     assert f"{CASES / case}:{line}: " in result.stderr and reason in result.stderr, result.stderr
     assert "Traceback" not in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_a_group_or_attribute_right_after_a_closing_brace_is_read():
+    library = liberty.read(CASES / "tight_braces.lib")
+    found = [(cell.name, cell.value("area")) for cell in liberty.cells(library)]
+    assert found == [("hvtap", "6.048"), ("hvfill_1", "3.024")]
+    assert liberty.cell(library, "hvtap").group("pg_pin", "VDD").value("pg_type") == "primary_power"
+
+
+def test_a_scalar_table_holds_exactly_one_value():
+    case = CASES / "scalar_tables.lib"
+    library = liberty.read(case)
+    timing = liberty.timings(liberty.cell(library, "hvinv_1").group("pin", "Y"))[0]
+    rise = liberty.table_of(library, timing, "cell_rise")
+    assert rise.template == "scalar" and [[n.text for n in row] for row in rise.values] == [["0.25"]]
+    with pytest.raises(liberty.LibertyError, match=rf"^{re.escape(str(case))}:17: a scalar table holds one value"):
+        liberty.table_of(library, timing, "cell_fall")
 
 
 def test_missing_liberty_fails_with_file(tmp_path):
