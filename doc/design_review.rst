@@ -373,3 +373,83 @@ Fix column says, and the note now holds the changed design.
        least one probe and fails on a made-up off-grid and horizontal shape.
        The XOR test is no longer ignored, and a probe that fails is listed.
      - The grid test and its made-up case.
+
+Review of the landed synthesiser
+--------------------------------
+
+Design review of the first plan, section Third review, probed the synthesiser
+as landed after hvxor2 and the characteriser, on netlists outside its tests.
+Its findings 15 to 19 are numbered as there. Finding 15 concerns cells of
+flip-flop size, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 30 20
+
+   * - No.
+     - Title
+     - Failing case
+     - What was done
+     - Covered by
+   * - 15
+     - Cells of flip-flop size do not route
+     - Two 36-transistor STAHL latches sharing CK, CKB, EN and ENB stop in
+       the router at a boundary crossed by 10 nets with 12 free tracks, and a
+       netlist of the hvstahlsdff topology stops with 12 nets named.
+     - Not built yet. Pending as todo:review3:flipflop_route.
+     - A two-latch and a flip-flop probe that pass DRC and LVS in
+       ``make probes``, when built.
+   * - 16
+     - A natural drive-4 width stops the build
+     - An inverter of a 4 um nMOS and an 8 um pMOS stopped, because 4 um does
+       not split into three equal fingers on the 5 nm grid.
+     - Folding takes the fewest fingers that fit the strip, or the next
+       larger count that splits the width equally, up to three more. A width
+       that no count in that range splits fails and names the nearest widths
+       that do, each with its finger count.
+     - The folding tests of ``tests/limits.rs``: 4 um and 8 um fold into four
+       fingers each, 4.445 um takes seven (the bound), 3.185 um fails (seven
+       would be one past it), and an explicit ``ng`` is kept.
+   * - 17
+     - The crate's modules import each other in a circle
+     - ``kit`` and ``netlist`` imported each other, and so did
+       ``design_rules`` and ``place``.
+     - The device models went to ``kit``, the SPICE numbers to ``units``, the
+       device limits to ``limits``, and the contact access of a placement
+       from ``design_rules`` to ``place``. The README's synthesis section
+       gives the order.
+     - ``tests/modules.rs`` reads the sources and fails on an import of a
+       module at or above the importer. The GDS, LEF, CDL and Verilog of the
+       four cells and of every case in ``tests/cases/build`` have the same
+       SHA-256 sums before and after the move, and so has each build report.
+   * - 18
+     - The mutation draw of this review left one live survivor
+     - The error for a deck block with code after its ``->`` named the wrong
+       line when ``open + 1`` became ``open - 1``.
+     - The rule reader's tests check the line that this error and the error
+       for a block closed early name. The two other survivors change nothing
+       (see below).
+     - ``code_on_the_line_that_opens_the_block`` and
+       ``code_output_outside_a_block`` in ``tests/rules.rs``.
+   * - 19
+     - The characteriser's tests leave six behaviour changes alive
+     - Table settings of exactly two entries, a scalar table of two values, a
+       character after ``};``, nets named first on R and C lines, a failing
+       ``onrow rules``, and the arc groups of a one-input cell.
+     - A test for each, just past its limit. The two survivors that looked
+       equivalent are not, and are killed as well. A run folder whose parent
+       does not exist yet is made with its parents, and a ``;`` on the line
+       after a closing brace is refused.
+     - The characteriser's tests in ``char/``.
+
+Two survivors of finding 18 give the same output on every input, so no test
+can kill them.
+
+- In the tie-column split, ``k + 1 < len`` and ``k + 2 < len`` differ only at
+  ``k = len - 2``, where the split also needs a gate in the last column. The
+  placer's columns always end with a contact column, because every pair of
+  fingers is followed by its right source/drain.
+- In the reach maximum, ``gb >= ga`` and ``gb > ga`` differ only when the two
+  gaps are equal. Then the square root is zero, and the points added are the
+  tie's own edges, which the list already holds. The search keeps the first of
+  equal distances, so the later copies change nothing.

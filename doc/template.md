@@ -98,7 +98,7 @@ The netlist reader takes the limits of `sg13_hv_nmos` and `sg13_hv_pmos` from th
 | w of one finger | 0.30 to 10 um | 0.30 to 10 um |
 | fingers (ng × m) | at most 100 | at most 100 |
 
-A gate length must be an even count of grid steps, because the gate is centred on its column. A device wider than its strip (1.46 um for the nMOS, 2.565 um for the pMOS) is folded into the fewest fingers that fit the strip. The fingers are of equal width on the grid, and a width that cannot be split that way stops the build and names the nearest widths that can (2.93 um in the n strip needs three fingers, and 2.925 um or 2.94 um would split). The body of an nMOS must be VSS and that of a pMOS VDD, because the cell has no other wells.
+A gate length must be an even count of grid steps, because the gate is centred on its column. A device wider than its strip (1.46 um for the nMOS, 2.565 um for the pMOS) is folded into fingers of equal width on the grid. The count is the fewest that fit the strip, or the next larger count that splits the width equally, up to three more than the fewest. A 4 um nMOS therefore takes four fingers of 1.0 um, because three fingers of 4/3 um are off the grid. A width that no count in that range splits stops the build and names the nearest widths that do, each with its finger count. In the n strip, 2.93 um is 586 grid steps and splits into none of three to six fingers, while 2.925 um and 2.94 um split into three. An explicit `ng` whose fingers fit the strip is kept. The body of an nMOS must be VSS and that of a pMOS VDD, because the cell has no other wells.
 
 Rail names are matched as the kit's KLayout LVS matches them, without regard to case, so a port vdd is the VDD rail. Every cell must have both rails. The port directions come from the netlist's `*.PININFO` line in the kit's CDL form (I, O, B, and P or G on the rails), which is copied into the CDL and sets the LEF directions.
 
