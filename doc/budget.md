@@ -1,20 +1,22 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 5a37baf with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 0,1`, on a machine with 8 cores and 24 GiB. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the wall time of the whole script, timed around it.
+CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 9e5c7bb with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 6,7`, on a machine with 8 cores and 24 GiB. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the wall time of the whole script, from the creation of its output file to its last write.
 
 | step | what it runs | measured | target |
 |---|---|---|---|
-| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 40 s | 4 min (with the unit tests) |
-| crate build and unit tests | `cargo test --release` | 137 s | 4 min (with lint) |
-| cells | `onrow build` of hvinv_1, hvxor2, hvtap, hvfill_1 | under 1 s | 2 min (with extraction) |
-| extraction | `signoff extract` of every cell | 3 s | 2 min (with the cells) |
-| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 105 s | 18 min |
-| own checks | tap check (one kit LVS run) and the Python tests of check/ and char/ | 34 s | 6 min (with the CI part of the studies) |
-| signoff run | every check and both faults | 104 s | 20 min |
+| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 47 s | 4 min (with the unit tests) |
+| crate build and unit tests | `cargo test --release` | 148 s | 4 min (with lint) |
+| cells | `onrow build` of hvinv_1, hvxor2, hvtap, hvfill_1 | 1 s | 2 min (with extraction) |
+| extraction | `signoff extract` of every cell | 2 s | 2 min (with the cells) |
+| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 104 s | 18 min |
+| own checks | tap check (one kit LVS run) and the Python tests of check/ and char/ | 47 s | 6 min (with the CI part of the studies) |
+| signoff run | every check and both faults | 114 s | 20 min |
 | block flow | not built yet | none | 6 min |
-| whole `.ci/run` | with the pytest install | 425 s | 60 min |
+| whole `.ci/run` | with pytest already installed | 465 s | 60 min |
 
-The signoff run's largest parts were the faults (77 s, two rebuilds in copies, the kit's DRC and LVS), abutment (26 s), arcs (24 s), logic (21 s) and drc (17 s). The Python tests take 28 s, most of it the KLayout runs of the picture script's tests and the ngspice runs of the characteriser's tests.
+The signoff run's largest parts were the faults (79 s, two rebuilds in copies, the kit's DRC and LVS), arcs (34 s), abutment (33 s), logic (30 s) and drc (29 s). The Python tests take 38 s, most of it the KLayout runs of the picture script's tests and the ngspice runs of the characteriser's tests.
+
+The same kind of run at 416ce8b, the commit before, took 563 s, with 167 s for the unit tests, 151 s for characterisation and 141 s for signoff. That run shared the machine with other builds on the remaining cores, so the two differ by more than their code does.
 
 ## Characterisation
 
