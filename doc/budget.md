@@ -16,7 +16,7 @@ CI must end within 60 minutes on a two-core machine. The times below were measur
 
 The signoff run's largest parts were the faults (79 s, two rebuilds in copies, the kit's DRC and LVS), arcs (34 s), abutment (33 s), logic (30 s) and drc (29 s). The Python tests take 38 s, most of it the KLayout runs of the picture script's tests and the ngspice runs of the characteriser's tests.
 
-The same kind of run at 416ce8b, the commit before, took 563 s, with 167 s for the unit tests, 151 s for characterisation and 141 s for signoff. That run shared the machine with other builds on the remaining cores, so the two differ by more than their code does.
+The times spread from run to run on this machine. A second run of the same kind at ae2794b, which differs from 9e5c7bb only in this note, took 571 s, with 172 s for the unit tests, 151 s for characterisation and 148 s for signoff. A run at 416ce8b, the commit before both, took 563 s. The targets above leave room for the larger figures.
 
 ## Characterisation
 
