@@ -1,5 +1,5 @@
 CELLS := hvinv_1 hvxor2 hvtap hvfill_1
-PROBES := hvxor2_probe hvstahl_probe hvmux2_probe hvbuf_2_probe
+PROBES := hvxor2_probe hvstahl_probe hvmux2_probe hvbuf_2_probe hvstahl2_probe
 ONROW := target/release/onrow
 PY := $(or $(PYTHON_EXE),python3)
 STEP = @start=$$(date +%s); trap 'echo "step $@: $$(( $$(date +%s) - start )) s"' EXIT;

@@ -13,9 +13,10 @@ pub struct Synthesis {
     pub netlist: Netlist, // as written
     pub layout: CellLayout,
     pub columns: usize,
-    pub crossing: place::Crossing, // at the boundary of largest overflow
-    pub largest: usize,            // the largest crossing count over all boundaries
-    pub busiest: (usize, usize),   // the boundary with the most Metal1 wires, and their count
+    pub crossing: place::Crossing,  // at the boundary of largest overflow
+    pub largest: usize,             // the largest crossing count over all boundaries
+    pub busiest: (usize, usize),    // the boundary with the most Metal1 wires, and their count
+    pub busiest_m2: (usize, usize), // the boundary with the most horizontal Metal2 wires, and their count
 }
 
 /// What every cell of a build reads once: the template, the kit's rules and device limits.
@@ -80,11 +81,10 @@ impl Context {
     /// The layout of a cell netlist with the placement's and the routing's figures.
     pub fn synthesise_with_figures(&self, path: &Path) -> Result<Synthesis> {
         let (original, netlist) = self.netlist(path)?;
-        let placement = place::place(&netlist, &self.template, &self.design)?;
+        let (placement, routing) = self.place_and_route(&netlist)?;
+        let layout = compact::compact(&placement, &routing, &self.template, &self.design, &netlist.ports)?;
         let crossing = place::crossing(&placement, &self.template, &self.design)?;
         let largest = place::cost(&placement, &self.template, &self.design)?.crossing;
-        let routing = route::route(&placement, &self.template, &self.design, &netlist.ports)?;
-        let layout = compact::compact(&placement, &routing, &self.template, &self.design, &netlist.ports)?;
         Ok(Synthesis {
             netlist: original,
             layout,
@@ -92,7 +92,23 @@ impl Context {
             crossing,
             largest,
             busiest: routing.busiest(placement.columns.len()),
+            busiest_m2: routing.busiest_m2(placement.columns.len()),
         })
+    }
+
+    /// The placements in order of the placer's cost, each routed in turn until one routes. The
+    /// error of the first placement stands when none routes.
+    pub fn place_and_route(&self, netlist: &Netlist) -> Result<(place::Placement, route::Routing)> {
+        let mut first_error = None;
+        for placement in place::placements(netlist, &self.template, &self.design, place::MOVES)? {
+            match route::route(&placement, &self.template, &self.design, &netlist.ports) {
+                Ok(routing) => return Ok((placement, routing)),
+                Err(e) => {
+                    first_error.get_or_insert(e);
+                }
+            }
+        }
+        Err(first_error.expect("two placements"))
     }
 
     /// The template's tap cell, whose ties stand beside every cell of a row.

@@ -565,6 +565,7 @@ pub fn compact(
     let (land1_x, land1_y) = g.landing_m1();
     let (land2_x, land2_y) = g.landing_m2();
     let mut m2_runs: Vec<(String, usize, i64, i64)> = Vec::new();
+    let mut along: Vec<(String, i64, usize, usize)> = Vec::new(); // net, track, columns
     for (net, route) in &routing.nets {
         for e in &route.edges {
             let (a, b) = (e.0, e.1);
@@ -589,6 +590,9 @@ pub fn compact(
                         t.track_y(a.track) - m1_half,
                         t.track_y(b.track) + m1_half,
                     );
+                }
+                (Layer::M2, Layer::M2) if a.track == b.track => {
+                    along.push((net.clone(), a.track, a.column, b.column));
                 }
                 (Layer::M2, Layer::M2) => m2_runs.push((net.clone(), a.column, a.track, b.track)),
                 _ => {
@@ -622,6 +626,24 @@ pub fn compact(
             r.grid,
         );
         g.column(Class::M2, &net, c, land2_x, y0, y1);
+    }
+
+    // join steps along a track into runs, each one shape from its first column to its last
+    along.sort();
+    let mut runs: Vec<(String, i64, usize, usize)> = Vec::new();
+    for step in along {
+        if let Some(last) = runs.last_mut() {
+            if last.0 == step.0 && last.1 == step.1 && last.3 == step.2 {
+                last.3 = step.3;
+                continue;
+            }
+        }
+        runs.push(step);
+    }
+    let m2_half = r.up(r.m2_a / 2);
+    for (net, track, c0, c1) in runs {
+        let y = t.track_y(track);
+        g.add(Class::M2, &net, (c0, -land2_x), (c1, land2_x), y - m2_half, y + m2_half);
     }
 
     let kind = if !placement.fingers.is_empty() {
@@ -1260,6 +1282,26 @@ fn pin_along_track(shapes: &[Shape], port: &str, x: i64, y: i64, width: i64, r: 
 }
 
 /// Fails when a connected piece of the layer is under the minimum area.
+/// The Metal2 shapes that run along a track: wider than high, as every vertical run, Via1
+/// landing and pin access of this design is higher than wide.
+pub fn horizontal_m2(layout: &CellLayout) -> Vec<Rect> {
+    layout
+        .shapes
+        .iter()
+        .filter(|s| s.lay == Lay::Metal2 && s.rect.x1 - s.rect.x0 > s.rect.y1 - s.rect.y0)
+        .map(|s| s.rect)
+        .collect()
+}
+
+/// The whole sites from the cell's left edge whose x lies inside a horizontal Metal2 shape: the
+/// block's vertical Metal2 tracks that the cell's OBS cuts.
+pub fn sites_under_horizontal_m2(layout: &CellLayout, site: i64) -> usize {
+    let runs = horizontal_m2(layout);
+    (0..=layout.width / site)
+        .filter(|k| runs.iter().any(|r| r.x0 < k * site && k * site < r.x1))
+        .count()
+}
+
 pub fn check_min_area(shapes: &[Shape], lay: Lay, min_area: i64, cell: &str, rule: &str) -> Result<()> {
     let rects: Vec<Rect> = shapes.iter().filter(|s| s.lay == lay).map(|s| s.rect).collect();
     for piece in pieces(&rects) {

@@ -104,6 +104,18 @@ fn build(options: &Options) -> Result<()> {
                 synthesis.crossing,
                 busiest + 1
             ));
+            let (b, wires) = synthesis.busiest_m2;
+            if wires == 0 {
+                say("  no horizontal Metal2");
+            } else {
+                let site = ctx.template.site;
+                say(&format!(
+                    "  horizontal Metal2: {wires} tracks used at columns {b}|{}, over {} of the {} block Metal2 tracks",
+                    b + 1,
+                    onrow::compact::sites_under_horizontal_m2(layout, site),
+                    layout.width / site + 1
+                ));
+            }
         } else {
             let noun = if synthesis.columns == 1 { "column" } else { "columns" };
             say(&format!("  {} {noun}, {tracks} Metal1 tracks", synthesis.columns));

@@ -2,7 +2,7 @@ use crate::design_rules::{contact_row, tracks_near, usable_tracks, DesignRules};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::kit::{is_rail, Model, VDD, VSS};
-use crate::netlist::{Device, Netlist};
+use crate::netlist::{Device, Direction, Netlist};
 use crate::template::{Span, Template};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet};
@@ -313,6 +313,132 @@ fn greedy(fingers: &[Finger], pairs: Vec<Pair>) -> Vec<Pair> {
     order
 }
 
+/// Pairs in the order of the signal flow. Each pair gets a position between the inputs (0) and
+/// the outputs (1): the one that minimises the sum over signal nets of the squared distances
+/// between the pairs they join, with each net of k pairs joining every two of them at weight
+/// 1 / (k - 1), and the ports' nets held at their side. Nets on more than a share of the pairs
+/// (clocks and enables) span the cell whatever the order and are left out. Equal positions keep
+/// netlist order.
+fn flow_order(fingers: &[Finger], pairs: &[Pair], inputs: &BTreeSet<String>, outputs: &BTreeSet<String>) -> Vec<Pair> {
+    let count = pairs.len();
+    if count < 3 {
+        return pairs.to_vec();
+    }
+    let mut members: BTreeMap<&str, BTreeSet<usize>> = BTreeMap::new();
+    for (k, pair) in pairs.iter().enumerate() {
+        for side in [pair.n, pair.p].into_iter().flatten() {
+            let f = &fingers[side.finger];
+            for net in [&f.gate, &f.left, &f.right] {
+                if !is_rail(net) {
+                    members.entry(net.as_str()).or_default().insert(k);
+                }
+            }
+        }
+    }
+    let global = (count / FLOW_GLOBAL_SHARE).max(FLOW_GLOBAL_LEAST);
+    // the system (L + anchors + EPSILON) x = b, solved by elimination
+    let mut m = vec![vec![0.0f64; count + 1]; count];
+    for (net, set) in &members {
+        if set.len() > global {
+            continue;
+        }
+        let anchor = if inputs.contains(*net) {
+            Some(0.0)
+        } else if outputs.contains(*net) {
+            Some(1.0)
+        } else {
+            None
+        };
+        if let Some(side) = anchor {
+            for &a in set {
+                m[a][a] += 1.0;
+                m[a][count] += side;
+            }
+        }
+        if set.len() < 2 {
+            continue;
+        }
+        let w = 1.0 / (set.len() - 1) as f64;
+        for &a in set {
+            for &b in set {
+                if a != b {
+                    m[a][a] += w;
+                    m[a][b] -= w;
+                }
+            }
+        }
+    }
+    for (a, row) in m.iter_mut().enumerate() {
+        row[a] += FLOW_EPSILON;
+        row[count] += FLOW_EPSILON * 0.5;
+    }
+    for col in 0..count {
+        let pivot = (col..count)
+            .max_by(|&i, &j| m[i][col].abs().total_cmp(&m[j][col].abs()).then(j.cmp(&i)))
+            .expect("a row");
+        m.swap(col, pivot);
+        let pivot_row = m[col].clone();
+        for (row, values) in m.iter_mut().enumerate() {
+            let factor = values[col] / pivot_row[col];
+            if row != col && factor != 0.0 {
+                for (value, p) in values.iter_mut().zip(&pivot_row).skip(col) {
+                    *value -= factor * p;
+                }
+            }
+        }
+    }
+    // rounded, so that positions equal up to the last bits sort alike on every machine
+    let x: Vec<i64> = (0..count)
+        .map(|a| (m[a][count] / m[a][a] * FLOW_STEPS).round() as i64)
+        .collect();
+    let mut order: Vec<usize> = (0..count).collect();
+    order.sort_by_key(|&a| (x[a], a));
+    order.into_iter().map(|k| pairs[k]).collect()
+}
+
+const FLOW_GLOBAL_SHARE: usize = 8;
+const FLOW_GLOBAL_LEAST: usize = 4;
+const FLOW_EPSILON: f64 = 1e-6;
+const FLOW_STEPS: f64 = 1e6; // positions are compared in steps of 1e-6
+pub const FLOW_WINDOW: usize = 6;
+
+/// Greedy chaining along the signal flow: each step takes, among the next FLOW_WINDOW pairs of
+/// the flow order not yet placed, the pair and orientation that shares the most diffusion.
+fn greedy_window(fingers: &[Finger], pairs: Vec<Pair>) -> Vec<Pair> {
+    let mut order: Vec<Pair> = Vec::new();
+    let mut left = pairs;
+    while !left.is_empty() {
+        let mut best: Option<(i32, usize, Pair)> = None;
+        for (k, pair) in left.iter().enumerate().take(FLOW_WINDOW) {
+            for flip_n in [false, true] {
+                for flip_p in [false, true] {
+                    if (flip_n && pair.n.is_none()) || (flip_p && pair.p.is_none()) {
+                        continue;
+                    }
+                    let candidate = Pair {
+                        n: pair.n.map(|side| Side { flip: flip_n, ..side }),
+                        p: pair.p.map(|side| Side { flip: flip_p, ..side }),
+                    };
+                    let score = match order.last() {
+                        Some(prev) => 100 * shares(fingers, prev, &candidate) as i32,
+                        None => [candidate.n, candidate.p]
+                            .into_iter()
+                            .filter(|&side| ends(fingers, side).is_some_and(|(left, _)| is_rail(left)))
+                            .count() as i32,
+                    };
+                    if best.as_ref().is_none_or(|b| score > b.0) {
+                        best = Some((score, k, candidate));
+                    }
+                }
+            }
+        }
+        let Some((_, k, pair)) = best else { break };
+        left.remove(k);
+        order.push(pair);
+    }
+    order
+}
+
 /// Columns of the pairs in order: a gate column for each pair, shared diffusion where the nets
 /// of both strips join, and otherwise a break with contact columns of its own. Puts the fingers
 /// as drawn, in column order, into `placed`.
@@ -355,6 +481,8 @@ struct Parts {
     cell: String,
     fingers: Vec<Finger>,
     tap: Option<Column>,
+    inputs: BTreeSet<String>,
+    outputs: BTreeSet<String>,
 }
 
 impl Parts {
@@ -402,10 +530,21 @@ impl Parts {
             }
         }
         let tap = (ntap.is_some() || ptap.is_some()).then_some(Column::Tap { ntap, ptap });
+        let with = |direction: Direction| -> BTreeSet<String> {
+            netlist
+                .ports
+                .iter()
+                .zip(&netlist.directions)
+                .filter(|(_, &d)| d == direction)
+                .map(|(port, _)| port.clone())
+                .collect()
+        };
         Ok(Parts {
             cell: netlist.name.clone(),
             fingers,
             tap,
+            inputs: with(Direction::Input),
+            outputs: with(Direction::Output),
         })
     }
 
@@ -423,18 +562,41 @@ impl Parts {
     fn arrange_into(&self, order: &[Pair], placement: &mut Placement) {
         placement.columns = columns_of(&self.fingers, order, &mut placement.fingers);
         if let Some(tap) = &self.tap {
-            insert_tie_column(&mut placement.columns, tap.clone());
+            let counts = crossing_counts(placement).unwrap_or_default();
+            insert_tie_column(&mut placement.columns, tap.clone(), &counts);
         }
     }
 }
 
 /// Orders the fingers into chains of shared diffusion in an n and a p strip, and improves the
-/// order by a local search of MOVES moves.
+/// order by a local search of MOVES moves. The first of `placements`.
 pub fn place(netlist: &Netlist, t: &Template, r: &DesignRules) -> Result<Placement> {
-    place_with_moves(netlist, t, r, MOVES)
+    let mut all = placements(netlist, t, r, MOVES)?;
+    Ok(all.remove(0))
 }
 
-/// The placement after a given count of moves. No moves gives the greedy chaining.
+/// The placements of the two starts after the local search, the one of lower cost first and
+/// the greedy chaining's first among equals: the greedy chaining of most shared diffusion, and
+/// the chaining along the signal flow.
+pub fn placements(netlist: &Netlist, t: &Template, r: &DesignRules, moves: usize) -> Result<Vec<Placement>> {
+    let parts = Parts::of(netlist)?;
+    let pairs = pairs_of(&parts.fingers);
+    let greedy_start = greedy(&parts.fingers, pairs.clone());
+    let flow_start = greedy_window(
+        &parts.fingers,
+        flow_order(&parts.fingers, &pairs, &parts.inputs, &parts.outputs),
+    );
+    let first = search(&parts, greedy_start, moves, t, r)?;
+    let second = search(&parts, flow_start, moves, t, r)?;
+    Ok(if cost(&second, t, r)? < cost(&first, t, r)? {
+        vec![second, first]
+    } else {
+        vec![first, second]
+    })
+}
+
+/// The placement of the greedy chaining after a given count of moves. No moves gives the
+/// greedy chaining.
 pub fn place_with_moves(netlist: &Netlist, t: &Template, r: &DesignRules, moves: usize) -> Result<Placement> {
     let parts = Parts::of(netlist)?;
     let start = greedy(&parts.fingers, pairs_of(&parts.fingers));
@@ -448,6 +610,10 @@ pub const MOVES: usize = 20_000; // moves of the local search, whatever the cell
 // Overflows of this many tracks below zero or more count alike. The columns of a boundary can
 // lose up to four tracks to the access stripes and poly contacts of nets that end there.
 pub const OVERFLOW_MARGIN: i64 = 3;
+
+/// How far from the middle (the columns over this divisor) a break of fewer crossings may take
+/// the tie column.
+const TIE_WINDOW: usize = 16;
 const SEED: u64 = 0x0123_4567_89ab_cdef;
 
 /// SplitMix64, kept in the tree so that no change of a crate can change a placement.
@@ -779,11 +945,13 @@ pub fn cost(placement: &Placement, t: &Template, r: &DesignRules) -> Result<Cost
     Boundaries::new(placement)?.cost(t, r)
 }
 
-/// Puts the tie column at the diffusion break nearest the middle of the columns, so that the
-/// cell's own ties serve both halves and the ties of abutting taps serve the ends. Where the
-/// middle falls inside a chain, the chain is split at one of its contact columns, which then
-/// stands on both sides of the ties.
-fn insert_tie_column(columns: &mut Vec<Column>, tap: Column) {
+/// Puts the tie column at a diffusion break within TIE_WINDOW of the middle of the columns, so
+/// that the cell's own ties serve both
+/// halves and the ties of abutting taps serve the ends. Within the window the break of fewest
+/// crossing nets wins, because the tie column's stripes take tracks; then the one nearest the
+/// middle. Where no break lies in the window, the chain is split at one of its contact
+/// columns, which then stands on both sides of the ties.
+fn insert_tie_column(columns: &mut Vec<Column>, tap: Column, counts: &[usize]) {
     let len = columns.len();
     let is_sd = |i: usize| matches!(columns[i], Column::Sd { .. });
     let is_gate = |i: usize| matches!(columns[i], Column::Gate { .. });
@@ -795,23 +963,34 @@ fn insert_tie_column(columns: &mut Vec<Column>, tap: Column) {
         _ => false,
     };
     // larger side in columns, then breaks before rail splits before signal splits, then leftmost
-    let mut best = ((len, 0u8, 0usize), false);
-    for k in 1..=len {
-        if k == len || (is_sd(k - 1) && is_sd(k)) {
-            let candidate = ((k.max(len - k), 0, k), false);
+    let wanted = len / 2;
+    let window = len / TIE_WINDOW;
+    let crossing = |b: usize| counts.get(b).copied().unwrap_or(0);
+    // outside the window, fewest crossings, nearest the wanted place, breaks before rail splits
+    // before signal splits, then leftmost
+    let mut best = ((true, usize::MAX, len, 0u8, 0usize), false);
+    for k in 0..=len {
+        if k == 0 || k == len || (is_sd(k - 1) && is_sd(k)) {
+            let off = k.abs_diff(wanted);
+            let inside = off <= window;
+            let crossing = if inside && k > 0 { crossing(k - 1) } else { 0 };
+            let candidate = ((!inside, crossing, off, 0, k), false);
             if candidate.0 < best.0 {
                 best = candidate;
             }
         }
-        if k + 1 < len && is_sd(k) && is_gate(k - 1) && is_gate(k + 1) {
+        if k > 0 && k + 1 < len && is_sd(k) && is_gate(k - 1) && is_gate(k + 1) {
             let rank = if on_rails(k) { 1 } else { 2 };
-            let candidate = (((k + 1).max(len - k), rank, k), true);
+            let off = (k + 1).abs_diff(wanted);
+            let inside = off <= window;
+            let crossing = if inside { crossing(k - 1).max(crossing(k)) } else { 0 };
+            let candidate = ((!inside, crossing, off, rank, k), true);
             if candidate.0 < best.0 {
                 best = candidate;
             }
         }
     }
-    let ((_, _, k), split) = best;
+    let ((_, _, _, _, k), split) = best;
     if split {
         let copy = columns[k].clone();
         columns.insert(k + 1, copy);

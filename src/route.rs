@@ -48,6 +48,29 @@ pub struct Routing {
 }
 
 impl NetRoute {
+    /// Metal2 nodes at a Via1 or at a step to another track: their Metal2 reaches past the
+    /// track's wire, up to a Via1 landing's half length.
+    pub fn tall_nodes(&self) -> BTreeSet<Node> {
+        let mut tall = BTreeSet::new();
+        for e in &self.edges {
+            let (a, b) = makes_tall(e.0, e.1);
+            if a {
+                tall.insert(e.0);
+            }
+            if b {
+                tall.insert(e.1);
+            }
+        }
+        tall
+    }
+
+    /// Whether a Metal2 wire of this net runs along a track across the boundary after column b.
+    pub fn crosses_m2(&self, b: usize) -> bool {
+        self.edges
+            .iter()
+            .any(|e| e.0.layer == Layer::M2 && e.1.layer == Layer::M2 && e.0.track == e.1.track && e.0.column == b)
+    }
+
     /// Whether a Metal1 wire of this net crosses the boundary after column b.
     pub fn crosses(&self, b: usize) -> bool {
         self.edges
@@ -60,6 +83,24 @@ impl Routing {
     /// Metal1 wires of distinct nets across the boundary after column b.
     pub fn wires_across(&self, b: usize) -> usize {
         self.nets.values().filter(|route| route.crosses(b)).count()
+    }
+
+    /// Metal2 wires of distinct nets along a track across the boundary after column b.
+    pub fn m2_across(&self, b: usize) -> usize {
+        self.nets.values().filter(|route| route.crosses_m2(b)).count()
+    }
+
+    /// The boundary with the most Metal2 wires along a track across it, the leftmost of
+    /// equals, and their count.
+    pub fn busiest_m2(&self, columns: usize) -> (usize, usize) {
+        let mut best = (0, 0);
+        for b in 0..columns.saturating_sub(1) {
+            let wires = self.m2_across(b);
+            if wires > best.1 {
+                best = (b, wires);
+            }
+        }
+        best
     }
 
     /// The boundary with the most Metal1 wires across it, the leftmost of equals, and their count.
@@ -77,13 +118,15 @@ impl Routing {
 
 const COST_M1_ALONG: f64 = 2.0;
 const COST_M1_ACROSS: f64 = 3.0;
-const COST_M2: f64 = 2.0;
+const COST_M2: f64 = 2.0; // a step to another track within a column
+const COST_M2_ALONG: f64 = 3.0; // a step along a track, dearer than Metal1, whose room the block keeps
 const COST_VIA: f64 = 6.0;
-pub const ROUNDS: usize = 60; // negotiated rounds
-pub const EXPANSIONS: usize = 200_000; // node expansions of one path search
 const PRESENT_START: f64 = 0.5;
 const PRESENT_GROWTH: f64 = 1.5;
 const HISTORY_STEP: f64 = 1.0;
+pub const ROUNDS: usize = 120; // negotiated rounds
+const SHOWN_CONFLICTS: usize = 4; // places named in the error
+pub const EXPANSIONS: usize = 200_000; // node expansions of one path search
 
 /// One way to reach a terminal: the node where a path ends, and further nodes that it takes.
 #[derive(Debug, Clone)]
@@ -125,6 +168,7 @@ struct Grid {
     tracks: Vec<i64>,
     columns: usize,
     fixed: Vec<bool>,
+    along_m2: bool, // whether Metal2 may run along the tracks
 }
 
 impl Grid {
@@ -173,6 +217,12 @@ impl Grid {
                 ));
             }
             Layer::M2 => {
+                if self.along_m2 && c > 0 {
+                    out.push((Node { column: c - 1, ..node }, COST_M2_ALONG));
+                }
+                if self.along_m2 && c + 1 < self.columns {
+                    out.push((Node { column: c + 1, ..node }, COST_M2_ALONG));
+                }
                 for t2 in [t - 1, t + 1] {
                     if self.has_track(t2) {
                         out.push((Node { track: t2, ..node }, COST_M2));
@@ -207,27 +257,59 @@ impl Grid {
 
 struct State {
     holders: Vec<BTreeSet<usize>>, // nets on each node
+    tall: Vec<BTreeSet<usize>>,    // nets whose Metal2 at the node steps to another track
     history: Vec<f64>,
     present: f64,
 }
 
 impl State {
-    fn others(&self, grid: &Grid, node: Node, net: usize) -> usize {
-        let mut nets = BTreeSet::new();
-        for near in grid.conflict_zone(node) {
-            if let Some(id) = grid.id(near) {
-                nets.extend(self.holders[id].iter().copied().filter(|&n| n != net));
+    /// Other nets in conflict with holding the node: those on it, and on a neighbouring Metal2
+    /// track of its column those whose Metal2 there is tall, or all of them if this one is tall.
+    fn others(&self, grid: &Grid, node: Node, net: usize, tall: bool) -> usize {
+        let Some(id) = grid.id(node) else { return 0 };
+        let mut nets: BTreeSet<usize> = self.holders[id].iter().copied().filter(|&n| n != net).collect();
+        for near in grid.conflict_zone(node).into_iter().skip(1) {
+            if let Some(near) = grid.id(near) {
+                let on = if tall { &self.holders[near] } else { &self.tall[near] };
+                nets.extend(on.iter().copied().filter(|&n| n != net));
             }
         }
         nets.len()
     }
 
     fn cost(&self, grid: &Grid, node: Node, net: usize, base: f64) -> Option<f64> {
+        self.cost_as(grid, node, net, base, false)
+    }
+
+    fn cost_as(&self, grid: &Grid, node: Node, net: usize, base: f64, tall: bool) -> Option<f64> {
         let id = grid.id(node)?;
         if grid.fixed[id] {
             return None;
         }
-        Some((base + self.history[id]) * (1.0 + self.present * self.others(grid, node, net) as f64))
+        Some((base + self.history[id]) * (1.0 + self.present * self.others(grid, node, net, tall) as f64))
+    }
+
+    /// What a step from one node to the next costs beyond entering the next: a Metal2 node left
+    /// by a via or a step to another track becomes tall, which conflicts with more of its
+    /// neighbours than a flat node does.
+    fn turn(&self, grid: &Grid, from: Node, to: Node, net: usize) -> f64 {
+        if from.layer != Layer::M2 || (to.layer == Layer::M2 && to.track == from.track) {
+            return 0.0;
+        }
+        let Some(id) = grid.id(from) else { return 0.0 };
+        let more = self.others(grid, from, net, true) - self.others(grid, from, net, false);
+        (COST_M2 + self.history[id]) * self.present * more as f64
+    }
+}
+
+/// Whether a step between two nodes makes each of them tall: Metal2 at a Via1 or at a step to
+/// another track within its column.
+fn makes_tall(a: Node, b: Node) -> (bool, bool) {
+    match (a.layer, b.layer) {
+        (Layer::M2, Layer::M2) => (a.track != b.track, a.track != b.track),
+        (Layer::M2, Layer::M1) => (true, false),
+        (Layer::M1, Layer::M2) => (false, true),
+        _ => (false, false),
     }
 }
 
@@ -284,10 +366,13 @@ fn search(
             return None;
         }
         for (next, base) in grid.neighbours(node) {
-            let Some(step) = state.cost(grid, next, net, base) else {
+            // a node entered by a via or a vertical step is tall; one entered along its track
+            // may still turn, which the step out of it pays for
+            let tall = makes_tall(node, next).1;
+            let Some(step) = state.cost_as(grid, next, net, base, tall) else {
                 continue;
             };
-            let nd = d + step;
+            let nd = d + step + state.turn(grid, node, next, net);
             if dist.get(&next).is_none_or(|&known| nd < known) {
                 dist.insert(next, nd);
                 from.insert(next, node);
@@ -401,6 +486,7 @@ fn terminals(placement: &Placement, template: &Template, rules: &DesignRules) ->
 struct Held {
     route: NetRoute,
     nodes: BTreeSet<Node>, // every node, with those that access stripes take
+    tall: BTreeSet<Node>,  // Metal2 nodes at a Via1 or a step to another track
 }
 
 fn route_net(
@@ -520,11 +606,16 @@ fn route_net(
     }
     held.extend(tree.iter().copied());
     route.nodes = tree;
-    Ok(Held { route, nodes: held })
+    let tall = route.tall_nodes();
+    Ok(Held {
+        route,
+        nodes: held,
+        tall,
+    })
 }
 
-/// Nodes held by more than one net, counting Metal2 on neighbouring tracks of a column, and the
-/// nets that hold them.
+/// Nodes held by more than one net, and Metal2 nodes with another net's Metal2 on a neighbouring
+/// track of the column where either of the two is tall, with the nets in conflict.
 fn conflicts(grid: &Grid, state: &State) -> (Vec<usize>, BTreeSet<usize>) {
     let mut nodes = Vec::new();
     let mut nets = BTreeSet::new();
@@ -538,18 +629,93 @@ fn conflicts(grid: &Grid, state: &State) -> (Vec<usize>, BTreeSet<usize>) {
                 };
                 let id = grid.id(node).expect("a node");
                 let here = &state.holders[id];
-                let mut zone = here.clone();
+                let mut clash: BTreeSet<usize> = if here.len() > 1 { here.clone() } else { BTreeSet::new() };
                 for near in grid.conflict_zone(node).into_iter().skip(1) {
-                    zone.extend(state.holders[grid.id(near).expect("a node")].iter().copied());
+                    let near = grid.id(near).expect("a node");
+                    for &a in here {
+                        for &b in &state.holders[near] {
+                            if a != b && (state.tall[id].contains(&a) || state.tall[near].contains(&b)) {
+                                clash.insert(a);
+                                clash.insert(b);
+                            }
+                        }
+                    }
                 }
-                if here.len() > 1 || (!here.is_empty() && zone.len() > here.len()) {
+                if !clash.is_empty() {
                     nodes.push(id);
-                    nets.extend(zone);
+                    nets.extend(clash);
                 }
             }
         }
     }
     (nodes, nets)
+}
+
+/// Ports whose pin nodes all lie in columns that hold Metal2 of another net, which the block
+/// router then cannot reach from a Metal2 column over the pin, with those Metal2 nodes and the
+/// nets that hold them.
+fn blocked_pins(grid: &Grid, state: &State, nets: &[Net], held: &[Held]) -> (Vec<usize>, BTreeSet<usize>) {
+    let mut nodes = Vec::new();
+    let mut in_conflict = BTreeSet::new();
+    for (index, net) in nets.iter().enumerate() {
+        if !net.is_port {
+            continue;
+        }
+        // a pin runs along its track up to the Metal1 of another net
+        let others_m1 = |c: usize, track: i64| {
+            grid.id(m1(c, track))
+                .is_none_or(|id| grid.fixed[id] || state.holders[id].iter().any(|&n| n != index))
+        };
+        let mut columns = BTreeSet::new();
+        for node in &held[index].route.pin_nodes {
+            columns.insert(node.column);
+            let mut c = node.column;
+            while c > 0 && !others_m1(c - 1, node.track) {
+                c -= 1;
+                columns.insert(c);
+            }
+            let mut c = node.column;
+            while c + 1 < grid.columns && !others_m1(c + 1, node.track) {
+                c += 1;
+                columns.insert(c);
+            }
+        }
+        let m2_of_others = |c: usize| -> Vec<usize> {
+            grid.tracks
+                .iter()
+                .filter_map(|&track| {
+                    grid.id(Node {
+                        column: c,
+                        track,
+                        layer: Layer::M2,
+                    })
+                })
+                .filter(|&id| state.holders[id].iter().any(|&n| n != index))
+                .collect()
+        };
+        if columns.is_empty() || columns.iter().any(|&c| m2_of_others(c).is_empty()) {
+            continue;
+        }
+        in_conflict.insert(index);
+        for &c in &columns {
+            for id in m2_of_others(c) {
+                in_conflict.extend(state.holders[id].iter().copied().filter(|&n| n != index));
+                nodes.push(id);
+            }
+        }
+    }
+    (nodes, in_conflict)
+}
+
+/// The conflicts of a round and the ports whose pins are blocked.
+fn conflicts_and_pins(grid: &Grid, state: &State, nets: &[Net], held: &[Held]) -> (Vec<usize>, BTreeSet<usize>) {
+    let (mut nodes, mut in_conflict) = conflicts(grid, state);
+    let (pin_nodes, pin_nets) = blocked_pins(grid, state, nets, held);
+    nodes.extend(pin_nodes);
+    nodes.sort_unstable();
+    nodes.dedup();
+    in_conflict.extend(pin_nets);
+    (nodes, in_conflict)
 }
 
 /// The boundary of largest overflow (Metal1 wires across it less its free tracks), the leftmost
@@ -569,24 +735,31 @@ fn congestion(placement: &Placement, template: &Template, rules: &DesignRules, h
         }
     }
     let (_, b, wires, free) = best.expect("a boundary");
+    let along = held.iter().filter(|h| h.route.crosses_m2(b)).count();
     Ok(format!(
-        "the most congested boundary is columns {b}|{}, crossed by {wires} nets on Metal1 with {free} free tracks",
+        "the most congested boundary is columns {b}|{}, crossed by {wires} nets on Metal1 with {free} free tracks and by {along} on Metal2 along the tracks",
         b + 1
     ))
 }
 
-/// Routes every signal net over Metal1 tracks and Metal2 columns by negotiated congestion.
+/// Routes every signal net by negotiated congestion: first over Metal1 tracks with Metal2 only
+/// up and down within a column, and where that fails with Metal2 along the tracks as well,
+/// whose room inside the cell the block's Metal2 then loses. The error is that of the second
+/// try.
 pub fn route(placement: &Placement, template: &Template, rules: &DesignRules, ports: &[String]) -> Result<Routing> {
-    route_with(placement, template, rules, ports, EXPANSIONS)
+    route_with(placement, template, rules, ports, EXPANSIONS, false)
+        .or_else(|_| route_with(placement, template, rules, ports, EXPANSIONS, true))
 }
 
-/// `route` with a given bound on the node expansions of one path search.
+/// One try of `route` with a given bound on the node expansions of one path search, and with
+/// or without Metal2 along the tracks.
 pub fn route_with(
     placement: &Placement,
     template: &Template,
     rules: &DesignRules,
     ports: &[String],
     expansions: usize,
+    along_m2: bool,
 ) -> Result<Routing> {
     let cell = &placement.cell;
     let (terminals, fixed) = terminals(placement, template, rules)?;
@@ -610,6 +783,7 @@ pub fn route_with(
         tracks: usable_tracks(template, rules),
         columns: placement.columns.len(),
         fixed: Vec::new(),
+        along_m2,
     };
     grid.fixed = vec![false; grid.size()];
     for node in &fixed {
@@ -619,6 +793,7 @@ pub fn route_with(
     }
     let mut state = State {
         holders: vec![BTreeSet::new(); grid.size()],
+        tall: vec![BTreeSet::new(); grid.size()],
         history: vec![0.0; grid.size()],
         present: PRESENT_START,
     };
@@ -628,6 +803,7 @@ pub fn route_with(
             for node in &held[index].nodes {
                 if let Some(id) = grid.id(*node) {
                     state.holders[id].remove(&index);
+                    state.tall[id].remove(&index);
                 }
             }
             held[index] = match route_net(&grid, &state, index, net, template, expansions) {
@@ -645,8 +821,13 @@ pub fn route_with(
                     state.holders[id].insert(index);
                 }
             }
+            for node in &held[index].tall {
+                if let Some(id) = grid.id(*node) {
+                    state.tall[id].insert(index);
+                }
+            }
         }
-        let (nodes, _) = conflicts(&grid, &state);
+        let (nodes, _) = conflicts_and_pins(&grid, &state, &nets, &held);
         if nodes.is_empty() {
             let mut routing = Routing::default();
             for (net, h) in nets.iter().zip(held) {
@@ -659,12 +840,30 @@ pub fn route_with(
         }
         state.present *= PRESENT_GROWTH;
     }
-    let (_, in_conflict) = conflicts(&grid, &state);
+    let (nodes, in_conflict) = conflicts_and_pins(&grid, &state, &nets, &held);
+    let places: Vec<String> = nodes
+        .iter()
+        .map(|&id| {
+            let k = id / 2 % grid.tracks.len();
+            let layer = if id % 2 == 0 { "Metal1" } else { "Metal2" };
+            format!(
+                "column {} track {} on {layer}",
+                id / 2 / grid.tracks.len(),
+                grid.tracks[k]
+            )
+        })
+        .collect();
+    let shown = places.len().min(SHOWN_CONFLICTS);
+    let more = match places.len() - shown {
+        0 => String::new(),
+        n => format!(" and {n} more"),
+    };
     let mut names: Vec<&str> = in_conflict.iter().map(|&i| nets[i].name.as_str()).collect();
     names.sort();
     Err(Error(format!(
-        "{cell}: nets {} cannot be routed in {ROUNDS} rounds; {}",
+        "{cell}: nets {} cannot be routed in {ROUNDS} rounds; in conflict at {}{more}; {}",
         names.join(", "),
+        places[..shown].join(", "),
         congestion(placement, template, rules, &held)?
     )))
 }

@@ -157,3 +157,45 @@ fn every_signal_pin_holds_a_via_on_a_metal2_track() {
         );
     }
 }
+
+/// The width in sites that `onrow build` reports for a cell.
+fn sites_of(report: &str, cell: &str) -> Option<i64> {
+    let line = report.lines().find(|l| l.starts_with(&format!("{cell}: ")))?;
+    line.split(", ").nth(1)?.strip_suffix(" sites")?.parse().ok()
+}
+
+// The probe table of the row template note gives these widths.
+#[test]
+fn two_latch_probe_builds_at_its_width() {
+    let (run, _) = build_in("tests/cases/build", "hvstahl2_probe");
+    let report = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    assert_eq!(sites_of(&report, "hvstahl2_probe"), Some(109), "{report}");
+}
+
+// A listed miss (signoff/pending, todo:review3:flipflop_route): the flip-flop probe routes, but at
+// 171 sites its one tie column cannot serve both halves within LU.a. This test holds the miss as
+// it stands and is turned into a build of its width when the probe builds.
+#[test]
+fn flip_flop_probe_stops_on_lu_a_as_listed() {
+    let (run, _) = build_in("tests/cases/build", "hvstahlsdff_probe");
+    let message = String::from_utf8_lossy(&run.stderr);
+    assert!(
+        !run.status.success(),
+        "the flip-flop probe builds now: record its width and close the miss"
+    );
+    assert!(
+        message.contains(
+            "hvstahlsdff_probe: P+ diffusion to an ntap is 21.119 um at (61.767, 4.745), past LU.a's 20.000 um"
+        ),
+        "{message}"
+    );
+}
+
+#[test]
+fn sites_are_read_from_the_report_line_only() {
+    assert_eq!(sites_of("hvx: 1.440 x 6.300 um, 3 sites\n", "hvx"), Some(3));
+    assert_eq!(sites_of("hvxy: 1.440 x 6.300 um, 3 sites\n", "hvx"), None);
+    assert_eq!(sites_of("hvx: 1.440 x 6.300 um, three sites\n", "hvx"), None);
+    assert_eq!(sites_of("", "hvx"), None);
+}

@@ -1,14 +1,15 @@
 use onrow::build::Context;
 use onrow::design_rules::DesignRules;
-use onrow::kit::{Model, VDD, VSS};
+use onrow::kit::{Model, VSS};
 use onrow::netlist::Netlist;
-use onrow::place::{
-    self, contact_count, free_tracks, rail_access, sd_access, Column, Finger, Placement, Slot, Strip, Tie,
-};
+use onrow::place::{self, contact_count, free_tracks, rail_access, sd_access, Column, Placement, Slot, Strip};
 use onrow::route::{self, Layer, Routing};
 use onrow::template::Template;
 use std::collections::BTreeMap;
 use std::path::Path;
+
+mod common;
+use common::{across_ties, finger};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -24,53 +25,6 @@ fn netlist(path: &str, t: &Template, r: &DesignRules) -> Netlist {
     netlist.check_grid(r.grid).unwrap();
     netlist.fold(t.n.active.height(), t.p.active.height(), r.grid).unwrap();
     netlist
-}
-
-fn finger(model: Model, gate: &str) -> Finger {
-    Finger {
-        device: format!("X{gate}"),
-        model,
-        gate: gate.into(),
-        left: VSS.into(),
-        right: VSS.into(),
-        w_nm: 1000,
-        l_nm: if model == Model::HvNmos { 450 } else { 400 },
-    }
-}
-
-/// k gate columns of nets g0 to g(k-1), a tie column, and the same gates again in the mirrored
-/// order, so that all k nets cross both boundaries of the tie column. The last net in is the
-/// first out, so that a net that crosses on a gap track leaves it where its gate is contacted.
-fn across_ties(k: usize) -> Placement {
-    let mut fingers = Vec::new();
-    let mut columns = Vec::new();
-    let mut gates = |columns: &mut Vec<Column>, order: Vec<usize>| {
-        for i in order {
-            let net = format!("g{i}");
-            fingers.push(finger(Model::HvNmos, &net));
-            fingers.push(finger(Model::HvPmos, &net));
-            columns.push(Column::Gate {
-                n: Slot::Gate(fingers.len() - 2),
-                p: Slot::Gate(fingers.len() - 1),
-            });
-        }
-    };
-    gates(&mut columns, (0..k).collect());
-    let tie = |net: &str| Tie {
-        net: net.into(),
-        w_nm: 300,
-        l_nm: 1000,
-    };
-    columns.push(Column::Tap {
-        ntap: Some(tie(VDD)),
-        ptap: Some(tie(VSS)),
-    });
-    gates(&mut columns, (0..k).rev().collect());
-    Placement {
-        cell: format!("across{k}"),
-        fingers,
-        columns,
-    }
 }
 
 #[test]
@@ -96,30 +50,87 @@ fn tie_column_leaves_eight_free_tracks() {
 fn boundary_just_inside_capacity_routes() {
     let (t, r) = kit();
     let placement = across_ties(8);
+    // Metal1 alone holds the 8 nets, so the first try of `route` routes them
     let routing = route::route(&placement, &t, &r, &[]).unwrap();
     assert_eq!(routing.wires_across(7), 8);
     assert_eq!(routing.wires_across(8), 8);
+    assert_eq!(routing.busiest_m2(placement.columns.len()), (0, 0));
     assert_no_metal2_neighbours(&routing);
 }
 
 #[test]
-fn boundary_just_past_capacity_fails_naming_it() {
+fn boundary_just_past_capacity_of_metal1_fails_naming_it() {
     let (t, r) = kit();
     let placement = across_ties(9);
-    let message = route::route(&placement, &t, &r, &[]).unwrap_err().to_string();
+    let message = route::route_with(&placement, &t, &r, &[], route::EXPANSIONS, false)
+        .unwrap_err()
+        .to_string();
     assert!(
         message.contains("the most congested boundary is columns 8|9, crossed by 9 nets on Metal1 with 8 free tracks"),
         "{message}"
     );
-    // the nets named are some of those that cross it, and no other
+    assert_names_only_crossing_nets(&message, 9);
+}
+
+// With Metal2 along the tracks the tie column passes 14 nets: 8 on Metal1 and 6 on Metal2,
+// because a Via1 at either end of a run takes the neighbouring Metal2 tracks of its column.
+#[test]
+fn boundary_just_inside_capacity_with_horizontal_metal2_routes() {
+    let (t, r) = kit();
+    let placement = across_ties(14);
+    let routing = route::route(&placement, &t, &r, &[]).unwrap();
+    for b in [13, 14] {
+        assert_eq!(routing.wires_across(b) + routing.m2_across(b), 14, "boundary {b}");
+        assert!(routing.m2_across(b) > 0, "boundary {b}");
+    }
+    assert_flat_metal2_only_beside_flat(&routing);
+}
+
+#[test]
+fn boundary_just_past_capacity_with_horizontal_metal2_fails_naming_it() {
+    let (t, r) = kit();
+    let placement = across_ties(15);
+    let message = route::route(&placement, &t, &r, &[]).unwrap_err().to_string();
+    assert!(
+        message.contains("cannot be routed in 120 rounds; in conflict at column "),
+        "{message}"
+    );
+    assert!(
+        message.contains("the most congested boundary is columns 14|15, crossed by "),
+        "{message}"
+    );
+    assert_names_only_crossing_nets(&message, 15);
+}
+
+/// The nets that an error names are some of the k that cross the tie column, and no other.
+fn assert_names_only_crossing_nets(message: &str, k: usize) {
     let named = message.split("nets ").nth(1).unwrap().split(" cannot").next().unwrap();
     assert!(!named.is_empty(), "{message}");
     for net in named.split(", ") {
-        let i: usize = net
-            .strip_prefix('g')
-            .and_then(|i| i.parse().ok())
-            .expect(message.as_str());
-        assert!(i < 9, "{message}");
+        let i: usize = net.strip_prefix('g').and_then(|i| i.parse().ok()).expect(message);
+        assert!(i < k, "{message}");
+    }
+}
+
+/// Metal2 of two nets on neighbouring tracks of one column only where both run along the track
+/// there, with no Via1 and no step to another track at that column.
+fn assert_flat_metal2_only_beside_flat(routing: &Routing) {
+    let mut metal2: BTreeMap<(usize, i64), (&str, bool)> = BTreeMap::new();
+    for (net, route) in &routing.nets {
+        let tall = route.tall_nodes();
+        for node in route.nodes.iter().filter(|n| n.layer == Layer::M2) {
+            metal2.insert((node.column, node.track), (net, tall.contains(node)));
+        }
+    }
+    for (&(c, track), &(net, tall)) in &metal2 {
+        if let Some(&(other, other_tall)) = metal2.get(&(c, track + 1)) {
+            if net != other {
+                assert!(
+                    !tall && !other_tall,
+                    "Metal2 of {net} and {other} on neighbouring tracks {track} of column {c}, not both along the track"
+                );
+            }
+        }
     }
 }
 
@@ -128,7 +139,7 @@ fn exhausted_search_is_an_error_with_net_and_boundary() {
     let (t, r) = kit();
     let netlist = netlist("cells/hvinv_1.sp", &t, &r);
     let placement = place::place(&netlist, &t, &r).unwrap();
-    let message = route::route_with(&placement, &t, &r, &netlist.ports, 1)
+    let message = route::route_with(&placement, &t, &r, &netlist.ports, 1, false)
         .unwrap_err()
         .to_string();
     assert!(message.starts_with("hvinv_1: net "), "{message}");

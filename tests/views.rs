@@ -4,7 +4,10 @@ use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
 mod common;
-use common::{build_in, onrow, scratch};
+use common::{across_ties, build_in, onrow, scratch};
+use onrow::build::Context;
+use onrow::netlist::Netlist;
+use onrow::{compact, route, write};
 
 // Kit figures in nm and nm2 as the kit's DRC deck gives them. `kit_figures_match_onrow_rules` compares them
 // with what onrow reads from the deck.
@@ -16,6 +19,7 @@ const M2_D: i64 = 144_000;
 const V1_A: i64 = 190;
 const V1_C: i64 = 10;
 const V1_C1: i64 = 50;
+const TRACK: i64 = 420; // the template's Metal1 track pitch
 
 // GDS layers of the kit's layer map and DRC deck
 const METAL1: (i16, i16) = (8, 0);
@@ -199,6 +203,30 @@ fn grid_problems(shapes: &[Vec<(i64, i64)>], left: i64, site: i64, width: i64) -
                 "{r:?} is centred {} nm from the left edge, not on a whole site of {site} nm",
                 offset as f64 / 2.0
             ));
+        }
+    }
+    problems
+}
+
+/// Horizontal Metal2 shapes that are not M2.a high on a usable track, or that the Metal2 of the
+/// LEF's OBS does not cover whole.
+fn obs_problems(shapes: &[Rect], obs: &[Rect], track: i64) -> Vec<String> {
+    let mut problems = Vec::new();
+    for s in shapes {
+        let centre = s.y0 + s.y1; // doubled
+        let on_track = centre % (2 * track) == 0 && (2..=13).contains(&(centre / (2 * track)));
+        if s.height() != M2_A || !on_track {
+            problems.push(format!("{s:?} is not a {M2_A} nm wire on a usable track"));
+        }
+        let clipped: Vec<Rect> = obs
+            .iter()
+            .filter_map(|o| {
+                let r = rect(o.x0.max(s.x0), o.y0.max(s.y0), o.x1.min(s.x1), o.y1.min(s.y1));
+                (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
+            })
+            .collect();
+        if clipped.is_empty() || union_area(&clipped) != s.width() * s.height() {
+            problems.push(format!("{s:?} lies outside the LEF's Metal2 OBS"));
         }
     }
     problems
@@ -491,7 +519,21 @@ fn metal2_on_grid(dir: &Path, cell: &str) -> Checked<usize> {
         .filter(|b| b.layer.0 == METAL2_LAYER)
         .map(|b| b.points.clone())
         .collect();
-    let mut problems = grid_problems(&metal2, edge.x0, site, M2_A);
+    // a shape along a track is checked against the LEF's OBS, every other one against the grid
+    let along = |points: &Vec<(i64, i64)>| rectangle(points).is_some_and(|r| r.width() > r.height());
+    let (horizontal, vertical): (Vec<_>, Vec<_>) = metal2.iter().cloned().partition(along);
+    let mut problems = grid_problems(&vertical, edge.x0, site, M2_A);
+    if !horizontal.is_empty() {
+        let view = read_lef(&dir.join(format!("lef/{cell}.lef")))?;
+        let obs: Vec<Rect> = view
+            .obs
+            .iter()
+            .filter(|(l, _)| l == "Metal2")
+            .map(|(_, r)| *r)
+            .collect();
+        let shapes: Vec<Rect> = horizontal.iter().filter_map(|p| rectangle(p)).collect();
+        problems.extend(obs_problems(&shapes, &obs, TRACK));
+    }
     if edge.x0 != 0 {
         problems.push(format!("the prBoundary starts at x = {} nm, not 0", edge.x0));
     }
@@ -625,6 +667,76 @@ fn stahl_probe_builds_and_meets_every_view_check() {
     problems.extend(merged_areas(dir, cell).unwrap_or_else(|e| panic!("{e}")).1);
     problems.extend(pin_access(dir, cell).unwrap_or_else(|e| panic!("{e}")).1);
     assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+/// Fourteen nets across a tie column, which route only with Metal2 along the tracks (the
+/// router's capacity tests), compacted and written as GDS and LEF into a folder of their own.
+fn across_written() -> PathBuf {
+    let context = Context::load(&root().join("templates/hv33.toml")).expect("PDK_ROOT must be set");
+    let (t, r) = (&context.template, &context.design);
+    let placement = across_ties(14);
+    let cell = placement.cell.clone();
+    let routing = route::route(&placement, t, r, &[]).unwrap();
+    let layout = compact::compact(&placement, &routing, t, r, &[]).unwrap();
+    let dir = scratch("across");
+    for sub in ["gds", "lef", "cdl"] {
+        std::fs::create_dir_all(dir.join(sub)).unwrap();
+    }
+    let source = dir.join(format!("cdl/{cell}.sp"));
+    std::fs::write(
+        &source,
+        format!(".subckt {cell} VDD VSS\n*.PININFO VDD:P VSS:G\n.ends {cell}\n"),
+    )
+    .unwrap();
+    let netlist = Netlist::parse_file(&source).unwrap();
+    write::gds(&layout, &context.rules, &dir.join(format!("gds/{cell}.gds"))).unwrap();
+    std::fs::write(
+        dir.join(format!("lef/{cell}.lef")),
+        write::lef(&layout, &netlist, t).unwrap(),
+    )
+    .unwrap();
+    std::fs::write(dir.join("lef/onrow_hv33.lef"), write::site_lef(t).unwrap()).unwrap();
+    dir
+}
+
+#[test]
+fn horizontal_metal2_of_a_written_cell_lies_inside_its_obs() {
+    let dir = across_written();
+    let cell = "across14";
+    let boundaries = read_gds(&dir.join(format!("gds/{cell}.gds")), cell).unwrap_or_else(|e| panic!("{e}"));
+    let horizontal: Vec<Rect> = boundaries
+        .iter()
+        .filter(|b| b.layer == METAL2)
+        .filter_map(|b| rectangle(&b.points))
+        .filter(|r| r.width() > r.height())
+        .collect();
+    assert!(!horizontal.is_empty(), "{cell} holds no Metal2 along a track");
+    let (count, problems) = metal2_on_grid(&dir, cell).unwrap_or_else(|e| panic!("{e}"));
+    println!("{cell}: {count} Metal2 shapes, {} along a track", horizontal.len());
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+#[test]
+fn obs_check_takes_a_covered_wire_and_flags_one_past_it() {
+    let wire = rect(1000, 2 * TRACK * 5 / 2 - M2_A / 2, 3000, 2 * TRACK * 5 / 2 + M2_A / 2);
+    // two OBS rectangles that meet inside the wire cover it
+    let obs = [rect(900, 0, 2000, 6300), rect(2000, 2000, 3100, 2300)];
+    assert!(obs_problems(&[wire], &obs, TRACK).is_empty());
+    // 1 nm past the OBS at either end
+    for wider in [rect(899, wire.y0, 3000, wire.y1), rect(1000, wire.y0, 3101, wire.y1)] {
+        let problems = obs_problems(&[wider], &obs, TRACK);
+        assert!(problems.iter().any(|p| p.contains("outside")), "{problems:?}");
+    }
+    // no OBS at all, 5 nm off the track, and on track 1 under the n strip
+    assert!(!obs_problems(&[wire], &[], TRACK).is_empty());
+    let off = rect(1000, wire.y0 + 5, 3000, wire.y1 + 5);
+    assert!(obs_problems(&[off], &obs, TRACK)
+        .iter()
+        .any(|p| p.contains("usable track")));
+    let low = rect(1000, TRACK - M2_A / 2, 3000, TRACK + M2_A / 2);
+    assert!(obs_problems(&[low], &obs, TRACK)
+        .iter()
+        .any(|p| p.contains("usable track")));
 }
 
 #[test]
