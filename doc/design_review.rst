@@ -453,3 +453,163 @@ can kill them.
   gaps are equal. Then the square root is zero, and the points added are the
   tie's own edges, which the list already holds. The search keeps the first of
   equal distances, so the later copies change nothing.
+
+Fourth review: routing at flip-flop scale
+-----------------------------------------
+
+The third review's finding 15 (cells of flip-flop size do not route) was
+reviewed before it was built, by one reviewer who had only the requirement, the
+synthesis and STAHL sections of the plan, Routing inside a cell, the row
+template with its rule values, the two probe netlists, the landed placement of
+the two-latch case with its error, and a written proposal with prototype
+figures. The reviewer worked the failing boundary (columns 26|27) by hand and
+ran nothing.
+
+The hand working: ten nets cross 26|27 (BM0, BM1, BN1, BN3, BN4, BN7, BN8, CKB,
+EN and ENB). Column 26 loses tracks 5 and 7 to the poly contacts of a split
+gate, and column 27 one n track and one p track to access stripes, all four to
+nets that cross the boundary. The count therefore fits twelve tracks. On
+Metal1 alone the three gate-only nets CKB, EN and ENB run along the gap and
+wall the n strip off from the p strip, so the boundary needs seven n tracks of
+three. With the vertical Metal2 steps that the landed router already has, the
+reviewer found an assignment for columns 22 to 28 with two tracks spare, subject
+to finger positions the files do not give. The landed error named AN3 and AN7,
+which cross 70|71 and not 26|27: the message named the leftmost of six equal
+boundaries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 35 24
+
+   * - No.
+     - Finding
+     - Severity
+     - What was done
+     - Covered by
+   * - 1
+     - The error names the leftmost boundary of equal overflow, not where the
+       named nets conflict.
+     - Major
+     - The error now names up to four places of conflict (column, track,
+       layer) of the last round, before the boundary, and the boundary gives
+       its Metal2 wires along the tracks. Use per region (n strip, gap, p
+       strip) is not reported; pending as todo:review4:region_use.
+     - ``boundary_just_past_capacity_with_horizontal_metal2_fails_naming_it``
+       in ``tests/route.rs``.
+   * - 2
+     - The flow start interleaves the mirrored halves of a latch and puts N3
+       beside N4.
+     - Major
+     - Not built. Grouping by critical pairs needs the pairs, which the
+       hvstahl issue brings; pending as todo:review4:flow_pairs.
+     - None yet.
+   * - 3
+     - The flow start is underspecified: springs on left-out nets, pairing,
+       near-equal positions.
+     - Major
+     - Left-out nets carry no spring (Routing inside a cell, Placer). The
+       flow start pairs as the greedy start does. Positions are rounded to
+       steps of 1e-6 before sorting. The left-out nets are not printed.
+     - The byte-identical builds of every cell and probe before and after.
+   * - 4
+     - Pin access is not ensured at route time.
+     - Major
+     - A round is not done while a port has no column, among those its pin
+       can run over, free of other nets' Metal2; the Metal2 there raises its
+       history like any conflict.
+     - ``every_signal_pin_of_every_cell_and_probe_holds_a_block_via_landing``
+       in ``tests/views.rs``, and the kit's LVS of the probes.
+   * - 5
+     - The block router's loss to horizontal Metal2 is neither priced nor
+       reported.
+     - Major
+     - Horizontal Metal2 is a second try only, after Metal1 with vertical
+       Metal2 fails, and costs 3 per step against 2 on Metal1. ``onrow
+       build`` reports the horizontal Metal2 tracks used and the block Metal2
+       tracks that its OBS cuts. No limit per cell is held; pending as
+       todo:review4:m2_limit.
+     - The build report; no cell or probe of this part needs the second try.
+   * - 6
+     - The flip-flop's tie column sits on an overflow of 0 and leaves one n
+       track.
+     - Major
+     - The tie column now goes to the break of fewest crossing nets within
+       one sixteenth of the columns from the middle. The flip-flop probe then
+       routes, but at 171 sites one tie column cannot serve both halves
+       (LU.a). Shorter ties were not drawn.
+     - ``flip_flop_probe_stops_on_lu_a_as_listed`` in ``tests/build.rs``;
+       todo:review3:flipflop_route.
+   * - 7
+     - The placer has no handle on critical pairs.
+     - Major
+     - Not built; the hvstahl issue brings the pairs. The reviewer's rule is
+       kept for it: a pair is a hard first criterion on a lower bound of the
+       distance, no chain joins the two nets within the bound, and the flow
+       start ties the two groups to separate points. Pending as
+       todo:review4:flow_pairs.
+     - None yet.
+   * - 8
+     - The crossing count cannot show that a region (the n strip) runs out.
+     - Minor
+     - Not built; todo:review4:region_use.
+     - None yet.
+   * - 9
+     - Two run ends facing on one track one site apart are 0.19 um apart.
+     - Minor
+     - The x solve keeps M2.b between Metal2 of different columns, so such
+       ends are moved apart and the cell grows; the router does not price it.
+     - The compactor's spacing solve; the kit's DRC of the written
+       fourteen-net case (below).
+   * - 10
+     - Same-net Metal2 on neighbouring tracks leaves a slot.
+     - Minor
+     - Not changed. The kit's DRC found no Metal2 violation in the written
+       fourteen-net case; no probe has such a slot.
+     - The kit's DRC of the probes.
+   * - 11
+     - Flat and tall are defined two ways.
+     - Minor
+     - A node is tall when its net has a Via1 there or steps to another track
+       there, which is where its Metal2 reaches 0.145 um past the track; every
+       other Metal2 node is flat. A Via1 at a run's end keeps the vertical
+       landing, so run ends are tall.
+     - ``boundary_just_inside_capacity_with_horizontal_metal2_routes``.
+   * - 12
+     - The vertical-only Metal2 check will fail.
+     - Minor
+     - A Metal2 shape wider than high is checked instead to be M2.a high on a
+       usable track and covered by the LEF's Metal2 OBS.
+     - ``horizontal_metal2_of_a_written_cell_lies_inside_its_obs`` and
+       ``obs_check_takes_a_covered_wire_and_flags_one_past_it``.
+   * - 13
+     - Whether the placer counts Metal2.
+     - Minor
+     - It does not: the free tracks stay on Metal1.
+     - Routing inside a cell, Placer.
+   * - 14
+     - The prototype gave placer costs only.
+     - Minor
+     - The probe table of the row template note gives, for each probe, the
+       columns, crossing, tracks, width and the kit's DRC and LVS.
+     - The row template note, Routing probes.
+   * - 15
+     - Spines add no capacity.
+     - Minor
+     - Not built.
+     - None.
+   * - 16
+     - A taller template costs 6.7 % on every cell, and nothing shows that
+       the gap is the region to grow.
+     - Minor
+     - Not built; the template is unchanged and hvinv_1 and hvxor2 keep
+       their widths.
+     - ``rebuilt`` in CI.
+
+The written fourteen-net case is the router's capacity case (fourteen gate nets
+across a tie column) compacted and written by ``horizontal_metal2_of_a_written_cell_lies_inside_its_obs``.
+Its GDS went once through the kit's DRC with ``signoff run --only drc`` on a
+configuration that was not kept. It reported no Metal1, Via1 or Metal2 rule;
+it reported Act.c at 8 places, because the case has gate columns and no
+source/drain columns, which no netlist gives. No probe of this part uses Metal2
+along the tracks, so no cell with horizontal Metal2 has been through the kit's
+LVS.

@@ -1286,6 +1286,91 @@ mod tests {
         }
     }
 
+    fn inverter(name: &str, input: &str, output: &str) -> [Finger; 2] {
+        let finger = |model: Model, rail: &str| Finger {
+            device: format!("{name}{}", model.name()),
+            model,
+            gate: input.into(),
+            left: rail.into(),
+            right: output.into(),
+            w_nm: 1000,
+            l_nm: 450,
+        };
+        [finger(Model::HvNmos, VSS), finger(Model::HvPmos, VDD)]
+    }
+
+    // a chain A -> n1 -> n2 -> n3 -> Y written in either order sorts from the input to the output
+    #[test]
+    fn flow_order_follows_a_chain_from_input_to_output() {
+        let stages = [
+            ("X1", "A", "n1"),
+            ("X2", "n1", "n2"),
+            ("X3", "n2", "n3"),
+            ("X4", "n3", "Y"),
+        ];
+        let inputs: BTreeSet<String> = ["A".to_string()].into();
+        let outputs: BTreeSet<String> = ["Y".to_string()].into();
+        for reversed in [false, true] {
+            let mut order: Vec<_> = stages.to_vec();
+            if reversed {
+                order.reverse();
+            }
+            let fingers: Vec<Finger> = order.iter().flat_map(|(n, i, o)| inverter(n, i, o)).collect();
+            let pairs = pairs_of(&fingers);
+            let sorted = flow_order(&fingers, &pairs, &inputs, &outputs);
+            let gates: Vec<&str> = sorted
+                .iter()
+                .map(|p| fingers[p.n.unwrap().finger].gate.as_str())
+                .collect();
+            assert_eq!(gates, ["A", "n1", "n2", "n3"], "reversed {reversed}");
+        }
+    }
+
+    fn sd(net: &str) -> Column {
+        Column::Sd {
+            n: Slot::Sd(net.into()),
+            p: Slot::Sd(net.into()),
+        }
+    }
+
+    // 32 contact columns: every boundary is a break, the window is 2 columns either side of 16
+    #[test]
+    fn tie_column_takes_the_break_of_fewest_crossings_in_its_window() {
+        let tap = Column::Tap { ntap: None, ptap: None };
+        let columns: Vec<Column> = (0..32).map(|k| sd(&format!("n{k}"))).collect();
+        let at = |counts: &[usize]| {
+            let mut placed = columns.clone();
+            insert_tie_column(&mut placed, tap.clone(), counts);
+            placed.iter().position(|c| matches!(c, Column::Tap { .. })).unwrap()
+        };
+        let mut counts = vec![5usize; 31];
+        assert_eq!(at(&counts), 16, "equal crossings: the middle");
+        // fewer crossings at either edge of the window win, whichever side they are on
+        counts[13] = 4;
+        assert_eq!(at(&counts), 14);
+        counts[13] = 5;
+        counts[17] = 4;
+        assert_eq!(at(&counts), 18);
+        // one just past the window on either side does not
+        counts[17] = 5;
+        counts[18] = 0;
+        assert_eq!(at(&counts), 16);
+        counts[18] = 5;
+        counts[12] = 0;
+        assert_eq!(at(&counts), 16);
+        // of two equal minima the one nearer the middle, in both orders, and the left one of two as near
+        let minima = |breaks: [usize; 2]| {
+            let mut counts = vec![5usize; 31];
+            for k in breaks {
+                counts[k - 1] = 3;
+            }
+            at(&counts)
+        };
+        assert_eq!(minima([14, 17]), 17);
+        assert_eq!(minima([15, 18]), 15);
+        assert_eq!(minima([15, 17]), 15);
+    }
+
     // the first values for seed 1234567, as the task "Pseudo-random numbers/Splitmix64" of
     // Rosetta Code gives them
     #[test]

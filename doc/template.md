@@ -124,15 +124,19 @@ hvfill_1 is the template's empty site: rails, NWell, pSD band and ThickGateOx, a
 
 ## Routing probes
 
-Four probes in `tests/cases/build` measure how much wiring the template holds: an XOR of two inverters and two stacks, the 36-transistor STAHL latch of the plan's topology with small feedback devices, a static two-input multiplexer (an AOI22 and an output inverter) with a small select inverter, and a two-stage buffer with a small first stage. The crossing count of a boundary is the number of signal nets with a terminal on each side of it, and the tracks used are the Metal1 wires of distinct nets across the busiest boundary (Routing inside a cell, sections Placer and Router).
+Six probes in `tests/cases/build` measure how much wiring the template holds: an XOR of two inverters and two stacks, the 36-transistor STAHL latch of the plan's topology with small feedback devices, a static two-input multiplexer (an AOI22 and an output inverter) with a small select inverter, a two-stage buffer with a small first stage, two STAHL latches that share CK, CKB, EN and ENB with their own ties (hvstahlsdff without its multiplexers), and the plan's hvstahlsdff topology (a CKB inverter for each half of each latch, weak keepers on Q0 and Q1 of both latches, the input and output multiplexers as AOI22s with inverters, buffers on Q and SO, the ENB inverter and its own ties). The crossing count of a boundary is the number of signal nets with a terminal on each side of it; the Metal1 tracks used are the Metal1 wires of distinct nets across the busiest boundary, and the Metal2 tracks those that run along a track there (Routing inside a cell, sections Placer and Router).
 
-| probe | columns | largest crossing count | tracks used (of 12) | width (sites) | kit DRC | kit LVS |
-|---|---|---|---|---|---|---|
-| hvxor2_probe | 13 | 4 | 4 | 13 | pass | pass |
-| hvstahl_probe | 49 | 6 | 6 | 50 | pass | pass |
-| hvmux2_probe | 17 | 3 | 3 | 17 | pass | pass |
-| hvbuf_2_probe | 7 | 1 | 1 | 7 | pass | pass |
+| probe | devices | columns | largest crossing | Metal1 tracks used (of 12) | Metal2 tracks along | width (sites) | area (um2) | kit DRC | kit LVS |
+|---|---|---|---|---|---|---|---|---|---|
+| hvxor2_probe | 12 | 13 | 4 | 4 | 0 | 13 | 39.312 | pass | pass |
+| hvstahl_probe | 36 | 49 | 6 | 6 | 0 | 50 | 151.200 | pass | pass |
+| hvmux2_probe | 12 | 17 | 3 | 3 | 0 | 17 | 51.408 | pass | pass |
+| hvbuf_2_probe | 4 | 7 | 1 | 1 | 0 | 7 | 21.168 | pass | pass |
+| hvstahl2_probe | 72 and 2 ties | 98 | 9 | 9 | 0 | 109 | 329.616 | pass | pass |
+| hvstahlsdff_probe | 114 and 2 ties | 150 | 9 | not reported | 0 | 171 | 517.104 | not run | not run |
 
-The figures are the output of `onrow build` in `make probes`, and the DRC and LVS results those of the same run (`signoff run signoff/probes.toml --only drc,lvs`), at commit f1bc7ff. The run at commit 5dd4995, before the router's cost took its present form, gave the same figures and results. Before this design the XOR probe crossed 6 nets at one boundary and the latch 12, and neither routed.
+The figures are the output of `onrow build` in `make probes`, and the DRC and LVS results those of the same run (`signoff run signoff/probes.toml --only drc,lvs`), at commit d6ae156. The first four rows are unchanged from commit f1bc7ff. The four cells and the 14 netlists of `tests/cases/build` that existed at commit 4af0d05 were built with `onrow build` at 4af0d05 and at d6ae156, and the 51 GDS, LEF, CDL and Verilog files that the first build wrote compared equal with `cmp` to those of the second; the build reports differ only by the new line on horizontal Metal2.
 
-The template was not changed. Every probe routes in the 15-track template, so no gap track was added. hvinv_1 keeps its 3 sites.
+The two-latch probe routes on its second placement, the one along the signal flow, in the router's first try (Metal1, with Metal2 only within a column). Before this change it stopped with "nets AN3, AN7 cannot be routed in 60 rounds" at a boundary of 10 crossing nets and 12 free tracks, and after its ties were added, on the greedy placement alone, at the tie column. The flip-flop probe is a listed miss (signoff/pending, todo:review3:flipflop_route): it places (150 columns, largest crossing 9) and routes in the first try, but at 171 sites (82.08 um) its one tie column cannot serve both halves, and `onrow build` stops with "P+ diffusion to an ntap is 21.119 um at (61.767, 4.745), past LU.a's 20.000 um". One tie column in the middle serves at most 77.76 um (Tap policy). Its width and columns were read from a build that stopped there, so its Metal1 tracks used are not reported; it was not put through the kit's DRC or LVS. In the last position solve of that build, 73 of its columns carry Via1 or Metal2 and are rounded up to whole sites, which adds 12.715 um of its 82.08 um (summed by a temporary print in the solve, not kept); fewer such columns is the next remedy to weigh against a second tie column.
+
+No probe needs Metal2 along the tracks. The router's own capacity case (fourteen nets across a tie column) does, and its written GDS had no Metal1, Via1 or Metal2 finding in the kit's DRC (design review, Fourth review). The template was not changed, so hvinv_1 keeps 3 sites and hvxor2 13.
