@@ -1,22 +1,22 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 9e5c7bb with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 6,7`, on a machine with 8 cores and 24 GiB. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the wall time of the whole script, from the creation of its output file to its last write.
+CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 9d8ae63 with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 6,7`, on a machine with 8 cores and 24 GiB. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the wall time of the whole script.
 
 | step | what it runs | measured | target |
 |---|---|---|---|
-| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 47 s | 4 min (with the unit tests) |
-| crate build and unit tests | `cargo test --release` | 148 s | 4 min (with lint) |
-| cells | `onrow build` of hvinv_1, hvxor2, hvtap, hvfill_1 | 1 s | 2 min (with extraction) |
-| extraction | `signoff extract` of every cell | 2 s | 2 min (with the cells) |
-| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 104 s | 18 min |
-| own checks | tap check (one kit LVS run) and the Python tests of check/ and char/ | 47 s | 6 min (with the CI part of the studies) |
-| signoff run | every check and both faults | 114 s | 20 min |
+| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 62 s | 6 min (with the unit tests) |
+| crate build and unit tests | `cargo test --release` | 265 s | 6 min (with lint) |
+| cells | `onrow build` of hvinv_1, hvxor2, hvtap, hvfill_1 | 2 s | 2 min (with extraction) |
+| extraction | `signoff extract` of every cell | 3 s | 2 min (with the cells) |
+| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 178 s | 18 min |
+| own checks | tap check (one kit LVS run) and the Python tests of check/ and char/ | 67 s | 6 min (with the CI part of the studies) |
+| signoff run | every check and both faults | 181 s | 20 min |
 | block flow | not built yet | none | 6 min |
-| whole `.ci/run` | with pytest already installed | 465 s | 60 min |
+| whole `.ci/run` | with pytest already installed | 760 s | 60 min |
 
-The signoff run's largest parts were the faults (79 s, two rebuilds in copies, the kit's DRC and LVS), arcs (34 s), abutment (33 s), logic (30 s) and drc (29 s). The Python tests take 38 s, most of it the KLayout runs of the picture script's tests and the ngspice runs of the characteriser's tests.
+The signoff run's largest parts were the faults (131 s, two rebuilds in copies, the kit's DRC and LVS), arcs (48 s), logic (43 s), drc (42 s) and abutment (40 s). The unit tests grew from 148 s at 9e5c7bb to 265 s with the routing work of 9d8ae63: `cargo test` now builds the two-latch and flip-flop probes, routes the capacity cases of the router, and compacts and writes the fourteen-net case.
 
-The times spread from run to run on this machine. A second run of the same kind at ae2794b, which differs from 9e5c7bb only in this note, took 571 s, with 172 s for the unit tests, 151 s for characterisation and 148 s for signoff. A run at 416ce8b, the commit before both, took 563 s. The targets above leave room for the larger figures.
+The times spread from run to run on this machine. A run at d6ae156 took 781 s while other work shared the machine on other cores. Characterisation took 104 s at 9e5c7bb in an earlier session and 178 s here; `make char` of the earlier commit 4af0d05, run in this session on cores 4 and 5, took 175 s, so the change lies with the machine and not with the code. Earlier runs of the whole script took 465 s (9e5c7bb), 571 s (ae2794b) and 563 s (416ce8b). The targets above leave room for the larger figures.
 
 ## Characterisation
 
@@ -32,4 +32,4 @@ hvinv_1 at the same corner took 0.45 s and 0.73 s at the first and last point. A
 
 The tables stay 5 × 5. The measured time would allow 7 × 7 for these two cells (about twice as long), but the latch and the flip-flop have more arcs, longer transients and setup and hold searches on top, and the review of the plan put their full 7 × 7 characterisation at 30 to 80 minutes on two cores. One grid serves every cell, so the size is fixed for all of them now and revisited with the first timed run of hvstahl.
 
-`make probes` is not part of CI. It builds the four routing probes and runs the kit's DRC and LVS on them in 19 to 24 s on two cores (`taskset -c 4,5 make probes`, commit 5dd4995). `make pictures` (13 to 15 s with the synthesiser built) and `make results` (1 s) are not part of CI either.
+`make probes` is not part of CI. It builds the five routing probes and runs the kit's DRC and LVS on them in 41 s on two cores with the synthesiser built (`taskset -c 6,7 make probes`, commit 9d8ae63); with four probes it took 19 to 24 s (`taskset -c 4,5 make probes`, commit 5dd4995). `make pictures` (13 to 15 s with the synthesiser built) and `make results` (1 s) are not part of CI either.
