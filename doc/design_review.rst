@@ -578,7 +578,8 @@ boundaries.
      - The vertical-only Metal2 check will fail.
      - Minor
      - A Metal2 shape wider than high is checked instead to be M2.a high on a
-       usable track and covered by the LEF's Metal2 OBS.
+       usable track and covered by the LEF's Metal2: its OBS, or the pin of
+       the port whose net it belongs to.
      - ``horizontal_metal2_of_a_written_cell_lies_inside_its_obs`` and
        ``obs_check_takes_a_covered_wire_and_flags_one_past_it``.
    * - 13

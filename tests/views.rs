@@ -209,7 +209,7 @@ fn grid_problems(shapes: &[Vec<(i64, i64)>], left: i64, site: i64, width: i64) -
 }
 
 /// Horizontal Metal2 shapes that are not M2.a high on a usable track, or that the Metal2 of the
-/// LEF's OBS does not cover whole.
+/// LEF (its OBS and its pins) does not cover whole.
 fn obs_problems(shapes: &[Rect], obs: &[Rect], track: i64) -> Vec<String> {
     let mut problems = Vec::new();
     for s in shapes {
@@ -524,10 +524,12 @@ fn metal2_on_grid(dir: &Path, cell: &str) -> Checked<usize> {
     let (horizontal, vertical): (Vec<_>, Vec<_>) = metal2.iter().cloned().partition(along);
     let mut problems = grid_problems(&vertical, edge.x0, site, M2_A);
     if !horizontal.is_empty() {
+        // a run of a port's net is drawn in its pin, every other run in the OBS
         let view = read_lef(&dir.join(format!("lef/{cell}.lef")))?;
         let obs: Vec<Rect> = view
             .obs
             .iter()
+            .chain(view.pins.iter().flat_map(|p| &p.rects))
             .filter(|(l, _)| l == "Metal2")
             .map(|(_, r)| *r)
             .collect();

@@ -52,7 +52,7 @@ The stages run in this order.
 2. `template` reads `templates/hv33.toml` and checks it against the rules (see `doc/template.md`).
 3. `netlist` reads `cells/NAME.sp` and the port directions of its `*.PININFO` line, matches the rails VDD and VSS without regard to case as the kit's LVS does, checks the device models against the kit's model files, lengths, widths and finger counts against the limits of the kit's PyCells, the bodies against the rails and tie sizes against the rules and the template, and folds wide devices into the fewest equal fingers on the grid that fit the strip, taking up to three more fingers where the fewest do not split the width equally.
 4. `place` pairs n and p fingers and orders them into chains of shared diffusion, with the contacts and Metal1 by which each source/drain is reached, then improves the order by a seeded local search of fixed length that keeps the largest crossing count low against the free tracks of each boundary. The search runs from two starts, the greedy chaining of most shared diffusion and a chaining along the signal flow from the inputs to the outputs, and gives both placements, the one of lower cost first. A cell with its own ties gets its tie column at the break of fewest crossing nets near its middle.
-5. `route` connects the nets over Metal1 tracks and Metal2 columns by negotiated congestion (PathFinder), bounded by counts, reaches each source/drain at one track so that the rest of its strip stays free, and gives each port a pin on a gap track with a column free of other nets' Metal2. Where that fails it tries again with Metal2 along the tracks as well, which the LEF shows as OBS; where both tries fail on the first placement, the second placement is routed.
+5. `route` connects the nets over Metal1 tracks and Metal2 columns by negotiated congestion (PathFinder), bounded by counts, reaches each source/drain at one track so that the rest of its strip stays free, and gives each port a pin on a gap track with a column free of other nets' Metal2. Where that fails it tries again with Metal2 along the tracks as well, which the LEF shows as OBS (or in the pin of a port's net); where both tries fail on the first placement, the second placement is routed.
 6. `compact` solves the column positions from the left edge as a longest path over rule constraints, puts every column with Metal2 on a whole site, runs pins to minimum spacing, widens Metal1 and Activ pieces to their minimum areas, and rounds the width up to whole sites. Every cell is then checked for latch-up reach (LU.a, LU.b) between two hvtaps.
 7. `write` writes GDS (gds21), LEF (lef21) and the site LEF, CDL from the netlist, and a Verilog model from a switch-level evaluation of the netlist into `build/verilog/` (the library's Verilog views are the models written from the Liberty files). A LEF pin holds all Metal1, Via1 and Metal2 of its net, with ANTENNAGATEAREA and ANTENNADIFFAREA measured on the drawn gates and diffusion. The areas carry no ANTENNAMODEL, because the kit's antenna deck takes every gate alike (GatPoly over Activ, with no term for ThickGateOx) and its technology LEF defines only OXIDE1. A cell that the evaluation cannot model, such as a latch, is built with a note and no Verilog model.
 

@@ -12,7 +12,7 @@ The router works on the placement's columns before any x position is known. A no
 | Via1 | between the layers at one node | any node whose column carries Metal2 |
 | Metal2 | up or down within its column; along its track only in the second try | tracks 2 to 13 |
 
-Metal1 runs along the tracks of both strips and of the gap. A Metal1 step up or down within a column is drawn as a short vertical piece in that column. The router tries first with Metal2 only up and down within a column, as before. Where that try fails, it tries again with Metal2 along the tracks as well (horizontal Metal2). Horizontal Metal2 inside a cell is OBS in the LEF and cuts the block's vertical Metal2 tracks over its span, so it is the second try and costs 3 per step against 2 for Metal1. A run along a track is one shape, M2.a (0.20 um) high, from 0.10 um before the centre of its first column to 0.10 um past its last. Its end columns carry a Via1 or vertical Metal2 and lie on whole sites; the columns it passes over need not.
+Metal1 runs along the tracks of both strips and of the gap. A Metal1 step up or down within a column is drawn as a short vertical piece in that column. The router tries first with Metal2 only up and down within a column, as before. Where that try fails, it tries again with Metal2 along the tracks as well (horizontal Metal2). Horizontal Metal2 inside a cell is OBS in the LEF (or part of its port's pin) and cuts the block's vertical Metal2 tracks over its span, so it is the second try and costs 3 per step against 2 for Metal1. A run along a track is one shape, M2.a (0.20 um) high, from 0.10 um before the centre of its first column to 0.10 um past its last. Its end columns carry a Via1 or vertical Metal2 and lie on whole sites; the columns it passes over need not.
 
 Every column that carries Via1 or Metal2 is placed on a whole site from the cell's left edge (a multiple of 0.48 um), so that in-cell Metal2 lies on the block's vertical Metal2 tracks and takes exactly one of them. Cells are drawn from the left edge and are no longer centred in their width.
 
@@ -73,7 +73,7 @@ Each port must hold a Metal1 node on a gap track, where its pin is drawn. The pi
 
 - The crossing count of a small netlist whose best order is known is compared with a count made in the test.
 - A boundary with exactly as many free tracks as nets that cross it routes on Metal1, and one net more fails the Metal1 try with that boundary named. With Metal2 along the tracks a tie column passes 14 nets (8 on Metal1, 6 on Metal2, since a Via1 at each end of a run takes the neighbouring Metal2 tracks), and 15 fail with the nets and the boundary named. No two nets stand on neighbouring Metal2 tracks of a column unless both are flat there.
-- Every Metal2 shape of every built cell and probe that is higher than wide is 0.20 um wide and centred on a whole site from the cell's left edge, read back from the written GDS. At least one probe has Metal2, and the check fails on a made-up shape that is off the grid. A shape wider than high must be 0.20 um high on a track from 2 to 13 and covered by the Metal2 OBS of the written LEF. No cell or probe of this part needs horizontal Metal2, so that check reads the router's fourteen-net capacity case, compacted and written as GDS and LEF; it fails on a made-up wire 1 nm past the OBS at either end, with no OBS, 5 nm off its track or on track 1.
+- Every Metal2 shape of every built cell and probe that is higher than wide is 0.20 um wide and centred on a whole site from the cell's left edge, read back from the written GDS. At least one probe has Metal2, and the check fails on a made-up shape that is off the grid. A shape wider than high must be 0.20 um high on a track from 2 to 13 and covered by the Metal2 of the written LEF: its OBS, or the pin of the port whose net it belongs to, since the LEF draws all metal of a port's net in its pin. No cell or probe of this part needs horizontal Metal2, so that check reads the router's fourteen-net capacity case, compacted and written as GDS and LEF; it fails on a made-up wire 1 nm past the OBS at either end, with no OBS, 5 nm off its track or on track 1.
 - The count of contacts is 1 at the widest finger of each strip, and 2 for an nMOS column between two 2.82 um fingers.
 - Two builds of the XOR probe in two processes give the same GDS bytes.
 - Merged Metal1 and Metal2 of every built cell and probe meet M1.d and M2.d.
