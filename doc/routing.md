@@ -53,7 +53,7 @@ The free tracks are an upper bound, because a net that ends at a column also tak
 The search runs from two starts, and the placement of lower cost is routed first, the greedy one where the costs are equal. Where it does not route (in either try of the router), the other placement is routed, and where neither routes the error is that of the first.
 
 - The greedy chaining that shares the most diffusion, with ties broken by netlist order.
-- The chaining along the signal flow. Each column pair gets a position between the inputs (0) and the outputs (1): the one that minimises the sum over signal nets of the squared distances between the pairs a net joins, each net of k pairs joining every two of them at weight 1/(k − 1), and each pair on an input port's net held to 0 and on an output port's net held to 1 by a spring of weight 1. Nets on more than an eighth of the pairs, and on more than four, are left out with their springs (clocks and enables span the cell in any order). A weight of 10⁻⁶ to 0.5 keeps the system regular, which Gaussian elimination with partial pivoting solves. Positions are rounded to steps of 10⁻⁶ and sorted, netlist order among equals. The chaining then takes, among the next 6 pairs of that order, the pair and orientation that shares the most diffusion with the last one. The share of an eighth and the window of 6 were chosen on the two-latch and flip-flop probes.
+- The chaining along the signal flow. Each column pair gets a position between the inputs (0) and the outputs (1): the one that minimises the sum over signal nets of the squared distances between the pairs a net joins, each net of k pairs joining every two of them at weight 1/(k − 1), and each pair on an input port's net held to 0 and on an output port's net held to 1 by a spring of weight 1. Nets on more than an eighth of the pairs, and on more than four, are left out with their springs (clocks and enables span the cell in any order). A weight of 10⁻⁶ to 0.5 keeps the system regular, which Gaussian elimination with partial pivoting solves. Positions are rounded to steps of 10⁻⁶ and sorted, netlist order among equals. The chaining then takes, among the next 6 pairs of that order, the pair and orientation that shares the most diffusion with the last one. The share of an eighth and the window of 6 were chosen on the two-latch and flip-flop probes, and the margin is thin: at commit 4bf0482, with the two constants read from the environment in a build that was not kept, the flip-flop probe routed with 2 of 12 settings (a share of a sixth, an eighth or a tenth, a window of 4, 6, 8 or 12), an eighth with a window of 4 (176 sites) or 6 (171 sites).
 
 The tie column of a cell with its own ties goes to a diffusion break within one sixteenth of the columns from the middle: the break of fewest crossing nets there, then the nearest the middle. Where no break lies in that window, the nearest break or split outside it, as before. The tie column's stripes take four tracks, so a break of fewer crossings leaves more room.
 
