@@ -605,19 +605,8 @@ pub fn compact(
             }
         }
     }
-    // join M2 steps into runs and meet M2.d
-    m2_runs.sort();
-    let mut merged: Vec<(String, usize, i64, i64)> = Vec::new();
-    for run in m2_runs {
-        if let Some(last) = merged.last_mut() {
-            if last.0 == run.0 && last.1 == run.1 && last.3 == run.2 {
-                last.3 = run.3;
-                continue;
-            }
-        }
-        merged.push(run);
-    }
-    for (net, c, t0, t1) in merged {
+    // join M2 steps within a column into runs and meet M2.d
+    for (net, c, t0, t1) in join_steps(m2_runs) {
         let (y0, y1) = lengthen_to_area(
             t.track_y(t0) - land2_y,
             t.track_y(t1) + land2_y,
@@ -629,19 +618,8 @@ pub fn compact(
     }
 
     // join steps along a track into runs, each one shape from its first column to its last
-    along.sort();
-    let mut runs: Vec<(String, i64, usize, usize)> = Vec::new();
-    for step in along {
-        if let Some(last) = runs.last_mut() {
-            if last.0 == step.0 && last.1 == step.1 && last.3 == step.2 {
-                last.3 = step.3;
-                continue;
-            }
-        }
-        runs.push(step);
-    }
     let m2_half = r.up(r.m2_a / 2);
-    for (net, track, c0, c1) in runs {
+    for (net, track, c0, c1) in join_steps(along) {
         let y = t.track_y(track);
         g.add(Class::M2, &net, (c0, -land2_x), (c1, land2_x), y - m2_half, y + m2_half);
     }
@@ -724,6 +702,23 @@ pub fn compact(
         kind,
         ties: drawn.ties,
     })
+}
+
+/// Steps of one net on one line (a column or a track), from one place to the next, joined into
+/// runs where one step ends where the next begins.
+fn join_steps<K: Ord, P: Ord + Copy>(mut steps: Vec<(String, K, P, P)>) -> Vec<(String, K, P, P)> {
+    steps.sort();
+    let mut runs: Vec<(String, K, P, P)> = Vec::new();
+    for step in steps {
+        if let Some(last) = runs.last_mut() {
+            if last.0 == step.0 && last.1 == step.1 && last.3 == step.2 {
+                last.3 = step.3;
+                continue;
+            }
+        }
+        runs.push(step);
+    }
+    runs
 }
 
 // X POSITIONS
@@ -1281,7 +1276,6 @@ fn pin_along_track(shapes: &[Shape], port: &str, x: i64, y: i64, width: i64, r: 
     })
 }
 
-/// Fails when a connected piece of the layer is under the minimum area.
 /// The Metal2 shapes that run along a track: wider than high, as every vertical run, Via1
 /// landing and pin access of this design is higher than wide.
 pub fn horizontal_m2(layout: &CellLayout) -> Vec<Rect> {
@@ -1302,6 +1296,7 @@ pub fn sites_under_horizontal_m2(layout: &CellLayout, site: i64) -> usize {
         .count()
 }
 
+/// Fails when a connected piece of the layer is under the minimum area.
 pub fn check_min_area(shapes: &[Shape], lay: Lay, min_area: i64, cell: &str, rule: &str) -> Result<()> {
     let rects: Vec<Rect> = shapes.iter().filter(|s| s.lay == lay).map(|s| s.rect).collect();
     for piece in pieces(&rects) {

@@ -275,14 +275,14 @@ fn pairs_of(fingers: &[Finger]) -> Vec<Pair> {
     pairs
 }
 
-/// Greedy chaining: each step takes the pair and orientation that shares the most diffusion, the
-/// first in netlist order among equals.
-fn greedy(fingers: &[Finger], pairs: Vec<Pair>) -> Vec<Pair> {
+/// Greedy chaining: each step takes, among the first `window` pairs not yet placed, the pair and
+/// orientation that shares the most diffusion, the first in the given order among equals.
+fn greedy(fingers: &[Finger], pairs: Vec<Pair>, window: usize) -> Vec<Pair> {
     let mut order: Vec<Pair> = Vec::new();
     let mut left = pairs;
     while !left.is_empty() {
         let mut best: Option<(i32, usize, Pair)> = None;
-        for (k, pair) in left.iter().enumerate() {
+        for (k, pair) in left.iter().enumerate().take(window) {
             for flip_n in [false, true] {
                 for flip_p in [false, true] {
                     if (flip_n && pair.n.is_none()) || (flip_p && pair.p.is_none()) {
@@ -400,44 +400,7 @@ const FLOW_GLOBAL_SHARE: usize = 8;
 const FLOW_GLOBAL_LEAST: usize = 4;
 const FLOW_EPSILON: f64 = 1e-6;
 const FLOW_STEPS: f64 = 1e6; // positions are compared in steps of 1e-6
-pub const FLOW_WINDOW: usize = 6;
-
-/// Greedy chaining along the signal flow: each step takes, among the next FLOW_WINDOW pairs of
-/// the flow order not yet placed, the pair and orientation that shares the most diffusion.
-fn greedy_window(fingers: &[Finger], pairs: Vec<Pair>) -> Vec<Pair> {
-    let mut order: Vec<Pair> = Vec::new();
-    let mut left = pairs;
-    while !left.is_empty() {
-        let mut best: Option<(i32, usize, Pair)> = None;
-        for (k, pair) in left.iter().enumerate().take(FLOW_WINDOW) {
-            for flip_n in [false, true] {
-                for flip_p in [false, true] {
-                    if (flip_n && pair.n.is_none()) || (flip_p && pair.p.is_none()) {
-                        continue;
-                    }
-                    let candidate = Pair {
-                        n: pair.n.map(|side| Side { flip: flip_n, ..side }),
-                        p: pair.p.map(|side| Side { flip: flip_p, ..side }),
-                    };
-                    let score = match order.last() {
-                        Some(prev) => 100 * shares(fingers, prev, &candidate) as i32,
-                        None => [candidate.n, candidate.p]
-                            .into_iter()
-                            .filter(|&side| ends(fingers, side).is_some_and(|(left, _)| is_rail(left)))
-                            .count() as i32,
-                    };
-                    if best.as_ref().is_none_or(|b| score > b.0) {
-                        best = Some((score, k, candidate));
-                    }
-                }
-            }
-        }
-        let Some((_, k, pair)) = best else { break };
-        left.remove(k);
-        order.push(pair);
-    }
-    order
-}
+const FLOW_WINDOW: usize = 6; // pairs of the flow order that the chaining chooses among
 
 /// Columns of the pairs in order: a gate column for each pair, shared diffusion where the nets
 /// of both strips join, and otherwise a break with contact columns of its own. Puts the fingers
@@ -548,23 +511,24 @@ impl Parts {
         })
     }
 
-    fn arrange(&self, order: &[Pair]) -> Placement {
+    fn arrange(&self, order: &[Pair]) -> Result<Placement> {
         let mut placement = Placement {
             cell: self.cell.clone(),
             fingers: Vec::new(),
             columns: Vec::new(),
         };
-        self.arrange_into(order, &mut placement);
-        placement
+        self.arrange_into(order, &mut placement)?;
+        Ok(placement)
     }
 
     /// Arranges the pairs over a placement of the same cell.
-    fn arrange_into(&self, order: &[Pair], placement: &mut Placement) {
+    fn arrange_into(&self, order: &[Pair], placement: &mut Placement) -> Result<()> {
         placement.columns = columns_of(&self.fingers, order, &mut placement.fingers);
         if let Some(tap) = &self.tap {
-            let counts = crossing_counts(placement).unwrap_or_default();
+            let counts = crossing_counts(placement)?;
             insert_tie_column(&mut placement.columns, tap.clone(), &counts);
         }
+        Ok(())
     }
 }
 
@@ -581,11 +545,9 @@ pub fn place(netlist: &Netlist, t: &Template, r: &DesignRules) -> Result<Placeme
 pub fn placements(netlist: &Netlist, t: &Template, r: &DesignRules, moves: usize) -> Result<Vec<Placement>> {
     let parts = Parts::of(netlist)?;
     let pairs = pairs_of(&parts.fingers);
-    let greedy_start = greedy(&parts.fingers, pairs.clone());
-    let flow_start = greedy_window(
-        &parts.fingers,
-        flow_order(&parts.fingers, &pairs, &parts.inputs, &parts.outputs),
-    );
+    let greedy_start = greedy(&parts.fingers, pairs.clone(), usize::MAX);
+    let flow = flow_order(&parts.fingers, &pairs, &parts.inputs, &parts.outputs);
+    let flow_start = greedy(&parts.fingers, flow, FLOW_WINDOW);
     let first = search(&parts, greedy_start, moves, t, r)?;
     let second = search(&parts, flow_start, moves, t, r)?;
     Ok(if cost(&second, t, r)? < cost(&first, t, r)? {
@@ -599,7 +561,7 @@ pub fn placements(netlist: &Netlist, t: &Template, r: &DesignRules, moves: usize
 /// greedy chaining.
 pub fn place_with_moves(netlist: &Netlist, t: &Template, r: &DesignRules, moves: usize) -> Result<Placement> {
     let parts = Parts::of(netlist)?;
-    let start = greedy(&parts.fingers, pairs_of(&parts.fingers));
+    let start = greedy(&parts.fingers, pairs_of(&parts.fingers), usize::MAX);
     search(&parts, start, moves, t, r)
 }
 
@@ -702,7 +664,7 @@ fn random_move(order: &mut Vec<Pair>, random: &mut SplitMix64) -> bool {
 /// search walks plateaus, and the first placement met at the least cost is returned, so that a
 /// greedy order that cannot be improved stays as it is.
 fn search(parts: &Parts, start: Vec<Pair>, moves: usize, t: &Template, r: &DesignRules) -> Result<Placement> {
-    let mut best = parts.arrange(&start);
+    let mut best = parts.arrange(&start)?;
     if start.is_empty() || moves == 0 {
         return Ok(best);
     }
@@ -717,7 +679,7 @@ fn search(parts: &Parts, start: Vec<Pair>, moves: usize, t: &Template, r: &Desig
         if !random_move(&mut candidate, &mut random) {
             continue;
         }
-        parts.arrange_into(&candidate, &mut trial);
+        parts.arrange_into(&candidate, &mut trial)?;
 
         // a move among alike pairs can leave the placement as it was
         if trial == drawn {
@@ -946,11 +908,11 @@ pub fn cost(placement: &Placement, t: &Template, r: &DesignRules) -> Result<Cost
 }
 
 /// Puts the tie column at a diffusion break within TIE_WINDOW of the middle of the columns, so
-/// that the cell's own ties serve both
-/// halves and the ties of abutting taps serve the ends. Within the window the break of fewest
-/// crossing nets wins, because the tie column's stripes take tracks; then the one nearest the
-/// middle. Where no break lies in the window, the chain is split at one of its contact
-/// columns, which then stands on both sides of the ties.
+/// that the cell's own ties serve both halves and the ties of abutting taps serve the ends.
+/// Within the window the break of fewest crossing nets wins, because the tie column's stripes
+/// take tracks; then the one nearest the middle. Where no break lies in the window, the nearest
+/// break wins, or the chain is split at one of its contact columns, which then stands on both
+/// sides of the ties. `counts` holds the crossing count of every boundary.
 fn insert_tie_column(columns: &mut Vec<Column>, tap: Column, counts: &[usize]) {
     let len = columns.len();
     let is_sd = |i: usize| matches!(columns[i], Column::Sd { .. });
@@ -962,12 +924,11 @@ fn insert_tie_column(columns: &mut Vec<Column>, tap: Column, counts: &[usize]) {
         }),
         _ => false,
     };
-    // larger side in columns, then breaks before rail splits before signal splits, then leftmost
     let wanted = len / 2;
     let window = len / TIE_WINDOW;
     let crossing = |b: usize| counts.get(b).copied().unwrap_or(0);
-    // outside the window, fewest crossings, nearest the wanted place, breaks before rail splits
-    // before signal splits, then leftmost
+    // inside the window first, then fewest crossings there, nearest the middle, breaks before
+    // rail splits before signal splits, then leftmost
     let mut best = ((true, usize::MAX, len, 0u8, 0usize), false);
     for k in 0..=len {
         if k == 0 || k == len || (is_sd(k - 1) && is_sd(k)) {
@@ -1256,7 +1217,7 @@ mod tests {
                             p: flipped(paired[order[k]].p, 2 * k + 1),
                         })
                         .collect();
-                    let cost = cost(&parts.arrange(&candidate), t, r).unwrap();
+                    let cost = cost(&parts.arrange(&candidate).unwrap(), t, r).unwrap();
                     if least.is_none_or(|least| cost < least) {
                         least = Some(cost);
                     }

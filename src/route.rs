@@ -93,27 +93,25 @@ impl Routing {
     /// The boundary with the most Metal2 wires along a track across it, the leftmost of
     /// equals, and their count.
     pub fn busiest_m2(&self, columns: usize) -> (usize, usize) {
-        let mut best = (0, 0);
-        for b in 0..columns.saturating_sub(1) {
-            let wires = self.m2_across(b);
-            if wires > best.1 {
-                best = (b, wires);
-            }
-        }
-        best
+        busiest_by(columns, |b| self.m2_across(b))
     }
 
     /// The boundary with the most Metal1 wires across it, the leftmost of equals, and their count.
     pub fn busiest(&self, columns: usize) -> (usize, usize) {
-        let mut best = (0, 0);
-        for b in 0..columns.saturating_sub(1) {
-            let wires = self.wires_across(b);
-            if wires > best.1 {
-                best = (b, wires);
-            }
-        }
-        best
+        busiest_by(columns, |b| self.wires_across(b))
     }
+}
+
+/// The boundary of most wires by a count, the leftmost of equals, and its count.
+fn busiest_by(columns: usize, wires: impl Fn(usize) -> usize) -> (usize, usize) {
+    let mut best = (0, 0);
+    for b in 0..columns.saturating_sub(1) {
+        let count = wires(b);
+        if count > best.1 {
+            best = (b, count);
+        }
+    }
+    best
 }
 
 const COST_M1_ALONG: f64 = 2.0;
@@ -182,6 +180,16 @@ impl Grid {
             Layer::M2 => 1,
         };
         Some((node.column * self.tracks.len() + k) * 2 + layer)
+    }
+
+    /// The node of an id.
+    fn node(&self, id: usize) -> Node {
+        let tracks = self.tracks.len();
+        Node {
+            column: id / 2 / tracks,
+            track: self.tracks[id / 2 % tracks],
+            layer: if id.is_multiple_of(2) { Layer::M1 } else { Layer::M2 },
+        }
     }
 
     fn size(&self) -> usize {
@@ -257,7 +265,7 @@ impl Grid {
 
 struct State {
     holders: Vec<BTreeSet<usize>>, // nets on each node
-    tall: Vec<BTreeSet<usize>>,    // nets whose Metal2 at the node steps to another track
+    tall: Vec<BTreeSet<usize>>,    // nets with a Via1 or a step to another track at the node
     history: Vec<f64>,
     present: f64,
 }
@@ -844,13 +852,9 @@ pub fn route_with(
     let places: Vec<String> = nodes
         .iter()
         .map(|&id| {
-            let k = id / 2 % grid.tracks.len();
-            let layer = if id % 2 == 0 { "Metal1" } else { "Metal2" };
-            format!(
-                "column {} track {} on {layer}",
-                id / 2 / grid.tracks.len(),
-                grid.tracks[k]
-            )
+            let node = grid.node(id);
+            let layer = if node.layer == Layer::M1 { "Metal1" } else { "Metal2" };
+            format!("column {} track {} on {layer}", node.column, node.track)
         })
         .collect();
     let shown = places.len().min(SHOWN_CONFLICTS);
