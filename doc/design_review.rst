@@ -462,10 +462,10 @@ reviewed before it was built, by one reviewer who had only the requirement, the
 synthesis and STAHL sections of the plan, Routing inside a cell, the row
 template with its rule values, the two probe netlists, the landed placement of
 the two-latch case with its error, and a written proposal with prototype
-figures. The reviewer worked the failing boundary (columns 26|27) by hand and
-ran nothing.
+figures. The review works the failing boundary (columns 26|27) from the
+placement file, the netlist and the template's values; onrow was not run for it.
 
-The hand working: ten nets cross 26|27 (BM0, BM1, BN1, BN3, BN4, BN7, BN8, CKB,
+The working of the boundary: ten nets cross 26|27 (BM0, BM1, BN1, BN3, BN4, BN7, BN8, CKB,
 EN and ENB). Column 26 loses tracks 5 and 7 to the poly contacts of a split
 gate, and column 27 one n track and one p track to access stripes, all four to
 nets that cross the boundary. The count therefore fits twelve tracks. On
