@@ -1,11 +1,12 @@
 CELLS := hvinv_1 hvxor2 hvstahl hvtap hvfill_1
-PROBES := hvxor2_probe hvstahl_probe hvmux2_probe hvbuf_2_probe hvstahl2_probe
+PROBES := hvxor2_probe hvstahl_probe hvmux2_probe hvbuf_2_probe hvstahl2_probe hvstahlsdff_probe
 ONROW := target/release/onrow
 PY := $(or $(PYTHON_EXE),python3)
-SEPARATION = $(PY) check/separation.py --gds build/gds/hvstahl.gds --cdl build/cdl/hvstahl.cdl --cell hvstahl --pairs cells/hvstahl.pairs --tap build/gds/hvtap.gds --work build/separation/hvstahl --report build/separation/hvstahl.md
+SEPARATION = $(PY) check/separation.py --gds build/gds/hvstahl.gds --cdl build/cdl/hvstahl.cdl --cell hvstahl --pairs cells/hvstahl.pairs --work build/separation/hvstahl --report build/separation/hvstahl.md
+TAPCHECK = status=0; for cell in $(CELLS); do $(PY) check/tapcheck.py --gds build/gds/$$cell.gds --cdl build/cdl/$$cell.cdl --cell $$cell --work build/tapcheck/$$cell || status=1; done; exit $$status
 STEP = @start=$$(date +%s); trap 'echo "step $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all cells extract char views pictures results test lint unit checks separation signoff probes route-score on-current lock clean
+.PHONY: all cells extract char views pictures results test lint unit checks tapcheck separation placement rowarray signoff probes route-score on-current lock clean
 
 all: cells
 
@@ -44,8 +45,21 @@ lint:
 unit:
 	$(STEP) cargo test --release --locked
 
-checks: cells char
-	$(STEP) $(PY) check/tapcheck.py --gds build/gds/hvtap.gds --cdl build/cdl/hvtap.cdl --cell hvtap --work build/tapcheck/hvtap && $(PY) -m pytest -q -p no:cacheprovider check char && $(SEPARATION)
+# pytest of check/ places the flip-flop probe in rows and runs the kit's DRC on a row array
+checks: cells char placement
+	$(STEP) ($(TAPCHECK)) && $(PY) -m pytest -q -p no:cacheprovider check char && $(SEPARATION)
+
+# every cell's ties as the kit's LVS extracts them, against its CDL
+tapcheck: cells
+	$(STEP) $(TAPCHECK)
+
+# the flip-flop probe in rows ended by hvtap, with no tap column
+placement: cells
+	$(STEP) $(ONROW) build --cells tests/cases/build --out build/probe hvstahlsdff_probe && $(PY) check/place_rows.py --lef build/lef/onrow_hv33.lef $(CELLS:%=build/lef/%.lef) build/probe/lef/hvstahlsdff_probe.lef --verilog tests/cases/placement/placement_rows.v --top placement_rows --rows 3 --utilisation 0.88 --work build/placement
+
+# three rows of every cell beside hvtap through the kit's DRC and the TGO.a and NW.e1 edge measure
+rowarray: cells
+	$(STEP) $(PY) check/rowarray.py
 
 # the critical pairs of hvstahl apart in its drawn diffusion, the table for doc/results.md
 separation: cells

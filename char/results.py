@@ -160,8 +160,8 @@ def document(ours, kit, bounds, pitch, height, source, kit_path, separation, sep
         "## Critical pairs of hvstahl",
         "",
         f"Each pair of cells/hvstahl.pairs with its bound and the least edge-to-edge distance of its drawn diffusion, "
-        f"measured by check/separation.py (`make separation`) on {separation_source}, through the kit's LVS of a "
-        "wrapper with plain ties (doc/stahl.md).",
+        f"measured by check/separation.py (`make separation`) on {separation_source}, through the kit's LVS of the "
+        "cell with its own rail ties (doc/stahl.md).",
         "",
     ] + separation
     return "\n".join(lines) + "\n"

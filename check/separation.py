@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import sys
 from decimal import Decimal
@@ -19,8 +18,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kitlvs  # noqa: E402
 from kitlvs import RUNNER, CheckError, netlists_match  # noqa: E402,F401
 
-INSTANCE = "CELL"  # the cell's instance in the wrapper, XCELL in its CDL
-LAYERS = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/layers_def.drc")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)")
 HEADER = ("net a", "net b", "bound (um)", "measured (um)", "result")
 
@@ -92,132 +89,44 @@ def read_pairs(path, nets):
 # CELL NETLIST
 
 def cell_nets(cdl, cell):
-    """The pin names in order and the set of all net names of cell in the CDL, upper case."""
-    netlist = db.Netlist()
+    """The set of all net names of cell in the CDL, upper case."""
     try:
-        netlist.read(str(cdl), db.NetlistSpiceReader())
-    except RuntimeError as error:
+        circuit = kitlvs.read_circuit(cdl.read_text(), cell)
+    except (OSError, UnicodeDecodeError, CheckError) as error:
         raise CheckError(f"cannot read {cdl}: {error}")
-    circuit = netlist.circuit_by_name(cell)
     if circuit is None:
         raise CheckError(f"{cdl} holds no subcircuit {cell}")
-    pins = [circuit.net_for_pin(pin).name.upper() for pin in circuit.each_pin()]
-    nets = {net.name.upper() for net in circuit.each_net() if net.name}
-    return pins, nets
+    nets = set(circuit.ports)
+    for _, element in circuit.elements:
+        nets.update(element.nets)
+    return {net.upper() for net in nets}
 
 
-# WRAPPER
+# LAYOUT
 
-def kit_layer(name):
-    """Layer and datatype of a layer of the kit's DRC deck by its name (text_drw)."""
-    root = os.environ.get("PDK_ROOT", "").strip()
-    if not root:
-        raise CheckError("PDK_ROOT is not set")
-    path = Path(root) / LAYERS
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read $PDK_ROOT/{LAYERS}: {error}")
-    match = re.search(rf"^{name}\s*=\s*(?:labels|get_polygons)\((\d+),\s*(\d+)\)", text, re.M)
-    if not match:
-        raise CheckError(f"$PDK_ROOT/{LAYERS} defines no layer {name}")
-    return int(match[1]), int(match[2])
-
-
-def read_layout(path):
+def require_cell(gds, cell):
     layout = db.Layout()
     try:
-        layout.read(str(path))
+        layout.read(str(gds))
     except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-    return layout
-
-
-def boundary(layout, cell, source):
-    number, datatype = kit_layer("prboundary_drw")
-    layer = layout.find_layer(number, datatype)
-    box = cell.dbbox_per_layer(layer) if layer is not None else db.DBox()
-    if box.empty():
-        raise CheckError(f"{source}: cell {cell.name} has no PR boundary on {number}/{datatype}")
-    return box
-
-
-def write_wrapper(gds, cdl, tap, cell, pins, work):
-    """Write the wrapper's GDS and CDL into work and return the wrapper's name and both paths."""
-    wrapper = f"{cell}_wrap"
-    layout = read_layout(gds)
-    target = layout.cell(cell)
-    if target is None:
+        raise CheckError(f"cannot read {gds}: {error}")
+    if layout.cell(cell) is None:
         raise CheckError(f"{gds} holds no cell {cell}")
-    if layout.cell(wrapper) is not None:
-        raise CheckError(f"{gds} already holds a cell {wrapper}")
-    cell_box = boundary(layout, target, gds)
-
-    tap_layout = read_layout(tap)
-    tops = tap_layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{tap} holds {len(tops)} top cells, need exactly 1")
-    tap_cell = tops[0]
-    tap_box = boundary(tap_layout, tap_cell, tap)
-    if tap_layout.dbu != layout.dbu:
-        raise CheckError(f"{tap} has a database unit of {tap_layout.dbu} um, the cell {layout.dbu} um")
-    if abs(tap_box.height() - cell_box.height()) > layout.dbu / 2:
-        raise CheckError(f"the tap is {tap_box.height():.3f} um high, the cell {cell_box.height():.3f} um")
-
-    top = layout.create_cell(wrapper)
-    top.insert(db.CellInstArray(target.cell_index(), db.Trans()))
-
-    # tie column at the cell's right side
-    # The tap's TEXT labels are left out, so that its ties are plain connections and no ntap1 or ptap1.
-    tap_cell.flatten(True)
-    text = kit_layer("text_drw")
-    shift = db.DCplxTrans(cell_box.right - tap_box.left, cell_box.bottom - tap_box.bottom).to_itrans(layout.dbu)
-    for index in tap_layout.layer_indexes():
-        info = tap_layout.get_info(index)
-        if (info.layer, info.datatype) == text:
-            continue
-        destination = top.shapes(layout.layer(info))
-        for shape in tap_cell.shapes(index).each():
-            destination.insert(shape, shift)
-
-    wrapper_gds = work / f"{wrapper}.gds"
-    layout.write(str(wrapper_gds))
-
-    # the cell's pins keep their names in the wrapper, so only its inner nets gain the prefix
-    wrapper_cdl = work / f"{wrapper}.cdl"
-    try:
-        cell_text = cdl.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read {cdl}: {error}")
-    ports = " ".join(pins)
-    wrapper_cdl.write_text(f"{cell_text.rstrip()}\n\n.SUBCKT {wrapper} {ports}\n"
-                           f"X{INSTANCE} {ports} {cell}\n.ENDS\n")
-    return wrapper, wrapper_gds, wrapper_cdl
 
 
 # KIT RUN
 
 def run_kit_lvs(gds, cdl, top, work):
     """Run the kit's LVS deck flat and return the paths of its log and cross-reference."""
-    # A deep run compares the cell on its own, where its wells float, so the run is flat.
+    # flat, so that every net of the cell is a net of its own circuit in the cross-reference
     return kitlvs.run(gds, cdl, top, work, "flat", ("log", "cross-reference"))
 
 
 # CROSS-REFERENCE
 
-def read_cross_reference(path, wrapper):
-    """The cross-reference of path, the wrapper's layout circuit and its net pairs by schematic name."""
-    lvs = db.LayoutVsSchematic()
-    try:
-        lvs.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-    xref = lvs.xref()
-    if xref is None or lvs.netlist() is None or lvs.reference is None:
-        raise CheckError(f"{path} holds no cross-reference")
-    circuit = lvs.netlist().circuit_by_name(wrapper)
-    if circuit is None:
-        raise CheckError(f"{path} holds no circuit {wrapper}")
+def read_cross_reference(path, cell):
+    """The cross-reference of path, the cell's layout circuit and its net pairs by schematic name."""
+    lvs, xref, circuit = kitlvs.open_cross_reference(path, cell)
 
     # the pair objects live only as long as the iteration, so the net pairs are copied out in it
     matched = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
@@ -227,25 +136,23 @@ def read_cross_reference(path, wrapper):
         name = (layout or schematic).name
         if pair.status() not in matched:
             raise CheckError(f"{path}: circuit {name} does not match its schematic")
-        if layout is not None and layout.name == wrapper:
+        if layout is not None and layout.name == cell:
             nets = {}
             for net_pair in xref.each_net_pair(pair):
                 if net_pair.second() is not None:
                     nets[net_pair.second().name.upper()] = (net_pair.first(), net_pair.status())
     if nets is None:
-        raise CheckError(f"{path} holds no circuit pair for {wrapper}")
+        raise CheckError(f"{path} holds no circuit pair for {cell}")
     return lvs, circuit, nets
 
 
-def layout_nets(net_pairs, names, pins, path):
+def layout_nets(net_pairs, names, path):
     """The layout net of each schematic net of the cell in names, each matched without ambiguity."""
     nets = {}
     for name in names:
-        # flattening the wrapper puts the instance's name in front of the cell's inner nets
-        wrapped = name if name in pins else f"{INSTANCE}.{name}"
-        if wrapped.upper() not in net_pairs:
+        if name.upper() not in net_pairs:
             raise CheckError(f"{path}: net {name} of the cell is absent from the cross-reference")
-        layout, verdict = net_pairs[wrapped.upper()]
+        layout, verdict = net_pairs[name.upper()]
         if layout is None:
             raise CheckError(f"{path}: net {name} of the cell has no layout net")
         if verdict != db.NetlistCrossReference.Match:
@@ -319,10 +226,10 @@ def judge(pair, squared, dbu):
     return Row(pair, math.sqrt(squared) * dbu, shown, short)
 
 
-def measure(lvs, circuit, net_pairs, pairs, pins, path):
+def measure(lvs, circuit, net_pairs, pairs, path):
     """One row per pair, in the order of the pairs file."""
     names = sorted({name.upper() for pair in pairs for name in (pair.first, pair.second)})
-    nets = layout_nets(net_pairs, names, pins, path)
+    nets = layout_nets(net_pairs, names, path)
     layers = diffusion_layers(lvs, circuit)
     shapes = {}
     for name, net in nets.items():
@@ -346,25 +253,24 @@ def table(rows):
 
 # MAIN
 
-def check(gds, cdl, cell, pairs_path, tap, work):
+def check(gds, cdl, cell, pairs_path, work):
     """Print the comparison and the table, and return the measured rows."""
     if db is None:
         raise CheckError("the klayout module is missing, run with $PYTHON_EXE")
-    for path, what in ((gds, "GDS"), (cdl, "CDL"), (pairs_path, "pairs file"), (tap, "tap GDS")):
+    for path, what in ((gds, "GDS"), (cdl, "CDL"), (pairs_path, "pairs file")):
         if not path.is_file():
             raise CheckError(f"{what} {path} not found")
-    pins, nets = cell_nets(cdl, cell)
-    pairs = read_pairs(pairs_path, nets)
+    pairs = read_pairs(pairs_path, cell_nets(cdl, cell))
+    require_cell(gds, cell)
 
     work.mkdir(parents=True, exist_ok=True)
-    wrapper, wrapper_gds, wrapper_cdl = write_wrapper(gds, cdl, tap, cell, pins, work)
-    outputs = run_kit_lvs(wrapper_gds, wrapper_cdl, wrapper, work)
+    outputs = run_kit_lvs(gds, cdl, cell, work)
     if not netlists_match(outputs["log"].read_text(errors="replace")):
         raise CheckError(f"netlists do not match, see {outputs['log']}")
     print("comparison: netlists match")
 
-    lvs, circuit, net_pairs = read_cross_reference(outputs["cross-reference"], wrapper)
-    rows = measure(lvs, circuit, net_pairs, pairs, pins, outputs["cross-reference"])
+    lvs, circuit, net_pairs = read_cross_reference(outputs["cross-reference"], cell)
+    rows = measure(lvs, circuit, net_pairs, pairs, outputs["cross-reference"])
     print(table(rows), end="")
     return rows
 
@@ -375,7 +281,6 @@ def main(argv=None):
     parser.add_argument("--cdl", required=True, type=Path)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--pairs", required=True, type=Path)
-    parser.add_argument("--tap", required=True, type=Path, help="tap cell whose ties, unlabelled, tie the wells")
     parser.add_argument("--work", required=True, type=Path)
     parser.add_argument("--report", type=Path, help="markdown file for the table")
     args = parser.parse_args(argv)
@@ -385,8 +290,7 @@ def main(argv=None):
         args.report.unlink()
 
     try:
-        rows = check(args.gds.resolve(), args.cdl.resolve(), args.cell, args.pairs.resolve(),
-                     args.tap.resolve(), args.work.resolve())
+        rows = check(args.gds.resolve(), args.cdl.resolve(), args.cell, args.pairs.resolve(), args.work.resolve())
     except CheckError as error:
         print(f"separation FAIL: {error}")
         return 1

@@ -1,184 +1,220 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
+
+try:
+    import klayout.db as db
+except ImportError:
+    db = None
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import kitlvs  # noqa: E402
-from kitlvs import RUNNER, CheckError, netlists_match  # noqa: E402,F401
+from kitlvs import RUNNER, CheckError, netlists_match, read_circuit  # noqa: E402,F401
 
-DEVICE_KINDS = ("ntap1", "ptap1")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[afpnumkgt])?", re.IGNORECASE)
+MODELS = ("ntap1", "ptap1")
+
+# A 5 nm step of a tie's l or w moves A by at least 7.5e-4 um2 (w = 0.15 um) and P by 0.01 um,
+# so both are compared far below that and only float noise is forgiven.
+TOLERANCE = 1e-6  # um2 for A, um for P
 
 
-# EXTRACTED NETLIST
+class Tie(NamedTuple):
+    model: str
+    tie: str  # net of the tie's diffusion
+    well: str  # net of the well or substrate behind it
+    area: float  # um2
+    perimeter: float  # um
 
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
+
+class Group(NamedTuple):
+    area: float  # um2
+    perimeter: float  # um
+    count: int
+
+
+# TIES
+
+def ties(text, cell, tie_area):
+    """The ties of circuit cell in text, with A and P in um2 and um given by tie_area."""
+    circuit = read_circuit(text, cell)
+    if circuit is None:
+        raise CheckError(f"no circuit {cell}")
+    found = []
+    for number, (name, nets, model, params) in circuit.elements:
+        if name[0] in "Xx":
+            # ties inside a subcircuit would go uncounted
+            raise CheckError(f"line {number}: circuit {cell} instantiates {model}, only flat circuits are read")
+        if name[0] not in "Rr" or model.lower() not in MODELS:
             continue
-        if line.startswith("+"):
-            if not lines:
-                raise CheckError(f"line {number}: continuation without a line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-            continue
-        lines.append((number, line))
-    return lines
+        if len(nets) != 2:
+            raise CheckError(f"line {number}: tie {name} has {len(nets)} nets, need 2")
+        area, perimeter = tie_area(number, name, params)
+        found.append(Tie(model.lower(), nets[0].upper(), nets[1].upper(), area, perimeter))
+    return found
 
 
-def parse_element(number, line):
-    tokens = line.split()
-    params = 0
-    while params < len(tokens) and "=" in tokens[len(tokens) - 1 - params]:
-        params += 1
-    head = tokens[:len(tokens) - params]
-    if len(head) < 3:
-        raise CheckError(f"line {number}: element without nets or model: {line}")
-    if not re.match(r"[A-Za-z0-9]", head[0]):
-        raise CheckError(f"line {number}: unknown element: {line}")
-    for token in tokens[len(head):]:
-        key, _, value = token.partition("=")
-        if not key or not NUMBER.fullmatch(value):
-            raise CheckError(f"line {number}: bad parameter {token}")
-    return head[0], head[-1]
+def cdl_area(number, name, params):
+    """A and P of a CDL tie as the kit's reader maps them (A = w l, P = 2 (w + l) unless given)."""
+    unread = sorted(set(params) - {"w", "l", "a", "p", "perim"})
+    if unread:
+        raise CheckError(f"line {number}: tie {name} has parameter {', '.join(unread)}, "
+                         "which the kit's reader drops")
+    sides = "w" in params and "l" in params
+    if "a" in params:
+        area = params["a"] * 1e12
+    elif sides:
+        area = params["w"] * params["l"] * 1e12
+    else:
+        raise CheckError(f"line {number}: tie {name} has neither A nor w and l")
+    if "p" in params or "perim" in params:
+        perimeter = params.get("p", params.get("perim")) * 1e6
+    elif sides:
+        perimeter = 2 * (params["w"] + params["l"]) * 1e6
+    else:
+        raise CheckError(f"line {number}: tie {name} has neither P nor w and l")
+    return area, perimeter
 
 
-def parse_netlist(text):
-    """Map each circuit (lower case) to its device counts by model and its instantiated circuits."""
-    if not text.strip():
-        raise CheckError("extracted netlist is empty")
-    circuits = {}
-    current = None
-    for number, line in logical_lines(text):
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise CheckError(f"line {number}: .SUBCKT inside circuit {current}")
-            tokens = line.split()
-            if len(tokens) < 2:
-                raise CheckError(f"line {number}: .SUBCKT without a name")
-            current = tokens[1].lower()
-            if current in circuits:
-                raise CheckError(f"line {number}: circuit {tokens[1]} defined twice")
-            circuits[current] = {"devices": {}, "instances": []}
-        elif keyword == ".ends":
-            if current is None:
-                raise CheckError(f"line {number}: .ENDS outside a circuit")
-            tokens = line.split()
-            if len(tokens) > 1 and tokens[1].lower() != current:
-                raise CheckError(f"line {number}: .ENDS {tokens[1]} closes circuit {current}")
-            current = None
-        elif keyword in (".global", ".end"):
-            continue
-        elif keyword.startswith("."):
-            raise CheckError(f"line {number}: unknown statement {line.split()[0]}")
-        else:
-            if current is None:
-                raise CheckError(f"line {number}: element outside a circuit: {line}")
-            name, model = parse_element(number, line)
-            if name[0] in "Xx":
-                circuits[current]["instances"].append(model.lower())
-            else:
-                devices = circuits[current]["devices"]
-                devices[model.lower()] = devices.get(model.lower(), 0) + 1
-    if current is not None:
-        raise CheckError(f"circuit {current} has no .ENDS")
-    return circuits
+def extracted_area(number, name, params):
+    if set(params) != {"a", "p"}:
+        raise CheckError(f"line {number}: extracted tie {name} has parameters {', '.join(sorted(params))}, "
+                         "need A and P")
+    return params["a"] * 1e12, params["p"] * 1e6
 
 
-def flat_counts(circuits, cell):
-    """Device counts by model of cell with every instance expanded."""
-    done = {}
-
-    def expand(name, path):
-        if name in done:
-            return done[name]
-        if name in path:
-            raise CheckError(f"circuit {name} instantiates itself")
-        if name not in circuits:
-            raise CheckError(f"instance of circuit {name}, which is not defined")
-        counts = dict(circuits[name]["devices"])
-        for child in circuits[name]["instances"]:
-            for model, count in expand(child, path | {name}).items():
-                counts[model] = counts.get(model, 0) + count
-        done[name] = counts
-        return counts
-
-    return expand(cell.lower(), frozenset())
+def combine(found):
+    """Ties on the same model, TIE net and WELL net as one group, A and P added, as the kit's combiner does."""
+    groups = {}
+    for tie in found:
+        key = (tie.model, tie.tie, tie.well)
+        area, perimeter, count = groups.get(key, Group(0.0, 0.0, 0))
+        groups[key] = Group(area + tie.area, perimeter + tie.perimeter, count + 1)
+    return groups
 
 
-def tap_counts(text, cell):
-    """Counts of each tap kind in cell, or None when the kit left the circuit out."""
-    circuits = parse_netlist(text)
-    if cell.lower() not in circuits:
-        return None
-    counts = flat_counts(circuits, cell)
-    return {kind: counts.get(kind, 0) for kind in DEVICE_KINDS}
+# CROSS-REFERENCE
+
+def schematic_names(path, cell):
+    """Map each layout net name of cell to its schematic net name, upper case.
+    A net without a schematic partner keeps its layout name, marked as such."""
+    _, xref, circuit = kitlvs.open_cross_reference(path, cell)
+    names = {}
+    for net in circuit.each_net():
+        other = xref.other_net_for(net)
+        names[net.expanded_name().upper()] = (other.expanded_name().upper() if other is not None
+                                              else f"{net.expanded_name()}(layout)")
+    return names
+
+
+def rename(found, names, path):
+    renamed = []
+    for tie in found:
+        for net in (tie.tie, tie.well):
+            if net not in names:
+                raise CheckError(f"net {net} of the extracted netlist is not in {path}")
+        renamed.append(tie._replace(tie=names[tie.tie], well=names[tie.well]))
+    return renamed
 
 
 # COMPARISON
 
+def close(first, second):
+    return abs(first - second) <= TOLERANCE
+
+
+def describe(group):
+    if group is None:
+        return "none"
+    return f"A={group.area:.6f} P={group.perimeter:.6f} ({group.count} tie{'' if group.count == 1 else 's'})"
+
+
+def compare(schematic, layout):
+    """One line per tie group, CDL groups first, and the failure reasons."""
+    lines, reasons = [], []
+    for key in sorted(schematic) + sorted(set(layout) - set(schematic)):
+        model, tie, well = key
+        wanted, found = schematic.get(key), layout.get(key)
+        cdl, extracted = describe(wanted), describe(found)
+        good = (wanted is not None and found is not None
+                and close(wanted.area, found.area) and close(wanted.perimeter, found.perimeter))
+        lines.append(f"{model} {tie} {well}: CDL {cdl}, extracted {extracted}, {'ok' if good else 'FAIL'}")
+        if good:
+            continue
+        if found is None:
+            reasons.append(f"{model} {tie} {well} not extracted")
+        elif wanted is None:
+            reasons.append(f"{model} {tie} {well} extracted but not in the CDL")
+        else:
+            reasons.append(f"{model} {tie} {well} differs in A or P")
+    if not schematic:
+        reasons.append("the CDL holds no ntap1 or ptap1")
+    return lines, reasons
+
+
 # MAIN
 
-def check(gds, cdl, cell, work, compare):
-    """Print one line per tap kind and return the failure reasons."""
+def read_text(path):
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read {path}: {error}")
+
+
+def check(gds, cdl, cell, work):
+    """Print the comparison and one line per tie group, and return the failure reasons."""
+    if db is None:
+        raise CheckError("the klayout module is missing, run with $PYTHON_EXE")
     for path, what in ((gds, "GDS"), (cdl, "CDL")):
         if not path.is_file():
             raise CheckError(f"{what} {path} not found")
-    outputs = kitlvs.run(gds, cdl, cell, work, "deep", ("netlist", "log"))
-
     try:
-        text = outputs["netlist"].read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read {outputs['netlist']}: {error}")
-    try:
-        counts = tap_counts(text, cell)
+        wanted = combine(ties(read_text(cdl), cell, cdl_area))
     except CheckError as error:
-        raise CheckError(f"{outputs['netlist']}: {error}")
+        raise CheckError(f"{cdl}: {error}")
 
+    # flat, so that ties drawn in subcells come out in the cell's own circuit
+    outputs = kitlvs.run(gds, cdl, cell, work, "flat", ("netlist", "log", "cross-reference"))
     reasons = []
-    if counts is None:
-        counts = {kind: 0 for kind in DEVICE_KINDS}
-        reasons.append(f"no circuit {cell} in the extracted netlist")
-    for kind in DEVICE_KINDS:
-        verdict = "ok" if counts[kind] == 1 else "FAIL"
-        print(f"{kind}: {counts[kind]} extracted, need exactly 1, {verdict}")
-        if counts[kind] != 1:
-            reasons.append(f"{counts[kind]} {kind} extracted")
-
     try:
-        match = netlists_match(outputs["log"].read_text(errors="replace"))
+        match = netlists_match(read_text(outputs["log"]))
         state = "netlists match" if match else "netlists do not match"
     except CheckError as error:
         match, state = False, str(error)
-    print(f"comparison: {state}" + ("" if compare else " (not required)"))
-    if compare and not match:
+    print(f"comparison: {state}")
+    if not match:
         reasons.append(state)
-    return reasons
+
+    try:
+        extracted = ties(read_text(outputs["netlist"]), cell, extracted_area)
+    except CheckError as error:
+        raise CheckError(f"{outputs['netlist']}: {error}")
+    names = schematic_names(outputs["cross-reference"], cell)
+    found = combine(rename(extracted, names, outputs["cross-reference"]))
+    lines, tie_reasons = compare(wanted, found)
+    for line in lines:
+        print(line)
+    return reasons + tie_reasons
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check that the kit's LVS extracts one ntap1 and one ptap1.")
+    parser = argparse.ArgumentParser(description="Check the ties the kit's LVS extracts against the cell's CDL.")
     parser.add_argument("--gds", required=True, type=Path)
     parser.add_argument("--cdl", required=True, type=Path)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--work", required=True, type=Path)
-    parser.add_argument("--compare", action=argparse.BooleanOptionalAction, default=True,
-                        help="require a clean comparison against the CDL (default on)")
     args = parser.parse_args(argv)
 
     try:
-        reasons = check(args.gds.resolve(), args.cdl.resolve(), args.cell, args.work.resolve(), args.compare)
+        reasons = check(args.gds.resolve(), args.cdl.resolve(), args.cell, args.work.resolve())
     except CheckError as error:
         reasons = [str(error)]
     if reasons:
-        print("tapcheck FAIL: " + ", ".join(reasons))
+        print(f"tapcheck {args.cell} FAIL: " + ", ".join(reasons))
         return 1
-    print("tapcheck PASS")
+    print(f"tapcheck {args.cell} PASS")
     return 0
 
 

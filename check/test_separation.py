@@ -30,9 +30,9 @@ THICKGATEOX = (44, 0)
 TEXT = (63, 0)
 PRBOUNDARY = (189, 0)
 
+SITE = 0.48
 HEIGHT = 6.30
 DUO_WIDTH = 4.80
-TAP_WIDTH = 1.44
 
 # duo's transistors by drain net: activ and gate (left, bottom, right, top in um), source contact, strap
 TRANSISTORS = {
@@ -73,12 +73,22 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(text, x, y))
 
     def frame(self, width):
-        self.box(THICKGATEOX, 0, 0, width, HEIGHT)
+        """Boundary, wells, rails and the labelled tie stripes under the rails."""
+        self.box(THICKGATEOX, -0.27, -0.42, width + 0.27, 6.72)
         self.box(PRBOUNDARY, 0, 0, width, HEIGHT)
+        self.box(NWELL, -0.62, 2.48, width + 0.62, 7.07)
         for y, name in ((0, "VSS"), (HEIGHT, "VDD")):
             self.box(METAL1, 0, y - 0.22, width, y + 0.22)
             self.box(METAL1_PIN, 0, y - 0.22, width, y + 0.22)
             self.label(METAL1_TEXT, name, width / 2, y)
+            self.box(ACTIV, 0, y - 0.15, width, y + 0.15)
+            for k in range(round(width / SITE)):
+                x = 0.24 + SITE * k
+                self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box(PSD, -0.075, -0.18, width + 0.075, 0.18)
+        self.box(SUBSTRATE, -0.075, -0.18, width + 0.075, 0.18)
+        self.label(TEXT, "sub!", width / 2, 0)
+        self.label(TEXT, "well", width / 2, HEIGHT)
 
     def write(self, path):
         self.layout.write(str(path))
@@ -89,7 +99,6 @@ def draw_duo(path):
     """Two nMOS and one pMOS, each source on its rail and each drain on a net of its own."""
     drawing = Drawing("duo")
     drawing.frame(DUO_WIDTH)
-    drawing.box(NWELL, 0, 2.48, DUO_WIDTH, HEIGHT + 0.28)
     drawing.box(PSD, 2.52, 3.82, 4.38, 5.38)
 
     for activ, gate, (x, y), (low, high) in TRANSISTORS.values():
@@ -97,27 +106,6 @@ def draw_duo(path):
         drawing.box(GATPOLY, *gate)
         drawing.box(CONT, x, y, x + 0.16, y + 0.16)
         drawing.box(METAL1, x - 0.03, low, x + 0.19, high)
-    return drawing.write(path)
-
-
-def draw_tap(path, height=HEIGHT):
-    """A tap cell like hvtap, its ties labelled so that the kit extracts ntap1 and ptap1."""
-    drawing = Drawing("tap")
-    drawing.frame(TAP_WIDTH)
-    if height != HEIGHT:
-        drawing.cell.shapes(drawing.layout.layer(*PRBOUNDARY)).clear()
-        drawing.box(PRBOUNDARY, 0, 0, TAP_WIDTH, height)
-    drawing.box(NWELL, -0.515, 2.48, TAP_WIDTH + 0.515, HEIGHT + 0.28)
-    for bottom in (0.40, 4.96):
-        drawing.box(ACTIV, 0.335, bottom, 0.635, bottom + 1.00)
-        for y in (bottom + 0.08, bottom + 0.42, bottom + 0.76):
-            drawing.box(CONT, 0.405, y, 0.565, y + 0.16)
-    drawing.box(METAL1, 0.405, 0, 0.565, 1.37)
-    drawing.box(METAL1, 0.405, 4.99, 0.565, HEIGHT)
-    drawing.box(PSD, 0.155, 0.22, 0.815, 1.58)
-    drawing.box(SUBSTRATE, 0.155, 0.22, 0.815, 1.58)
-    drawing.label(TEXT, "sub!", 0.485, 0.90)
-    drawing.label(TEXT, "well", 0.485, 5.46)
     return drawing.write(path)
 
 
@@ -142,8 +130,7 @@ def pair(first, second, bound):
 
 def run_check(inputs, work, environment=None, extra=(), pairs=None, gds=None, cdl=None):
     command = [PYTHON, str(CHECK), "--gds", str(gds or inputs["gds"]), "--cdl", str(cdl or inputs["cdl"]),
-               "--cell", "duo", "--pairs", str(pairs or inputs["pairs"]), "--tap", str(inputs["tap"]),
-               "--work", str(work), *extra]
+               "--cell", "duo", "--pairs", str(pairs or inputs["pairs"]), "--work", str(work), *extra]
     result = subprocess.run(command, capture_output=True, text=True, env=environment)
     return result.returncode, result.stdout
 
@@ -166,7 +153,6 @@ def inputs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("drawn")
     return {
         "gds": draw_duo(folder / "duo.gds"),
-        "tap": draw_tap(folder / "tap.gds"),
         "cdl": CASES / "duo.cdl",
         "pairs": CASES / "duo.pairs",
     }
@@ -177,9 +163,6 @@ def fake_kit(tmp_path):
     runner = tmp_path / "pdk" / separation.RUNNER
     runner.parent.mkdir(parents=True)
     runner.write_text(FAKE_RUNNER)
-    layers = tmp_path / "pdk" / separation.LAYERS
-    layers.parent.mkdir(parents=True)
-    layers.write_text((Path(os.environ["PDK_ROOT"]) / separation.LAYERS).read_text())
     environment = dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"))
     for variable in ("FAKE_LOG", "FAKE_LVSDB", "FAKE_CODE", "FAKE_SLEEP"):
         environment.pop(variable, None)
@@ -195,19 +178,19 @@ def duo_run(inputs, tmp_path_factory):
     folder = tmp_path_factory.mktemp("duo")
     report = folder / "report.md"
     code, out = run_check(inputs, folder / "work", extra=["--report", str(report)])
-    lvsdb = folder / "work" / "duo_wrap.lvsdb"
+    lvsdb = folder / "work" / "duo.lvsdb"
     return {"code": code, "out": out, "report": report, "lvsdb": lvsdb}
 
 
 @pytest.fixture(scope="module")
 def duo_xref(duo_run):
     assert "comparison: netlists match" in duo_run["out"], duo_run["out"]
-    return separation.read_cross_reference(duo_run["lvsdb"], "duo_wrap")
+    return separation.read_cross_reference(duo_run["lvsdb"], "duo")
 
 
 def measure_duo(duo_xref, pairs):
     lvs, circuit, net_pairs = duo_xref
-    return separation.measure(lvs, circuit, net_pairs, pairs, ["VDD", "VSS"], "duo_wrap.lvsdb")
+    return separation.measure(lvs, circuit, net_pairs, pairs, "duo.lvsdb")
 
 
 # KIT RUNS
@@ -258,22 +241,22 @@ def test_just_short_fails_and_just_at_passes(duo_xref):
 def test_net_absent_from_cross_reference_fails(duo_xref):
     lvs, circuit, net_pairs = duo_xref
     with pytest.raises(separation.CheckError, match="net Z of the cell is absent"):
-        separation.layout_nets(net_pairs, ["A", "Z"], ["VDD", "VSS"], "duo_wrap.lvsdb")
+        separation.layout_nets(net_pairs, ["A", "Z"], "duo.lvsdb")
     with pytest.raises(separation.CheckError, match="absent"):
         measure_duo(duo_xref, [pair("A", "Z", "1")])
 
 
 def test_ambiguous_or_unpaired_net_fails(duo_xref):
     lvs, circuit, net_pairs = duo_xref
-    layout, _ = net_pairs["CELL.A"]
+    layout, _ = net_pairs["A"]
     guessed = dict(net_pairs)
-    guessed["CELL.A"] = (layout, db.NetlistCrossReference.MatchWithWarning)
+    guessed["A"] = (layout, db.NetlistCrossReference.MatchWithWarning)
     with pytest.raises(separation.CheckError, match="net A of the cell is not matched without ambiguity"):
-        separation.layout_nets(guessed, ["A", "B"], ["VDD", "VSS"], "duo_wrap.lvsdb")
+        separation.layout_nets(guessed, ["A", "B"], "duo.lvsdb")
     unpaired = dict(net_pairs)
-    unpaired["CELL.B"] = (None, db.NetlistCrossReference.NoMatch)
+    unpaired["B"] = (None, db.NetlistCrossReference.NoMatch)
     with pytest.raises(separation.CheckError, match="net B of the cell has no layout net"):
-        separation.layout_nets(unpaired, ["A", "B"], ["VDD", "VSS"], "duo_wrap.lvsdb")
+        separation.layout_nets(unpaired, ["A", "B"], "duo.lvsdb")
 
 
 def test_failing_comparison_never_measures(inputs, tmp_path):
@@ -284,11 +267,11 @@ def test_failing_comparison_never_measures(inputs, tmp_path):
 
 
 def test_built_hvstahl_compares_and_measures_every_pair(tmp_path):
-    paths = [BUILT / "gds" / "hvstahl.gds", BUILT / "cdl" / "hvstahl.cdl", BUILT / "gds" / "hvtap.gds"]
-    assert all(path.is_file() for path in paths), "run make cells first"
+    gds, cdl = BUILT / "gds" / "hvstahl.gds", BUILT / "cdl" / "hvstahl.cdl"
+    assert gds.is_file() and cdl.is_file(), "run make cells first"
     pairs = ROOT / "cells" / "hvstahl.pairs"
-    command = [PYTHON, str(CHECK), "--gds", str(paths[0]), "--cdl", str(paths[1]), "--cell", "hvstahl",
-               "--pairs", str(pairs), "--tap", str(paths[2]), "--work", str(tmp_path / "work")]
+    command = [PYTHON, str(CHECK), "--gds", str(gds), "--cdl", str(cdl), "--cell", "hvstahl",
+               "--pairs", str(pairs), "--work", str(tmp_path / "work")]
     out = subprocess.run(command, capture_output=True, text=True).stdout
     assert "comparison: netlists match" in out, out
     expected = [line.split()[:2] for line in pairs.read_text().splitlines()
@@ -324,24 +307,34 @@ def test_garbled_pairs_file_fails_before_the_run(inputs, fake_kit, tmp_path):
     assert not measured(out)
 
 
+def test_garbled_cdl_fails_before_the_run(inputs, fake_kit, tmp_path):
+    garbled = tmp_path / "duo.cdl"
+    garbled.write_text((CASES / "duo.cdl").read_text().replace("w=0.6u", "w=0.6#u"))
+    code, out = run_check(inputs, tmp_path / "work", fake_kit["environment"], cdl=garbled)
+    assert code != 0
+    assert f"separation FAIL: cannot read {garbled}: line 4: bad parameter w=0.6#u" in out
+    assert not (tmp_path / "work" / "fake_runs").exists()
+
+
 def test_missing_cross_reference_fails(inputs, fake_kit, tmp_path):
     environment = dict(fake_kit["environment"], FAKE_LOG=str(fake_kit["match"]))
     code, out = run_check(inputs, tmp_path / "work", environment)
     assert code != 0
-    assert "wrote no duo_wrap.lvsdb" in out
+    assert "wrote no duo.lvsdb" in out
     assert not measured(out)
     runs = (tmp_path / "work" / "fake_runs").read_text()
-    assert "--topcell=duo_wrap" in runs and "--run_mode=flat" in runs
+    assert f"--layout={inputs['gds']}" in runs and f"--netlist={inputs['cdl']}" in runs
+    assert "--topcell=duo" in runs and "--run_mode=flat" in runs
 
 
 def test_stale_cross_reference_is_not_reused(inputs, fake_kit, duo_run, tmp_path):
     work = tmp_path / "work"
     work.mkdir()
-    (work / "duo_wrap.lvsdb").write_bytes(duo_run["lvsdb"].read_bytes())
+    (work / "duo.lvsdb").write_bytes(duo_run["lvsdb"].read_bytes())
     environment = dict(fake_kit["environment"], FAKE_LOG=str(fake_kit["match"]))
     code, out = run_check(inputs, work, environment)
     assert code != 0
-    assert "wrote no duo_wrap.lvsdb" in out
+    assert "wrote no duo.lvsdb" in out
 
 
 def test_mismatch_in_log_fails(inputs, fake_kit, duo_run, tmp_path):
@@ -374,7 +367,7 @@ def test_runner_crash_fails(inputs, fake_kit, duo_run, tmp_path):
 
 def test_garbled_cross_reference_fails(inputs, fake_kit, tmp_path):
     garbled = tmp_path / "garbled.lvsdb"
-    garbled.write_text("#%lvsdb-klayout\nJ(\n C(duo_wrap\n")
+    garbled.write_text("#%lvsdb-klayout\nJ(\n C(duo\n")
     environment = dict(fake_kit["environment"], FAKE_LOG=str(fake_kit["match"]), FAKE_LVSDB=str(garbled))
     code, out = run_check(inputs, tmp_path / "work", environment)
     assert code != 0
@@ -405,10 +398,10 @@ def test_cross_reference_of_another_cell_fails(inputs, fake_kit, duo_run, tmp_pa
     layout.cell("duo").name = "trio"
     layout.write(str(gds))
     command = [PYTHON, str(CHECK), "--gds", str(gds), "--cdl", str(other), "--cell", "trio",
-               "--pairs", str(inputs["pairs"]), "--tap", str(inputs["tap"]), "--work", str(tmp_path / "work")]
+               "--pairs", str(inputs["pairs"]), "--work", str(tmp_path / "work")]
     result = subprocess.run(command, capture_output=True, text=True, env=environment)
     assert result.returncode != 0
-    assert "holds no circuit trio_wrap" in result.stdout
+    assert "holds no layout circuit trio" in result.stdout
     assert not measured(result.stdout)
 
 
@@ -438,45 +431,6 @@ def test_hung_run_is_stopped(inputs, fake_kit, tmp_path, monkeypatch):
     work.mkdir()
     with pytest.raises(separation.CheckError, match="did not finish within 1 s"):
         separation.run_kit_lvs(inputs["gds"], inputs["cdl"], "duo", work)
-
-
-# WRAPPER
-
-def test_wrapper_places_unlabelled_ties_beside_the_cell(inputs, tmp_path):
-    wrapper, gds, cdl = separation.write_wrapper(inputs["gds"], inputs["cdl"], inputs["tap"], "duo",
-                                                 ["VDD", "VSS"], tmp_path)
-    assert wrapper == "duo_wrap"
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell("duo_wrap")
-    assert [layout.cell(instance.cell_index).name for instance in top.each_inst()] == ["duo"]
-    assert db.Texts(top.begin_shapes_rec(layout.layer(*TEXT))).is_empty()
-    ties = db.Region(top.shapes(layout.layer(*ACTIV)))
-    assert (ties ^ region((5135, 400, 5435, 1400), (5135, 4960, 5435, 5960))).is_empty()
-    labels = sorted(text.string for text in db.Texts(top.shapes(layout.layer(*METAL1_TEXT))).each())
-    assert labels == ["VDD", "VSS"]
-    assert cdl.read_text().endswith(".SUBCKT duo_wrap VDD VSS\nXCELL VDD VSS duo\n.ENDS\n")
-
-
-def test_wrapper_refuses_a_tap_of_another_height(inputs, tmp_path):
-    tap = draw_tap(tmp_path / "tall.gds", height=HEIGHT + 0.48)
-    with pytest.raises(separation.CheckError, match="tap is 6.780 um high, the cell 6.300 um"):
-        separation.write_wrapper(inputs["gds"], inputs["cdl"], tap, "duo", ["VDD", "VSS"], tmp_path)
-
-
-def test_wrapper_refuses_a_cell_without_boundary(inputs, tmp_path):
-    layout = db.Layout()
-    layout.read(str(inputs["gds"]))
-    layout.cell("duo").shapes(layout.layer(*PRBOUNDARY)).clear()
-    gds = tmp_path / "bare.gds"
-    layout.write(str(gds))
-    with pytest.raises(separation.CheckError, match="has no PR boundary"):
-        separation.write_wrapper(gds, inputs["cdl"], inputs["tap"], "duo", ["VDD", "VSS"], tmp_path)
-
-
-def test_wrapper_refuses_a_missing_cell(inputs, tmp_path):
-    with pytest.raises(separation.CheckError, match="holds no cell trio"):
-        separation.write_wrapper(inputs["gds"], inputs["cdl"], inputs["tap"], "trio", ["VDD", "VSS"], tmp_path)
 
 
 # PAIRS FILE
@@ -554,9 +508,8 @@ def test_unreadable_pairs_file_fails(tmp_path):
 
 
 def test_cell_nets_come_from_the_cdl():
-    pins, nets = separation.cell_nets(CASES / "duo.cdl", "duo")
-    assert pins == ["VDD", "VSS"]
-    assert nets == {"A", "B", "C", "G1", "G2", "G3", "VDD", "VSS"}
+    nets = separation.cell_nets(CASES / "duo.cdl", "duo")
+    assert nets == {"A", "B", "C", "G1", "G2", "G3", "VDD", "VSS", "WELL", "SUB!"}
     with pytest.raises(separation.CheckError, match="holds no subcircuit trio"):
         separation.cell_nets(CASES / "duo.cdl", "trio")
 
@@ -655,9 +608,3 @@ def test_shown_distance_is_rounded_down_to_the_grid():
     assert row.short
     assert row.shown == "2.999"
 
-
-def test_kit_layers_come_from_the_deck_by_name():
-    assert separation.kit_layer("text_drw") == TEXT
-    assert separation.kit_layer("prboundary_drw") == PRBOUNDARY
-    with pytest.raises(separation.CheckError, match="defines no layer nokit_drw"):
-        separation.kit_layer("nokit_drw")

@@ -398,9 +398,12 @@ flip-flop size, which are not built yet.
      - Two 36-transistor STAHL latches sharing CK, CKB, EN and ENB stop in
        the router at a boundary crossed by 10 nets with 12 free tracks, and a
        netlist of the hvstahlsdff topology stops with 12 nets named.
-     - Not built yet. Pending as todo:review3:flipflop_route.
-     - A two-latch and a flip-flop probe that pass DRC and LVS in
-       ``make probes``, when built.
+     - Placement along the signal flow and Metal2 as a second try (Fourth
+       review). The flip-flop probe then routed but was too wide for one tie
+       column, and builds since the tapped template (Review of the tapped
+       template, finding 20).
+     - A two-latch and a flip-flop probe that pass the kit's DRC and LVS in
+       ``make probes``.
    * - 16
      - A natural drive-4 width stops the build
      - An inverter of a 4 um nMOS and an 8 um pMOS stopped, because 4 um does
@@ -538,12 +541,12 @@ boundaries.
      - The flip-flop's tie column sits on an overflow of 0 and leaves one n
        track.
      - Major
-     - The tie column now goes to the break of fewest crossing nets within
-       one sixteenth of the columns from the middle. The flip-flop probe then
-       routes, but at 171 sites one tie column cannot serve both halves
-       (LU.a). Shorter ties were not drawn.
-     - ``flip_flop_probe_stops_on_lu_a_as_listed`` in ``tests/build.rs``;
-       todo:review3:flipflop_route.
+     - The tie column went to the break of fewest crossing nets within one
+       sixteenth of the columns from the middle. The flip-flop probe then
+       routed, but at 171 sites one tie column could not serve both halves
+       (LU.a). Since the tapped template the probe has no tie column and
+       builds at 186 sites (Review of the tapped template, finding 20).
+     - ``flip_flop_probe_builds_at_its_width`` in ``tests/build.rs``.
    * - 7
      - The placer has no handle on critical pairs.
      - Major
@@ -621,3 +624,85 @@ it reported Act.c at 8 places, because the case has gate columns and no
 source/drain columns, which no netlist gives. No probe of this part uses Metal2
 along the tracks, so no cell with horizontal Metal2 has been through the kit's
 LVS.
+
+Review of the tapped template
+-----------------------------
+
+Design review of the first plan, section Review of the tapped template, placed
+the cells in OpenROAD rows and gave the synthesiser inputs from outside its
+tests. Its findings 20 to 25 are numbered as there. Findings 20 and 21 came with
+the tapped template and are built with it. Findings 22 to 25 concern the pairs
+input and the mutation survivors, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 30 20
+
+   * - No.
+     - Title
+     - Failing case
+     - What was done
+     - Covered by
+   * - 20
+     - A cell wider than the gap between taps cannot be placed
+     - With tapless cells and hvtap at the pitch of LU.a, detailed placement
+       refused two 52 um two-latch cells at tap distances of 15 and 20 um,
+       and the flip-flop probe could never sit in a block.
+     - Every cell carries a ``ptap1`` stripe under VSS and an ``ntap1``
+       stripe under VDD across its width (Row template hv33, section Rail
+       stripes). The tapless width, the tie column in the middle of a wide
+       cell and the reach from abutting hvtaps are gone. The flip-flop probe
+       builds at 186 sites without ties of its own and passes the kit's DRC
+       and LVS.
+     - ``make placement`` in CI's own checks: OpenROAD places two flip-flop
+       probes, two hvstahl and 33 hvinv_1 and hvxor2 in three flipped rows
+       ended by hvtap with no tap column, and ``check_placement`` passes.
+       ``make probes`` for the DRC and LVS of the probes.
+   * - 21
+     - hvtap's own ties collide with the new stripes
+     - hvtap's ntap stood 0.19 um from the ntap stripe (Act.b 0.21) and its
+       ptap's pSD 0.04 um from the stripe's pSD (pSD.b 0.31), and a count of
+       extracted ties would differ from the CDL, because the deck combines
+       hvtap's own ties with its stripes.
+     - The tie zones are bounded by the stripes. The ntap zone ends Act.b
+       below the ntap stripe, and the ptap zone starts Act.b above the ptap
+       stripe, where its pSD merges with the stripe's. The template check
+       refuses a ptap pSD that neither merges nor keeps pSD.b. The tap check
+       combines parallel ties on both sides before it compares area and
+       perimeter.
+     - The test of ``check/rowarray.py`` (three rows of every cell in both
+       flips, hvtap beside every cell and at both row ends, the kit's DRC
+       with both decks, and TGO.a and NW.e1 measured at the free edges). The
+       tap check on hvtap and its test of two parallel ties, held combined
+       and held apart. The template tests of both zone values one grid step
+       past their rules.
+   * - 22
+     - The pairs reader crashes on a cell with its own ties
+     - hvstahl with its own ties and a pairs file panics (index out of
+       bounds).
+     - Not built yet. Pending as todo:review5:pairs_with_ties.
+     - A case of a cell with ties and pairs, when built.
+   * - 23
+     - Bad pairs files that build or fail for the wrong reason
+     - A dangling link, ``NAME.pair`` and ``NAME.PAIRS`` build with no pairs.
+       A bound of 500 um widens hvstahl to 978 um and fails without naming
+       the pair.
+     - Not built yet. Pending as todo:review5:pairs_files and
+       todo:review5:pairs_bound.
+     - The cases in ``tests/cases/``, when built.
+   * - 24
+     - The layout depends on the order of the netlist's lines
+     - hvstahl with its devices in another order builds to 58 sites instead
+       of 54.
+     - Not built yet. Pending as todo:review5:device_order.
+     - A reordered copy of hvstahl in ``tests/cases/``, when built.
+   * - 25
+     - Mutation survivors of this review
+     - Six survivors in ``char/`` and three in ``src/``.
+     - Not built yet. Pending as todo:review5:survivors.
+     - The characteriser's and the synthesiser's tests, when built.
+
+The tapless width stood on the tie-column split that the review of the landed
+synthesiser found equivalent under one survivor (``k + 1 < len`` against
+``k + 2 < len``). That split went with the tie column, so its reasoning above
+describes code that no longer exists.

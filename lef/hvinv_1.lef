@@ -23,12 +23,12 @@ MACRO hvinv_1
         PORT
             LAYER Metal1 ;
                 RECT 0.09 2.44 1.35 2.6 ;
-                RECT 1.005 1.12 1.165 1.76 ;
+                RECT 1.005 1.3 1.165 1.76 ;
                 RECT 1.005 1.6 1.165 2.18 ;
                 RECT 1.005 2.02 1.165 2.6 ;
                 RECT 1.005 2.44 1.165 3.02 ;
                 RECT 1.005 2.86 1.165 3.44 ;
-                RECT 1.005 3.28 1.165 4.025 ;
+                RECT 1.005 3.28 1.165 4 ;
         END
     END Y
     PIN VDD
@@ -38,7 +38,7 @@ MACRO hvinv_1
         PORT
             LAYER Metal1 ;
                 RECT 0 6.08 1.44 6.52 ;
-                RECT 0.175 5.465 0.335 6.3 ;
+                RECT 0.175 5.44 0.335 6.3 ;
         END
     END VDD
     PIN VSS
@@ -48,7 +48,7 @@ MACRO hvinv_1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 1.44 0.22 ;
-                RECT 0.175 0 0.335 0.68 ;
+                RECT 0.175 0 0.335 0.86 ;
         END
     END VSS
 END hvinv_1

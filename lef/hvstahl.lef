@@ -16,17 +16,17 @@ MACRO hvstahl
                 RECT 3.67 2.86 4.905 3.02 ;
                 RECT 3.695 0.735 3.985 0.945 ;
                 RECT 3.695 2.835 3.985 3.045 ;
-                RECT 3.695 4.095 3.985 4.305 ;
-                RECT 3.76 4.12 3.92 5.025 ;
+                RECT 3.695 3.675 3.985 3.885 ;
+                RECT 3.76 3.7 3.92 5 ;
             LAYER Metal2 ;
                 RECT 3.74 0.695 3.94 0.985 ;
-                RECT 3.74 0.695 3.94 4.345 ;
+                RECT 3.74 0.695 3.94 3.925 ;
                 RECT 3.74 2.795 3.94 3.085 ;
-                RECT 3.74 4.055 3.94 4.345 ;
+                RECT 3.74 3.635 3.94 3.925 ;
             LAYER Via1 ;
                 RECT 3.745 0.745 3.935 0.935 ;
                 RECT 3.745 2.845 3.935 3.035 ;
-                RECT 3.745 4.105 3.935 4.295 ;
+                RECT 3.745 3.685 3.935 3.875 ;
         END
     END D0
     PIN D1
@@ -39,8 +39,8 @@ MACRO hvstahl
                 RECT 21.305 1.995 21.77 2.205 ;
                 RECT 21.455 1.155 21.745 1.365 ;
                 RECT 21.455 4.515 21.745 4.725 ;
-                RECT 21.52 0.72 21.68 1.34 ;
-                RECT 21.52 4.54 21.68 5.025 ;
+                RECT 21.52 0.9 21.68 1.34 ;
+                RECT 21.52 4.54 21.68 5 ;
             LAYER Metal2 ;
                 RECT 21.5 1.115 21.7 1.405 ;
                 RECT 21.5 1.115 21.7 4.765 ;
@@ -58,10 +58,10 @@ MACRO hvstahl
         ANTENNAGATEAREA 1.07 ;
         PORT
             LAYER Metal1 ;
-                RECT 0.515 2.44 11.29 2.6 ;
+                RECT 1.81 2.44 11.74 2.6 ;
                 RECT 2.205 2.02 2.465 2.18 ;
-                RECT 2.255 2.02 2.415 2.6 ;
-                RECT 2.255 2.44 2.96 2.6 ;
+                RECT 2.255 2.02 2.96 2.18 ;
+                RECT 2.8 2.02 2.96 2.6 ;
                 RECT 2.8 2.44 3.44 2.6 ;
                 RECT 3.23 2.86 3.49 3.02 ;
                 RECT 3.28 2.44 3.44 3.02 ;
@@ -71,10 +71,10 @@ MACRO hvstahl
                 RECT 5.135 2.44 5.71 2.6 ;
                 RECT 5.55 2.44 6.32 2.6 ;
                 RECT 6.16 2.44 6.795 2.6 ;
-                RECT 6.635 2.44 7.28 2.6 ;
-                RECT 7.12 2.44 7.695 2.6 ;
-                RECT 7.535 2.44 8.11 2.6 ;
-                RECT 7.95 2.44 8.72 2.6 ;
+                RECT 6.635 2.44 7.21 2.6 ;
+                RECT 7.05 2.44 7.76 2.6 ;
+                RECT 7.6 2.44 8.215 2.6 ;
+                RECT 8.055 2.44 8.72 2.6 ;
                 RECT 8.56 2.44 9.23 2.6 ;
                 RECT 9.07 2.44 9.645 2.6 ;
                 RECT 9.485 2.44 10.16 2.6 ;
@@ -82,18 +82,18 @@ MACRO hvstahl
                 RECT 10.415 2.44 11.12 2.6 ;
                 RECT 10.895 2.415 11.185 2.625 ;
                 RECT 10.895 4.935 11.185 5.145 ;
-                RECT 10.96 4.96 11.63 5.12 ;
-                RECT 11.47 4.96 12.045 5.12 ;
-                RECT 11.885 4.96 12.56 5.12 ;
-                RECT 12.4 4.96 13.52 5.12 ;
+                RECT 10.96 4.96 12.08 5.12 ;
+                RECT 11.92 4.96 12.56 5.12 ;
+                RECT 12.4 4.96 12.975 5.12 ;
+                RECT 12.815 4.96 13.52 5.12 ;
                 RECT 13.36 4.96 14 5.12 ;
                 RECT 13.84 4.96 14.48 5.12 ;
                 RECT 14.32 4.96 15.44 5.12 ;
                 RECT 15.28 4.96 15.92 5.12 ;
                 RECT 15.76 4.96 16.335 5.12 ;
-                RECT 16.175 4.96 16.88 5.12 ;
-                RECT 16.72 4.96 17.295 5.12 ;
-                RECT 17.135 4.96 17.84 5.12 ;
+                RECT 16.175 4.96 16.845 5.12 ;
+                RECT 16.685 4.96 17.26 5.12 ;
+                RECT 17.1 4.96 17.84 5.12 ;
                 RECT 17.68 4.96 17.84 5.54 ;
                 RECT 17.68 5.38 18.8 5.54 ;
                 RECT 18.64 5.38 19.215 5.54 ;
@@ -133,8 +133,8 @@ MACRO hvstahl
                 RECT 2.205 2.86 2.465 3.02 ;
                 RECT 2.255 2.86 2.415 3.44 ;
                 RECT 2.255 3.28 2.96 3.44 ;
-                RECT 2.645 2.02 5.845 2.18 ;
                 RECT 2.8 3.28 3.44 3.44 ;
+                RECT 3.14 2.02 5.845 2.18 ;
                 RECT 3.215 1.995 3.505 2.205 ;
                 RECT 3.215 3.255 3.505 3.465 ;
                 RECT 3.23 2.02 3.49 2.18 ;
@@ -144,28 +144,28 @@ MACRO hvstahl
                 RECT 5.135 3.28 5.71 3.44 ;
                 RECT 5.55 3.28 6.32 3.44 ;
                 RECT 6.16 3.28 6.795 3.44 ;
-                RECT 6.635 3.28 7.28 3.44 ;
-                RECT 7.12 3.28 7.695 3.44 ;
-                RECT 7.535 3.28 8.11 3.44 ;
-                RECT 7.95 3.28 8.72 3.44 ;
+                RECT 6.635 3.28 7.21 3.44 ;
+                RECT 7.05 3.28 7.76 3.44 ;
+                RECT 7.6 3.28 8.215 3.44 ;
+                RECT 8.055 3.28 8.72 3.44 ;
                 RECT 8.56 3.28 9.23 3.44 ;
                 RECT 9.07 3.28 9.645 3.44 ;
                 RECT 9.485 3.28 9.645 3.86 ;
                 RECT 9.485 3.7 10.16 3.86 ;
                 RECT 10 3.7 10.575 3.86 ;
                 RECT 10.415 3.7 11.12 3.86 ;
-                RECT 10.96 3.7 11.63 3.86 ;
-                RECT 11.47 3.7 12.045 3.86 ;
-                RECT 11.885 3.7 12.56 3.86 ;
-                RECT 12.4 3.7 13.52 3.86 ;
+                RECT 10.96 3.7 12.08 3.86 ;
+                RECT 11.92 3.7 12.56 3.86 ;
+                RECT 12.4 3.7 12.975 3.86 ;
+                RECT 12.815 3.7 13.52 3.86 ;
                 RECT 13.36 3.7 14 3.86 ;
                 RECT 13.84 3.7 14.48 3.86 ;
                 RECT 14.32 3.7 15.44 3.86 ;
                 RECT 15.28 3.7 15.92 3.86 ;
                 RECT 15.76 3.7 16.335 3.86 ;
-                RECT 16.175 3.7 16.88 3.86 ;
-                RECT 16.72 3.7 17.295 3.86 ;
-                RECT 17.135 3.7 17.84 3.86 ;
+                RECT 16.175 3.7 16.845 3.86 ;
+                RECT 16.685 3.7 17.26 3.86 ;
+                RECT 17.1 3.7 17.84 3.86 ;
                 RECT 17.68 3.7 18.8 3.86 ;
                 RECT 18.64 3.7 19.215 3.86 ;
                 RECT 19.055 3.7 19.76 3.86 ;
@@ -201,19 +201,19 @@ MACRO hvstahl
         ANTENNAGATEAREA 1.88 ;
         PORT
             LAYER Metal1 ;
-                RECT 7.9 2.86 8.16 3.02 ;
-                RECT 7.95 2.86 8.72 3.02 ;
+                RECT 8.005 2.86 8.265 3.02 ;
+                RECT 8.055 2.86 8.72 3.02 ;
                 RECT 8.56 2.86 9.23 3.02 ;
                 RECT 9.07 2.86 9.645 3.02 ;
                 RECT 9.485 2.86 10.16 3.02 ;
                 RECT 10 2.86 10.575 3.02 ;
                 RECT 10.365 2.86 10.625 3.02 ;
                 RECT 10.415 2.86 11.12 3.02 ;
-                RECT 10.96 2.86 11.63 3.02 ;
-                RECT 11.47 2.44 11.63 3.02 ;
-                RECT 11.47 2.44 12.045 2.6 ;
-                RECT 11.885 2.44 12.56 2.6 ;
-                RECT 12.4 2.44 13.52 2.6 ;
+                RECT 10.96 2.86 12.08 3.02 ;
+                RECT 11.92 2.44 12.08 3.02 ;
+                RECT 11.92 2.44 12.56 2.6 ;
+                RECT 12.4 2.44 12.975 2.6 ;
+                RECT 12.815 2.44 13.52 2.6 ;
                 RECT 13.36 2.44 14 2.6 ;
                 RECT 13.775 2.415 14.065 2.625 ;
                 RECT 13.775 4.095 14.065 4.305 ;
@@ -226,18 +226,14 @@ MACRO hvstahl
                 RECT 15.28 2.02 15.92 2.18 ;
                 RECT 15.71 2.02 15.97 2.18 ;
                 RECT 15.76 2.02 16.335 2.18 ;
-                RECT 16.175 2.02 16.88 2.18 ;
-                RECT 16.72 2.02 17.295 2.18 ;
-                RECT 17.135 2.02 17.84 2.18 ;
+                RECT 16.175 2.02 16.845 2.18 ;
+                RECT 16.685 2.02 17.26 2.18 ;
+                RECT 17.1 2.02 17.84 2.18 ;
                 RECT 17.68 2.02 18.8 2.18 ;
-                RECT 18.64 1.6 18.8 2.18 ;
-                RECT 18.64 1.6 19.215 1.76 ;
+                RECT 18.64 2.02 18.8 2.6 ;
+                RECT 18.64 2.44 18.8 3.02 ;
+                RECT 18.64 2.86 19.215 3.02 ;
                 RECT 19.005 2.86 19.265 3.02 ;
-                RECT 19.055 1.6 19.76 1.76 ;
-                RECT 19.055 2.86 19.76 3.02 ;
-                RECT 19.6 1.6 19.76 2.18 ;
-                RECT 19.6 2.02 19.76 2.6 ;
-                RECT 19.6 2.44 19.76 3.02 ;
             LAYER Metal2 ;
                 RECT 13.82 2.375 14.02 2.665 ;
                 RECT 13.82 2.375 14.02 4.345 ;
@@ -258,28 +254,34 @@ MACRO hvstahl
         ANTENNAGATEAREA 0.54 ;
         PORT
             LAYER Metal1 ;
-                RECT 7.51 2.02 14.48 2.18 ;
+                RECT 7.44 2.02 14.48 2.18 ;
                 RECT 9.435 2.02 9.695 2.18 ;
                 RECT 9.485 2.02 10.16 2.18 ;
                 RECT 10 2.02 10.575 2.18 ;
                 RECT 10.415 2.02 11.12 2.18 ;
-                RECT 10.96 2.02 11.63 2.18 ;
-                RECT 11.47 2.02 12.045 2.18 ;
-                RECT 11.885 2.02 12.56 2.18 ;
-                RECT 12.4 2.02 13.52 2.18 ;
+                RECT 10.96 2.02 12.08 2.18 ;
+                RECT 11.92 2.02 12.56 2.18 ;
+                RECT 12.4 2.02 12.975 2.18 ;
+                RECT 12.815 2.02 13.52 2.18 ;
                 RECT 13.36 2.02 14 2.18 ;
                 RECT 13.84 2.02 14.48 2.18 ;
                 RECT 14.32 2.02 14.48 2.6 ;
                 RECT 14.32 2.44 15.44 2.6 ;
                 RECT 15.28 2.44 15.92 2.6 ;
                 RECT 15.76 2.44 16.335 2.6 ;
-                RECT 16.175 2.44 16.88 2.6 ;
-                RECT 16.72 2.44 17.295 2.6 ;
-                RECT 17.135 2.44 17.84 2.6 ;
-                RECT 17.68 2.44 18.8 2.6 ;
-                RECT 18.64 2.44 19.215 2.6 ;
+                RECT 16.175 2.44 16.845 2.6 ;
+                RECT 16.685 2.44 17.26 2.6 ;
+                RECT 17.1 2.44 17.84 2.6 ;
+                RECT 17.68 2.44 17.84 3.02 ;
+                RECT 17.68 2.86 17.84 3.44 ;
+                RECT 17.68 3.28 18.8 3.44 ;
+                RECT 18.64 3.28 19.215 3.44 ;
                 RECT 19.005 2.02 19.265 2.18 ;
-                RECT 19.055 2.02 19.215 2.6 ;
+                RECT 19.055 2.02 19.76 2.18 ;
+                RECT 19.055 3.28 19.76 3.44 ;
+                RECT 19.6 2.02 19.76 2.6 ;
+                RECT 19.6 2.44 19.76 3.02 ;
+                RECT 19.6 2.86 19.76 3.44 ;
         END
     END ENB
     PIN Q0
@@ -289,28 +291,28 @@ MACRO hvstahl
         ANTENNADIFFAREA 1.07 ;
         PORT
             LAYER Metal1 ;
-                RECT 0.515 2.86 2.025 3.02 ;
-                RECT 0.54 2.86 0.8 3.02 ;
-                RECT 0.59 2.86 1.165 3.02 ;
-                RECT 1.005 2.86 1.58 3.02 ;
-                RECT 1.42 2.86 1.58 3.44 ;
-                RECT 1.42 3.28 1.58 3.86 ;
-                RECT 1.42 3.7 2 3.86 ;
-                RECT 1.84 3.7 2.415 3.86 ;
-                RECT 2.255 3.7 2.96 3.86 ;
-                RECT 2.8 3.7 3.44 3.86 ;
-                RECT 3.28 3.7 3.92 3.86 ;
-                RECT 3.76 3.7 4.88 3.86 ;
-                RECT 4.615 0.71 4.99 0.97 ;
-                RECT 4.655 0.735 4.945 0.945 ;
+                RECT 0.515 2.02 2.025 2.18 ;
+                RECT 0.54 2.02 0.8 2.18 ;
+                RECT 0.59 2.02 1.165 2.18 ;
+                RECT 1.005 2.02 1.58 2.18 ;
+                RECT 1.42 2.02 2 2.18 ;
+                RECT 1.84 1.6 2 2.18 ;
+                RECT 1.84 1.6 2.415 1.76 ;
+                RECT 2.255 1.18 2.415 1.76 ;
+                RECT 2.255 1.18 2.96 1.34 ;
+                RECT 2.8 1.18 3.44 1.34 ;
+                RECT 3.28 1.18 3.92 1.34 ;
+                RECT 3.76 1.18 4.88 1.34 ;
+                RECT 4.635 3.7 4.965 4 ;
+                RECT 4.655 1.155 4.945 1.365 ;
                 RECT 4.655 3.675 4.945 3.885 ;
-                RECT 4.72 3.7 4.88 4.025 ;
+                RECT 4.72 1.13 4.88 1.39 ;
             LAYER Metal2 ;
-                RECT 4.7 0.695 4.9 0.985 ;
-                RECT 4.7 0.695 4.9 3.925 ;
+                RECT 4.7 1.115 4.9 1.405 ;
+                RECT 4.7 1.115 4.9 3.925 ;
                 RECT 4.7 3.635 4.9 3.925 ;
             LAYER Via1 ;
-                RECT 4.705 0.745 4.895 0.935 ;
+                RECT 4.705 1.165 4.895 1.355 ;
                 RECT 4.705 3.685 4.895 3.875 ;
         END
     END Q0
@@ -318,11 +320,11 @@ MACRO hvstahl
         DIRECTION OUTPUT ;
         USE SIGNAL ;
         ANTENNAGATEAREA 0.255 ;
-        ANTENNADIFFAREA 1.46 ;
+        ANTENNADIFFAREA 1.565 ;
         PORT
             LAYER Metal1 ;
-                RECT 17.575 0.71 17.95 0.97 ;
-                RECT 17.615 0.735 17.905 0.945 ;
+                RECT 17.575 1.13 17.95 1.39 ;
+                RECT 17.615 1.155 17.905 1.365 ;
                 RECT 17.615 4.095 17.905 4.305 ;
                 RECT 17.68 4.07 17.84 4.33 ;
                 RECT 17.68 4.12 18.8 4.28 ;
@@ -344,11 +346,11 @@ MACRO hvstahl
                 RECT 25.165 2.86 25.325 3.44 ;
                 RECT 25.165 3.28 25.325 3.86 ;
             LAYER Metal2 ;
-                RECT 17.66 0.695 17.86 0.985 ;
-                RECT 17.66 0.695 17.86 4.345 ;
+                RECT 17.66 1.115 17.86 1.405 ;
+                RECT 17.66 1.115 17.86 4.345 ;
                 RECT 17.66 4.055 17.86 4.345 ;
             LAYER Via1 ;
-                RECT 17.665 0.745 17.855 0.935 ;
+                RECT 17.665 1.165 17.855 1.355 ;
                 RECT 17.665 4.105 17.855 4.295 ;
         END
     END Q1
@@ -359,11 +361,11 @@ MACRO hvstahl
         PORT
             LAYER Metal1 ;
                 RECT 0 6.08 25.92 6.52 ;
-                RECT 1.005 5.465 1.165 6.3 ;
-                RECT 6.635 5.465 6.795 6.3 ;
-                RECT 15.28 5.465 15.44 6.3 ;
-                RECT 20.495 5.465 20.655 6.3 ;
-                RECT 24.75 5.465 24.91 6.3 ;
+                RECT 1.005 5.44 1.165 6.3 ;
+                RECT 6.635 5.44 6.795 6.3 ;
+                RECT 15.28 5.44 15.44 6.3 ;
+                RECT 20.495 5.44 20.655 6.3 ;
+                RECT 24.75 5.44 24.91 6.3 ;
         END
     END VDD
     PIN VSS
@@ -373,35 +375,35 @@ MACRO hvstahl
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 25.92 0.22 ;
-                RECT 1.005 0 1.165 0.68 ;
-                RECT 6.635 0 6.795 0.68 ;
-                RECT 11.47 0 11.63 0.68 ;
-                RECT 20.495 0 20.655 0.68 ;
-                RECT 24.75 0 24.91 0.68 ;
+                RECT 1.005 0 1.165 0.86 ;
+                RECT 6.635 0 6.795 0.86 ;
+                RECT 11.92 0 12.08 0.86 ;
+                RECT 20.495 0 20.655 0.86 ;
+                RECT 24.75 0 24.91 0.86 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 0.175 0.42 0.335 1.76 ;
+            RECT 0.175 0.6 0.335 1.76 ;
             RECT 0.175 1.6 0.335 2.18 ;
-            RECT 0.175 1.6 0.75 1.76 ;
             RECT 0.175 2.02 0.335 2.6 ;
             RECT 0.175 2.44 0.335 3.02 ;
+            RECT 0.175 2.44 0.75 2.6 ;
             RECT 0.175 2.86 0.335 3.44 ;
-            RECT 0.175 3.28 0.335 5.725 ;
-            RECT 0.59 1.6 1.165 1.76 ;
-            RECT 1.005 1.6 1.58 1.76 ;
-            RECT 1.37 2.02 1.63 2.18 ;
-            RECT 1.42 1.6 1.58 2.18 ;
-            RECT 1.775 1.575 2.065 1.785 ;
+            RECT 0.175 3.28 0.335 5.7 ;
+            RECT 0.59 2.44 1.165 2.6 ;
+            RECT 1.005 2.44 1.58 2.6 ;
+            RECT 1.37 2.44 1.63 2.6 ;
+            RECT 1.765 0.6 2.08 0.92 ;
+            RECT 1.775 0.735 2.065 0.945 ;
             RECT 1.775 4.095 2.065 4.305 ;
-            RECT 1.84 0.42 2 1.76 ;
-            RECT 1.84 4.12 2 5.725 ;
+            RECT 1.84 4.12 2 5.7 ;
+            RECT 2.725 0.6 3.04 0.92 ;
+            RECT 2.735 0.735 3.025 0.945 ;
             RECT 2.735 1.575 3.025 1.785 ;
-            RECT 2.735 4.515 3.025 4.725 ;
-            RECT 2.8 0.42 2.96 1.76 ;
+            RECT 2.735 4.095 3.025 4.305 ;
             RECT 2.8 1.6 3.44 1.76 ;
-            RECT 2.8 4.54 2.96 5.725 ;
+            RECT 2.8 4.12 2.96 5.7 ;
             RECT 3.28 1.6 3.92 1.76 ;
             RECT 3.76 1.6 4.88 1.76 ;
             RECT 4.72 1.6 5.295 1.76 ;
@@ -420,75 +422,77 @@ MACRO hvstahl
             RECT 6.16 1.6 6.795 1.76 ;
             RECT 6.16 2.86 6.795 3.02 ;
             RECT 6.16 4.96 6.795 5.12 ;
-            RECT 6.635 1.18 7.28 1.34 ;
+            RECT 6.635 1.18 7.21 1.34 ;
             RECT 6.635 1.6 6.795 2.18 ;
-            RECT 6.635 2.02 7.28 2.18 ;
-            RECT 6.635 2.86 7.28 3.02 ;
-            RECT 6.635 4.96 7.28 5.12 ;
-            RECT 7.055 2.835 7.345 3.045 ;
-            RECT 7.055 4.515 7.345 4.725 ;
-            RECT 7.07 2.02 7.33 2.18 ;
-            RECT 7.12 1.18 7.695 1.34 ;
-            RECT 7.12 4.54 7.695 4.7 ;
-            RECT 7.12 4.96 7.695 5.12 ;
-            RECT 7.535 0.72 7.695 1.34 ;
-            RECT 7.535 1.18 8.11 1.34 ;
-            RECT 7.535 4.54 8.11 4.7 ;
-            RECT 7.535 4.91 7.695 5.17 ;
-            RECT 7.95 1.18 8.72 1.34 ;
-            RECT 7.95 4.54 8.72 4.7 ;
+            RECT 6.635 2.02 7.21 2.18 ;
+            RECT 6.635 2.86 7.21 3.02 ;
+            RECT 6.635 4.96 7.21 5.12 ;
+            RECT 7 2.02 7.26 2.18 ;
+            RECT 7.05 1.18 7.76 1.34 ;
+            RECT 7.05 2.86 7.76 3.02 ;
+            RECT 7.05 4.96 7.76 5.12 ;
+            RECT 7.535 2.835 7.825 3.045 ;
+            RECT 7.535 4.515 7.825 4.725 ;
+            RECT 7.6 0.9 7.76 1.34 ;
+            RECT 7.6 1.18 8.215 1.34 ;
+            RECT 7.6 4.54 8.215 4.7 ;
+            RECT 7.6 4.91 7.76 5.17 ;
+            RECT 8.055 1.18 8.72 1.34 ;
+            RECT 8.055 4.54 8.72 4.7 ;
             RECT 8.455 0.71 8.83 0.97 ;
             RECT 8.495 0.735 8.785 0.945 ;
-            RECT 8.495 4.095 8.785 4.305 ;
+            RECT 8.495 1.575 8.785 1.785 ;
             RECT 8.56 1.18 9.23 1.34 ;
-            RECT 8.56 4.12 9.23 4.28 ;
+            RECT 8.56 1.6 9.23 1.76 ;
             RECT 8.56 4.54 9.23 4.7 ;
             RECT 8.56 4.91 8.72 5.17 ;
             RECT 8.56 4.96 9.23 5.12 ;
-            RECT 9.07 0.72 9.23 1.34 ;
-            RECT 9.07 4.12 9.645 4.28 ;
+            RECT 9.07 0.9 9.23 1.34 ;
+            RECT 9.07 1.6 9.645 1.76 ;
             RECT 9.07 4.54 9.645 4.7 ;
             RECT 9.07 4.96 9.645 5.12 ;
-            RECT 9.485 4.12 10.16 4.28 ;
+            RECT 9.485 1.6 10.16 1.76 ;
             RECT 9.485 4.54 10.16 4.7 ;
             RECT 9.485 4.96 10.16 5.12 ;
             RECT 9.895 0.71 10.27 0.97 ;
             RECT 9.935 0.735 10.225 0.945 ;
             RECT 9.935 3.255 10.225 3.465 ;
             RECT 9.935 4.935 10.225 5.145 ;
+            RECT 10 1.6 10.575 1.76 ;
             RECT 10 3.28 10.575 3.44 ;
-            RECT 10 4.12 10.575 4.28 ;
             RECT 10 4.54 10.575 4.7 ;
+            RECT 10.415 1.6 11.12 1.76 ;
             RECT 10.415 3.28 11.12 3.44 ;
-            RECT 10.415 4.12 11.12 4.28 ;
             RECT 10.415 4.54 11.12 4.7 ;
-            RECT 10.96 0.72 11.12 1.34 ;
-            RECT 10.96 1.18 11.63 1.34 ;
-            RECT 10.96 3.28 11.63 3.44 ;
-            RECT 10.96 4.12 11.63 4.28 ;
-            RECT 10.96 4.54 11.63 4.7 ;
-            RECT 11.47 1.18 12.045 1.34 ;
-            RECT 11.47 3.28 12.045 3.44 ;
-            RECT 11.47 4.12 12.045 4.28 ;
-            RECT 11.47 4.54 12.045 4.7 ;
-            RECT 11.835 2.86 12.095 3.02 ;
-            RECT 11.885 1.18 12.56 1.34 ;
-            RECT 11.885 2.86 12.56 3.02 ;
-            RECT 11.885 3.28 12.56 3.44 ;
-            RECT 11.885 4.12 12.56 4.28 ;
-            RECT 11.885 4.54 12.56 4.7 ;
-            RECT 12.295 0.71 12.67 0.97 ;
+            RECT 10.96 0.9 11.12 1.34 ;
+            RECT 10.96 1.18 12.08 1.34 ;
+            RECT 10.96 1.6 12.08 1.76 ;
+            RECT 10.96 3.28 12.08 3.44 ;
+            RECT 10.96 4.54 12.08 4.7 ;
+            RECT 11.855 1.155 12.145 1.365 ;
+            RECT 11.855 4.095 12.145 4.305 ;
+            RECT 11.92 1.6 12.56 1.76 ;
+            RECT 11.92 3.28 12.56 3.44 ;
+            RECT 11.92 4.12 12.56 4.28 ;
+            RECT 11.92 4.54 12.56 4.7 ;
             RECT 12.335 0.735 12.625 0.945 ;
             RECT 12.335 1.575 12.625 1.785 ;
-            RECT 12.4 1.18 13.52 1.34 ;
-            RECT 12.4 1.6 13.52 1.76 ;
-            RECT 12.4 2.86 13.52 3.02 ;
-            RECT 12.4 3.28 13.52 3.44 ;
-            RECT 12.4 4.12 13.52 4.28 ;
-            RECT 12.4 4.54 13.52 4.7 ;
-            RECT 13.255 0.71 13.63 0.97 ;
-            RECT 13.295 0.735 13.585 0.945 ;
+            RECT 12.35 2.86 12.61 3.02 ;
+            RECT 12.4 0.76 12.975 0.92 ;
+            RECT 12.4 2.86 12.975 3.02 ;
+            RECT 12.4 3.28 12.975 3.44 ;
+            RECT 12.4 4.12 12.975 4.28 ;
+            RECT 12.4 4.54 12.975 4.7 ;
+            RECT 12.815 0.76 13.52 0.92 ;
+            RECT 12.815 1.3 12.975 1.76 ;
+            RECT 12.815 1.6 13.52 1.76 ;
+            RECT 12.815 2.86 13.52 3.02 ;
+            RECT 12.815 3.28 13.52 3.44 ;
+            RECT 12.815 4.12 13.52 4.28 ;
+            RECT 12.815 4.54 13.52 4.7 ;
+            RECT 13.295 1.155 13.585 1.365 ;
             RECT 13.295 4.095 13.585 4.305 ;
+            RECT 13.36 0.71 13.52 0.97 ;
             RECT 13.36 1.18 14 1.34 ;
             RECT 13.36 1.6 14 1.76 ;
             RECT 13.36 2.86 14 3.02 ;
@@ -507,7 +511,7 @@ MACRO hvstahl
             RECT 14.32 2.86 15.44 3.02 ;
             RECT 14.32 3.28 15.44 3.44 ;
             RECT 14.32 4.54 15.44 4.7 ;
-            RECT 15.28 0.72 15.44 1.34 ;
+            RECT 15.28 0.9 15.44 1.34 ;
             RECT 15.28 1.6 15.92 1.76 ;
             RECT 15.28 2.86 15.92 3.02 ;
             RECT 15.28 3.28 15.92 3.44 ;
@@ -520,36 +524,35 @@ MACRO hvstahl
             RECT 15.76 3.28 16.335 3.44 ;
             RECT 15.76 4.54 16.335 4.7 ;
             RECT 16.175 0.71 16.335 0.97 ;
-            RECT 16.175 0.76 16.335 1.34 ;
-            RECT 16.175 1.18 16.88 1.34 ;
-            RECT 16.175 1.6 16.88 1.76 ;
-            RECT 16.175 3.28 16.88 3.44 ;
+            RECT 16.175 0.76 16.845 0.92 ;
+            RECT 16.175 1.6 16.845 1.76 ;
+            RECT 16.175 3.28 16.845 3.44 ;
             RECT 16.175 4.07 16.335 4.33 ;
-            RECT 16.175 4.12 16.88 4.28 ;
-            RECT 16.175 4.54 16.88 4.7 ;
-            RECT 16.615 0.71 16.99 0.97 ;
-            RECT 16.655 0.735 16.945 0.945 ;
-            RECT 16.655 1.575 16.945 1.785 ;
-            RECT 16.72 1.18 17.295 1.34 ;
-            RECT 16.72 3.28 17.295 3.44 ;
-            RECT 16.72 4.07 16.88 4.33 ;
-            RECT 16.72 4.54 17.295 4.7 ;
-            RECT 17.085 2.86 17.345 3.02 ;
-            RECT 17.135 1.18 17.84 1.34 ;
-            RECT 17.135 2.86 17.295 3.44 ;
-            RECT 17.135 4.54 17.84 4.7 ;
-            RECT 17.68 1.18 18.8 1.34 ;
+            RECT 16.175 4.12 16.845 4.28 ;
+            RECT 16.175 4.54 16.845 4.7 ;
+            RECT 16.685 0.76 17.26 0.92 ;
+            RECT 16.685 1.3 16.845 1.76 ;
+            RECT 16.685 3.28 17.26 3.44 ;
+            RECT 16.685 4.07 16.845 4.33 ;
+            RECT 16.685 4.54 17.26 4.7 ;
+            RECT 17.05 2.86 17.31 3.02 ;
+            RECT 17.1 0.76 17.26 1.34 ;
+            RECT 17.1 1.18 17.26 1.76 ;
+            RECT 17.1 1.6 17.84 1.76 ;
+            RECT 17.1 2.86 17.26 3.44 ;
+            RECT 17.1 4.54 17.84 4.7 ;
+            RECT 17.68 1.6 18.8 1.76 ;
             RECT 17.68 4.54 18.8 4.7 ;
-            RECT 18.535 0.71 18.91 0.97 ;
-            RECT 18.575 0.735 18.865 0.945 ;
+            RECT 18.575 1.155 18.865 1.365 ;
             RECT 18.575 4.515 18.865 4.725 ;
-            RECT 18.64 1.18 19.215 1.34 ;
-            RECT 18.64 4.54 18.8 5.025 ;
-            RECT 19.055 1.18 19.76 1.34 ;
-            RECT 19.535 1.155 19.825 1.365 ;
+            RECT 18.64 0.9 18.8 1.34 ;
+            RECT 18.64 1.6 19.215 1.76 ;
+            RECT 18.64 4.54 18.8 5 ;
+            RECT 19.055 1.6 19.76 1.76 ;
+            RECT 19.535 1.575 19.825 1.785 ;
             RECT 19.535 4.515 19.825 4.725 ;
-            RECT 19.6 0.72 19.76 1.34 ;
-            RECT 19.6 4.54 19.76 5.025 ;
+            RECT 19.6 0.9 19.76 1.76 ;
+            RECT 19.6 4.54 19.76 5 ;
             RECT 20.03 2.02 20.29 2.18 ;
             RECT 20.08 2.02 20.655 2.18 ;
             RECT 20.495 1.6 20.655 2.18 ;
@@ -558,48 +561,52 @@ MACRO hvstahl
             RECT 22.48 1.6 23.12 1.76 ;
             RECT 22.895 1.575 23.185 1.785 ;
             RECT 22.895 4.515 23.185 4.725 ;
-            RECT 22.96 0.42 23.12 1.76 ;
-            RECT 22.96 4.54 23.12 5.725 ;
+            RECT 22.96 0.6 23.12 1.76 ;
+            RECT 22.96 4.54 23.12 5.7 ;
             RECT 23.855 1.575 24.145 1.785 ;
             RECT 23.855 4.515 24.145 4.725 ;
-            RECT 23.92 0.42 24.08 1.76 ;
-            RECT 23.92 4.54 24.08 5.725 ;
+            RECT 23.92 0.6 24.08 1.76 ;
+            RECT 23.92 4.54 24.08 5.7 ;
             RECT 24.285 2.02 24.545 2.18 ;
             RECT 24.335 2.02 24.91 2.18 ;
             RECT 24.75 2.02 25.325 2.18 ;
             RECT 25.165 2.02 25.74 2.18 ;
-            RECT 25.58 0.42 25.74 1.76 ;
+            RECT 25.58 0.6 25.74 1.76 ;
             RECT 25.58 1.6 25.74 2.18 ;
             RECT 25.58 2.02 25.74 2.6 ;
             RECT 25.58 2.44 25.74 3.02 ;
             RECT 25.58 2.86 25.74 3.44 ;
-            RECT 25.58 3.28 25.74 5.725 ;
+            RECT 25.58 3.28 25.74 5.7 ;
         LAYER Metal2 ;
-            RECT 1.82 1.535 2.02 1.825 ;
-            RECT 1.82 1.535 2.02 4.345 ;
+            RECT 1.82 0.695 2.02 0.985 ;
+            RECT 1.82 0.695 2.02 4.345 ;
             RECT 1.82 4.055 2.02 4.345 ;
+            RECT 2.78 0.695 2.98 0.985 ;
+            RECT 2.78 0.695 2.98 4.345 ;
             RECT 2.78 1.535 2.98 1.825 ;
-            RECT 2.78 1.535 2.98 4.765 ;
-            RECT 2.78 4.475 2.98 4.765 ;
+            RECT 2.78 4.055 2.98 4.345 ;
             RECT 6.14 1.115 6.34 1.405 ;
             RECT 6.14 1.115 6.34 5.185 ;
             RECT 6.14 1.955 6.34 2.245 ;
             RECT 6.14 4.895 6.34 5.185 ;
-            RECT 7.1 2.795 7.3 3.085 ;
-            RECT 7.1 2.795 7.3 4.765 ;
-            RECT 7.1 4.475 7.3 4.765 ;
+            RECT 7.58 2.795 7.78 3.085 ;
+            RECT 7.58 2.795 7.78 4.765 ;
+            RECT 7.58 4.475 7.78 4.765 ;
             RECT 8.54 0.695 8.74 0.985 ;
-            RECT 8.54 0.695 8.74 4.345 ;
-            RECT 8.54 4.055 8.74 4.345 ;
+            RECT 8.54 0.695 8.74 1.825 ;
+            RECT 8.54 1.535 8.74 1.825 ;
             RECT 9.98 0.695 10.18 0.985 ;
             RECT 9.98 0.695 10.18 5.185 ;
             RECT 9.98 3.215 10.18 3.505 ;
             RECT 9.98 4.895 10.18 5.185 ;
+            RECT 11.9 1.115 12.1 1.405 ;
+            RECT 11.9 1.115 12.1 4.345 ;
+            RECT 11.9 4.055 12.1 4.345 ;
             RECT 12.38 0.695 12.58 0.985 ;
             RECT 12.38 0.695 12.58 1.825 ;
             RECT 12.38 1.535 12.58 1.825 ;
-            RECT 13.34 0.695 13.54 0.985 ;
-            RECT 13.34 0.695 13.54 4.345 ;
+            RECT 13.34 1.115 13.54 1.405 ;
+            RECT 13.34 1.115 13.54 4.345 ;
             RECT 13.34 4.055 13.54 4.345 ;
             RECT 14.3 0.695 14.5 0.985 ;
             RECT 14.3 0.695 14.5 4.765 ;
@@ -607,14 +614,11 @@ MACRO hvstahl
             RECT 15.74 0.695 15.94 0.985 ;
             RECT 15.74 0.695 15.94 3.085 ;
             RECT 15.74 2.795 15.94 3.085 ;
-            RECT 16.7 0.695 16.9 0.985 ;
-            RECT 16.7 0.695 16.9 1.825 ;
-            RECT 16.7 1.535 16.9 1.825 ;
-            RECT 18.62 0.695 18.82 0.985 ;
-            RECT 18.62 0.695 18.82 4.765 ;
+            RECT 18.62 1.115 18.82 1.405 ;
+            RECT 18.62 1.115 18.82 4.765 ;
             RECT 18.62 4.475 18.82 4.765 ;
-            RECT 19.58 1.115 19.78 1.405 ;
-            RECT 19.58 1.115 19.78 4.765 ;
+            RECT 19.58 1.535 19.78 1.825 ;
+            RECT 19.58 1.535 19.78 4.765 ;
             RECT 19.58 4.475 19.78 4.765 ;
             RECT 22.94 1.535 23.14 1.825 ;
             RECT 22.94 1.535 23.14 4.765 ;
@@ -623,33 +627,34 @@ MACRO hvstahl
             RECT 23.9 1.535 24.1 4.765 ;
             RECT 23.9 4.475 24.1 4.765 ;
         LAYER Via1 ;
-            RECT 1.825 1.585 2.015 1.775 ;
+            RECT 1.825 0.745 2.015 0.935 ;
             RECT 1.825 4.105 2.015 4.295 ;
+            RECT 2.785 0.745 2.975 0.935 ;
             RECT 2.785 1.585 2.975 1.775 ;
-            RECT 2.785 4.525 2.975 4.715 ;
+            RECT 2.785 4.105 2.975 4.295 ;
             RECT 6.145 1.165 6.335 1.355 ;
             RECT 6.145 2.005 6.335 2.195 ;
             RECT 6.145 4.945 6.335 5.135 ;
-            RECT 7.105 2.845 7.295 3.035 ;
-            RECT 7.105 4.525 7.295 4.715 ;
+            RECT 7.585 2.845 7.775 3.035 ;
+            RECT 7.585 4.525 7.775 4.715 ;
             RECT 8.545 0.745 8.735 0.935 ;
-            RECT 8.545 4.105 8.735 4.295 ;
+            RECT 8.545 1.585 8.735 1.775 ;
             RECT 9.985 0.745 10.175 0.935 ;
             RECT 9.985 3.265 10.175 3.455 ;
             RECT 9.985 4.945 10.175 5.135 ;
+            RECT 11.905 1.165 12.095 1.355 ;
+            RECT 11.905 4.105 12.095 4.295 ;
             RECT 12.385 0.745 12.575 0.935 ;
             RECT 12.385 1.585 12.575 1.775 ;
-            RECT 13.345 0.745 13.535 0.935 ;
+            RECT 13.345 1.165 13.535 1.355 ;
             RECT 13.345 4.105 13.535 4.295 ;
             RECT 14.305 0.745 14.495 0.935 ;
             RECT 14.305 4.525 14.495 4.715 ;
             RECT 15.745 0.745 15.935 0.935 ;
             RECT 15.745 2.845 15.935 3.035 ;
-            RECT 16.705 0.745 16.895 0.935 ;
-            RECT 16.705 1.585 16.895 1.775 ;
-            RECT 18.625 0.745 18.815 0.935 ;
+            RECT 18.625 1.165 18.815 1.355 ;
             RECT 18.625 4.525 18.815 4.715 ;
-            RECT 19.585 1.165 19.775 1.355 ;
+            RECT 19.585 1.585 19.775 1.775 ;
             RECT 19.585 4.525 19.775 4.715 ;
             RECT 22.945 1.585 23.135 1.775 ;
             RECT 22.945 4.525 23.135 4.715 ;

@@ -13,7 +13,7 @@ MACRO hvtap
         PORT
             LAYER Metal1 ;
                 RECT 0 6.08 1.44 6.52 ;
-                RECT 0.405 4.99 0.565 6.3 ;
+                RECT 0.405 4.97 0.565 6.3 ;
         END
     END VDD
     PIN VSS
@@ -23,7 +23,7 @@ MACRO hvtap
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 1.44 0.22 ;
-                RECT 0.405 0 0.565 1.37 ;
+                RECT 0.405 0 0.565 1.33 ;
         END
     END VSS
 END hvtap

@@ -52,8 +52,8 @@ MACRO hvxor2
             LAYER Metal1 ;
                 RECT 2.64 2.02 3.545 2.18 ;
                 RECT 3.09 1.995 3.545 2.205 ;
-                RECT 3.175 1.12 3.55 1.38 ;
-                RECT 3.205 3.7 3.52 4.025 ;
+                RECT 3.175 1.13 3.55 1.39 ;
+                RECT 3.195 3.7 3.525 4 ;
                 RECT 3.215 1.155 3.505 1.365 ;
                 RECT 3.215 3.675 3.505 3.885 ;
             LAYER Metal2 ;
@@ -74,8 +74,8 @@ MACRO hvxor2
         PORT
             LAYER Metal1 ;
                 RECT 0 6.08 6.24 6.52 ;
-                RECT 1.005 5.465 1.165 6.3 ;
-                RECT 4.97 5.465 5.13 6.3 ;
+                RECT 1.005 5.44 1.165 6.3 ;
+                RECT 4.97 5.44 5.13 6.3 ;
         END
     END VDD
     PIN VSS
@@ -85,19 +85,19 @@ MACRO hvxor2
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 6.24 0.22 ;
-                RECT 1.005 0 1.165 0.68 ;
-                RECT 4.97 0 5.13 0.68 ;
+                RECT 1.005 0 1.165 0.86 ;
+                RECT 4.97 0 5.13 0.86 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 0.175 0.72 0.335 1.76 ;
+            RECT 0.175 0.9 0.335 1.76 ;
             RECT 0.175 1.6 0.335 2.18 ;
             RECT 0.175 1.6 0.75 1.76 ;
             RECT 0.175 2.02 0.335 2.6 ;
             RECT 0.175 2.44 0.335 3.02 ;
             RECT 0.175 2.86 0.335 3.44 ;
-            RECT 0.175 3.28 0.335 4.825 ;
+            RECT 0.175 3.28 0.335 4.8 ;
             RECT 0.175 3.28 0.75 3.44 ;
             RECT 0.59 1.6 1.165 1.76 ;
             RECT 0.59 3.28 1.165 3.44 ;
@@ -126,12 +126,12 @@ MACRO hvxor2
             RECT 4.555 2.86 4.715 3.44 ;
             RECT 4.97 1.6 5.545 1.76 ;
             RECT 5.385 1.6 5.96 1.76 ;
-            RECT 5.8 0.72 5.96 1.76 ;
+            RECT 5.8 0.9 5.96 1.76 ;
             RECT 5.8 1.6 5.96 2.18 ;
             RECT 5.8 2.02 5.96 2.6 ;
             RECT 5.8 2.44 5.96 3.02 ;
             RECT 5.8 2.86 5.96 3.44 ;
-            RECT 5.8 3.28 5.96 4.825 ;
+            RECT 5.8 3.28 5.96 4.8 ;
     END
 END hvxor2
 END LIBRARY

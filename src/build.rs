@@ -1,4 +1,4 @@
-use crate::compact::{self, CellKind, CellLayout, Rect};
+use crate::compact::{self, CellLayout};
 use crate::design_rules::DesignRules;
 use crate::error::{Error, Result};
 use crate::limits::DeviceLimits;
@@ -117,35 +117,8 @@ impl Context {
         Err(first_error.expect("at least one placement"))
     }
 
-    /// The template's tap cell, whose ties stand beside every cell of a row.
-    pub fn tap(&self) -> Result<CellLayout> {
-        Ok(self.synthesise(Path::new(&self.template.tap_netlist))?.1)
-    }
-
-    /// Widest tapless cell, from the ties of the tap cell.
-    pub fn tapless_limit(&self, tap: &CellLayout) -> Result<i64> {
-        let offset = |ntap: bool, what: &str| -> Result<i64> {
-            let r: &Rect = tap
-                .ties
-                .iter()
-                .find(|t| t.0 == ntap)
-                .map(|t| &t.1)
-                .ok_or_else(|| Error(format!("{}: no {what} diffusion", self.template.tap_netlist)))?;
-            Ok(compact::tie_offset(tap.width, r))
-        };
-        Ok(compact::tapless_limit(
-            &self.design,
-            offset(true, "ntap")?,
-            offset(false, "ptap")?,
-            self.template.site,
-        ))
-    }
-
-    /// Checks the latch-up reach of a cell placed between two tap cells.
-    pub fn check_ties(&self, layout: &CellLayout, tap: &CellLayout) -> Result<()> {
-        if layout.kind == CellKind::Logic && layout.ties.is_empty() {
-            compact::check_tapless(&layout.name, layout.width, self.tapless_limit(tap)?)?;
-        }
-        compact::check_reach(layout, &compact::abutting_ties(tap, layout.width), &self.design)
+    /// Checks the latch-up reach of a cell from its own ties and rail stripes.
+    pub fn check_ties(&self, layout: &CellLayout) -> Result<()> {
+        compact::check_reach(layout, &self.design)
     }
 }

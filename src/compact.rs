@@ -114,57 +114,7 @@ pub enum CellKind {
     Fill,
 }
 
-/// Widest cell that may go without its own taps between two hvtaps, in nanometres.
-pub fn tapless_limit(rules: &DesignRules, ntap_offset: i64, ptap_offset: i64, site: i64) -> i64 {
-    let half = (rules.lu_a - ntap_offset).min(rules.lu_b - ptap_offset);
-    (2 * half).div_euclid(site) * site
-}
-
-/// Fails, naming LU.a, when a tapless cell is wider than the limit.
-pub fn check_tapless(cell: &str, width: i64, limit: i64) -> Result<()> {
-    if width > limit {
-        return Err(Error(format!(
-            "{cell}: {:.3} um is wider than the {:.3} um that LU.a and LU.b allow a tapless cell; it needs its own tap column",
-            width as f64 / 1000.0,
-            limit as f64 / 1000.0
-        )));
-    }
-    Ok(())
-}
-
 // LATCH-UP REACH
-
-/// Gap between a side edge of the tap cell and the near side of its tie, from whichever edge
-/// gives the larger gap, so that both orientations of the tap cell are covered.
-pub fn tie_offset(tap_width: i64, tie: &Rect) -> i64 {
-    tie.x0.max(tap_width - tie.x1)
-}
-
-/// Ties of the tap cell placed against both side edges of a cell of the given width.
-pub fn abutting_ties(tap: &CellLayout, width: i64) -> Vec<(bool, Rect)> {
-    let mut ties = Vec::new();
-    for &(is_ntap, rect) in &tap.ties {
-        let offset = tie_offset(tap.width, &rect);
-        let w = rect.x1 - rect.x0;
-        ties.push((
-            is_ntap,
-            Rect {
-                x0: -offset - w,
-                x1: -offset,
-                ..rect
-            },
-        ));
-        ties.push((
-            is_ntap,
-            Rect {
-                x0: width + offset,
-                x1: width + offset + w,
-                ..rect
-            },
-        ));
-    }
-    ties
-}
 
 /// The point of a diffusion that lies farthest from its nearest tie, in nanometres.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -245,15 +195,15 @@ pub fn farthest_from_ties(diffusion: Rect, ties: &[Rect]) -> Option<Farthest> {
 }
 
 /// Farthest P+ diffusion from an ntap and farthest N+ diffusion from a ptap, counting the
-/// cell's own ties and the given ties of abutting cells. MOS diffusion inside the NWell is P+.
-pub fn latchup_reach(layout: &CellLayout, abutting: &[(bool, Rect)]) -> Result<[Option<Farthest>; 2]> {
+/// cell's own ties and its rail stripes. MOS diffusion inside the NWell is P+.
+pub fn latchup_reach(layout: &CellLayout) -> Result<[Option<Farthest>; 2]> {
     let well = layout
         .shapes
         .iter()
         .find(|s| s.lay == Lay::NWell)
         .map(|s| s.rect)
         .ok_or_else(|| Error(format!("{}: no NWell to tell P+ from N+ diffusion", layout.name)))?;
-    let ties: Vec<(bool, Rect)> = layout.ties.iter().chain(abutting).copied().collect();
+    let ties = &layout.ties;
     let mut worst: [Option<Farthest>; 2] = [None, None];
     for s in layout.shapes.iter().filter(|s| s.lay == Lay::Activ) {
         if layout.ties.iter().any(|(_, t)| *t == s.rect) {
@@ -262,12 +212,8 @@ pub fn latchup_reach(layout: &CellLayout, abutting: &[(bool, Rect)]) -> Result<[
         let is_p = well.y0 <= s.rect.y0 && s.rect.y1 <= well.y1;
         let kind: Vec<Rect> = ties.iter().filter(|(n, _)| *n == is_p).map(|(_, r)| *r).collect();
         let (rule, tie) = if is_p { ("LU.a", "ntap") } else { ("LU.b", "ptap") };
-        let far = farthest_from_ties(s.rect, &kind).ok_or_else(|| {
-            Error(format!(
-                "{}: no {tie} to measure {rule} from, in the cell or in the abutting tap cells",
-                layout.name
-            ))
-        })?;
+        let far = farthest_from_ties(s.rect, &kind)
+            .ok_or_else(|| Error(format!("{}: no {tie} to measure {rule} from", layout.name)))?;
         let slot = &mut worst[if is_p { 0 } else { 1 }];
         if slot.is_none_or(|w| far.distance > w.distance) {
             *slot = Some(far);
@@ -277,8 +223,8 @@ pub fn latchup_reach(layout: &CellLayout, abutting: &[(bool, Rect)]) -> Result<[
 }
 
 /// Fails, naming LU.a or LU.b and the cell, when MOS diffusion lies out of reach of every tie.
-pub fn check_reach(layout: &CellLayout, abutting: &[(bool, Rect)], rules: &DesignRules) -> Result<()> {
-    let [p, n] = latchup_reach(layout, abutting)?;
+pub fn check_reach(layout: &CellLayout, rules: &DesignRules) -> Result<()> {
+    let [p, n] = latchup_reach(layout)?;
     for (far, rule, limit, what) in [
         (p, "LU.a", rules.lu_a, "P+ diffusion to an ntap"),
         (n, "LU.b", rules.lu_b, "N+ diffusion to a ptap"),
@@ -286,7 +232,7 @@ pub fn check_reach(layout: &CellLayout, abutting: &[(bool, Rect)], rules: &Desig
         let Some(far) = far else { continue };
         if far.distance > limit as f64 {
             return Err(Error(format!(
-                "{}: {what} is {:.3} um at ({:.3}, {:.3}), past {rule}'s {:.3} um, counting the cell's ties and those of abutting tap cells",
+                "{}: {what} is {:.3} um at ({:.3}, {:.3}), past {rule}'s {:.3} um, counting the cell's ties and rail stripes",
                 layout.name,
                 far.distance / 1000.0,
                 far.x / 1000.0,
@@ -1084,9 +1030,9 @@ fn draw(f: &Frame, rels: &[Rel], ties: &[(usize, bool, i64, Span)]) -> Result<Dr
         lay: Lay::ThickGateOx,
         rect: Rect {
             x0: -side,
-            y0: 0,
+            y0: t.thick_oxide.0,
             x1: width + side,
-            y1: h,
+            y1: t.thick_oxide.1,
         },
         net: None,
     });
@@ -1105,7 +1051,7 @@ fn draw(f: &Frame, rels: &[Rel], ties: &[(usize, bool, i64, Span)]) -> Result<Dr
         },
         net: None,
     });
-    let tie_rects: Vec<(bool, Rect)> = ties
+    let mut tie_rects: Vec<(bool, Rect)> = ties
         .iter()
         .map(|&(c, is_ntap, half, span)| {
             let rect = Rect {
@@ -1136,6 +1082,9 @@ fn draw(f: &Frame, rels: &[Rel], ties: &[(usize, bool, i64, Span)]) -> Result<Dr
     }
     // ptap markers come from its pSD
     let mut markers = Vec::new();
+    let (stripes, stripe_markers) = rail_stripes(t, r, width);
+    shapes.extend(stripes);
+    markers.extend(stripe_markers);
     for &(is_ntap, rect) in &tie_rects {
         let xc = (rect.x0 + rect.x1) / 2;
         let y = (rect.y0 + rect.y1) / 2;
@@ -1165,6 +1114,7 @@ fn draw(f: &Frame, rels: &[Rel], ties: &[(usize, bool, i64, Span)]) -> Result<Dr
             });
         }
     }
+    tie_rects.extend(rail_tie_rects(t, width));
     let rail_half = t.rail_width / 2;
     let rails = [
         (
@@ -1261,6 +1211,66 @@ fn draw(f: &Frame, rels: &[Rel], ties: &[(usize, bool, i64, Span)]) -> Result<Dr
         ties: tie_rects,
         unreached,
     })
+}
+
+/// The Activ of the ptap stripe under VSS and of the ntap stripe under VDD, across the cell.
+pub fn rail_tie_rects(t: &Template, width: i64) -> [(bool, Rect); 2] {
+    let across = |span: Span| Rect {
+        x0: 0,
+        y0: span.0,
+        x1: width,
+        y1: span.1,
+    };
+    [(false, across(t.ptap_stripe)), (true, across(t.ntap_stripe))]
+}
+
+/// The rail stripes: Activ, a contact on every site under the rail, the ptap stripe's pSD and
+/// Substrate marker, and the labels by which the kit's LVS deck extracts both as ties.
+fn rail_stripes(t: &Template, r: &DesignRules, width: i64) -> (Vec<Shape>, Vec<Marker>) {
+    let mut shapes = Vec::new();
+    let mut markers = Vec::new();
+    let cont_half = r.cnt_a / 2;
+    for (is_ntap, rect) in rail_tie_rects(t, width) {
+        let (net, y) = if is_ntap { (VDD, t.height()) } else { (VSS, 0) };
+        shapes.push(Shape {
+            lay: Lay::Activ,
+            rect,
+            net: None,
+        });
+        for k in 0..width / t.site {
+            let x = k * t.site + t.site / 2;
+            shapes.push(Shape {
+                lay: Lay::Cont,
+                rect: Rect {
+                    x0: x - cont_half,
+                    y0: y - cont_half,
+                    x1: x + cont_half,
+                    y1: y + cont_half,
+                },
+                net: Some(net.into()),
+            });
+        }
+        let text = if is_ntap { "well" } else { "sub!" };
+        markers.push(Marker {
+            text: text.into(),
+            x: width / 2,
+            y,
+        });
+    }
+    let implant = Rect {
+        x0: -t.psd_side,
+        y0: t.ptap_stripe_psd.0,
+        x1: width + t.psd_side,
+        y1: t.ptap_stripe_psd.1,
+    };
+    for lay in [Lay::PSD, Lay::Substrate] {
+        shapes.push(Shape {
+            lay,
+            rect: implant,
+            net: None,
+        });
+    }
+    (shapes, markers)
 }
 
 /// The pSD band less a notch over each ntap: pSD.d1 (or half of pSD.b) to its sides and below

@@ -57,7 +57,6 @@ fn build(options: &Options) -> Result<()> {
         return Err(Error(format!("no cell named\n{USAGE}")));
     }
     let ctx = Context::load(&options.template)?;
-    let tap = ctx.tap()?;
     let out = &options.out;
     write_file(
         &out.join("lef").join(format!("{}.lef", ctx.template.site_name)),
@@ -66,7 +65,7 @@ fn build(options: &Options) -> Result<()> {
     for cell in &options.cells {
         let synthesis = ctx.synthesise_with_figures(&options.netlists.join(format!("{cell}.sp")))?;
         let (netlist, layout) = (&synthesis.netlist, &synthesis.layout);
-        ctx.check_ties(layout, &tap)?;
+        ctx.check_ties(layout)?;
         let gds = out.join("gds").join(format!("{cell}.gds"));
         std::fs::create_dir_all(gds.parent().unwrap()).map_err(|e| Error(format!("{e}")))?;
         write::gds(layout, &ctx.rules, &gds)?;
@@ -74,7 +73,10 @@ fn build(options: &Options) -> Result<()> {
             &out.join("lef").join(format!("{cell}.lef")),
             &write::lef(layout, netlist, &ctx.template)?,
         )?;
-        write_file(&out.join("cdl").join(format!("{cell}.cdl")), &write::cdl(netlist))?;
+        write_file(
+            &out.join("cdl").join(format!("{cell}.cdl")),
+            &write::cdl(netlist, layout.width, &ctx.template)?,
+        )?;
         let verilog = out.join("verilog").join(format!("{cell}.v"));
         match write::verilog(netlist) {
             Ok(text) => write_file(&verilog, &text)?,
@@ -159,10 +161,6 @@ fn rules_command(options: &Options) -> Result<()> {
             say(&format!("{model} {what} {value}{unit}  {}", limit.source));
         }
     }
-    say(&format!(
-        "tapless width {:.3} um",
-        ctx.tapless_limit(&ctx.tap()?)? as f64 / 1000.0
-    ));
     Ok(())
 }
 

@@ -784,8 +784,7 @@ impl Parts {
     fn arrange_into(&self, order: &[Pair], placement: &mut Placement) -> Result<()> {
         placement.columns = columns_of(&self.fingers, order, &mut placement.fingers);
         if let Some(tap) = &self.tap {
-            let counts = crossing_counts(placement)?;
-            insert_tie_column(&mut placement.columns, tap.clone(), &counts);
+            placement.columns.push(tap.clone());
         }
         Ok(())
     }
@@ -866,9 +865,6 @@ pub const MOVES: usize = 20_000; // moves of the local search, whatever the cell
 // lose up to four tracks to the access stripes and poly contacts of nets that end there.
 pub const OVERFLOW_MARGIN: i64 = 3;
 
-/// How far from the middle (the columns over this divisor) a break of fewer crossings may take
-/// the tie column.
-const TIE_WINDOW: usize = 16;
 const SEED: u64 = 0x0123_4567_89ab_cdef;
 
 /// SplitMix64, kept in the tree so that no change of a crate can change a placement.
@@ -1209,60 +1205,6 @@ pub fn cost(placement: &Placement, t: &Template, r: &DesignRules) -> Result<Cost
     Boundaries::new(placement)?.cost(pair_shortfall(placement, t, r), t, r)
 }
 
-/// Puts the tie column at a diffusion break within TIE_WINDOW of the middle of the columns, so
-/// that the cell's own ties serve both halves and the ties of abutting taps serve the ends.
-/// Within the window the break of fewest crossing nets wins, because the tie column's stripes
-/// take tracks; then the one nearest the middle. Where no break lies in the window, the nearest
-/// break wins, or the chain is split at one of its contact columns, which then stands on both
-/// sides of the ties. `counts` holds the crossing count of every boundary.
-fn insert_tie_column(columns: &mut Vec<Column>, tap: Column, counts: &[usize]) {
-    let len = columns.len();
-    let is_sd = |i: usize| matches!(columns[i], Column::Sd { .. });
-    let is_gate = |i: usize| matches!(columns[i], Column::Gate { .. });
-    let on_rails = |i: usize| match &columns[i] {
-        Column::Sd { n, p } => [n, p].iter().all(|slot| match slot {
-            Slot::Sd(net) => is_rail(net),
-            _ => true,
-        }),
-        _ => false,
-    };
-    let wanted = len / 2;
-    let window = len / TIE_WINDOW;
-    let crossing = |b: usize| counts.get(b).copied().unwrap_or(0);
-    // inside the window first, then fewest crossings there, nearest the middle, breaks before
-    // rail splits before signal splits, then leftmost
-    let mut best = ((true, usize::MAX, len, 0u8, 0usize), false);
-    for k in 0..=len {
-        if k == 0 || k == len || (is_sd(k - 1) && is_sd(k)) {
-            let off = k.abs_diff(wanted);
-            let inside = off <= window;
-            let crossing = if inside && k > 0 { crossing(k - 1) } else { 0 };
-            let candidate = ((!inside, crossing, off, 0, k), false);
-            if candidate.0 < best.0 {
-                best = candidate;
-            }
-        }
-        if k > 0 && k + 1 < len && is_sd(k) && is_gate(k - 1) && is_gate(k + 1) {
-            let rank = if on_rails(k) { 1 } else { 2 };
-            let off = (k + 1).abs_diff(wanted);
-            let inside = off <= window;
-            let crossing = if inside { crossing(k - 1).max(crossing(k)) } else { 0 };
-            let candidate = ((!inside, crossing, off, rank, k), true);
-            if candidate.0 < best.0 {
-                best = candidate;
-            }
-        }
-    }
-    let ((_, _, _, _, k), split) = best;
-    if split {
-        let copy = columns[k].clone();
-        columns.insert(k + 1, copy);
-        columns.insert(k + 1, tap);
-    } else {
-        columns.insert(k, tap);
-    }
-}
-
 // ACCESS
 
 pub fn strip_span(t: &Template, strip: Strip, w: i64) -> Span {
@@ -1537,7 +1479,9 @@ mod tests {
         for case in [
             "cells/hvinv_1.sp",
             "tests/cases/place/hvand2_place.sp",
-            "tests/cases/build/hvbuf_2_probe.sp",
+            // the buffer probe's 2.8 um nMOS folds into four fingers since the rail stripes, too
+            // many for the exhaustive search, so this case keeps two
+            "tests/cases/place/hvbuf_2_place.sp",
             "tests/cases/build/hvinv_2f.sp",
             "tests/cases/build/hvpulldown_tie.sp",
             "tests/cases/build/tgate.sp",
@@ -1587,51 +1531,6 @@ mod tests {
                 .collect();
             assert_eq!(gates, ["A", "n1", "n2", "n3"], "reversed {reversed}");
         }
-    }
-
-    fn sd(net: &str) -> Column {
-        Column::Sd {
-            n: Slot::Sd(net.into()),
-            p: Slot::Sd(net.into()),
-        }
-    }
-
-    // 32 contact columns: every boundary is a break, the window is 2 columns either side of 16
-    #[test]
-    fn tie_column_takes_the_break_of_fewest_crossings_in_its_window() {
-        let tap = Column::Tap { ntap: None, ptap: None };
-        let columns: Vec<Column> = (0..32).map(|k| sd(&format!("n{k}"))).collect();
-        let at = |counts: &[usize]| {
-            let mut placed = columns.clone();
-            insert_tie_column(&mut placed, tap.clone(), counts);
-            placed.iter().position(|c| matches!(c, Column::Tap { .. })).unwrap()
-        };
-        let mut counts = vec![5usize; 31];
-        assert_eq!(at(&counts), 16, "equal crossings: the middle");
-        // fewer crossings at either edge of the window win, whichever side they are on
-        counts[13] = 4;
-        assert_eq!(at(&counts), 14);
-        counts[13] = 5;
-        counts[17] = 4;
-        assert_eq!(at(&counts), 18);
-        // one just past the window on either side does not
-        counts[17] = 5;
-        counts[18] = 0;
-        assert_eq!(at(&counts), 16);
-        counts[18] = 5;
-        counts[12] = 0;
-        assert_eq!(at(&counts), 16);
-        // of two equal minima the one nearer the middle, in both orders, and the left one of two as near
-        let minima = |breaks: [usize; 2]| {
-            let mut counts = vec![5usize; 31];
-            for k in breaks {
-                counts[k - 1] = 3;
-            }
-            at(&counts)
-        };
-        assert_eq!(minima([14, 17]), 17);
-        assert_eq!(minima([15, 18]), 15);
-        assert_eq!(minima([15, 17]), 15);
     }
 
     // the first values for seed 1234567, as the task "Pseudo-random numbers/Splitmix64" of

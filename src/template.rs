@@ -10,6 +10,7 @@ struct File {
     tech_lef: String,
     site: SiteFile,
     rails: RailsFile,
+    stripes: StripesFile,
     n_strip: StripFile,
     gap: GapFile,
     p_strip: StripFile,
@@ -31,6 +32,13 @@ struct RailsFile {
 }
 
 #[derive(Debug, Deserialize)]
+struct StripesFile {
+    ptap_active: [f64; 2],
+    ptap_psd: [f64; 2],
+    ntap_active: [f64; 2],
+}
+
+#[derive(Debug, Deserialize)]
 struct StripFile {
     active: [f64; 2],
     contacts: [f64; 2],
@@ -48,12 +56,12 @@ struct WellsFile {
     nwell_side: f64,
     psd: [f64; 2],
     psd_side: f64,
+    thick_oxide: [f64; 2],
     thick_oxide_side: f64,
 }
 
 #[derive(Debug, Deserialize)]
 struct TapsFile {
-    netlist: String,
     ptap_active: [f64; 2],
     ptap_psd_enclosure: f64,
     ntap_active: [f64; 2],
@@ -86,6 +94,10 @@ pub struct Template {
     pub track: i64,
     pub height_tracks: i64,
     pub rail_width: i64,
+    /// The ptap stripe under VSS and the ntap stripe under VDD, across every cell.
+    pub ptap_stripe: Span,
+    pub ptap_stripe_psd: Span,
+    pub ntap_stripe: Span,
     pub n: Strip,
     pub gap_tracks: Vec<i64>,
     pub p: Strip,
@@ -93,11 +105,12 @@ pub struct Template {
     pub nwell_side: i64,
     pub psd: Span,
     pub psd_side: i64,
+    pub thick_oxide: Span,
     pub thick_oxide_side: i64,
+    /// Zones of the ties that a netlist lists, such as hvtap's own.
     pub ptap_active: Span,
     pub ptap_psd_enclosure: i64,
     pub ntap_active: Span,
-    pub tap_netlist: String,
 }
 
 fn nm(value: f64, what: &str, file: &str) -> Result<i64> {
@@ -142,6 +155,9 @@ impl Template {
             track: nm(file.site.track, "site.track", file_name)?,
             height_tracks: file.site.height_tracks,
             rail_width: nm(file.rails.width, "rails.width", file_name)?,
+            ptap_stripe: span(file.stripes.ptap_active, "stripes.ptap_active", file_name)?,
+            ptap_stripe_psd: span(file.stripes.ptap_psd, "stripes.ptap_psd", file_name)?,
+            ntap_stripe: span(file.stripes.ntap_active, "stripes.ntap_active", file_name)?,
             n: strip(&file.n_strip, "n_strip")?,
             gap_tracks: file.gap.tracks,
             p: strip(&file.p_strip, "p_strip")?,
@@ -149,11 +165,11 @@ impl Template {
             nwell_side: nm(file.wells.nwell_side, "wells.nwell_side", file_name)?,
             psd: span(file.wells.psd, "wells.psd", file_name)?,
             psd_side: nm(file.wells.psd_side, "wells.psd_side", file_name)?,
+            thick_oxide: span(file.wells.thick_oxide, "wells.thick_oxide", file_name)?,
             thick_oxide_side: nm(file.wells.thick_oxide_side, "wells.thick_oxide_side", file_name)?,
             ptap_active: span(file.taps.ptap_active, "taps.ptap_active", file_name)?,
             ptap_psd_enclosure: nm(file.taps.ptap_psd_enclosure, "taps.ptap_psd_enclosure", file_name)?,
             ntap_active: span(file.taps.ntap_active, "taps.ntap_active", file_name)?,
-            tap_netlist: file.taps.netlist,
         })
     }
 
@@ -211,6 +227,9 @@ impl Template {
         let nw_e1 = r("NW.e1", Kind::Enclosure)?;
         let nw_f1 = r("NW.f1", Kind::Length)?;
         let psd_c = r("pSD.c", Kind::Enclosure)?;
+        let psd_c1 = r("pSD.c1", Kind::Enclosure)?;
+        let psd_a = r("pSD.a", Kind::Length)?;
+        let gat_d = r("Gat.d", Kind::Length)?;
         let psd_b = r("pSD.b", Kind::Length)?;
         let psd_d = r("pSD.d", Kind::Length)?;
         let psd_d1 = r("pSD.d1", Kind::Length)?;
@@ -265,16 +284,60 @@ impl Template {
             "p stripes against the VDD rail".into(),
         );
 
-        // sides: diffusion keeps Act.b / 2 from a side edge, so the layers around it reach past
+        // stripes: centred on the edges so that flipped rows join them, a contact row under each rail
+        let stripe_least = cnt_a + 2 * cnt_c;
+        for (name, stripe, edge) in [
+            ("stripes.ptap_active", self.ptap_stripe, 0),
+            ("stripes.ntap_active", self.ntap_stripe, h),
+        ] {
+            need(
+                stripe.0 + stripe.1 == 2 * edge,
+                "the shared rail",
+                format!("{name} must be centred on its edge"),
+            );
+            need(
+                stripe.height() >= stripe_least,
+                "Cnt.c",
+                format!("{name} around its contacts"),
+            );
+            need(
+                rail_half >= cnt_a / 2 + m1_c1,
+                "M1.c1",
+                format!("rail over the contacts of {name}"),
+            );
+        }
+        need(
+            self.ptap_stripe_psd.0 + self.ptap_stripe_psd.1 == 0,
+            "the shared rail",
+            "stripes.ptap_psd must be centred on the bottom edge".into(),
+        );
+        need(
+            self.ptap_stripe_psd.1 - self.ptap_stripe.1 >= psd_c1,
+            "pSD.c1",
+            "pSD around the ptap stripe".into(),
+        );
+        need(
+            self.ptap_stripe_psd.height() >= psd_a,
+            "pSD.a",
+            "pSD of the ptap stripe".into(),
+        );
+        need(
+            self.psd_side >= psd_c1,
+            "pSD.c1",
+            "pSD beyond the ptap stripe's ends at the side edges".into(),
+        );
+
+        // sides: diffusion keeps Act.b / 2 from a side edge, so the layers around it reach past;
+        // the stripes run to the side edges, so at a row's end the layers reach past them
         need(
             self.psd_side + act_b / 2 >= psd_c,
             "pSD.c",
             "pSD band beyond the side edges".into(),
         );
         need(
-            self.thick_oxide_side + act_b / 2 >= tgo_a,
+            self.thick_oxide_side >= tgo_a,
             "TGO.a",
-            "ThickGateOx beyond the side edges".into(),
+            "ThickGateOx beyond the stripes' ends at the side edges".into(),
         );
         need(
             self.site + 2 * self.thick_oxide_side >= r("TGO.f", Kind::Length)?,
@@ -286,27 +349,27 @@ impl Template {
             "NW.a",
             "NWell of a one-site cell".into(),
         );
+        need(
+            self.nwell_side >= nw_e1,
+            "NW.e1",
+            "NWell beyond the ntap stripe's ends at the side edges".into(),
+        );
 
-        // thick oxide covers the cell, its top and bottom edges on the boundary
+        // thick oxide over the stripes, the gates and the ties of the tie zones
         need(
-            self.n.active.0 >= tgo_c,
-            "TGO.c",
-            "n gates against the bottom edge".into(),
-        );
-        need(
-            h - self.p.active.1 >= tgo_c,
-            "TGO.c",
-            "p gates against the top edge".into(),
-        );
-        need(
-            self.ptap_active.0 >= tgo_a,
+            self.ptap_stripe.0 - self.thick_oxide.0 >= tgo_a,
             "TGO.a",
-            "ptap against the bottom edge".into(),
+            "ThickGateOx below the ptap stripe".into(),
         );
         need(
-            h - self.ntap_active.1 >= tgo_a,
+            self.thick_oxide.1 - self.ntap_stripe.1 >= tgo_a,
             "TGO.a",
-            "ntap against the top edge".into(),
+            "ThickGateOx above the ntap stripe".into(),
+        );
+        need(
+            self.n.active.0 - self.thick_oxide.0 >= tgo_c && self.thick_oxide.1 - self.p.active.1 >= tgo_c,
+            "TGO.c",
+            "ThickGateOx around the gates".into(),
         );
 
         // gap tracks: clear of the stripes, poly contacts clear of the actives
@@ -333,7 +396,7 @@ impl Template {
                 format!("gap track {t} poly contact against the p active"),
             );
         }
-        // gate end caps between the rails of flipped rows
+        // gate end caps between flipped rows, and against the stripes
         need(
             2 * (self.n.active.0 - gat_c) >= gat_b,
             "Gat.b",
@@ -343,6 +406,26 @@ impl Template {
             2 * (h - self.p.active.1 - gat_c) >= gat_b,
             "Gat.b",
             "p gate end caps across the VDD rail".into(),
+        );
+        need(
+            self.n.active.0 - gat_c - self.ptap_stripe.1 >= gat_d,
+            "Gat.d",
+            "n gate end caps against the ptap stripe".into(),
+        );
+        need(
+            self.ntap_stripe.0 - (self.p.active.1 + gat_c) >= gat_d,
+            "Gat.d",
+            "p gate end caps against the ntap stripe".into(),
+        );
+        need(
+            self.n.active.0 - self.ptap_stripe.1 >= act_b,
+            "Act.b",
+            "n active against the ptap stripe".into(),
+        );
+        need(
+            self.ntap_stripe.0 - self.p.active.1 >= act_b,
+            "Act.b",
+            "p active against the ntap stripe".into(),
         );
 
         // NWell
@@ -362,24 +445,19 @@ impl Template {
             "NWell top around the p active".into(),
         );
         need(
-            self.nwell.1 > h,
-            "the shared VDD rail",
-            "NWell top must pass the top edge to merge".into(),
-        );
-        need(
-            self.nwell_side + act_b / 2 >= nw_c1,
-            "NW.c1",
-            "NWell side extension around p actives at the edge margin".into(),
+            self.ntap_stripe.0 - self.nwell.0 >= nw_e1 && self.nwell.1 - self.ntap_stripe.1 >= nw_e1,
+            "NW.e1",
+            "NWell around the ntap stripe".into(),
         );
         need(
             self.ntap_active.0 - self.nwell.0 >= nw_e1 && self.nwell.1 - self.ntap_active.1 >= nw_e1,
             "NW.e1",
-            "NWell around the ntap".into(),
+            "NWell around the ntap zone".into(),
         );
         need(
-            self.nwell.0 - self.ptap_active.1 >= nw_f1,
+            self.nwell.0 - self.ptap_stripe.1 >= nw_f1 && self.nwell.0 - self.ptap_active.1 >= nw_f1,
             "NW.f1",
-            "NWell against the ptap".into(),
+            "NWell against the ptap stripe and the ptap zone".into(),
         );
 
         // pSD band
@@ -408,6 +486,13 @@ impl Template {
             "pSD.c",
             "pSD band around the p active".into(),
         );
+        // the ntap stripe is centred on the top edge, so this also holds it from the band of
+        // the flipped row above
+        need(
+            self.ntap_stripe.0 - self.psd.1 >= psd_d1,
+            "pSD.d1",
+            "pSD band against the ntap stripe".into(),
+        );
         // bands of flipped rows stay apart: where they touched, band ends of the two rows made
         // necks narrower than pSD.a
         need(
@@ -415,26 +500,46 @@ impl Template {
             "pSD.b",
             "pSD bands of flipped rows".into(),
         );
+
+        // the ptap stripe's pSD against the n gates and n active
         need(
-            h - self.ntap_active.1 + (h - self.psd.1).min(0) >= psd_d1,
-            "pSD.d1",
-            "ntap against the pSD band of the flipped row above".into(),
+            self.n.active.0 - self.ptap_stripe_psd.1 >= psd_j1,
+            "pSD.j1",
+            "n gates against the ptap stripe's pSD".into(),
+        );
+        need(
+            self.n.active.0 - self.ptap_stripe_psd.1 >= psd_d,
+            "pSD.d",
+            "n active against the ptap stripe's pSD".into(),
         );
 
-        // ptap pSD against the flipped row below
-        let ptap_psd_bottom = self.ptap_active.0 - self.ptap_psd_enclosure;
-        need(self.ptap_psd_enclosure >= psd_c, "pSD.c", "pSD around the ptap".into());
+        // tie zones, bounded by the stripes
         need(
-            2 * ptap_psd_bottom >= psd_b || ptap_psd_bottom <= 0,
+            self.ptap_active.0 - self.ptap_stripe.1 >= act_b,
+            "Act.b",
+            "ptap zone against the ptap stripe".into(),
+        );
+        need(
+            self.ntap_stripe.0 - self.ntap_active.1 >= act_b,
+            "Act.b",
+            "ntap zone against the ntap stripe".into(),
+        );
+        let ptap_psd_bottom = self.ptap_active.0 - self.ptap_psd_enclosure;
+        need(
+            self.ptap_psd_enclosure >= psd_c1,
+            "pSD.c1",
+            "pSD around the ptap".into(),
+        );
+        need(
+            ptap_psd_bottom <= self.ptap_stripe_psd.1 || ptap_psd_bottom - self.ptap_stripe_psd.1 >= psd_b,
             "pSD.b",
-            "ptap pSD of flipped rows".into(),
+            "ptap pSD against the ptap stripe's pSD, which it must join or keep apart".into(),
         );
         need(
             ptap_psd_bottom + self.n.active.0 >= psd_j1,
             "pSD.j1",
             "ptap pSD against n gates of the flipped row below".into(),
         );
-
         if problems.is_empty() {
             Ok(())
         } else {
@@ -469,6 +574,10 @@ impl Template {
             ("wells.psd", self.psd),
             ("taps.ptap_active", self.ptap_active),
             ("taps.ntap_active", self.ntap_active),
+            ("stripes.ptap_active", self.ptap_stripe),
+            ("stripes.ptap_psd", self.ptap_stripe_psd),
+            ("stripes.ntap_active", self.ntap_stripe),
+            ("wells.thick_oxide", self.thick_oxide),
         ] {
             values.push((format!("{name}[0]"), s.0));
             values.push((format!("{name}[1]"), s.1));

@@ -415,12 +415,17 @@ fn port_directions(netlist: &Netlist) -> BTreeMap<String, lef21::LefPinDirection
 
 // CDL
 
-/// The cell as CDL for the kit's KLayout LVS deck.
+/// The well and substrate nets behind the ties, as the kit's LVS deck names them by their labels.
+pub const WELL_NET: &str = "well";
+pub const SUBSTRATE_NET: &str = "sub!";
+
+/// The cell as CDL for the kit's KLayout LVS deck, with the rail stripes as an `ntap1` and a
+/// `ptap1` of the drawn width `width` (nm) and the MOS bodies on the nets behind the ties.
 ///
 /// MOS devices are M lines as in the kit's own CDL. Taps are R lines, because the deck reads
 /// ntap1 and ptap1 as devices only from R lines and takes an X line for a call of an empty
 /// subcircuit.
-pub fn cdl(netlist: &Netlist) -> String {
+pub fn cdl(netlist: &Netlist, width: i64, template: &Template) -> Result<String> {
     let mut out = String::new();
     let mut head = format!(".SUBCKT {}", netlist.name);
     let mut pininfo = "*.PININFO".to_string();
@@ -430,24 +435,54 @@ pub fn cdl(netlist: &Netlist) -> String {
     }
     let _ = writeln!(out, "{head}");
     let _ = writeln!(out, "{pininfo}");
+    let behind = [WELL_NET, SUBSTRATE_NET];
     for device in &netlist.devices {
-        let nets = device.nets.join(" ");
         let model = device.model.name();
         let (w, l) = (micrometres(device.w_nm), micrometres(device.l_nm));
         if device.model.is_mos() {
+            let taken = device.nets[..3]
+                .iter()
+                .find(|net| behind.iter().any(|b| net.eq_ignore_ascii_case(b)));
+            if let Some(net) = taken {
+                return Err(Error(format!(
+                    "{}: {} has a terminal on {net}, the name of the net behind a tie",
+                    netlist.name, device.name
+                )));
+            }
+            let body = if device.model == Model::HvNmos {
+                SUBSTRATE_NET
+            } else {
+                WELL_NET
+            };
             let _ = writeln!(
                 out,
-                "M{} {nets} {model} m={} w={w} l={l} ng={}",
+                "M{} {} {body} {model} m={} w={w} l={l} ng={}",
                 device.instance(),
+                device.nets[..3].join(" "),
                 device.m,
                 device.ng
             );
         } else {
+            let nets = device.nets.join(" ");
             let _ = writeln!(out, "R{} {nets} {model} w={w} l={l}", device.instance());
         }
     }
+    let l = micrometres(width);
+    for (name, rail, net, model, stripe) in [
+        ("rail_ntap", VDD, WELL_NET, Model::Ntap, template.ntap_stripe),
+        ("rail_ptap", VSS, SUBSTRATE_NET, Model::Ptap, template.ptap_stripe),
+    ] {
+        if netlist.devices.iter().any(|d| d.instance().eq_ignore_ascii_case(name)) {
+            return Err(Error(format!(
+                "{}: a device named {name} takes the name of a rail tie",
+                netlist.name
+            )));
+        }
+        let w = micrometres(stripe.height());
+        let _ = writeln!(out, "R{name} {rail} {net} {} w={w} l={l}", model.name());
+    }
     out.push_str(".ENDS\n");
-    out
+    Ok(out)
 }
 
 // VERILOG

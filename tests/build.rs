@@ -44,13 +44,31 @@ fn committed_lef_equals_the_build() {
     }
 }
 
+// the rail ties of the CDL are as long as the built cell, which the LEF's SIZE gives
 #[test]
-fn wide_tapless_cell_stops_naming_lu_a() {
-    let (out, dir) = build_in("tests/cases/build", "hvwide");
-    let stderr = String::from_utf8_lossy(&out.stderr);
-    assert!(!out.status.success());
-    assert!(stderr.contains("LU.a"), "{stderr}");
-    assert!(!dir.join("gds/hvwide.gds").exists());
+fn rail_ties_take_the_compacted_width() {
+    let dir = scratch("rail-ties");
+    let out = onrow(&["build", "--out", dir.to_str().unwrap(), "hvfill_1", "hvstahl"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    for (cell, sites) in [("hvfill_1", 1), ("hvstahl", 54)] {
+        let lef = String::from_utf8(read(&dir.join(format!("lef/{cell}.lef")))).unwrap();
+        let size = lef.lines().find(|l| l.trim().starts_with("SIZE")).unwrap();
+        let width: f64 = size.split_whitespace().nth(1).unwrap().parse().unwrap();
+        assert_eq!((width / 0.48).round() as i64, sites, "{cell}: {size}");
+        let cdl = String::from_utf8(read(&dir.join(format!("cdl/{cell}.cdl")))).unwrap();
+        for (name, tie) in [
+            ("Rrail_ntap VDD well ntap1", "ntap1"),
+            ("Rrail_ptap VSS sub! ptap1", "ptap1"),
+        ] {
+            let line = cdl
+                .lines()
+                .find(|l| l.starts_with(name))
+                .unwrap_or_else(|| panic!("{cell}: no {tie}"));
+            let l = line.split_whitespace().find_map(|w| w.strip_prefix("l=")).unwrap();
+            let l: f64 = l.trim_end_matches('u').parse().unwrap();
+            assert!((l - width).abs() < 1e-9, "{cell}: {line} against {size}");
+        }
+    }
 }
 
 #[test]
@@ -97,7 +115,7 @@ fn rules_lists_each_value_with_its_file_and_line() {
         "{m1b}"
     );
     assert!(text.lines().any(|l| l.starts_with("Gat.a") || l.starts_with("NW.c1")));
-    assert!(text.contains("tapless width"));
+    assert!(!text.contains("tapless width"));
 }
 
 #[test]
@@ -170,26 +188,15 @@ fn two_latch_probe_builds_at_its_width() {
     let (run, _) = build_in("tests/cases/build", "hvstahl2_probe");
     let report = String::from_utf8_lossy(&run.stdout);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
-    assert_eq!(sites_of(&report, "hvstahl2_probe"), Some(109), "{report}");
+    assert_eq!(sites_of(&report, "hvstahl2_probe"), Some(112), "{report}");
 }
 
-// A listed miss (signoff/pending, todo:review3:flipflop_route): the flip-flop probe routes, but at
-// 171 sites its one tie column cannot serve both halves within LU.a. This test holds the miss as
-// it stands and is turned into a build of its width when the probe builds.
 #[test]
-fn flip_flop_probe_stops_on_lu_a_as_listed() {
+fn flip_flop_probe_builds_at_its_width() {
     let (run, _) = build_in("tests/cases/build", "hvstahlsdff_probe");
-    let message = String::from_utf8_lossy(&run.stderr);
-    assert!(
-        !run.status.success(),
-        "the flip-flop probe builds now: record its width and close the miss"
-    );
-    assert!(
-        message.contains(
-            "hvstahlsdff_probe: P+ diffusion to an ntap is 21.119 um at (61.767, 4.745), past LU.a's 20.000 um"
-        ),
-        "{message}"
-    );
+    let report = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    assert_eq!(sites_of(&report, "hvstahlsdff_probe"), Some(186), "{report}");
 }
 
 #[test]

@@ -1,6 +1,6 @@
 use onrow::compact::{
-    self, abutting_ties, check_reach, farthest_from_ties, latchup_reach, lengthen_to_area, pieces, psd_band,
-    union_area, widening, CellKind, CellLayout, Lay, Rect, Shape,
+    self, check_reach, farthest_from_ties, latchup_reach, lengthen_to_area, pieces, psd_band, union_area, widening,
+    CellKind, CellLayout, Lay, Rect, Shape,
 };
 use onrow::design_rules::{via_landing_m2, DesignRules};
 use onrow::netlist::Netlist;
@@ -164,78 +164,77 @@ fn cell_kinds_follow_the_devices() {
 }
 
 #[test]
-fn tie_column_in_the_middle_keeps_psd_over_every_p_finger() {
+fn tie_column_stands_at_the_end_and_keeps_psd_over_every_p_finger() {
     let (t, r) = kit();
-    let (netlist, placement, routing) = placed(&case("hvinvtie_4"), &t, &r);
-    // four fingers split at their middle rail column
-    let tap = placement
-        .columns
-        .iter()
-        .position(|c| matches!(c, Column::Tap { .. }))
-        .unwrap();
-    assert_eq!((tap, placement.columns.len()), (5, 11));
-    let layout = compact::compact(&placement, &routing, &t, &r, &netlist.ports).unwrap();
-    assert_psd(&layout, &r);
-    let ntap = layout.ties.iter().find(|t| t.0).unwrap().1;
-    // drawn from the left edge, so the slack of less than a site lies on the right
-    assert!(
-        (layout.width - (ntap.x0 + ntap.x1)).abs() < t.site,
-        "the ntap is not in the middle"
-    );
-    // the band has a notch over the ntap, with band on both sides
-    let psd = rects(&layout, Lay::PSD);
-    assert!(psd.iter().any(|b| b.x1 <= ntap.x0 && b.y1 == t.psd.1));
-    assert!(psd.iter().any(|b| b.x0 >= ntap.x1 && b.y1 == t.psd.1));
-    check_reach(&layout, &abutting_ties(&hvtap(&t, &r), layout.width), &r).unwrap();
+    for (cell, columns) in [("hvinvtie_4", 10), ("hvinvtie_1", 4)] {
+        let (netlist, placement, routing) = placed(&case(cell), &t, &r);
+        assert_eq!(placement.columns.len(), columns, "{cell}");
+        assert!(matches!(placement.columns.last(), Some(Column::Tap { .. })), "{cell}");
+        let layout = compact::compact(&placement, &routing, &t, &r, &netlist.ports).unwrap();
+        assert_psd(&layout, &r);
+        // the column's ntap and ptap and both rail stripes
+        assert_eq!(layout.ties.len(), 4, "{cell}");
+        check_reach(&layout, &r).unwrap();
+    }
 }
 
 #[test]
-fn tie_column_at_the_end_keeps_psd_over_the_p_finger() {
-    let (t, r) = kit();
-    let (netlist, placement, routing) = placed(&case("hvinvtie_1"), &t, &r);
-    // one finger has no contact column inside its chain to split
-    assert!(matches!(placement.columns[0], Column::Tap { .. }));
-    let layout = compact::compact(&placement, &routing, &t, &r, &netlist.ports).unwrap();
-    assert_psd(&layout, &r);
-    check_reach(&layout, &abutting_ties(&hvtap(&t, &r), layout.width), &r).unwrap();
-}
-
-#[test]
-fn routes_cross_a_tie_column_clear_of_its_stripes() {
+fn routes_pass_a_tie_column_clear_of_its_stripes() {
     let (t, r) = kit();
     let (netlist, placement, routing) = placed(&case("hvpulldown_tie"), &t, &r);
-    // the middle contact column is X's, so X stands on both sides of the ties
-    assert!(matches!(placement.columns[3], Column::Tap { .. }));
-    assert_eq!(placement.columns.len(), 7);
+    assert!(matches!(placement.columns.last(), Some(Column::Tap { .. })));
     let layout = compact::compact(&placement, &routing, &t, &r, &netlist.ports).unwrap();
     assert_m1_spacing(&layout, &r);
 }
 
+// Every cell carries both rail stripes across its width, so its reach does not grow with it.
 #[test]
-fn cell_just_inside_the_reach_builds() {
+fn a_wide_cell_lies_within_reach_of_its_stripes() {
     let (t, r) = kit();
-    let layout = synthesise(&case("hvtiereach_91"), &t, &r).unwrap();
-    let [p, n] = latchup_reach(&layout, &abutting_ties(&hvtap(&t, &r), layout.width)).unwrap();
+    let cell = "hvwideinv";
+    let layout = synthesise(&case(cell), &t, &r).unwrap();
+    assert!(layout.width > 2 * r.lu_a, "{cell} is {} nm wide", layout.width);
+    let [p, n] = latchup_reach(&layout).unwrap();
     let (p, n) = (p.unwrap().distance, n.unwrap().distance);
-    assert!(p <= r.lu_a as f64 && p > (r.lu_a - 500) as f64, "{p}");
-    assert!(n <= r.lu_b as f64, "{n}");
-    let (out, dir) = build_case("hvtiereach_91");
+    // straight up to the ntap stripe and down to the ptap stripe, at most across a strip
+    assert!(p > 0.0 && p <= (t.ntap_stripe.0 - t.p.active.0) as f64, "{cell}: {p}");
+    assert!(n > 0.0 && n <= (t.n.active.1 - t.ptap_stripe.1) as f64, "{cell}: {n}");
+    let (out, dir) = build_case(cell);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
-    assert!(dir.join("gds/hvtiereach_91.gds").exists());
+    assert!(dir.join(format!("gds/{cell}.gds")).exists());
 }
 
 #[test]
-fn cell_just_past_the_reach_fails_naming_lu_a() {
+fn rail_stripes_span_the_cell_with_a_contact_on_every_site() {
     let (t, r) = kit();
-    let layout = synthesise(&case("hvtiereach_92"), &t, &r).unwrap();
-    let [p, _] = latchup_reach(&layout, &abutting_ties(&hvtap(&t, &r), layout.width)).unwrap();
-    let p = p.unwrap().distance;
-    assert!(p > r.lu_a as f64 && p < (r.lu_a + 500) as f64, "{p}");
-    let (out, dir) = build_case("hvtiereach_92");
-    let stderr = String::from_utf8_lossy(&out.stderr);
-    assert!(!out.status.success());
-    assert!(stderr.contains("LU.a") && stderr.contains("hvtiereach_92"), "{stderr}");
-    assert!(!dir.join("gds/hvtiereach_92.gds").exists());
+    for cell in ["hvinv_1", "hvfill_1", "hvtap"] {
+        let layout = synthesise(&root().join(format!("cells/{cell}.sp")), &t, &r).unwrap();
+        let activ = rects(&layout, Lay::Activ);
+        let sites = layout.width / t.site;
+        for (stripe, y) in [(t.ptap_stripe, 0), (t.ntap_stripe, t.height())] {
+            let drawn = rect(0, stripe.0, layout.width, stripe.1);
+            assert!(activ.contains(&drawn), "{cell}: no stripe {drawn:?}");
+            let contacts = rects(&layout, Lay::Cont)
+                .into_iter()
+                .filter(|c| c.y0 + c.y1 == 2 * y)
+                .count() as i64;
+            assert_eq!(contacts, sites, "{cell}");
+        }
+        let thick = rects(&layout, Lay::ThickGateOx)[0];
+        assert!(
+            thick.y0 <= t.ptap_stripe.0 - r.tgo_a && thick.y1 >= t.ntap_stripe.1 + r.tgo_a,
+            "{cell}"
+        );
+        assert!(thick.x0 <= -r.tgo_a && thick.x1 >= layout.width + r.tgo_a, "{cell}");
+        let well = rects(&layout, Lay::NWell)[0];
+        assert!(well.y1 >= t.ntap_stripe.1 + r.nw_e1, "{cell}");
+        assert!(well.x0 <= -r.nw_e1 && well.x1 >= layout.width + r.nw_e1, "{cell}");
+        let labels: Vec<&str> = layout.markers.iter().map(|m| m.text.as_str()).collect();
+        assert!(
+            labels.contains(&"well") && labels.contains(&"sub!"),
+            "{cell}: {labels:?}"
+        );
+    }
 }
 
 // REACH
@@ -349,7 +348,7 @@ fn reach_just_at_and_just_past_each_rule() {
         for (end, passes) in [(300 + limit, true), (300 + limit + 5, false)] {
             let diffusion = (Lay::Activ, rect(1000, rows.0, end, rows.1));
             let layout = layout_of("c", vec![well, diffusion], vec![ntap, ptap]);
-            let result = check_reach(&layout, &[], &r);
+            let result = check_reach(&layout, &r);
             if passes {
                 result.unwrap();
             } else {
@@ -366,8 +365,8 @@ fn worst_diffusion_wins_in_both_orders() {
     let ntap = (true, rect(0, 4960, 300, 5960));
     let near = (Lay::Activ, rect(1000, 4960, 5000, 5960));
     let far = (Lay::Activ, rect(1000, 4960, 9000, 5960));
-    let a = latchup_reach(&layout_of("c", vec![well, near, far], vec![ntap]), &[]).unwrap();
-    let b = latchup_reach(&layout_of("c", vec![well, far, near], vec![ntap]), &[]).unwrap();
+    let a = latchup_reach(&layout_of("c", vec![well, near, far], vec![ntap])).unwrap();
+    let b = latchup_reach(&layout_of("c", vec![well, far, near], vec![ntap])).unwrap();
     assert_eq!(a, b);
     assert_eq!(a[0].unwrap().distance, 8700.0);
     assert!(a[1].is_none());
@@ -379,29 +378,12 @@ fn reach_without_a_tie_or_a_well_fails() {
     let well = (Lay::NWell, rect(0, 2480, 40_000, 6580));
     let p = (Lay::Activ, rect(1000, 4960, 2000, 5960));
     let ptap = (false, rect(0, 400, 300, 1400));
-    let message = check_reach(&layout_of("c", vec![well, p], vec![ptap]), &[], &r)
+    let message = check_reach(&layout_of("c", vec![well, p], vec![ptap]), &r)
         .unwrap_err()
         .0;
     assert!(message.contains("LU.a") && message.contains("no ntap"), "{message}");
-    let message = check_reach(&layout_of("c", vec![p], vec![ptap]), &[], &r)
-        .unwrap_err()
-        .0;
+    let message = check_reach(&layout_of("c", vec![p], vec![ptap]), &r).unwrap_err().0;
     assert!(message.contains("NWell"), "{message}");
-}
-
-#[test]
-fn abutting_ties_take_the_farther_offset() {
-    let tap = layout_of("tap", vec![], vec![(true, rect(500, 4960, 800, 5960))]);
-    let tap = CellLayout { width: 1500, ..tap };
-    // 500 from one edge and 700 from the other: 700 on both sides
-    let ties = abutting_ties(&tap, 10_000);
-    assert_eq!(
-        ties,
-        vec![
-            (true, rect(-1000, 4960, -700, 5960)),
-            (true, rect(10_700, 4960, 11_000, 5960))
-        ]
-    );
 }
 
 // PSD BAND

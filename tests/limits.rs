@@ -372,7 +372,7 @@ fn folding_past_the_finger_limit_fails() {
     fails_at(
         "fold_many",
         3,
-        "XM1: w = 146.955u folds into 101 fingers to fit the strip, above the limit of 100 fingers of sg13_hv_nmos",
+        "XM1: w = 128.775u folds into 101 fingers to fit the strip, above the limit of 100 fingers of sg13_hv_nmos",
     );
     let netlist = checked("fold_most", &kit()).unwrap();
     assert_eq!(netlist.devices[0].ng, 100);
@@ -409,13 +409,13 @@ fn folding_tries_counts_up_to_its_bound() {
         "fold_3185",
         3,
         "XM1: w = 3.185u does not split into 3 to 6 equal fingers on the 5 nm grid, from the fewest that fit the \
-         1.46u strip (nearest widths that split: 3.18u with ng = 3 and 3.195u with ng = 3)",
+         1.28u strip (nearest widths that split: 3.18u with ng = 3 and 3.195u with ng = 3)",
     );
     fails_at(
         "fold_293",
         3,
         "XM1: w = 2.93u does not split into 3 to 6 equal fingers on the 5 nm grid, from the fewest that fit the \
-         1.46u strip (nearest widths that split: 2.925u with ng = 3 and 2.94u with ng = 3)",
+         1.28u strip (nearest widths that split: 2.925u with ng = 3 and 2.94u with ng = 3)",
     );
 }
 
@@ -430,14 +430,14 @@ fn folding_at_the_edge_of_each_strip() {
     let fingers: Vec<(u32, Option<i64>)> = netlist.devices.iter().map(|d| (d.ng, d.finger_w_nm())).collect();
     assert_eq!(
         fingers,
-        [(1, Some(1460)), (1, Some(2565)), (2, Some(735)), (2, Some(1285))]
+        [(1, Some(1280)), (1, Some(2540)), (2, Some(645)), (2, Some(1275))]
     );
     builds("fold_strip");
     fails_at(
         "fold_odd",
         3,
-        "XM1: w = 1.465u does not split into 2 to 5 equal fingers on the 5 nm grid, from the fewest that fit the \
-         1.46u strip (nearest widths that split: 1.46u with ng = 1 and 1.47u with ng = 2)",
+        "XM1: w = 1.285u does not split into 2 to 5 equal fingers on the 5 nm grid, from the fewest that fit the \
+         1.28u strip (nearest widths that split: 1.28u with ng = 1 and 1.29u with ng = 2)",
     );
 }
 
@@ -517,12 +517,12 @@ fn tie_sizes_are_checked_at_the_netlist() {
     fails_at(
         "tie_tall_n",
         3,
-        "XR1: l = 2.79u is above 2.78u, the height of the template's tie zone (taps.ntap_active)",
+        "XR1: l = 2.765u is above 2.76u, the height of the template's tie zone (taps.ntap_active)",
     );
     fails_at(
         "tie_tall_p",
         4,
-        "XR2: l = 1.47u is above 1.46u, the height of the template's tie zone (taps.ptap_active)",
+        "XR2: l = 1.505u is above 1.5u, the height of the template's tie zone (taps.ptap_active)",
     );
     fails_at("tie_odd", 3, "XR1: w = 305 nm is an odd count of 5 nm grid steps");
     fails_at("tie_no_l", 3, "XR1 has no l");
@@ -646,7 +646,8 @@ fn transmission_gate_input_reads_as_an_input() {
         ]
     );
     assert_eq!(netlist.pininfo_line, 2);
-    let cdl = write::cdl(&netlist);
+    let template = onrow::template::Template::load(std::path::Path::new("templates/hv33.toml")).unwrap();
+    let cdl = write::cdl(&netlist, 1440, &template).unwrap();
     assert!(
         cdl.starts_with(".SUBCKT tgate A G GN Y VDD VSS\n*.PININFO A:I G:I GN:I Y:O VDD:P VSS:G\n"),
         "{cdl}"

@@ -1,7 +1,7 @@
 use onrow::kit::{pdk_root_from, Model, OTHER_OXIDE};
 use onrow::netlist::{check_models, check_models_env, Netlist};
+use onrow::template::Template;
 use onrow::units::parse_nm;
-use onrow::write::cdl as to_cdl;
 use std::ffi::OsString;
 use std::path::Path;
 
@@ -20,6 +20,11 @@ fn parse(name: &str) -> Netlist {
 fn cell(name: &str) -> Netlist {
     let path = format!("cells/{name}.sp");
     Netlist::parse_file(Path::new(&path)).unwrap_or_else(|e| panic!("{path} should parse: {e}"))
+}
+
+fn to_cdl(netlist: &Netlist, width: i64) -> String {
+    let template = Template::load(Path::new("templates/hv33.toml")).unwrap();
+    onrow::write::cdl(netlist, width, &template).unwrap()
 }
 
 fn parse_error(name: &str) -> String {
@@ -449,34 +454,51 @@ fn fold_fails_when_impossible() {
 fn cdl_of_a_small_cell() {
     let netlist = parse("cdl_small.sp");
     let expected = std::fs::read_to_string(case("cdl_small.cdl")).unwrap();
-    assert_eq!(to_cdl(&netlist), expected);
+    assert_eq!(to_cdl(&netlist, 3360), expected);
 }
 
 #[test]
 fn cdl_of_the_cells() {
     let inverter = cell("hvinv_1");
     assert_eq!(
-        to_cdl(&inverter),
+        to_cdl(&inverter, 1440),
         ".SUBCKT hvinv_1 A Y VDD VSS\n\
          *.PININFO A:I Y:O VDD:P VSS:G\n\
-         MM1 Y A VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1\n\
-         MM2 Y A VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=1\n\
+         MM1 Y A VSS sub! sg13_hv_nmos m=1 w=1u l=0.45u ng=1\n\
+         MM2 Y A VDD well sg13_hv_pmos m=1 w=2u l=0.4u ng=1\n\
+         Rrail_ntap VDD well ntap1 w=0.3u l=1.44u\n\
+         Rrail_ptap VSS sub! ptap1 w=0.3u l=1.44u\n\
          .ENDS\n"
     );
     let fill = cell("hvfill_1");
     assert_eq!(
-        to_cdl(&fill),
-        ".SUBCKT hvfill_1 VDD VSS\n*.PININFO VDD:P VSS:G\n.ENDS\n"
+        to_cdl(&fill, 480),
+        ".SUBCKT hvfill_1 VDD VSS\n*.PININFO VDD:P VSS:G\n\
+         Rrail_ntap VDD well ntap1 w=0.3u l=0.48u\n\
+         Rrail_ptap VSS sub! ptap1 w=0.3u l=0.48u\n.ENDS\n"
     );
+}
+
+#[test]
+fn cdl_refuses_a_terminal_or_a_device_named_as_a_rail_tie() {
+    let template = Template::load(Path::new("templates/hv33.toml")).unwrap();
+    let message = onrow::write::cdl(&parse("cdl_well_terminal.sp"), 1440, &template)
+        .unwrap_err()
+        .0;
+    assert!(message.contains("XM1") && message.contains("well"), "{message}");
+    let message = onrow::write::cdl(&parse("cdl_rail_name.sp"), 1440, &template)
+        .unwrap_err()
+        .0;
+    assert!(message.contains("rail_ntap"), "{message}");
 }
 
 #[test]
 fn cdl_of_a_folded_device() {
     let mut netlist = parse("fold.sp");
     netlist.fold(1000, 2000, GRID).unwrap();
-    let cdl = to_cdl(&netlist);
+    let cdl = to_cdl(&netlist, 4800);
     assert!(
-        cdl.contains("\nMN2 Y A VSS VSS sg13_hv_nmos m=1 w=1.05u l=0.45u ng=2\n"),
+        cdl.contains("\nMN2 Y A VSS sub! sg13_hv_nmos m=1 w=1.05u l=0.45u ng=2\n"),
         "{cdl}"
     );
 }

@@ -189,11 +189,10 @@ fn the_pair_of_two_inverters_binds_and_widens_the_cell() {
 }
 
 #[test]
-fn hvstahl_keeps_its_pairs_and_stays_tapless() {
+fn hvstahl_keeps_its_pairs_within_reach_of_its_stripes() {
     let context = context();
     let (_, layout) = context.synthesise(&root("cells/hvstahl.sp")).unwrap();
-    let tap = context.tap().unwrap();
-    context.check_ties(&layout, &tap).unwrap();
+    context.check_ties(&layout).unwrap();
     assert_eq!(layout.width, 54 * context.template.site);
 }
 
@@ -208,13 +207,13 @@ fn the_compactor_widens_the_break_between_a_pair_and_stretches_no_chain() {
     let (_, bound) = context.synthesise(&path).unwrap();
     let (_, plain) = context.synthesise(&dir.join("hvpairbreak.sp")).unwrap();
 
-    // n-strip diffusion and gates, left to right
-    let n_top = context.template.n.active.1;
+    // n-strip diffusion and gates, left to right, without the ptap stripe below them
+    let (n_bottom, n_top) = (context.template.n.active.0, context.template.n.active.1);
     let shapes = |layout: &CellLayout, lay: Lay| -> Vec<Rect> {
         let mut found: Vec<Rect> = layout
             .shapes
             .iter()
-            .filter(|s| s.lay == lay && s.rect.y0 < n_top)
+            .filter(|s| s.lay == lay && s.rect.y1 > n_bottom && s.rect.y0 < n_top)
             .map(|s| s.rect)
             .collect();
         found.sort_by_key(|r| r.x0);
@@ -256,12 +255,12 @@ fn hvpairinv_lengthens_its_shared_chain_as_listed() {
     std::fs::copy(&path, dir.join("hvpairinv.sp")).unwrap();
     let (_, bound) = context.synthesise(&path).unwrap();
     let (_, plain) = context.synthesise(&dir.join("hvpairinv.sp")).unwrap();
-    let n_top = context.template.n.active.1;
+    let (n_bottom, n_top) = (context.template.n.active.0, context.template.n.active.1);
     let chains = |layout: &CellLayout| -> Vec<i64> {
         let rects: Vec<_> = layout
             .shapes
             .iter()
-            .filter(|s| s.lay == Lay::Activ && s.rect.y0 < n_top)
+            .filter(|s| s.lay == Lay::Activ && s.rect.y1 > n_bottom && s.rect.y0 < n_top)
             .map(|s| s.rect)
             .collect();
         pieces(&rects)

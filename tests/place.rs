@@ -355,22 +355,22 @@ fn crossing_beside_a_tie_column() {
     let kit = context();
     let placement = place(&kit, "tests/cases/build/hvpulldown_tie.sp");
 
-    // X stands on both sides of the ties and crosses 2|3 and 3|4, where the ties leave 8
-    // free tracks; 0|1 and 5|6 hold no crossing beside VSS, which takes track 2 (11 free)
-    assert_eq!(render(&placement), "VSS/- <A>/- X/- TAP X/- <B>/- VSS/-");
-    assert_eq!(count_by_hand(&placement), [0, 0, 1, 1, 0, 0]);
-    let free: Vec<usize> = (0..6)
+    // the ties stand at the right end, beside VSS; no net crosses a boundary, and the ties
+    // leave 8 free tracks beside them (VSS takes track 2, the ties 2, 3, 12 and 13)
+    assert_eq!(render(&placement), "VSS/- <A>/- X/- <B>/- VSS/- TAP");
+    assert_eq!(count_by_hand(&placement), [0, 0, 0, 0, 0]);
+    let free: Vec<usize> = (0..5)
         .map(|b| free_tracks(&placement, b, &kit.template, &kit.design).unwrap().len())
         .collect();
-    assert_eq!(free, [11, 12, 8, 8, 12, 11]);
+    assert_eq!(free, [11, 12, 12, 11, 8]);
     assert_eq!(
         crossing(&kit, &placement),
         Crossing {
-            max: 1,
-            boundary: 2,
+            max: 0,
+            boundary: 4,
             free: 8,
-            overflow: -7,
-            sum: 2
+            overflow: -8,
+            sum: 0
         }
     );
 }

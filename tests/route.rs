@@ -261,11 +261,11 @@ fn access_on_a_full_finger_takes_only_its_track() {
 #[test]
 fn narrowest_finger_reaches_its_nearest_track() {
     let (t, r) = kit();
-    // a 0.30 um finger from y 0.40 to 0.70 holds one contact at 0.55
+    // a 0.30 um finger from y 0.58 to 0.88 holds one contact at 0.73
     let options = sd_access(&one_finger(300), 0, Strip::N, &t, &r).unwrap();
     let track2 = options.iter().find(|o| o.track == Some(2)).unwrap();
-    assert_eq!(track2.contacts, vec![550]);
-    assert_eq!(track2.stripe, (550 - 80 - 50, 840 + 80));
+    assert_eq!(track2.contacts, vec![730]);
+    assert_eq!(track2.stripe, (730 - 80 - 50, 840 + 80));
     assert!(track2.takes.is_empty());
     // out to track 3 the stripe passes track 2
     let track3 = options.iter().find(|o| o.track == Some(3)).unwrap();

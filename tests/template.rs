@@ -1,5 +1,3 @@
-use onrow::compact::{check_tapless, tapless_limit};
-use onrow::design_rules::DesignRules;
 use onrow::rules::Rules;
 use onrow::template::Template;
 use std::path::{Path, PathBuf};
@@ -37,25 +35,25 @@ fn committed_template_passes() {
 #[test]
 fn gap_track_just_too_close_to_the_n_stripes() {
     // contacts 5 nm higher put the stripe 5 nm inside M1.b of gap track 5
-    let text = template_text().replace("contacts = [0.47, 1.765]", "contacts = [0.47, 1.77]");
+    let text = template_text().replace("contacts = [0.65, 1.765]", "contacts = [0.65, 1.77]");
     fails_naming(&text, &["M1.b", "gap track 5"]);
 }
 
 #[test]
 fn nwell_just_too_close_to_the_n_active() {
-    let text = template_text().replace("nwell = [2.48, 6.58]", "nwell = [2.475, 6.58]");
+    let text = template_text().replace("nwell = [2.48, 7.07]", "nwell = [2.475, 7.07]");
     fails_naming(&text, &["NW.d1"]);
 }
 
 #[test]
 fn psd_bands_of_flipped_rows_just_too_close() {
-    let text = template_text().replace("psd = [2.48, 6.145]", "psd = [2.48, 6.15]");
+    let text = template_text().replace("psd = [2.48, 6.12]", "psd = [2.48, 6.15]");
     fails_naming(&text, &["pSD.b"]);
 }
 
 #[test]
 fn thick_oxide_side_just_short() {
-    let text = template_text().replace("thick_oxide_side = 0.19", "thick_oxide_side = 0.185");
+    let text = template_text().replace("thick_oxide_side = 0.27", "thick_oxide_side = 0.185");
     fails_naming(&text, &["TGO.f"]);
 }
 
@@ -93,21 +91,51 @@ fn nokit_fails() {
     assert!(message.contains("nokit"), "{message}");
 }
 
+// Each value that the rail stripes moved, as committed (at its rule) and one grid step past it.
+const MOVED: [(&str, &str, &str); 17] = [
+    ("active = [0.58, 1.86]", "active = [0.575, 1.86]", "pSD.j1"),
+    ("contacts = [0.65, 1.765]", "contacts = [0.645, 1.765]", "Cnt.c"),
+    ("active = [3.18, 5.72]", "active = [3.18, 5.725]", "pSD.i1"),
+    ("contacts = [3.275, 5.65]", "contacts = [3.275, 5.655]", "Cnt.c"),
+    ("psd = [2.48, 6.12]", "psd = [2.48, 6.125]", "pSD.d1"),
+    ("nwell = [2.48, 7.07]", "nwell = [2.48, 7.065]", "NW.e1"),
+    ("nwell_side = 0.62", "nwell_side = 0.615", "NW.e1"),
+    ("thick_oxide = [-0.42, 6.72]", "thick_oxide = [-0.415, 6.72]", "TGO.a"),
+    ("thick_oxide = [-0.42, 6.72]", "thick_oxide = [-0.42, 6.715]", "TGO.a"),
+    ("thick_oxide_side = 0.27", "thick_oxide_side = 0.265", "TGO.a"),
+    ("ptap_active = [0.36, 1.86]", "ptap_active = [0.355, 1.86]", "Act.b"),
+    ("ptap_active = [0.36, 1.86]", "ptap_active = [0.365, 1.86]", "pSD.b"),
+    ("ntap_active = [3.18, 5.94]", "ntap_active = [3.18, 5.945]", "Act.b"),
+    ("ptap_active = [-0.15, 0.15]", "ptap_active = [-0.145, 0.145]", "Cnt.c"),
+    ("ptap_psd = [-0.18, 0.18]", "ptap_psd = [-0.175, 0.175]", "pSD.c1"),
+    ("ntap_active = [6.15, 6.45]", "ntap_active = [6.155, 6.445]", "Cnt.c"),
+    ("ntap_active = [6.15, 6.45]", "ntap_active = [6.145, 6.455]", "pSD.d1"),
+];
+
 #[test]
-fn tapless_limit_and_one_site_past_it() {
-    let rules = Rules::open(&pdk_root(), "ihp-sg13g2").unwrap();
-    let design = DesignRules::load(&rules).unwrap();
-    let site = 480;
-    let limit = tapless_limit(&design, 500, 500, site);
-    // LU.a and LU.b are 20 um: 2 x (20 - 0.5) = 39 um, down to whole sites
-    assert_eq!(limit, 38_880);
-    check_tapless("at", limit, limit).unwrap();
-    let message = check_tapless("past", limit + site, limit).unwrap_err().0;
-    assert!(message.contains("LU.a"), "{message}");
-    // the tie farther from its edge sets the limit, whichever well it is in
-    assert_eq!(
-        tapless_limit(&design, 500, 1500, site),
-        tapless_limit(&design, 1500, 500, site)
-    );
-    assert!(tapless_limit(&design, 500, 1500, site) < limit);
+fn moved_values_hold_at_their_rules_and_fail_one_step_past() {
+    let text = template_text();
+    for (at, past, rule) in MOVED {
+        assert_eq!(text.matches(at).count(), 1, "{at} must stand once in the template");
+        let message = check(&text.replace(at, past)).expect_err(past);
+        assert!(message.contains(rule), "{past}: '{rule}' not in: {message}");
+    }
+}
+
+#[test]
+fn a_stripe_off_its_edge_fails() {
+    let text = template_text().replace("ptap_active = [-0.15, 0.15]", "ptap_active = [-0.10, 0.20]");
+    fails_naming(&text, &["centred"]);
+    let text = template_text().replace("ntap_active = [6.15, 6.45]", "ntap_active = [6.20, 6.50]");
+    fails_naming(&text, &["centred"]);
+}
+
+#[test]
+fn a_template_without_stripes_fails() {
+    let text = template_text();
+    let start = text.find("[stripes]").unwrap();
+    let end = start + text[start..].find("\n\n").unwrap();
+    let cut = format!("{}{}", &text[..start], &text[end..]);
+    let message = Template::parse(&cut, "case.toml").unwrap_err().0;
+    assert!(message.contains("stripes"), "{message}");
 }

@@ -8,6 +8,6 @@ module hvinv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.29202, 0.24416);  // cell_rise, cell_fall of Y from A at index_1[2], index_2[2]
+    (A => Y) = (0.29192, 0.24406);  // cell_rise, cell_fall of Y from A at index_1[2], index_2[2]
   endspecify
 endmodule

@@ -20,17 +20,17 @@ module hvstahl (D0, D1, CK, CKB, EN, ENB, Q0, Q1);
   assign Q1 = ~(EN | ~(IQ0 ^ IQ1)) ? 1'bx : IQ1;
 
   specify
-    if (~CK & ~EN) (D0 => Q0) = (0.68749, 0.64166);       // cell_rise, cell_fall of Q0 from D0 when !CK&!EN at index_1[2], index_2[2]
-    if (~D1 & ~CK & EN) (D0 => Q0) = (0.78436, 0.95085);  // cell_rise, cell_fall of Q0 from D0 when !D1&!CK&EN at index_1[2], index_2[2]
-    if (D1 & ~CK & EN) (D0 => Q0) = (0.73867, 0.95186);   // cell_rise, cell_fall of Q0 from D0 when D1&!CK&EN at index_1[2], index_2[2]
-    ifnone (D0 => Q0) = (0.78436, 0.95186);               // cell_rise, cell_fall of Q0 from D0 at index_1[2], index_2[2]
-    (negedge CK => (Q0 : D0)) = (0.78064, 0.93098);       // cell_rise, cell_fall of Q0 from CK at index_1[2], index_2[2]
-    if (~CK & ~EN) (D1 => Q1) = (0.67647, 0.62207);       // cell_rise, cell_fall of Q1 from D1 when !CK&!EN at index_1[2], index_2[2]
-    if (~D0 & ~CK & EN) (D1 => Q1) = (0.76001, 0.92103);  // cell_rise, cell_fall of Q1 from D1 when !D0&!CK&EN at index_1[2], index_2[2]
-    if (D0 & ~CK & EN) (D1 => Q1) = (0.72262, 0.92175);   // cell_rise, cell_fall of Q1 from D1 when D0&!CK&EN at index_1[2], index_2[2]
-    ifnone (D1 => Q1) = (0.76001, 0.92175);               // cell_rise, cell_fall of Q1 from D1 at index_1[2], index_2[2]
-    (negedge CK => (Q1 : D1)) = (0.7811, 0.87068);        // cell_rise, cell_fall of Q1 from CK at index_1[2], index_2[2]
-    $setuphold(posedge CK, D0, 0.3724, -0.24544);         // setup and hold of D0 to posedge CK: the greater of rise and fall at slew 0.4
+    if (~CK & ~EN) (D0 => Q0) = (0.68346, 0.63794);       // cell_rise, cell_fall of Q0 from D0 when !CK&!EN at index_1[2], index_2[2]
+    if (~D1 & ~CK & EN) (D0 => Q0) = (0.78685, 0.95213);  // cell_rise, cell_fall of Q0 from D0 when !D1&!CK&EN at index_1[2], index_2[2]
+    if (D1 & ~CK & EN) (D0 => Q0) = (0.7427, 0.95617);    // cell_rise, cell_fall of Q0 from D0 when D1&!CK&EN at index_1[2], index_2[2]
+    ifnone (D0 => Q0) = (0.78685, 0.95617);               // cell_rise, cell_fall of Q0 from D0 at index_1[2], index_2[2]
+    (negedge CK => (Q0 : D0)) = (0.78109, 0.95075);       // cell_rise, cell_fall of Q0 from CK at index_1[2], index_2[2]
+    if (~CK & ~EN) (D1 => Q1) = (0.67721, 0.6232);        // cell_rise, cell_fall of Q1 from D1 when !CK&!EN at index_1[2], index_2[2]
+    if (~D0 & ~CK & EN) (D1 => Q1) = (0.76958, 0.93218);  // cell_rise, cell_fall of Q1 from D1 when !D0&!CK&EN at index_1[2], index_2[2]
+    if (D0 & ~CK & EN) (D1 => Q1) = (0.73327, 0.93468);   // cell_rise, cell_fall of Q1 from D1 when D0&!CK&EN at index_1[2], index_2[2]
+    ifnone (D1 => Q1) = (0.76958, 0.93468);               // cell_rise, cell_fall of Q1 from D1 at index_1[2], index_2[2]
+    (negedge CK => (Q1 : D1)) = (0.79089, 0.88996);       // cell_rise, cell_fall of Q1 from CK at index_1[2], index_2[2]
+    $setuphold(posedge CK, D0, 0.37663, -0.24544);        // setup and hold of D0 to posedge CK: the greater of rise and fall at slew 0.4
     $setuphold(posedge CK, D1, 0.36393, -0.24544);        // setup and hold of D1 to posedge CK: the greater of rise and fall at slew 0.4
   endspecify
 endmodule

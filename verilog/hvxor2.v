@@ -9,11 +9,11 @@ module hvxor2 (A, B, X);
   assign X = A ^ B;
 
   specify
-    if (~B) (A => X) = (0.45003, 0.40666);  // cell_rise, cell_fall of X from A when !B at index_1[2], index_2[2]
-    if (B) (A => X) = (0.41931, 0.3224);    // cell_rise, cell_fall of X from A when B at index_1[2], index_2[2]
-    ifnone (A => X) = (0.45003, 0.40666);   // cell_rise, cell_fall of X from A at index_1[2], index_2[2]
-    if (~A) (B => X) = (0.46827, 0.4244);   // cell_rise, cell_fall of X from B when !A at index_1[2], index_2[2]
-    if (A) (B => X) = (0.41676, 0.31199);   // cell_rise, cell_fall of X from B when A at index_1[2], index_2[2]
-    ifnone (B => X) = (0.46827, 0.4244);    // cell_rise, cell_fall of X from B at index_1[2], index_2[2]
+    if (~B) (A => X) = (0.44944, 0.40611);  // cell_rise, cell_fall of X from A when !B at index_1[2], index_2[2]
+    if (B) (A => X) = (0.4192, 0.32232);    // cell_rise, cell_fall of X from A when B at index_1[2], index_2[2]
+    ifnone (A => X) = (0.44944, 0.40611);   // cell_rise, cell_fall of X from A at index_1[2], index_2[2]
+    if (~A) (B => X) = (0.46762, 0.42378);  // cell_rise, cell_fall of X from B when !A at index_1[2], index_2[2]
+    if (A) (B => X) = (0.41674, 0.31198);   // cell_rise, cell_fall of X from B when A at index_1[2], index_2[2]
+    ifnone (B => X) = (0.46762, 0.42378);   // cell_rise, cell_fall of X from B at index_1[2], index_2[2]
   endspecify
 endmodule

@@ -76,7 +76,4 @@ XI4NB BN7 BN6 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XI4PB BN7 BN6 VDD VDD sg13_hv_pmos w=0.3u l=0.4u
 XT4NB BN7 CKB BN2 VSS sg13_hv_nmos w=0.3u l=0.45u
 XT4PB BN7 CK BN2 VDD sg13_hv_pmos w=0.3u l=0.4u
-* the cell is wider than a tapless cell may be, so it holds its own ties
-XR1 VDD well ntap1 w=0.3u l=1u
-XR2 VSS sub! ptap1 w=0.3u l=1u
 .ends hvstahl2_probe

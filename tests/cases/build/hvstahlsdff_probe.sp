@@ -1,7 +1,7 @@
 * the plan's hvstahlsdff topology as a routing probe: STAHL-A transparent while CK = 0 and STAHL-B
 * while CK = 1, a CKB inverter for each half of each latch, weak keepers on Q0 and Q1 of both
 * latches, the input multiplexer on A.D1 (EN ? SI : D), the output multiplexer (Q = EN ? B.Q0 :
-* B.Q1), buffers on Q and SO (SO = B.Q1), the ENB inverter and the cell's own tie column
+* B.Q1), buffers on Q and SO (SO = B.Q1) and the ENB inverter
 .subckt hvstahlsdff_probe CK D SI EN Q SO VDD VSS
 *.PININFO CK:I D:I SI:I EN:I Q:O SO:O VDD:P VSS:G
 * ENB and the four CKB nets
@@ -126,7 +126,4 @@ XSI1N SON BQ1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XSI1P SON BQ1 VDD VDD sg13_hv_pmos w=1.2u l=0.4u
 XSO2N SO SON VSS VSS sg13_hv_nmos w=1u l=0.45u
 XSO2P SO SON VDD VDD sg13_hv_pmos w=2u l=0.4u
-* the cell's own ties
-XR1 VDD well ntap1 w=0.3u l=1u
-XR2 VSS sub! ptap1 w=0.3u l=1u
 .ends hvstahlsdff_probe

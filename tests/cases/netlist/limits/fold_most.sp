@@ -1,5 +1,5 @@
 .subckt fold_most A Y VDD VSS
 *.PININFO A:I Y:O VDD:P VSS:G
-XM1 Y A VSS VSS sg13_hv_nmos w=146u l=0.45u
+XM1 Y A VSS VSS sg13_hv_nmos w=128u l=0.45u
 XM2 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u
 .ends

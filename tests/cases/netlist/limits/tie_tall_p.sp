@@ -1,5 +1,5 @@
 .subckt tie_tall_p VDD VSS
 *.PININFO VDD:P VSS:G
 XR1 VDD well ntap1 w=0.3u l=1u
-XR2 VSS sub! ptap1 w=0.3u l=1.47u
+XR2 VSS sub! ptap1 w=0.3u l=1.505u
 .ends

@@ -1,0 +1,7 @@
+.SUBCKT tapend VDD VSS
+*.PININFO VDD:P VSS:G
+RR1 VDD well ntap1 w=0.3u l=1u
+RR2 VSS sub! ptap1 w=0.3u l=1u
+Rrail_ntap VDD well ntap1 w=0.3u l=1.44u
+Rrail_ptap VSS sub! ptap1 w=0.3u l=1.44u
+.ENDS

@@ -57,7 +57,7 @@ The search runs from two starts, or three for a cell whose critical pairs divide
 - The chaining along the signal flow. Each column pair gets a position between the inputs (0) and the outputs (1): the one that minimises the sum over signal nets of the squared distances between the pairs a net joins, each net of k pairs joining every two of them at weight 1/(k − 1), and each pair on an input port's net held to 0 and on an output port's net held to 1 by a spring of weight 1. Nets on more than an eighth of the pairs, and on more than four, are left out with their springs (clocks and enables span the cell in any order). A weight of 10⁻⁶ to 0.5 keeps the system regular, which Gaussian elimination with partial pivoting solves. Positions are rounded to steps of 10⁻⁶ and sorted, netlist order among equals. The chaining then takes, among the next 6 pairs of that order, the pair and orientation that shares the most diffusion with the last one. The share of an eighth and the window of 6 were chosen on the two-latch and flip-flop probes, and the margin is thin: at commit 4bf0482, with the two constants read from the environment in a build that was not kept, the flip-flop probe routed with 2 of 12 settings (a share of a sixth, an eighth or a tenth, a window of 4, 6, 8 or 12), an eighth with a window of 4 (176 sites) or 6 (171 sites).
 - For a cell whose critical pairs divide its nets into two halves, the same flow order with the columns of one half on the left and of the other on the right, chained with the same window (doc/stahl.md, Placement of the pairs).
 
-The tie column of a cell with its own ties goes to a diffusion break within one sixteenth of the columns from the middle: the break of fewest crossing nets there, then the nearest the middle. Where no break lies in that window, the nearest break or split outside it, as before. The tie column's stripes take four tracks, so a break of fewer crossings leaves more room.
+Every cell has its ties in the rail stripes (Row template hv33, section Rail stripes), so the placer has no tie column to place for reach. Ties that a netlist lists go into one column at the right end of every arrangement, where their Metal1 stripes to the rails take four tracks of that column only.
 
 From each start, the search takes moves (swap two pairs, move a pair, reverse a run of pairs, flip a finger, exchange the p fingers of two pairs) drawn from an in-tree SplitMix64 generator with a fixed seed, and keeps a move that does not make the cost worse. A move that lowers the pairs' shortfall is kept whatever it does to the overflow. A reversed run is mirrored, so that diffusion shared inside it stays shared, and a pair left empty by an exchange is dropped, so that an n-only and a p-only pair can merge into one column. The search stops after 20,000 moves and returns the first placement it met at the least cost, so the same netlist always gives the same placement and a greedy order that cannot be improved stays as it is. `onrow build` prints, for every cell, the columns, the largest crossing count with its boundary, the free tracks there and the Metal1 tracks that the routes use, and the horizontal Metal2 tracks used at the busiest boundary with the block Metal2 tracks (whole sites) that their OBS cuts, or `no horizontal Metal2`.
 

@@ -91,9 +91,9 @@ hvstahl is 54 sites wide (25.92 um by 6.30 um), against 50 sites for the same ne
 
 ## Separation check
 
-`check/separation.py` measures every pair on the built GDS, apart from the synthesiser. It writes a test-only wrapper of the cell with a column of plain ties at its right side (the tie shapes of hvtap without the labels that make the kit's deck extract ntap1 and ptap1), runs the kit's KLayout LVS deck on it against the cell's CDL, and requires a clean comparison. The run is flat, because a hierarchical run compares the cell on its own, where its wells float. The script then reads the cross-reference, takes the source and drain layers of the deck's MOS extraction for each schematic net, and measures the least edge-to-edge distance of every pair. `make separation` prints the table and CI runs it in `make checks`. `doc/results.md` holds the measured table.
+`check/separation.py` measures every pair on the built GDS, apart from the synthesiser. It runs the kit's KLayout LVS deck on the built cell against its CDL and requires a clean comparison. The cell carries its own labelled rail ties (Row template hv33, section Rail stripes), so its wells are tied and the comparison holds on the cell alone. The run is flat. The script then reads the cross-reference, takes the source and drain layers of the deck's MOS extraction for each schematic net, and measures the least edge-to-edge distance of every pair. `make separation` prints the table and CI runs it in `make checks`. `doc/results.md` holds the measured table.
 
-The plan has onrow write the wrapper. The check writes it instead from the built GDS of the cell and of hvtap, so that the check reads nothing of the synthesiser but its output.
+Before the rail stripes, a tapless cell alone extracted floating wells, and the check measured a test-only wrapper of the cell with a column of plain ties beside it. The wrapper went with the stripes.
 
 ## Views
 

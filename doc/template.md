@@ -1,6 +1,6 @@
 # Row template hv33
 
-Every onrow cell sits on one row template, `templates/hv33.toml`. The template fixes the vertical stack of a 3.3 V thick-oxide cell: the rails, an nMOS strip over the VSS rail, a gap of pin tracks, a pMOS strip under the VDD rail, and the wells and implants around them. The horizontal positions come from the compactor, cell by cell.
+Every onrow cell sits on one row template, `templates/hv33.toml`. The template fixes the vertical stack of a 3.3 V thick-oxide cell: the rails with a tie stripe under each, an nMOS strip over the VSS rail, a gap of pin tracks, a pMOS strip under the VDD rail, and the wells and implants around them. The horizontal positions come from the compactor, cell by cell.
 
 All values below are in um, with y measured from the cell's bottom edge. `onrow build` reads the rule values from the kit's KLayout DRC deck (see `onrow rules`) and checks every template value against them before it draws anything. A value that breaks its rule stops the build with the rule's name. The kit's DRC and signoff's abutment check then judge the drawn result.
 
@@ -28,55 +28,78 @@ Cell widths are whole sites. The smallest cell, hvfill_1, is one site. A cell is
 
 Each port has one pin on a gap track. The compactor runs each pin along its track until it is M1.b from the next Metal1 of another net or M1.b / 2 from a side edge, so that the block router has the longest reach and abutting pins keep M1.b. A pin must hold a Via1 landing of the block router at a whole site where the cell has no Metal2 of another net. A pin too short for that is widened to a site and a landing (0.77 um) and the positions are solved again.
 
+## Rail stripes
+
+Every cell carries its own ties, as the kit's own standard cells do. A `ptap1` stripe lies under the VSS rail and an `ntap1` stripe under the VDD rail, each across the cell's whole width and centred on its edge, so that abutting cells and flipped rows join them into one stripe along the row.
+
+| value | um | set by |
+|---|---|---|
+| ptap stripe | Activ from y = -0.15 to 0.15, x from 0 to the cell's width | centred on the bottom edge; its height holds a contact and Cnt.c (0.07) on both sides |
+| ptap stripe pSD | y -0.18 to 0.18, 0.075 past each side edge | pSD.c1 (0.03) around the stripe, also at a row's end; at least pSD.a (0.31) high |
+| ntap stripe | Activ from y = 6.15 to 6.45, x from 0 to the cell's width | centred on the top edge, as the ptap stripe; pSD.d1 (0.03) above the pSD band |
+| contacts | one on every site, at x = 0.24 + 0.48 k, centred on the edge | under the rail, which covers each by M1.c1 (0.05) or more |
+
+The ptap stripe carries a Substrate marker over its pSD with a TEXT label `sub!`, and the cell's NWell a TEXT label `well`, as hvtap's ties always had. The kit's KLayout LVS deck extracts the two stripes as an `ntap1` and a `ptap1` from these labels. The netlist does not list the rail ties. Their length follows the compacted width, so the CDL writer adds them after compaction as `Rrail_ntap VDD well ntap1` and `Rrail_ptap VSS sub! ptap1`, with w the stripe's height (0.30) and l the cell's width, and puts the MOS bodies on the nets behind them (`well` for the pMOS, `sub!` for the nMOS). A netlist device named `rail_ntap` or `rail_ptap`, or a MOS terminal on `well` or `sub!`, stops the CDL writer.
+
 ## Strips
 
 | value | um | set by |
 |---|---|---|
-| n active | 0.40 to 1.86 | bottom: stripes start at 0.42, M1.b above the rail (lowest bound 0.38); top: via landings on track 5 keep M1.b from the stripes, and a poly contact on track 5 keeps Cnt.e (0.14) from the active (bounds 1.835 and 1.88) |
-| n contacts | 0.47 to 1.765 | Cnt.c (0.07) inside the active, and the stripe end M1.c1 (0.05) past the last contact keeps M1.b from a landing on track 5 |
-| p active | 3.18 to 5.745 | bottom: Cnt.e from a poly contact on track 7, NW.c1 (0.62) inside the NWell; top: pSD.i1 (0.40) inside the pSD band |
-| p contacts | 3.275 to 5.675 | as for the n contacts, against track 7 and the p active |
+| n active | 0.58 to 1.86 | bottom: pSD.j1 (0.40) above the ptap stripe's pSD, which also keeps pSD.d, Act.b from the stripe and Gat.d from the gate end caps; top: via landings on track 5 keep M1.b from the stripes, and a poly contact on track 5 keeps Cnt.e (0.14) from the active (bounds 1.835 and 1.88) |
+| n contacts | 0.65 to 1.765 | Cnt.c (0.07) inside the active, and the stripe end M1.c1 (0.05) past the last contact keeps M1.b from a landing on track 5 |
+| p active | 3.18 to 5.72 | bottom: Cnt.e from a poly contact on track 7, NW.c1 (0.62) inside the NWell; top: pSD.i1 (0.40) inside the pSD band, which ends pSD.d1 below the ntap stripe |
+| p contacts | 3.275 to 5.65 | as for the n contacts, against track 7 and the p active |
 
-The strip heights are the largest finger widths: 1.46 for the nMOS and 2.565 for the pMOS. The netlist reader folds wider devices into fingers. The n active also keeps TGO.c (0.34) from the bottom edge, and the gate end caps (Gat.c, 0.18) of two flipped rows keep Gat.b apart.
+The strip heights are the largest finger widths: 1.28 for the nMOS and 2.54 for the pMOS. The netlist reader folds wider devices into fingers. The gate end caps (Gat.c, 0.18) of two flipped rows keep Gat.b apart, and those of each strip keep Gat.d (0.07) from the stripe beside them.
 
 ## Wells, implant and thick oxide
 
 | layer | extent | set by |
 |---|---|---|
-| NWell | y 2.48 to 6.58, 0.515 past each side edge | bottom: NW.d1 (0.62) above the n active; top: NW.c1 and NW.e1 (0.62) past the p active and the ntap, and past the top edge so that flipped rows merge; sides: NW.c1 less the Act.b / 2 edge margin of diffusion |
-| pSD band | y 2.48 to 6.145, 0.075 past each side edge | bottom: pSD.j1 (0.40) above the n gates and pSD.i1 below the p gates, placed on the NWell edge; top: pSD.b / 2 (0.155) under the top edge, so that bands of flipped rows stay pSD.b apart; sides: pSD.c (0.18) less Act.b / 2 |
-| ThickGateOx | whole cell height, 0.19 past each side edge | top and bottom on the boundary, where TGO.a and TGO.c hold inside the cell; sides: TGO.a (0.27) less Act.b / 2, and TGO.f (0.86) for a one-site cell |
+| NWell | y 2.48 to 7.07, 0.62 past each side edge | bottom: NW.d1 (0.62) above the n active; top: NW.e1 (0.62) above the ntap stripe, so that flipped rows merge; sides: NW.e1 past the ntap stripe's ends, which also gives NW.c1 around P+ diffusion at the edge margin |
+| pSD band | y 2.48 to 6.12, 0.075 past each side edge | bottom: pSD.j1 (0.40) above the n gates and pSD.i1 below the p gates, placed on the NWell edge; top: pSD.d1 (0.03) below the ntap stripe, which leaves bands of flipped rows 0.36 apart (pSD.b, 0.31); sides: pSD.c (0.18) less Act.b / 2 |
+| ThickGateOx | y -0.42 to 6.72, 0.27 past each side edge | TGO.a (0.27) past each stripe, below, above and at the side edges; TGO.c (0.34) around every gate; TGO.f (0.86) for a one-site cell |
 
-Layers that reach past a side edge overlap the neighbour's and merge with them. The pSD band first reached the top edge, and bands of flipped rows then met along the VDD rail. Where one band ended beside a tap cell, the two made necks 0.15 wide, which signoff's abutment check found under pSD.a. The band now stops pSD.b / 2 below the edge.
+Layers that reach past a side edge or past the top and bottom edges overlap the neighbour's and merge with them. The stripes run to the side edges, so the NWell and ThickGateOx must reach past them by NW.e1 and TGO.a wherever a row ends. The kit's deck does not flag a stripe that crosses the ThickGateOx edge, so the template keeps TGO.a by its own check, and the row array of `check/rowarray.py` measures it on every free edge (Taps and rows below). The pSD band once reached the top edge, and bands of flipped rows then met along the VDD rail. Where one band ended beside a tap cell, the two made necks 0.15 wide, which signoff's abutment check found under pSD.a. The band has stopped short of the top edge since.
 
 No cell carries DigiBnd or any other marker that selects relaxed rules in the kit's deck.
 
 ## Taps
 
+hvtap is the row's end cell. It carries the rail stripes like every cell and holds one more `ntap1` and one more `ptap1` of its own (0.30 by 1 um), in one column. Their tie zones are bounded by the stripes.
+
 | value | um | set by |
 |---|---|---|
-| ptap zone | y 0.40 to 1.86 | TGO.a (0.27) from the bottom edge; NW.f1 (0.62) below the NWell |
-| ptap pSD | 0.18 around the ptap | pSD.c; in x at least pSD.b / 2 from a side edge, so that two abutting hvtaps keep pSD.b |
-| ntap zone | y 3.18 to 5.96 | NW.e1 inside the NWell, TGO.a under the top edge |
+| ptap zone | y 0.36 to 1.86 | Act.b (0.21) above the ptap stripe; its pSD (below) then meets the stripe's pSD and merges with it; NW.f1 (0.62) below the NWell |
+| ptap pSD | 0.18 around the ptap | pSD.c1 at least; in x at least pSD.b / 2 from a side edge, so that two abutting hvtaps keep pSD.b |
+| ntap zone | y 3.18 to 5.94 | Act.b below the ntap stripe; NW.e1 inside the NWell |
 | pSD notch over an ntap | 0.03 beside and below the ntap, up through the band's top | pSD.d1, widened where needed so that the notch is pSD.b (0.31) wide |
 
-Every tie is checked at the netlist, with file and line. Its w and l must each hold a contact and its enclosure (Cnt.a + 2 Cnt.c, 0.30 um), w × l must reach Act.d, l must fit the tie zone, and w must be an even count of grid steps because the tie is centred on its column. The PyCell library gives 0.78 um as the least size of its own `ntap1` and `ptap1`. That figure sizes the PyCell's drawing and is not applied here, and the kit's DRC accepts hvtap's 0.30 um ties.
+The template check also takes the other side of the ptap's choice: a ptap pSD that does not merge with the stripe's must stand pSD.b from it. Every tie that a netlist lists is checked at the netlist, with file and line. Its w and l must each hold a contact and its enclosure (Cnt.a + 2 Cnt.c, 0.30 um), w × l must reach Act.d, l must fit the tie zone, and w must be an even count of grid steps because the tie is centred on its column. The PyCell library gives 0.78 um as the least size of its own `ntap1` and `ptap1`. That figure sizes the PyCell's drawing and is not applied here, and the kit's DRC accepts hvtap's 0.30 um ties.
 
-hvtap holds one `ntap1` and one `ptap1`. Their drawn sizes are the w (across) and l (along the strip) of the netlist, so that the CDL written from the netlist matches the area and perimeter that the kit's LVS deck extracts. The ntap sits at the top of its zone and the ptap at the bottom of its zone. The kit's deck extracts them as devices from a TEXT label `well` on the ntap's NWell and a TEXT label `sub!` on a Substrate shape over the ptap. hvtap has no pSD band, so the ntap keeps pSD.d1 from the bands that its neighbours extend into it.
+The drawn size of a tie is the w (across) and l (along the strip) of the netlist, so that the CDL matches the area and perimeter that the kit's LVS deck extracts. hvtap's own ties and its rail stripes join the same two nets, and the deck combines such parallel ties into one device by adding their areas and perimeters. `check/tapcheck.py` therefore combines the CDL's ties the same way before it compares them with the extracted ones, and passes only when every group agrees in area and perimeter to far less than one grid step and the comparison is clean. It runs on every cell in `make checks`, because signoff's lvs treats ties as wires. hvtap has no pSD band, so its ntap keeps pSD.d1 from the bands that its neighbours extend into it.
 
-The kind of a cell follows its devices. A cell with any MOS device is a logic cell (LEF CLASS CORE), a cell with ties and no MOS device is a tap (CORE WELLTAP), and a cell with neither is fill (CORE SPACER).
-
-A logic cell may hold its own `ntap1` and `ptap1` in one tie column, drawn as in hvtap. The cell keeps its pSD band, with a notch over the ntap. The notch runs up through the top of the band, because the 0.155 um of band above the ntap would be narrower than pSD.a (0.31). Where the notch comes within pSD.a of a band end, it runs out to that end. The compactor keeps the P+ diffusion beside the ntap pSD.c inside the band and the p gates pSD.i1 inside it. The tie column's stripes to the rails block the Metal1 tracks that they cross, so that routes pass the column on the other tracks. With ties 1 um long, the ptap blocks tracks 2 and 3 and the ntap blocks tracks 12 and 13.
+The kind of a cell follows its devices. A cell with any MOS device is a logic cell (LEF CLASS CORE), a cell whose netlist lists ties and no MOS device is the tap (CORE WELLTAP), and a cell whose only devices are the rail ties is fill (CORE SPACER). A logic cell whose netlist lists its own `ntap1` and `ptap1` still builds. They are extra ties in one column at the cell's right end, drawn as in hvtap, with a notch in the pSD band over the ntap. The notch runs up through the top of the band, because the band above the ntap would be narrower than pSD.a. Where the notch comes within pSD.a of a band end, it runs out to that end. The column's Metal1 stripes to the rails block the tracks that they cross in that column (tracks 2 and 3 for a ptap 1 um long, 12 and 13 for an ntap).
 
 ## Tap policy
 
-Every cell is checked for latch-up reach after compaction. Every point of MOS diffusion inside the NWell (P+) must lie within LU.a of an ntap, and every point of MOS diffusion outside it (N+) within LU.b of a ptap. LU.a and LU.b are 20 um each. The ties counted are the cell's own and those of two hvtaps assumed to abut it, one on each side. Each hvtap tie is placed at the larger of its two offsets from hvtap's side edges, so that either orientation of hvtap is covered. Distances are straight lines, and each tie is measured from the row of the diffusion that lies farther from it in y, which can only overstate a distance. A cell out of reach stops the build with an error that names LU.a or LU.b, the cell and the farthest point.
+Every cell is checked for latch-up reach after compaction. Every point of MOS diffusion inside the NWell (P+) must lie within LU.a of an ntap, and every point of MOS diffusion outside it (N+) within LU.b of a ptap. LU.a and LU.b are 20 um each. The ties counted are the cell's own: its rail stripes and any ties that its netlist lists. Distances are straight lines, and each tie is measured from the row of the diffusion that lies farther from it in y, which can only overstate a distance. A cell out of reach stops the build with an error that names LU.a or LU.b, the cell and the farthest point.
 
-A cell without ties relies on the hvtaps alone. Every point of its diffusion then lies within half its width plus the tie's offset in hvtap of a tie, which gives a tapless width of 2 × (LU − offset), in whole sites. hvtap's ties are 0.335 um from its left edge and 0.805 um from its right edge, which gives 37.92 um. While cells were centred the ties stood 0.57 um from both edges and the width was 38.40 um. A wider tapless cell stops with an error that names LU.a and asks for a tap column.
+With the stripes, every point of MOS diffusion lies straight below or above a stripe, at most 2.97 um from the ntap stripe (the bottom of the p strip) and 1.71 um from the ptap stripe (the top of the n strip). No cell is refused for its width, and an inverter of 92 fingers (wider than two reaches of LU.a) builds. This follows the usual layout practice of hardened libraries against single-event latch-up, with every transistor within about 3 um of a tie. We claim no single-event latch-up figure, because none was measured.
 
-A wider cell holds its own ties. The placer puts the tie column at the diffusion break nearest the middle of the cell's columns, so that the cell's ties serve both halves and the hvtaps serve the ends. Where the middle falls inside a chain of shared diffusion, the chain is split at a contact column, which then stands on both sides of the ties. A column on the rails is taken before one on a signal net, because the rails join the two halves without a route. The position is chosen by column count, not by width, so a cell close to the limit may be refused where another position would have held.
+A block therefore needs no tap column. OpenROAD places the flip-flop probe, 89.28 um wide, in rows ended by hvtap with no tap between (`make placement`, Taps and rows below).
 
-With one tie column in the middle, an inverter of 91 fingers (77.76 um) lies within 19.91 um of a tie and builds, and one of 92 fingers reaches 20.18 um and is refused (`cargo test --release --test compact`, at commit 5dd4995). Placed between two hvtaps, the 91-finger inverter and the refused 92-finger one both have no error in the kit's DRC (`run_drc.py` with both decks and without the density rules, on the drawing of commit 9d07f10; the 92-finger cell was drawn without our reach check for this run). Our measure of LU.a is therefore stricter than the kit's by at least one finger. On the centred drawing of an earlier commit, a 92-finger inverter (19.81 um) had no error and a 93-finger one (20.25 um) had an LU.a error and no LU.b error, so our measure of LU.b is the stricter of the two as well.
+## What the stripes cost
+
+The height stays 15 tracks. The n active now starts at 0.58 um instead of 0.40, so the largest nMOS finger falls from 1.46 to 1.28 um, and the p active ends at 5.72 um instead of 5.745, so the largest pMOS finger falls from 2.565 to 2.54 um. hvinv_1, hvxor2, hvstahl, hvtap and hvfill_1 keep their widths (3, 13, 54, 3 and 1 sites), because none of their fingers is wider than 1.28 um. The two-stage buffer probe grew from 7 to 11 sites: its 2.8 um nMOS took two fingers of 1.4 um and now takes four of 0.7 um, since three fingers of 2.8/3 um are off the grid. The two-latch probe grew from 109 to 112 sites with its tie column taken out, on the placement that the search now finds.
+
+## Taps and rows
+
+Three checks stand for the rows that a block makes of these cells.
+
+- `check/rowarray.py` builds three rows of every cell, in both flips, with hvtap beside every cell and at both ends of every row, from the built GDS. Rows alternate R0 and MX, so that neighbouring rows share a rail. It runs the kit's DRC with both decks and without the density rules, and measures on the merged layers that every Activ lies TGO.a inside ThickGateOx and every N+ tie NW.e1 inside NWell, which covers the outermost rows' free edges and the row ends. It runs in `make checks` through its test.
+- `check/place_rows.py` runs `check/place_rows.tcl` in OpenROAD on two flip-flop probes, two hvstahl and some hvinv_1 and hvxor2 (`tests/cases/placement/placement_rows.v`) in three rows at 0.88 utilisation. hvtap ends every row as the end cap, and no tap is inserted inside a row. Global and detailed placement run, then `check_placement`, and the check fails when a row holds another hvtap or the probe sits in a row alone. It runs in `make checks` (`make placement`).
+- `check/tapcheck.py` runs on every cell (above).
 
 ## Contacts on source and drain
 
@@ -98,7 +121,7 @@ The netlist reader takes the limits of `sg13_hv_nmos` and `sg13_hv_pmos` from th
 | w of one finger | 0.30 to 10 um | 0.30 to 10 um |
 | fingers (ng × m) | at most 100 | at most 100 |
 
-A gate length must be an even count of grid steps, because the gate is centred on its column. A device wider than its strip (1.46 um for the nMOS, 2.565 um for the pMOS) is folded into fingers of equal width on the grid. The count is the fewest that fit the strip, or the next larger count that splits the width equally, up to three more than the fewest. A 4 um nMOS therefore takes four fingers of 1.0 um, because three fingers of 4/3 um are off the grid. A width that no count in that range splits stops the build and names the nearest widths that do, each with its finger count. In the n strip, 2.93 um is 586 grid steps and splits into none of three to six fingers, while 2.925 um and 2.94 um split into three. An explicit `ng` whose fingers fit the strip is kept. The body of an nMOS must be VSS and that of a pMOS VDD, because the cell has no other wells.
+A gate length must be an even count of grid steps, because the gate is centred on its column. A device wider than its strip (1.28 um for the nMOS, 2.54 um for the pMOS) is folded into fingers of equal width on the grid. The count is the fewest that fit the strip, or the next larger count that splits the width equally, up to three more than the fewest. A 4 um nMOS takes four fingers of 1.0 um, and a 2.8 um nMOS four of 0.7 um, because three fingers of 2.8/3 um are off the grid. A width that no count in that range splits stops the build and names the nearest widths that do, each with its finger count. In the n strip, 2.93 um is 586 grid steps and splits into none of three to six fingers, while 2.925 um and 2.94 um split into three. An explicit `ng` whose fingers fit the strip is kept. The body of an nMOS must be VSS and that of a pMOS VDD in the netlist, because the cell has no other wells. The CDL puts them on the nets behind the rail ties (Rail stripes).
 
 Rail names are matched as the kit's KLayout LVS matches them, without regard to case, so a port vdd is the VDD rail. Every cell must have both rails. The port directions come from the netlist's `*.PININFO` line in the kit's CDL form (I, O, B, and P or G on the rails), which is copied into the CDL and sets the LEF directions.
 
@@ -120,23 +143,21 @@ Ties are never widened, because their drawn size must match the w and l of the n
 
 ## hvfill_1
 
-hvfill_1 is the template's empty site: rails, NWell, pSD band and ThickGateOx, and nothing else. It is drawn with the template and comes before any other cell, because a placed row with a one-site gap has NWell 0.48 apart (NW.b is 0.62), ThickGateOx 0.48 apart (TGO.e is 0.86), and an NWell island with no tap.
+hvfill_1 is the template's empty site: rails, rail stripes, NWell, pSD band and ThickGateOx, and nothing else. It is drawn with the template and comes before any other cell, because a placed row with a one-site gap has NWell 0.48 apart (NW.b is 0.62), ThickGateOx 0.48 apart (TGO.e is 0.86), and an NWell island with no tap. With the stripes it also keeps the ties, wells and implants of a row unbroken.
 
 ## Routing probes
 
-Six probes in `tests/cases/build` measure how much wiring the template holds: an XOR of two inverters and two stacks, the 36-transistor STAHL latch of the plan's topology with small feedback devices, a static two-input multiplexer (an AOI22 and an output inverter) with a small select inverter, a two-stage buffer with a small first stage, two STAHL latches that share CK, CKB, EN and ENB with their own ties (hvstahlsdff without its multiplexers), and the plan's hvstahlsdff topology (a CKB inverter for each half of each latch, weak keepers on Q0 and Q1 of both latches, the input and output multiplexers as AOI22s with inverters, buffers on Q and SO, the ENB inverter and its own ties). The crossing count of a boundary is the number of signal nets with a terminal on each side of it; the Metal1 tracks used are the Metal1 wires of distinct nets across the busiest boundary, and the Metal2 tracks those that run along a track there (Routing inside a cell, sections Placer and Router).
+Six probes in `tests/cases/build` measure how much wiring the template holds: an XOR of two inverters and two stacks, the 36-transistor STAHL latch of the plan's topology with small feedback devices, a static two-input multiplexer (an AOI22 and an output inverter) with a small select inverter, a two-stage buffer with a small first stage, two STAHL latches that share CK, CKB, EN and ENB (hvstahlsdff without its multiplexers), and the plan's hvstahlsdff topology (a CKB inverter for each half of each latch, weak keepers on Q0 and Q1 of both latches, the input and output multiplexers as AOI22s with inverters, buffers on Q and SO, and the ENB inverter). Since the rail stripes came, no probe lists ties of its own. The crossing count of a boundary is the number of signal nets with a terminal on each side of it; the Metal1 tracks used are the Metal1 wires of distinct nets across the busiest boundary, and the Metal2 tracks those that run along a track there (Routing inside a cell, sections Placer and Router).
 
 | probe | devices | columns | largest crossing | Metal1 tracks used (of 12) | Metal2 tracks along | width (sites) | area (um2) | kit DRC | kit LVS |
 |---|---|---|---|---|---|---|---|---|---|
 | hvxor2_probe | 12 | 13 | 4 | 4 | 0 | 13 | 39.312 | pass | pass |
 | hvstahl_probe | 36 | 49 | 6 | 6 | 0 | 50 | 151.200 | pass | pass |
 | hvmux2_probe | 12 | 17 | 3 | 3 | 0 | 17 | 51.408 | pass | pass |
-| hvbuf_2_probe | 4 | 7 | 1 | 1 | 0 | 7 | 21.168 | pass | pass |
-| hvstahl2_probe | 72 and 2 ties | 98 | 9 | 9 | 0 | 109 | 329.616 | pass | pass |
-| hvstahlsdff_probe | 114 and 2 ties | 150 | 9 | not reported | 0 | 171 | 517.104 | not run | not run |
+| hvbuf_2_probe | 4 | 12 | 2 | 2 | 0 | 11 | 33.264 | pass | pass |
+| hvstahl2_probe | 72 | 98 | 10 | 10 | 0 | 112 | 338.688 | pass | pass |
+| hvstahlsdff_probe | 114 | 155 | 9 | 9 | 0 | 186 | 562.464 | pass | pass |
 
-The figures are the output of `onrow build` in `make probes`, and the DRC and LVS results those of the same run (`signoff run signoff/probes.toml --only drc,lvs`), at commit d6ae156. The first four rows are unchanged from commit f1bc7ff. The four cells and the 14 netlists of `tests/cases/build` that existed at commit 4af0d05 were built with `onrow build` at 4af0d05 and at d6ae156, and the 51 GDS, LEF, CDL and Verilog files that the first build wrote compared equal with `cmp` to those of the second; the build reports differ only by the new line on horizontal Metal2.
+The figures are the output of `onrow build` in `make probes`, and the DRC and LVS results those of the same run (`signoff run signoff/probes.toml --only drc,lvs`), at commit COMMIT. Before the rail stripes, hvbuf_2_probe was 7 sites, hvstahl2_probe 109 sites with a tie column, and the flip-flop probe stopped at 171 sites on LU.a, because its one tie column could not serve both halves.
 
-The two-latch probe routes on its second placement, the one along the signal flow, in the router's first try (Metal1, with Metal2 only within a column). Before this change it stopped with "nets AN3, AN7 cannot be routed in 60 rounds" at a boundary of 10 crossing nets and 12 free tracks, and after its ties were added, on the greedy placement alone, at the tie column. The flip-flop probe is a listed miss (signoff/pending, todo:review3:flipflop_route): it places (150 columns, largest crossing 9) and routes in the first try, but at 171 sites (82.08 um) its one tie column cannot serve both halves, and `onrow build` stops with "P+ diffusion to an ntap is 21.119 um at (61.767, 4.745), past LU.a's 20.000 um". One tie column in the middle serves at most 77.76 um (Tap policy). Its width and columns were read from a build that stopped there, so its Metal1 tracks used are not reported; it was not put through the kit's DRC or LVS. In the last position solve of that build, 73 of its columns carry Via1 or Metal2 and are rounded up to whole sites, which adds 12.715 um of its 82.08 um (summed by a temporary print in the solve, not kept); fewer such columns is the next remedy to weigh against a second tie column.
-
-No probe needs Metal2 along the tracks. The router's own capacity case (fourteen nets across a tie column) does, and its written GDS had no Metal1, Via1 or Metal2 finding in the kit's DRC (design review, Fourth review). The template was not changed, so hvinv_1 keeps 3 sites and hvxor2 13.
+Both wide probes route in the router's first try (Metal1, with Metal2 only within a column). No probe needs Metal2 along the tracks. The router's own capacity case (fourteen nets across a tie column) does, and its written GDS had no Metal1, Via1 or Metal2 finding in the kit's DRC (design review, Fourth review).
