@@ -25,7 +25,7 @@ The project needs the installed command `signoff`. `make test` runs `signoff run
 | hvtap | one `ntap1`, one `ptap1` beside its rail stripes, and the row's end cell | 3 | 9.072 | CORE WELLTAP |
 | hvfill_1 | empty site | 1 | 3.024 | CORE SPACER |
 
-Areas are the `area_um2` figures of `signoff run signoff/onrow.toml` in a run of `.ci/run` on a clean clone of commit 5a37baf, and for hvstahl of commit 2326cc5 (printed as 163.3). The site `onrow_hv33` is 0.48 um by 6.30 um.
+Areas are the `area_um2` figures of `signoff run signoff/onrow.toml` in a run of `.ci/run` on a clean clone of commit 76973a9 (hvstahl printed as 163.3). The site `onrow_hv33` is 0.48 um by 6.30 um.
 
 hvfill_1 comes before the other cells, drawn with the template as its empty site. A placed row with a one-site gap breaks NW.b and TGO.e and leaves an NWell island with no tap, so every block needs the one-site filler from the start.
 

@@ -1,22 +1,23 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 2326cc5 with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 6,7`, on a machine with 8 cores and 24 GiB, while the other cores were mostly idle. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the script's own count of `make test` (`ci: N s`).
+CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 76973a9 with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 6,7`, on a machine with 8 cores and 24 GiB, while other work ran on cores 0 to 3. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the script's own count of `make test` (`ci: N s`).
 
 | step | what it runs | measured | target |
 |---|---|---|---|
-| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 46 s | 6 min (with the unit tests) |
-| crate build and unit tests | `cargo test --release` | 217 s | 6 min (with lint) |
-| cells | `onrow build` of hvinv_1, hvxor2, hvstahl, hvtap, hvfill_1 | 6 s | 2 min (with extraction) |
+| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 50 s | 6 min (with the unit tests) |
+| crate build and unit tests | `cargo test --release` | 205 s | 6 min (with lint) |
+| cells | `onrow build` of hvinv_1, hvxor2, hvstahl, hvtap, hvfill_1 | 5 s | 2 min (with extraction) |
 | extraction | `signoff extract` of every cell | 3 s | 2 min (with the cells) |
-| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 1333 s | 26 min |
-| own checks | tap check, the Python tests of check/ and char/, and the separation check of hvstahl (one kit LVS run each) | 105 s | 6 min (with the CI part of the studies) |
-| signoff run | every check, the modes bench and four faults | 303 s | 12 min |
+| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 1300 s | 26 min |
+| placement | `onrow build` of the flip-flop probe and its OpenROAD placement in rows with no tap column | 13 s | 6 min (with the own checks) |
+| own checks | tap check of every cell, the Python tests of check/ and char/ (with the row array through the kit's DRC), and the separation check of hvstahl | 177 s | 6 min (with the placement) |
+| signoff run | every check, the modes bench and four faults | 322 s | 12 min |
 | block flow | not built yet | none | 6 min |
-| whole `make test` | with pytest already installed | 2013 s | 60 min |
+| whole `make test` | with pytest already installed | 2075 s | 60 min |
 
-Characterisation passed its target of 18 minutes by 4.2 minutes, because hvstahl brings 25 table points of 24 copies of the cell and 18 setup and hold searches at each corner (the Characterisation part below). A second run, on a clean clone of a98fd4f (which changes only docs), took 1483 s for the step, 258 s for the signoff run and 2138 s for `make test` (2140 s for the whole script). The target was raised to 26 minutes, above both runs, and the signoff run's lowered from 20 to 12 minutes, so the targets still sum to 58 minutes. The signoff run measured 303 s and 258 s with hvstahl, its bench and four faults, less than half of its new target, while the routed block that will come with prbs_loop is not yet in it. The signoff run's largest parts were the faults (180 s, four rebuilds in copies), arcs (121 s), logic (73 s), drc (44 s), spec (37 s) and abutment (32 s). The unit tests took 217 s against 265 s at 9d8ae63, on the same machine, with the tests of the critical pairs added.
+The own checks took 177 s against 105 s at 2326cc5, because the tap check now runs the kit's LVS on all five cells (about 10 s each on one core) and the tests of check/ add the row array (one run of the kit's DRC with both decks, 26 to 40 s on one core) and six more runs of the kit's LVS on drawn cases. The placement step builds the flip-flop probe (about 13 s) and runs OpenROAD, whose script took 0.41 s on one core (`/usr/bin/time` of `check/place_rows.py` with `taskset -c 3`, on the tree of commit 76973a9 before it was committed). The signoff run took 322 s, 211 s of it the four faults, each a rebuild in a copy. The targets still sum to 58 minutes.
 
-The times spread from run to run on the 8-core machine of these runs. A run at d6ae156 took 781 s while other work shared the machine on other cores. Characterisation of hvinv_1 and hvxor2 alone took 104 s at 9e5c7bb in an earlier session and 178 s at 9d8ae63. Earlier runs of the whole script took 465 s (9e5c7bb), 571 s (ae2794b), 563 s (416ce8b) and 760 s (9d8ae63). The targets above leave room for the larger figures.
+The times spread from run to run on the 8-core machine of these runs. Earlier runs of the whole `make test` took 2013 s (2326cc5), 2138 s (a98fd4f) and 1671 s (0be2272), with characterisation from 1102 s to 1483 s. A run at d6ae156 took 781 s while other work shared the machine on other cores, before hvstahl was characterised. The targets above leave room for the larger figures.
 
 ## Characterisation
 
@@ -44,6 +45,6 @@ Each corner takes two DC runs, 25 table points and 9 searches of hvstahl. `tasks
 
 An earlier form of the table point, one copy of the cell walking from change to change, took 840 s for the same step, but its opening edges of CK came out 9 to 11 % faster than signoff's arcs check measures them from their operating points (Characterisation, Runs of the latch). What would bring the step back under 18 minutes is the setup and hold searches, about 970 core-seconds: fewer halvings (each is a tenth of a search) or a smaller constraint grid. With hvstahl timed, the delay tables stay 5 × 5: 7 × 7 would double the table points' share of about 1750 core-seconds.
 
-The separation check of hvstahl took 10.5 to 15.5 s on one core (most of it the kit's LVS of the wrapper), and `make separation` 10 s at 710448f on cores 0 and 1. The modes bench takes about 10 s a corner in `signoff sim` on one core.
+The separation check of hvstahl took 10.5 to 15.5 s on one core (most of it the kit's LVS of the wrapper that it then used), and `make separation` 10 s at 710448f on cores 0 and 1. On the cell itself `make separation` took 10 s at 76973a9 on four cores (in `make results`). The modes bench takes about 10 s a corner in `signoff sim` on one core.
 
-`make probes` is not part of CI. It builds the five routing probes and runs the kit's DRC and LVS on them in 41 s on two cores with the synthesiser built (`taskset -c 6,7 make probes`, commit 9d8ae63), and in 33 s at 3783419 with other work on the machine (`taskset -c 0,1 make probes`, with uncommitted changes of the characteriser only); with four probes it took 19 to 24 s (`taskset -c 4,5 make probes`, commit 5dd4995). `make pictures` (13 to 15 s with the synthesiser built) and `make results` (1 s) are not part of CI either.
+`make probes` is not part of CI. It builds the six routing probes and runs the kit's DRC and LVS on them in 33 s on four cores (`taskset -c 0-3 make probes`, commit 76973a9). Before the flip-flop probe built, it built five probes and ran the kit's DRC and LVS on them in 41 s on two cores with the synthesiser built (`taskset -c 6,7 make probes`, commit 9d8ae63), and in 33 s at 3783419 with other work on the machine (`taskset -c 0,1 make probes`, with uncommitted changes of the characteriser only); with four probes it took 19 to 24 s (`taskset -c 4,5 make probes`, commit 5dd4995). `make pictures` (13 to 15 s with the synthesiser built) and `make results` (1 s) are not part of CI either.

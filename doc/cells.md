@@ -1,13 +1,13 @@
 # Cells
 
-Every cell is a netlist in `cells/` taken through the same synthesis path. This note records the choice of topology and the sizing of each logic cell. The lengths are the least that the kit allows for the thick-oxide devices (0.45 um nMOS, 0.40 um pMOS), and the widths are given per device before folding.
+Every cell is a netlist in `cells/` taken through the same synthesis path. This note records the choice of topology and the sizing of each logic cell. The lengths are the least that the kit allows for the thick-oxide devices (0.45 um nMOS, 0.40 um pMOS), and the widths are given per device before folding. Every cell also carries an `ntap1` and a `ptap1` in its rail stripes, which its netlist does not list (Row template hv33, section Rail stripes).
 
 | cell | function | devices | nMOS w (um) | pMOS w (um) | sites |
 |---|---|---|---|---|---|
 | hvinv_1 | Y = !A | 2 | 1.0 | 2.0 | 3 |
 | hvxor2 | X = A ^ B | 12 | 0.6 (inverters), 1.0 (stacks) | 1.2 (inverters), 2.0 (stacks) | 13 |
 | hvstahl | Q0 = D0, Q1 = D1 while CK = 0 | 36 | see doc/stahl.md | see doc/stahl.md | 54 |
-| hvtap | none | one `ntap1`, one `ptap1` | | | 3 |
+| hvtap | none | one `ntap1`, one `ptap1` of its own | | | 3 |
 | hvfill_1 | none | none | | | 1 |
 
 ## hvinv_1

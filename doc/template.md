@@ -77,7 +77,7 @@ hvtap is the row's end cell. It carries the rail stripes like every cell and hol
 
 The template check also takes the other side of the ptap's choice: a ptap pSD that does not merge with the stripe's must stand pSD.b from it. Every tie that a netlist lists is checked at the netlist, with file and line. Its w and l must each hold a contact and its enclosure (Cnt.a + 2 Cnt.c, 0.30 um), w × l must reach Act.d, l must fit the tie zone, and w must be an even count of grid steps because the tie is centred on its column. The PyCell library gives 0.78 um as the least size of its own `ntap1` and `ptap1`. That figure sizes the PyCell's drawing and is not applied here, and the kit's DRC accepts hvtap's 0.30 um ties.
 
-The drawn size of a tie is the w (across) and l (along the strip) of the netlist, so that the CDL matches the area and perimeter that the kit's LVS deck extracts. hvtap's own ties and its rail stripes join the same two nets, and the deck combines such parallel ties into one device by adding their areas and perimeters. `check/tapcheck.py` therefore combines the CDL's ties the same way before it compares them with the extracted ones, and passes only when every group agrees in area and perimeter to far less than one grid step and the comparison is clean. It runs on every cell in `make checks`, because signoff's lvs treats ties as wires. hvtap has no pSD band, so its ntap keeps pSD.d1 from the bands that its neighbours extend into it.
+The drawn size of a tie is the w (across) and l (along the strip) of the netlist, so that the CDL matches the area and perimeter that the kit's LVS deck extracts. hvtap's own ties and its rail stripes join the same two nets, and the deck combines such parallel ties into one device by adding their areas and perimeters. `check/tapcheck.py` therefore combines the CDL's ties the same way before it compares them with the extracted ones, and passes only when every group agrees in area and perimeter to far less than one grid step and the comparison is clean. It runs on every cell in `make checks`, because signoff's lvs treats ties as wires. For hvinv_1 (1.44 um wide) it reports A = 0.432 um2 and P = 3.48 um for each stripe on both sides, which are 0.30 × 1.44 and 2 × (0.30 + 1.44), and for hvtap A = 0.732 um2 and P = 6.08 um for two ties combined into one, which adds the 0.30 by 1 um tie (0.30 um2, 2.6 um) to the stripe (`make tapcheck` at commit 76973a9). hvtap has no pSD band, so its ntap keeps pSD.d1 from the bands that its neighbours extend into it.
 
 The kind of a cell follows its devices. A cell with any MOS device is a logic cell (LEF CLASS CORE), a cell whose netlist lists ties and no MOS device is the tap (CORE WELLTAP), and a cell whose only devices are the rail ties is fill (CORE SPACER). A logic cell whose netlist lists its own `ntap1` and `ptap1` still builds. They are extra ties in one column at the cell's right end, drawn as in hvtap, with a notch in the pSD band over the ntap. The notch runs up through the top of the band, because the band above the ntap would be narrower than pSD.a. Where the notch comes within pSD.a of a band end, it runs out to that end. The column's Metal1 stripes to the rails block the tracks that they cross in that column (tracks 2 and 3 for a ptap 1 um long, 12 and 13 for an ntap).
 
@@ -158,6 +158,6 @@ Six probes in `tests/cases/build` measure how much wiring the template holds: an
 | hvstahl2_probe | 72 | 98 | 10 | 10 | 0 | 112 | 338.688 | pass | pass |
 | hvstahlsdff_probe | 114 | 155 | 9 | 9 | 0 | 186 | 562.464 | pass | pass |
 
-The figures are the output of `onrow build` in `make probes`, and the DRC and LVS results those of the same run (`signoff run signoff/probes.toml --only drc,lvs`), at commit COMMIT. Before the rail stripes, hvbuf_2_probe was 7 sites, hvstahl2_probe 109 sites with a tie column, and the flip-flop probe stopped at 171 sites on LU.a, because its one tie column could not serve both halves.
+The figures are the output of `onrow build` in `make probes`, and the DRC and LVS results those of the same run (`signoff run signoff/probes.toml --only drc,lvs`), at commit 76973a9. Before the rail stripes, hvbuf_2_probe was 7 sites, hvstahl2_probe 109 sites with a tie column, and the flip-flop probe stopped at 171 sites on LU.a, because its one tie column could not serve both halves.
 
 Both wide probes route in the router's first try (Metal1, with Metal2 only within a column). No probe needs Metal2 along the tracks. The router's own capacity case (fourteen nets across a tie column) does, and its written GDS had no Metal1, Via1 or Metal2 finding in the kit's DRC (design review, Fourth review).
