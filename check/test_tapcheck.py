@@ -9,6 +9,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tapcheck  # noqa: E402
+from drawing import (  # noqa: E402
+    ACTIV, CONT, HEIGHT, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PRBOUNDARY, PSD, SITE, SUBSTRATE, TEXT, THICKGATEOX,
+)
 
 CHECK = Path(__file__).resolve().parent / "tapcheck.py"
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,20 +19,6 @@ CASES = ROOT / "tests" / "cases" / "tapcheck"
 BUILT = ROOT / "build"
 PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-NWELL = (31, 0)
-SUBSTRATE = (40, 0)
-THICKGATEOX = (44, 0)
-TEXT = (63, 0)
-PRBOUNDARY = (189, 0)
-
-SITE = 0.48
-HEIGHT = 6.30
 COLUMN = 0.72  # centre of the end cell's own ties
 
 # schematic names of the layout nets of the case netlists
