@@ -90,19 +90,21 @@ Each latch group is a `reg` written while its enable holds, `always @* if (~CK) 
 
 ### Figures of the latch
 
-From `taskset -c 4,5 make char` at commit 3783419 with uncommitted changes (two workers, 1358 s for the characterisation), and the same in the committed Liberty and in that of `.ci/run` at commit 2326cc5, at the middle of the tables (slew 0.4 ns, load 0.04 pF; setup and hold at data and CK slews of 0.4 ns):
+From the committed Liberty of commit 76973a9, the first with the rail stripes, which equals that of `.ci/run` at the same commit (signoff's rebuilt check), at the middle of the tables (slew 0.4 ns, load 0.04 pF; setup and hold at data and CK slews of 0.4 ns):
 
 | figure | tt | ss |
 |---|---|---|
-| D0 to Q0, function mode, rise / fall (ns) | 0.687 / 0.642 | 1.028 / 0.950 |
-| D0 to Q0, greatest, rise / fall (ns) | 0.784 / 0.952 | 1.193 / 1.644 |
-| CK to Q0, rise / fall (ns) | 0.781 / 0.931 | 1.183 / 1.662 |
-| setup of D0, rise / fall (ns) | 0.372 / 0.296 | 0.470 / 0.402 |
-| hold of D0, rise / fall (ns) | -0.313 / -0.245 | -0.355 / -0.288 |
-| max_capacitance of Q0 (pF) | 0.260 | 0.134 |
+| D0 to Q0, function mode, rise / fall (ns) | 0.683 / 0.638 | 1.022 / 0.943 |
+| D0 to Q0, greatest, rise / fall (ns) | 0.787 / 0.956 | 1.197 / 1.651 |
+| CK to Q0, rise / fall (ns) | 0.781 / 0.951 | 1.183 / 1.694 |
+| setup of D0, rise / fall (ns) | 0.377 / 0.300 | 0.465 / 0.389 |
+| hold of D0, rise / fall (ns) | -0.313 / -0.245 | -0.355 / -0.292 |
+| max_capacitance of Q0 (pF) | 0.259 | 0.134 |
 | leakage, mean of the 26 held states (pW) | 3.59 | 418 |
 
-signoff's liberty and arcs checks passed on these files and on their models (`signoff run` of the configuration with its Liberty and Verilog paths set to the built files, `--only logic,liberty,arcs`): every delay, slew, setup, hold, capacitance, energy and leakage item of hvstahl at both corners. Its logic check failed on the states held by charge alone, before the views gave them as unknown: after shift mode stores Q0 = 1 and Q1 = 0 and function mode is entered, Q1 is undriven and the edge of EN lifts it to 0.39 V at tt and ss, past a tenth of the supply. With `x_function` in the Liberty and `1'bx` in the model, signoff's logic check compares every other step and passes, and notes that the steps given as x were not compared.
+Before the rail stripes (`taskset -c 4,5 make char` at commit 3783419 with uncommitted changes, and the committed Liberty of 2326cc5), every delay and constraint of this table lay within 0.05 ns of these, the largest change being CK to Q0 falling at ss (1.662 ns then), max_capacitance moved by 0.001 pF at tt, and leakage agreed to the digits shown.
+
+signoff's liberty and arcs checks passed on these files and on their models in the signoff run of `.ci/run` at 76973a9, as they had on the files before the stripes (`signoff run` of the configuration with its Liberty and Verilog paths set to the built files, `--only logic,liberty,arcs`): every delay, slew, setup, hold, capacitance, energy and leakage item of hvstahl at both corners. Its logic check failed on the states held by charge alone, before the views gave them as unknown: after shift mode stores Q0 = 1 and Q1 = 0 and function mode is entered, Q1 is undriven and the edge of EN lifts it to 0.39 V at tt and ss, past a tenth of the supply. With `x_function` in the Liberty and `1'bx` in the model, signoff's logic check compares every other step and passes, and notes that the steps given as x were not compared.
 
 ### Limits of the latch's figures
 

@@ -108,12 +108,12 @@ When function mode is entered while the halves hold different values (after a sh
 | row | worst at tt (V) | worst at ss (V) |
 |---|---|---|
 | function-mode write of 1 | 1e-10 | 2e-8 |
-| function-mode hold of 1 | 0.055 | 0.070 |
-| function-mode write of 0 | 0.0024 | 0.0021 |
+| function-mode hold of 1 | 0.054 | 0.069 |
+| function-mode write of 0 | 0.0023 | 0.0021 |
 | function-mode hold of 0 | 0.037 | 0.050 |
-| shift-mode write of Q0 = 1, Q1 = 0 | 0.0002 | 3e-5 |
+| shift-mode write of Q0 = 1, Q1 = 0 | 0.0003 | 0.0002 |
 | shift-mode hold of Q0 = 1, Q1 = 0 | 0.050 | 0.068 |
-| shift-mode write of Q0 = 0, Q1 = 1 | 0.0018 | 0.0006 |
+| shift-mode write of Q0 = 0, Q1 = 1 | 0.0015 | 0.0003 |
 | shift-mode hold of Q0 = 0, Q1 = 1 | 0.054 | 0.070 |
 
-The holds' worst errors are the coupling of the clock edge into Q on the extracted netlist. The figures are from the `signoff run signoff/onrow.toml` of `.ci/run` on a clean clone of commit 2326cc5. The bench does not cover write speed, setup and hold (the arcs check does), the return from shift mode to function mode, or function mode with D0 ≠ D1.
+The holds' worst errors are the coupling of the clock edge into Q on the extracted netlist. The figures are from the `signoff run signoff/onrow.toml` of `.ci/run` on a clean clone of commit 76973a9, with the rail stripes. At commit 2326cc5, before them, every figure lay within 0.001 V of these. The bench does not cover write speed, setup and hold (the arcs check does), the return from shift mode to function mode, or function mode with D0 ≠ D1.
