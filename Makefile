@@ -47,7 +47,7 @@ unit:
 
 # pytest of check/ places the flip-flop probe in rows and runs the kit's DRC on a row array
 checks: cells char placement
-	$(STEP) ($(TAPCHECK)) && $(PY) -m pytest -q -p no:cacheprovider check char && $(SEPARATION)
+	$(STEP) ($(TAPCHECK)) && $(PY) -m pytest -q -p no:cacheprovider check char study && $(SEPARATION)
 
 # every cell's ties as the kit's LVS extracts them, against its CDL
 tapcheck: cells

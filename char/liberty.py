@@ -80,12 +80,15 @@ class Table:
     variables: list
     index_1: list  # Numbers
     index_2: list  # Numbers, empty for a table of one variable
-    values: list  # rows by index_1, columns by index_2, of Numbers
+    values: list  # rows by index_1, columns by index_2, of Numbers (of lists of Numbers by index_3 in three variables)
     path: Path
     line: int
+    index_3: list = field(default_factory=list)  # Numbers, empty for a table of fewer than three variables
 
-    def entry(self, row, column):
-        return self.values[row][column]
+    def entry(self, row, column, depth=None):
+        if (depth is None) != (not self.index_3):
+            raise LibertyError(f"{self.path}:{self.line}: the {self.kind} table takes {2 + bool(self.index_3)} indices")
+        return self.values[row][column] if depth is None else self.values[row][column][depth]
 
 
 # TEXT
@@ -376,8 +379,6 @@ def table(library, table_group):
                 variables.append(variable)
         if not variables:
             raise LibertyError(f"{shape.where()}: template {shape.name} has no variable_1")
-        if len(variables) > 2:
-            raise LibertyError(f"{where}: tables of three variables are not read")
         indices = []
         for k in range(1, len(variables) + 1):
             index = _index(table_group, f"index_{k}") or _index(shape, f"index_{k}")
@@ -399,6 +400,17 @@ def table(library, table_group):
             raise LibertyError(f"{here}: {count} values in {len(rows)} rows for one row of {len(indices[0])}")
         return Table(table_group.kind, table_group.name, variables, indices[0], [],
                      [[value] for value in rows[0]], table_group.path, found.line)
+    if len(indices) == 3:
+        # Liberty writes a table of three variables as one row for each entry of index_1 and index_2 in turn.
+        count = len(indices[0]) * len(indices[1])
+        if len(rows) != count:
+            raise LibertyError(f"{here}: {len(rows)} rows of values for {len(indices[0])} by {len(indices[1])} entries of index_1 and index_2")
+        for k, row in enumerate(rows):
+            if len(row) != len(indices[2]):
+                raise LibertyError(f"{here}: row {k} holds {len(row)} values for {len(indices[2])} entries of index_3")
+        nested = [rows[i * len(indices[1]):(i + 1) * len(indices[1])] for i in range(len(indices[0]))]
+        return Table(table_group.kind, table_group.name, variables, indices[0], indices[1], nested,
+                     table_group.path, found.line, indices[2])
     if len(rows) != len(indices[0]):
         raise LibertyError(f"{here}: {len(rows)} rows of values for {len(indices[0])} entries of index_1")
     for k, row in enumerate(rows):

@@ -37,6 +37,9 @@ def at(library, group, kind):
     table = liberty.table_of(library, group, kind)
     if table is None:
         raise CharError(f"{group.where()}: no {kind}")
+    if len(table.variables) != 2:
+        raise CharError(f"{table.path}:{table.line}: the {kind} has {len(table.variables)} variables, and a figure"
+                        " is interpolated in two")
     values = [[number.value for number in row] for row in table.values]
     return interpolate([n.value for n in table.index_1], [n.value for n in table.index_2], values, SLEW_NS, LOAD_PF)
 

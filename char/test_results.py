@@ -1,3 +1,4 @@
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -82,3 +83,22 @@ def test_a_garbled_separation_table_is_refused(tmp_path, text, reason):
 def test_a_missing_separation_table_fails(tmp_path):
     with pytest.raises(OSError):
         results.separation_table(tmp_path / "none.md")
+
+
+@pytest.mark.parametrize("name, template, values, count", [
+    ("delay_2", "    variable_1 : input_net_transition;\n    index_1 (\"0.05, 0.15\");\n", '"0.1, 0.2"', 1),
+    ("delay_2x2x1", "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
+     "    variable_3 : related_out_total_output_net_capacitance;\n    index_1 (\"0.05, 0.15\");\n"
+     "    index_2 (\"0.01, 0.03\");\n    index_3 (\"0.01\");\n", '"0.1", "0.3", "0.2", "0.4"', 3),
+])
+def test_a_table_of_other_than_two_variables_is_refused(tmp_path, name, template, values, count):
+    text = (CASES / "results_inverter.lib").read_text()
+    changed = text.replace("  cell (case_inv) {", f"  lu_table_template ({name}) {{\n{template}  }}\n  cell (case_inv) {{")
+    changed = changed.replace('cell_rise (delay_2x2) {\n          values ("0.1, 0.3", "0.2, 0.4");',
+                              f"cell_rise ({name}) {{\n          values ({values});", 1)
+    assert changed.count(f"({name})") == 2
+    path = tmp_path / "results.lib"
+    path.write_text(changed)
+    line = changed[:changed.index(f"values ({values})")].count("\n") + 1
+    with pytest.raises(CharError, match=rf"^{re.escape(str(path))}:{line}: the cell_rise has {count} variables"):
+        results.figures(liberty.read(path), "case_inv")

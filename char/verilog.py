@@ -16,6 +16,9 @@ SEQUENTIAL = ("ff", "ff_bank", "latch_bank", "statetable")
 EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
 LIMITS = {"setup_rising": ("setup", "posedge"), "setup_falling": ("setup", "negedge"),
           "hold_rising": ("hold", "posedge"), "hold_falling": ("hold", "negedge")}
+SLEW_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+LOAD_VARIABLE = "related_out_total_output_net_capacitance"
+DELAY_LOAD = "total_output_net_capacitance"  # variable_2 of the delay tables
 KEYWORDS = frozenset("""
     always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config deassign default defparam
     design disable edge else end endcase endconfig endfunction endgenerate endmodule endprimitive endspecify endtable
@@ -159,13 +162,67 @@ def _latches(cell_group, inputs, name):
     return found
 
 
+def _one(values, what, where, name, position):
+    if len(values) != 1:
+        raise ModelError(f"{where}: the delay tables of {name} give {len(values)} {what}s at {position},"
+                         " and a setup or hold needs one")
+    return next(iter(values))
+
+
+def _load(library, cell_group, column, where):
+    """The load of the specify delays, index_2[column] of the cell's delay tables."""
+    loads = set()
+    for _, pin in liberty.pins(cell_group):
+        if pin.value("direction") != "output":
+            continue
+        for timing in liberty.timings(pin):
+            for kind in ("cell_rise", "cell_fall"):
+                table = liberty.table_of(library, timing, kind)
+                if table is None or column >= len(table.index_2):
+                    continue
+                if table.variables[1] != DELAY_LOAD:
+                    raise ModelError(f"{table.path}:{table.line}: the {kind} of {cell_group.name} has variable_2"
+                                     f" {table.variables[1]}, so index_2[{column}] is not a load")
+                loads.add(table.index_2[column].value)
+    return _one(loads, "load", where, cell_group.name, f"index_2[{column}]")
+
+
+def _constraint(table, table_kind, pin_name, slew, load):
+    """The entry of a constraint table at the slew, and at the load where the table has that variable."""
+    where = f"{table.path}:{table.line}"
+    if len(table.variables) < 2:
+        raise ModelError(f"{where}: the {table_kind} of {pin_name} has {len(table.variables)} variables,"
+                         " and a setup or hold is read from two or three")
+    indices = (table.index_1, table.index_2, table.index_3)
+    slew_axes = [variable for variable in table.variables if variable in SLEW_VARIABLES]
+    at = []
+    for k, variable in enumerate(table.variables):
+        if variable not in (*SLEW_VARIABLES, LOAD_VARIABLE):
+            raise ModelError(f"{where}: the {table_kind} of {pin_name} has variable_{k + 1} {variable},"
+                             " which is not modelled")
+        value = slew if variable in SLEW_VARIABLES else load
+        found = next((i for i, number in enumerate(indices[k])
+                      if abs(number.value - value) <= 1e-9 * max(1, value)), None)
+        if found is None and variable in SLEW_VARIABLES:
+            place = "both indices" if len(slew_axes) == 2 else f"index_{k + 1}"
+            raise ModelError(f"{where}: the {table_kind} of {pin_name} has no slew {slew:g}, the slew of the"
+                             f" specify delays, in {place}")
+        if found is None:
+            raise ModelError(f"{where}: the {table_kind} of {pin_name} has no load {load:g}, the load of the"
+                             f" specify delays, in index_{k + 1}")
+        at.append(found)
+    return table.entry(*at).value
+
+
 def _limits(library, cell_group, inputs, row, column):
     """$setuphold lines (statement, comment) of the inputs' setup and hold groups: the greater of rise_constraint and
-    fall_constraint at the slews of the specify delays, index_1[row] of the cell's delay tables."""
+    fall_constraint at the slew of the specify delays, index_1[row] of the cell's delay tables, and in a table of
+    related_out_total_output_net_capacitance at their load, index_2[column]."""
     slews = {liberty.table_of(library, timing, kind).index_1[row].value
              for _, pin in liberty.pins(cell_group) if pin.value("direction") == "output"
              for timing in liberty.timings(pin) for kind in ("cell_rise", "cell_fall")
              if liberty.table_of(library, timing, kind) is not None and row < len(liberty.table_of(library, timing, kind).index_1)}
+    outputs = [name for name, pin in liberty.pins(cell_group) if pin.value("direction") == "output"]
     found = {}
     for pin_name, pin in liberty.pins(cell_group):
         for timing in liberty.timings(pin):
@@ -173,39 +230,52 @@ def _limits(library, cell_group, inputs, row, column):
             if kind not in LIMITS or pin.value("direction") != "input":
                 continue
             where = timing.where()
-            if len(slews) != 1:
-                raise ModelError(f"{where}: the delay tables of {cell_group.name} give {len(slews)} slews at index_1[{row}],"
-                                 " and a setup or hold needs one")
-            slew = next(iter(slews))
+            slew = _one(slews, "slew", where, cell_group.name, f"index_1[{row}]")
             related = timing.value("related_pin")
             if related not in inputs:
                 raise ModelError(f"{where}: related_pin {related} of the {kind} of {pin_name} is not an input pin")
-            values = []
+            tables = []
             for table_kind in ("rise_constraint", "fall_constraint"):
                 table = liberty.table_of(library, timing, table_kind)
                 if table is None:
                     raise ModelError(f"{where}: the {kind} of {pin_name} has no {table_kind}")
-                at = [next((k for k, number in enumerate(index) if abs(number.value - slew) <= 1e-9 * max(1, slew)), None)
-                      for index in (table.index_1, table.index_2)]
-                if None in at:
-                    raise ModelError(f"{table.path}:{table.line}: the {table_kind} of {pin_name} has no slew {slew:g},"
-                                     " the slew of the specify delays, in both indices")
-                values.append(table.entry(*at).value)
+                tables.append((table_kind, table))
+
+            # related output
+            load = None
+            if any(LOAD_VARIABLE in table.variables for _, table in tables):
+                output = timing.value("related_output_pin")
+                if output is None:
+                    raise ModelError(f"{where}: the {kind} of {pin_name} is tabled by {LOAD_VARIABLE}"
+                                     " and has no related_output_pin")
+                if output not in outputs:
+                    raise ModelError(f"{where}: related_output_pin {output} of the {kind} of {pin_name}"
+                                     " is not an output pin")
+                load = _load(library, cell_group, column, where)
+
+            values = [_constraint(table, table_kind, pin_name, slew, load) for table_kind, table in tables]
             check, edge = LIMITS[kind]
             entry = found.setdefault((related, edge, pin_name), {})
             if check in entry:
                 raise ModelError(f"{where}: a second {check} of {pin_name} to {edge} {related}")
-            entry[check] = f"{max(values):.6g}"
+            entry[check] = (f"{max(values):.6g}", load)
     lines = []
     for (related, edge, pin_name), checks in found.items():
         if set(checks) == {"setup", "hold"}:
-            statement = f"$setuphold({edge} {related}, {pin_name}, {checks['setup']}, {checks['hold']});"
+            statement = f"$setuphold({edge} {related}, {pin_name}, {checks['setup'][0]}, {checks['hold'][0]});"
         else:
-            (check, value), = checks.items()
+            (check, (value, _)), = checks.items()
             statement = (f"$setup({pin_name}, {edge} {related}, {value});" if check == "setup"
                          else f"$hold({edge} {related}, {pin_name}, {value});")
+        loaded = {check: load for check, (_, load) in checks.items() if load is not None}
+        point = f"slew {slew:g}"
+        if loaded and len(loaded) == len(checks):
+            point += f" and load {next(iter(loaded.values())):g}"
+        elif loaded:
+            (check, load), = loaded.items()
+            point += f", the {check} at load {load:g}"
         lines.append((statement, f"// {' and '.join(checks)} of {pin_name} to {edge} {related}: the greater of rise and fall"
-                                 f" at slew {slew:g}"))
+                                 f" at {point}"))
     return lines
 
 
