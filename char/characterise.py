@@ -535,13 +535,13 @@ def point_stored(job, folder, core):
 KINDS = ("setup", "hold")
 
 
-def race_run(cell, corner, table, slews, trials, folder, core, name):
+def race_run(cell, corner, table, slews, load, trials, folder, core, name):
     """One ngspice run of trials [(race, kind, gap)], each its own transient from the operating point of the race's start,
-    in which its latches take their data. A setup trial moves the data first and closes the latch the gap later, between
-    the two 50 % crossings; a hold trial closes it first. Returns, for each trial, the outputs' last levels, their
-    extremes and the delays of those that switch in a setup trial (None where an output never crosses half the supply)."""
+    in which its latches take their data, with the load on every output. A setup trial moves the data first and closes
+    the latch the gap later, between the two 50 % crossings; a hold trial closes it first. Returns, for each trial, the
+    outputs' last levels, their extremes and, for those that switch in a setup trial, the delays to their 50 % crossing
+    and into the band of their new level, by (output, "middle" or "band") (None where the output never gets there)."""
     vdd, machine = corner["vdd"], cell.machine
-    load = table["loads"][0]
     ramps = {"data": slews[0] * table["ramp_per_slew"], "closing": slews[1] * table["ramp_per_slew"]}
     body = [cell.instance(), *cell.supplies(vdd)]
     body += [f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
@@ -574,15 +574,20 @@ def race_run(cell, corner, table, slews, trials, folder, core, name):
                         f"meas tran {tag}_hi max v({output}) from=0 to={stop:.6e}",
                         f"meas tran {tag}_lo min v({output}) from=0 to={stop:.6e}"]
             if kind == "setup" and before[output] != after[output]:
+                # The output follows the data before the latch closes and can fall back after it, when the loop
+                # through the outputs decides, with no push-out of its 50 % crossing. Its last entry into the band of
+                # LEVEL around the new level shows that decision, so both delays are measured.
                 pin = moved[0]
                 pin_edge = "fall" if start[pin] else "rise"
-                control.append(f"meas tran {tag}_d trig v({pin}) val={vdd / 2} {pin_edge}=1 "
-                               f"targ v({output}) val={vdd / 2} {'rise' if after[output] else 'fall'}=LAST")
-                delays[output] = f"{tag}_d"
-                optional.append(f"{tag}_d")
+                for part, level in (("d", vdd / 2), ("b", (1 - LEVEL) * vdd if after[output] else LEVEL * vdd)):
+                    control.append(f"meas tran {tag}_{part} trig v({pin}) val={vdd / 2} {pin_edge}=1 "
+                                   f"targ v({output}) val={level:g} {'rise' if after[output] else 'fall'}=LAST")
+                    delays[output, {"d": "middle", "b": "band"}[part]] = f"{tag}_{part}"
+                    optional.append(f"{tag}_{part}")
         control.append("destroy all")
         plans.append((before, after, delays))
-    where = f"{cell.name} at {corner['name']}, races at slews {slews[0] * 1e9:g} ns and {slews[1] * 1e9:g} ns"
+    where = (f"{cell.name} at {corner['name']}, races at slews {slews[0] * 1e9:g} ns and {slews[1] * 1e9:g} ns"
+             f" and load {load * 1e12:g} pF")
     log = spice.run(spice.deck(where, corner, cell.netlist.resolve(), body, control), folder, name, core)
     names = [f"t{n}_{output.lower()}_{part}" for n in range(len(trials)) for output in cell.outputs for part in ("v", "hi", "lo")]
     values = spice.measures(log, names + optional, where, optional)
@@ -598,8 +603,9 @@ def race_run(cell, corner, table, slews, trials, folder, core, name):
 
 def passes(outcome, reference, vdd, table):
     """Whether a race ends as it should: every output within LEVEL of the level that the order of the moves gives, an
-    output that should stand moving by at most hold_glitch of the supply, and a switching output's delay at most
-    setup_push_out above its delay with the data early (reference)."""
+    output that should stand moving toward the other rail by at most hold_glitch of the supply, and both delays of a
+    switching output (to its 50 % crossing and into the band of its new level) at most setup_push_out above their
+    values with the data early (reference)."""
     for output, level in outcome["levels"].items():
         if not at_level(level, outcome["after"][output] * vdd, vdd, LEVEL):
             return False
@@ -614,34 +620,37 @@ def passes(outcome, reference, vdd, table):
 
 
 def constraint(job, folder, core):
-    """Setup and hold of every race at one pair of slews (data, closing edge): a bracket of the two ramps and
-    bracket_ns on either side, whose late end must pass and early end fail, then bisection_steps halvings, each one
-    ngspice run of every race that may still be the greatest of a table. The value is the passing end of the last
-    bracket."""
-    cell, corner, table, i, j = job
+    """Setup and hold of every race at one pair of slews (data, closing edge) and one load k of the setup's load index
+    on every output, the hold at the first load only: a bracket of the two ramps and bracket_ns on either side, and
+    bracket_ns_per_pf of the load beyond its late end, whose late end must pass and early end fail, then
+    bisection_steps halvings, each one ngspice run of every race that may still be the greatest of a table. The value
+    is the passing end of the last bracket."""
+    cell, corner, table, i, j, k = job
     vdd = corner["vdd"]
     slews = (table["constraint_slews"][i], table["constraint_slews"][j])
+    load = table["constraint_loads"][k]
     span = (slews[0] + slews[1]) * table["ramp_per_slew"] / 2 + table["bracket_ns"] * 1e-9
+    late_end = span + table["bracket_ns_per_pf"] * load * 1e-9 / 1e-12
     found = races(cell.machine)
-    pairs = [(race, kind) for race in found for kind in KINDS]
-    stem = f"{cell.name}_{corner['name']}_c{i}_{j}"
-    ends = race_run(cell, corner, table, slews, [(race, kind, gap) for race, kind in pairs for gap in (-span, span)],
+    pairs = [(race, kind) for race in found for kind in (KINDS if k == 0 else ("setup",))]
+    stem = f"{cell.name}_{corner['name']}_c{i}_{j}_{k}"
+    ends = race_run(cell, corner, table, slews, load, [(race, kind, gap) for race, kind in pairs for gap in (-span, late_end)],
                     folder, core, f"{stem}_bracket")
     references = []
     for n, (race, kind) in enumerate(pairs):
         early, late = ends[2 * n], ends[2 * n + 1]
-        what = describe(cell, race, kind)
+        what = f"{describe(cell, race, kind)} at {load * 1e12:g} pF"
         if not passes(late, None, vdd, table):
-            raise CharError(f"{cell.name} at {corner['name']}: {what} fails at {span * 1e9:.4g} ns, the late end of its bracket")
+            raise CharError(f"{cell.name} at {corner['name']}: {what} fails at {late_end * 1e9:.4g} ns, the late end of its bracket")
         if passes(early, late["delays"], vdd, table):
             raise CharError(f"{cell.name} at {corner['name']}: {what} passes at {-span * 1e9:.4g} ns, the early end of its bracket")
         references.append(late["delays"])
-    low, high = [-span] * len(pairs), [span] * len(pairs)
+    low, high = [-span] * len(pairs), [late_end] * len(pairs)
     keys = [limits_of(cell.machine, race, kind) for race, kind in pairs]
     active = list(range(len(pairs)))
     for count in range(table["bisection_steps"]):
         middle = {n: (low[n] + high[n]) / 2 for n in active}
-        outcomes = race_run(cell, corner, table, slews, [(*pairs[n], middle[n]) for n in active], folder, core,
+        outcomes = race_run(cell, corner, table, slews, load, [(*pairs[n], middle[n]) for n in active], folder, core,
                             f"{stem}_step{count}")
         for n, outcome in zip(active, outcomes):
             if passes(outcome, references[n], vdd, table):
@@ -651,8 +660,8 @@ def constraint(job, folder, core):
         # A race whose passing end lies below the failing end of another race of each table that it feeds cannot be
         # the greatest of any, so it is halved no further.
         active = [n for n in active if not all(any(high[n] < low[m] for m in active if key in keys[m]) for key in keys[n])]
-    return {"i": i, "j": j, "values": [(race, kind, value) for (race, kind), value in zip(pairs, high)],
-            "resolution": 2 * span / 2 ** table["bisection_steps"]}
+    return {"i": i, "j": j, "k": k, "values": [(race, kind, value) for (race, kind), value in zip(pairs, high)],
+            "resolution": (late_end + span) / 2 ** table["bisection_steps"]}
 
 
 def limits_of(machine, race, kind):
@@ -670,23 +679,41 @@ def describe(cell, race, kind):
             + " ".join(f"{pin}={levels[pin]}" for pin in cell.inputs))
 
 
+def related_output(cell, pin):
+    """The one output whose latch takes its data from pin, which a setup's load index names."""
+    found = [output for output, function in cell.functions.items()
+             if any(name in cell.latches and pin in cell.latches[name][1].pins for name in function.pins)]
+    if len(found) != 1:
+        raise CharError(f"{cell.name}: the setup of {pin} needs one output whose latch takes {pin} as its data, not {len(found)}")
+    return found[0]
+
+
 def constraint_tables(cell, table, results):
-    """[{pin, related, kind, rise, fall}]: for each data pin, the greatest value over its races at each pair of slews,
-    rise and fall by the data pin's edge, indexed by its own slew and then the closing edge's."""
-    size = len(table["constraint_slews"])
+    """[{pin, related, kind, rise, fall, output}]: for each data pin, the greatest value over its races, rise and fall
+    by the data pin's edge, indexed by its own slew and then the closing edge's. A setup adds the load of the output
+    whose latch the pin feeds (output) as a third index; a hold is taken at the first load alone."""
+    slews, loads = range(len(table["constraint_slews"])), range(len(table["constraint_loads"]))
     grid = {}
     for result in results:
         for race, kind, value in result["values"]:
+            if kind == "hold" and result["k"] != 0:
+                raise CharError(f"{cell.name}: a hold search at load index {result['k']}, where the hold is taken at the first load")
+            at = (result["i"], result["j"], result["k"]) if kind == "setup" else (result["i"], result["j"])
             for pin, related, timing, edge in limits_of(cell.machine, race, kind):
-                entry = grid.setdefault((pin, related, timing), {part: [[None] * size for _ in range(size)]
-                                                                 for part in ("rise", "fall")})
-                old = entry[edge][result["i"]][result["j"]]
-                entry[edge][result["i"]][result["j"]] = value if old is None else max(old, value)
+                entry = grid.setdefault((pin, related, timing), {"rise": {}, "fall": {}})[edge]
+                entry[at] = max(entry.get(at, value), value)
     found = []
     for (pin, related, timing), entry in grid.items():
-        if any(value is None for part in entry.values() for row in part for value in row):
-            raise CharError(f"{cell.name}: the {timing} of {pin} to {related} lacks a value at some pair of slews")
-        found.append({"pin": pin, "related": related, "kind": timing, **entry})
+        setup = timing.startswith("setup")
+        points = list(itertools.product(slews, slews, loads) if setup else itertools.product(slews, slews))
+        if any(at not in entry[edge] for edge in entry for at in points):
+            raise CharError(f"{cell.name}: the {timing} of {pin} to {related} lacks a value at some pair of slews"
+                            + " and load" * setup)
+        if setup:
+            parts = {edge: [[[values[i, j, k] for k in loads] for j in slews] for i in slews] for edge, values in entry.items()}
+        else:
+            parts = {edge: [[values[i, j] for j in slews] for i in slews] for edge, values in entry.items()}
+        found.append({"pin": pin, "related": related, "kind": timing, **parts, "output": related_output(cell, pin) if setup else None})
     return sorted(found, key=lambda one: (cell.inputs.index(one["pin"]), KINDS.index(one["kind"].split("_")[0])))
 
 
@@ -817,21 +844,21 @@ def settings(path):
     if not isinstance(table, dict) or not table:
         raise CharError(f"{path}: no [table]")
     needed = ("slews_ns", "loads_pf", "slew_lower", "slew_upper", "settle_ns", "settle_ns_per_pf", "start_ns", "step_ps",
-              "max_step_ps", "options", "race_options", "capacitance_point", "constraint_slews_ns", "bisection_steps", "bracket_ns",
-              "setup_push_out", "hold_glitch")
+              "max_step_ps", "options", "race_options", "capacitance_point", "constraint_slews_ns", "constraint_loads_pf",
+              "bisection_steps", "bracket_ns", "bracket_ns_per_pf", "setup_push_out", "hold_glitch")
     if missing := [name for name in needed if name not in table]:
         raise CharError(f"{path}:{table_line(text, missing[0])}: [table] has no {missing[0]}")
 
     def refuse(name, reason):
         raise CharError(f"{path}:{table_line(text, name)}: {name} {reason}")
 
-    for name in ("slews_ns", "loads_pf", "constraint_slews_ns"):
+    for name in ("slews_ns", "loads_pf", "constraint_slews_ns", "constraint_loads_pf"):
         values = table[name]
         if (not isinstance(values, list) or not all(map(is_number, values)) or len(values) < 2
                 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0):
             refuse(name, "must rise from above zero, with two entries at least")
     for name in ("slew_lower", "slew_upper", "settle_ns", "settle_ns_per_pf", "start_ns", "step_ps", "max_step_ps",
-                 "bracket_ns", "setup_push_out", "hold_glitch"):
+                 "bracket_ns", "bracket_ns_per_pf", "setup_push_out", "hold_glitch"):
         if not is_number(table[name]):
             refuse(name, "must be a finite number")
     if not 0 < table["slew_lower"] < 1:
@@ -853,7 +880,7 @@ def settings(path):
     steps = table["bisection_steps"]
     if not isinstance(steps, int) or isinstance(steps, bool) or not 1 <= steps <= 30:
         refuse("bisection_steps", "must be a whole count from 1 to 30")
-    for name in ("settle_ns", "settle_ns_per_pf"):
+    for name in ("settle_ns", "settle_ns_per_pf", "bracket_ns_per_pf"):
         if table[name] < 0:
             refuse(name, "must not be below zero")
     point = table["capacitance_point"]
@@ -863,6 +890,7 @@ def settings(path):
     table["slews"] = [value * 1e-9 for value in table["slews_ns"]]
     table["loads"] = [value * 1e-12 for value in table["loads_pf"]]
     table["constraint_slews"] = [value * 1e-9 for value in table["constraint_slews_ns"]]
+    table["constraint_loads"] = [value * 1e-12 for value in table["constraint_loads_pf"]]
     table["ramp_per_slew"] = 1 / (table["slew_upper"] - table["slew_lower"])
     return config, table
 
@@ -920,9 +948,9 @@ def main(argv=None):
         jobs = [(cell, corner, table, dc_results[cell.name, corner["name"]]["saved"], i, j)
                 for cell, corner in logic for i in range(len(table["slews"])) for j in range(len(table["loads"]))]
         count = len(table["constraint_slews"])
-        searches = [(cell, corner, table, i, j) for cell, corner in logic if cell.storage
-                    for i in range(count) for j in range(count)]
-        # The searches are the longest jobs, so they start first.
+        # The searches are the longest jobs, so they start first, the heaviest loads first of all.
+        searches = [(cell, corner, table, i, j, k) for k in reversed(range(len(table["constraint_loads"])))
+                    for cell, corner in logic if cell.storage for i in range(count) for j in range(count)]
         done = pool.map(run, [(constraint, job) for job in searches] + [(point, job) for job in jobs])
         found, results = done[:len(searches)], done[len(searches):]
 
@@ -975,14 +1003,19 @@ def one(wanted, logic, table, pool):
         if kind == "point":
             result = point((cell, corner, table, found["saved"], i, j), folder, core)
             what = f"table point (slew {table['slews'][i] * 1e9:g} ns, load {table['loads'][j] * 1e12:g} pF), {len(result['edges'])} edges"
+            print(f"char: {cell.name} at {corner['name']}: DC {middle - start:.1f} s, {what} {time.monotonic() - middle:.1f} s",
+                  flush=True)
         elif cell.storage:
-            result = constraint((cell, corner, table, i, j), folder, core)
-            what = (f"setup and hold search (data slew {table['constraint_slews'][i] * 1e9:g} ns, closing slew "
-                    f"{table['constraint_slews'][j] * 1e9:g} ns), {len(result['values'])} races")
-        else:
-            continue
-        print(f"char: {cell.name} at {corner['name']}: DC {middle - start:.1f} s, {what} {time.monotonic() - middle:.1f} s",
-              flush=True)
+            print(f"char: {cell.name} at {corner['name']}: DC {middle - start:.1f} s", flush=True)
+            for k, load in enumerate(table["constraint_loads"]):
+                middle = time.monotonic()
+                result = constraint((cell, corner, table, i, j, k), folder, core)
+                greatest = {kind: max(value for _, race_kind, value in result["values"] if race_kind == kind)
+                            for kind in KINDS if k == 0 or kind == "setup"}
+                print(f"char: {cell.name} at {corner['name']}: {'setup and hold' if k == 0 else 'setup'} search (data slew "
+                      f"{table['constraint_slews'][i] * 1e9:g} ns, closing slew {table['constraint_slews'][j] * 1e9:g} ns, "
+                      f"load {load * 1e12:g} pF), {len(result['values'])} races {time.monotonic() - middle:.1f} s, "
+                      + ", ".join(f"greatest {kind} {value * 1e9:.4g} ns" for kind, value in greatest.items()), flush=True)
     return 0
 
 

@@ -13,6 +13,8 @@ def index(values, scale):
 
 
 def values(rows, scale, pad):
+    # a table of three variables is one row for each entry of index_1 and index_2 in turn
+    rows = [row for block in rows for row in block] if rows and isinstance(rows[0][0], list) else rows
     lines = [f'"{", ".join(number(value * scale) for value in row)}"' for row in rows]
     return f"values ( \\\n{pad}  " + f", \\\n{pad}  ".join(lines) + " );"
 
@@ -62,14 +64,18 @@ def library(name, corner, table, cells, data):
                   f'    index_2 ("{index(table["loads"], PF)}");',
                   "  }"]
     count = len(table.get("constraint_slews", []))
-    constraint = f"constraint_{count}x{count}"
-    if any(one and one.get("constraints") for one in data.values()):
-        lines += [f"  lu_table_template ({constraint}) {{",
-                  "    variable_1 : constrained_pin_transition;",
-                  "    variable_2 : related_pin_transition;",
-                  f'    index_1 ("{index(table["constraint_slews"], NS)}");',
-                  f'    index_2 ("{index(table["constraint_slews"], NS)}");',
-                  "  }"]
+    constraint = {False: f"constraint_{count}x{count}", True: f"constraint_{count}x{count}x{len(table.get('constraint_loads', []))}"}
+    limits = [limit for one in data.values() if one for limit in one.get("constraints", [])]
+    for loaded in (False, True):
+        if any(bool(limit.get("output")) == loaded for limit in limits):
+            lines += [f"  lu_table_template ({constraint[loaded]}) {{",
+                      "    variable_1 : constrained_pin_transition;",
+                      "    variable_2 : related_pin_transition;"]
+            lines += ["    variable_3 : related_out_total_output_net_capacitance;"] if loaded else []
+            lines += [f'    index_1 ("{index(table["constraint_slews"], NS)}");',
+                      f'    index_2 ("{index(table["constraint_slews"], NS)}");']
+            lines += [f'    index_3 ("{index(table["constraint_loads"], PF)}");'] if loaded else []
+            lines.append("  }")
     for cell in cells:
         lines += cell_lines(cell, data.get(cell.name), table, delay, energy, constraint)
     lines.append("}")
@@ -106,10 +112,12 @@ def cell_lines(cell, data, table, delay, energy, constraint=None):
                   f"      max_transition : {number(table['slews'][-1] * NS)};",
                   f"      related_power_pin : {power};", f"      related_ground_pin : {ground};"]
         for limit in (one for one in data.get("constraints", []) if one["pin"] == pin):
-            lines += ["      timing () {", f'        related_pin : "{limit["related"]}";',
-                      f"        timing_type : {limit['kind']};"]
+            loaded = bool(limit.get("output"))
+            lines += ["      timing () {", f'        related_pin : "{limit["related"]}";']
+            lines += [f'        related_output_pin : "{limit["output"]}";'] if loaded else []
+            lines.append(f"        timing_type : {limit['kind']};")
             for edge in ("rise", "fall"):
-                lines += table_group(f"{edge}_constraint", constraint, limit[edge], NS, "        ")
+                lines += table_group(f"{edge}_constraint", constraint[loaded], limit[edge], NS, "        ")
             lines.append("      }")
         lines.append("    }")
     for output in cell.outputs:

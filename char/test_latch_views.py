@@ -29,18 +29,24 @@ def timing(pin, sense, kind, when, base):
             "fall_transition": grid(5e-11), "rise_energy": grid(1e-15), "fall_energy": grid(1e-15)}
 
 
-def latch_library(hold_base=-2e-10):
-    cell = SimpleNamespace(name="hvlatch", area=10.0, ports={"D": "I", "CK": "I", "Q": "O", "VDD": "P", "VSS": "G"},
-                           inputs=["D", "CK"], outputs=["Q"], functions={"Q": Function("IQ")},
-                           latches={"IQ": (Function("!CK"), Function("D"))}, static=None)
-    data = {"leakage": [({"D": 0, "CK": 0}, 1e-10), ({"D": 1, "CK": 1, "Q": 0}, 2e-10)],
+LATCH = SimpleNamespace(name="hvlatch", area=10.0, ports={"D": "I", "CK": "I", "Q": "O", "VDD": "P", "VSS": "G"},
+                        inputs=["D", "CK"], outputs=["Q"], functions={"Q": Function("IQ")},
+                        latches={"IQ": (Function("!CK"), Function("D"))}, static=None)
+
+
+def latch_data(hold_base=-2e-10, setup=None, output=None):
+    return {"leakage": [({"D": 0, "CK": 0}, 1e-10), ({"D": 1, "CK": 1, "Q": 0}, 2e-10)],
             "capacitance": {pin: {"rise": 5e-15, "fall": 5e-15} for pin in ("D", "CK")},
             "pins": {"Q": {"max_capacitance": 1e-13, "timing": [timing("D", "positive_unate", "combinational", None, 3e-10),
                                                                   timing("CK", "non_unate", "falling_edge", None, 5e-10)]}},
-            "constraints": [{"pin": "D", "related": "CK", "kind": "setup_rising", "rise": grid(2e-10), "fall": grid(2.5e-10)},
+            "constraints": [{"pin": "D", "related": "CK", "kind": "setup_rising", "rise": setup or grid(2e-10),
+                             "fall": setup or grid(2.5e-10), "output": output},
                             {"pin": "D", "related": "CK", "kind": "hold_rising", "rise": grid(hold_base),
                              "fall": grid(hold_base + 5e-11)}]}
-    return libwrite.library("onrow_case_tt", TT, TABLE, [cell], {"hvlatch": data})
+
+
+def latch_library(hold_base=-2e-10):
+    return libwrite.library("onrow_case_tt", TT, TABLE, [LATCH], {"hvlatch": latch_data(hold_base)})
 
 
 def write(tmp_path, text, name="case.lib"):
@@ -65,6 +71,20 @@ def test_the_latch_is_written_with_its_enable_clock_and_constraints(tmp_path):
     assert arcs == [("D", "combinational", "positive_unate"), ("CK", "falling_edge", "non_unate")]
     whens = [group.value("when") for group in cell.all("leakage_power")]
     assert whens == ["!D&!CK", "D&CK&!Q"]
+
+
+def test_a_loaded_setup_is_written_with_its_output_and_a_third_index(tmp_path):
+    depth = [[[2e-10 + 1e-11 * (9 * i + 3 * j + k) for k in range(3)] for j in range(3)] for i in range(3)]
+    table = {**TABLE, "constraint_loads": [1e-15, 4e-14, 3e-13]}
+    text = libwrite.library("onrow_case_tt", TT, table, [LATCH], {"hvlatch": latch_data(setup=depth, output="Q")})
+    library = liberty.read(write(tmp_path, text))
+    setup, hold = liberty.timings(liberty.cell(library, "hvlatch").group("pin", "D"))
+    assert setup.value("related_output_pin") == "Q" and hold.value("related_output_pin") is None
+    rise = liberty.table_of(library, setup, "rise_constraint")
+    assert rise.template == "constraint_3x3x3" and [n.text for n in rise.index_3] == ["0.001", "0.04", "0.3"]
+    assert rise.variables[2] == "related_out_total_output_net_capacitance"
+    assert [rise.entry(i, j, k).value for i, j, k in ((0, 0, 0), (1, 2, 0), (2, 1, 2))] == pytest.approx([0.2, 0.35, 0.43])
+    assert liberty.table_of(library, hold, "rise_constraint").template == "constraint_3x3"
 
 
 def test_the_model_of_the_latch_holds_and_follows(tmp_path):

@@ -26,6 +26,11 @@ def stahl(legal=LEGAL):
                    Function(legal) if legal else None)
 
 
+def race_cell(machine):
+    return SimpleNamespace(name="hvstahl", machine=machine, inputs=PINS, functions={"Q0": Function("IQ0"), "Q1": Function("IQ1")},
+                           latches={"IQ0": (Function("!CK"), Function("D0")), "IQ1": (Function("!CK"), Function("D1"))})
+
+
 def held(machine):
     static = Function(STATIC)
     return lambda state: static(machine.levels(state)) == 1
@@ -161,27 +166,31 @@ def test_an_output_that_never_crosses_fails_the_race():
 
 # BISECTION
 
-def bisect(monkeypatch, edges, steps=8):
+def bisect(monkeypatch, edges, steps=8, k=0):
     """constraint() with a stand-in for ngspice: a race passes where its gap is at least its edge."""
     machine = stahl()
-    cell = SimpleNamespace(name="hvstahl", machine=machine, inputs=PINS)
-    table = {"constraint_slews": [0.1e-9], "ramp_per_slew": 1 / 0.6, "bracket_ns": 1.0, "bisection_steps": steps,
-             "hold_glitch": 0.1, "setup_push_out": 0.1}
-    runs = []
+    cell = race_cell(machine)
+    table = {"constraint_slews": [0.1e-9], "constraint_loads": [1e-15, 1e-13], "ramp_per_slew": 1 / 0.6, "bracket_ns": 1.0,
+             "bracket_ns_per_pf": 20.0, "bisection_steps": steps, "hold_glitch": 0.1, "setup_push_out": 0.1}
+    runs, kinds, loads = [], set(), set()
 
-    def run(cell, corner, table, slews, trials, folder, core, name):
+    def run(cell, corner, table, slews, load, trials, folder, core, name):
         runs.append(name)
+        loads.add(load)
+        kinds.update(kind for _, kind, _ in trials)
         return [outcome(0.0 if gap >= edges[kind] else 3.3, (0.0, 0.0), None) for _, kind, gap in trials]
 
     monkeypatch.setattr(characterise, "race_run", run)
-    return characterise.constraint((cell, TT, table, 0, 0), Path("unused"), None), runs
+    found = characterise.constraint((cell, TT, table, 0, 0, k), Path("unused"), None)
+    assert loads == {table["constraint_loads"][k]}
+    return found, runs, kinds
 
 
 def test_the_bisection_ends_on_the_passing_side_within_its_resolution(monkeypatch):
-    found, runs = bisect(monkeypatch, {"setup": 0.1234e-9, "hold": -0.4321e-9})
-    assert len(runs) == 9 and runs[0].endswith("_bracket")
-    span = 0.1e-9 / 0.6 + 1e-9
-    assert found["resolution"] == pytest.approx(2 * span / 2 ** 8)
+    found, runs, kinds = bisect(monkeypatch, {"setup": 0.1234e-9, "hold": -0.4321e-9})
+    assert len(runs) == 9 and runs[0].endswith("_bracket") and kinds == {"setup", "hold"}
+    span = 0.1e-9 / 0.6 + 1e-9 + 20.0 * 0.001e-9
+    assert found["resolution"] == pytest.approx((span + 0.1e-9 / 0.6 + 1e-9) / 2 ** 8)
     for _, kind, value in found["values"]:
         edge = {"setup": 0.1234e-9, "hold": -0.4321e-9}[kind]
         assert edge <= value <= edge + found["resolution"]
@@ -193,31 +202,115 @@ def test_an_edge_outside_the_bracket_fails(monkeypatch, edge, end):
         bisect(monkeypatch, {"setup": edge, "hold": 0.0})
 
 
+@pytest.mark.parametrize("edge, inside", [(3.166e-9, True), (3.168e-9, False)])
+def test_a_loaded_search_is_setup_alone_with_its_late_end_grown_by_the_load(monkeypatch, edge, inside):
+    # late end at 0.1 pF: 0.1/0.6 + 1.0 + 20 x 0.1 = 3.1667 ns
+    if not inside:
+        with pytest.raises(CharError, match=r"at 0.1 pF fails at 3.167 ns, the late end of its bracket"):
+            bisect(monkeypatch, {"setup": edge}, k=1)
+        return
+    found, runs, kinds = bisect(monkeypatch, {"setup": edge}, k=1)
+    assert kinds == {"setup"} and found["k"] == 1 and runs[0].endswith("_0_1_bracket")
+    assert all(kind == "setup" and edge <= value <= edge + found["resolution"] for _, kind, value in found["values"])
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_setup_trial_measures_the_output_into_the_band_of_its_new_level(monkeypatch, tmp_path, kind):
+    machine = Machine(["D", "CK"], {"Q": Function("IQ")}, {"IQ": (Function("!CK"), Function("D"))})
+    race = next(race for race in races(machine) if machine.levels(race[0])["D"] == 0)
+    cell = SimpleNamespace(name="hvlatch", machine=machine, inputs=["D", "CK"], outputs=["Q"], netlist=tmp_path / "hvlatch.spice",
+                           instance=lambda: "xdut D CK Q VDD VSS hvlatch", supplies=lambda vdd: [f"vvdd VDD 0 {vdd}", "vvss VSS 0 0"])
+    table = {"ramp_per_slew": 1 / 0.6, "settle_ns": 2.0, "settle_ns_per_pf": 60.0, "start_ns": 1.0, "step_ps": 10.0,
+             "max_step_ps": 1000.0, "race_options": "klu"}
+    decks = []
+
+    def run(text, folder, name, core=None, recovered=False):
+        decks.append(text)
+        return "t0_q_v = 3.3\nt0_q_hi = 3.3\nt0_q_lo = 0\nt0_q_d = 1e-9\nt0_q_b = 2e-9\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    found = characterise.race_run(cell, TT, table, (1e-10, 1e-10), 4e-14, [(race, kind, 5e-10)], tmp_path, None, "case")
+    measures = re.findall(r"^meas tran t0_q_(\w) trig v\(D\) val=1.65 rise=1 targ v\(Q\) val=(\S+) rise=LAST$", decks[0], re.M)
+    assert measures == ([("d", "1.65"), ("b", "2.97")] if kind == "setup" else [])
+    assert "cq_load Q 0 4.000000e-14" in decks[0]
+    assert found[0]["delays"] == ({("Q", "middle"): 1e-9, ("Q", "band"): 2e-9} if kind == "setup" else {})
+
+
+@pytest.mark.parametrize("middle, band, inside", [(1.1e-9, 2.2e-9, True), (1.1001e-9, 2e-9, False), (1e-9, 2.2002e-9, False)])
+def test_either_delay_pushed_out_just_past_its_share_fails_the_setup(middle, band, inside):
+    reference = {("Q", "middle"): 1e-9, ("Q", "band"): 2e-9}
+    found = {**outcome(3.3, (0.0, 3.3), None, 0, 1), "delays": {("Q", "middle"): middle, ("Q", "band"): band}}
+    assert characterise.passes(found, reference, 3.3, LIMITS) is inside
+
+
 # TABLES
 
 def test_each_constraint_is_the_greatest_over_its_races_in_both_orders():
     machine = stahl()
-    cell = SimpleNamespace(name="hvstahl", machine=machine, inputs=PINS)
+    cell = race_cell(machine)
     found = races(machine)
     rising = [race for race in found if race[1] == ("D0",) and machine.levels(race[0])["D0"] == 0]
     assert len(rising) == 2
-    table = {"constraint_slews": [0.1e-9]}
+    table = {"constraint_slews": [0.1e-9], "constraint_loads": [1e-15]}
     for first, second in ((1e-10, 3e-10), (3e-10, 1e-10)):
         values = [(race, "setup", value) for race, value in zip(rising, (first, second))]
         values += [(race, kind, 0.0) for race in found for kind in ("setup", "hold") if race not in rising or kind == "hold"]
-        limits = characterise.constraint_tables(cell, table, [{"i": 0, "j": 0, "values": values}])
+        limits = characterise.constraint_tables(cell, table, [{"i": 0, "j": 0, "k": 0, "values": values}])
         setup = next(one for one in limits if one["pin"] == "D0" and one["kind"] == "setup_rising")
-        assert setup["rise"] == [[3e-10]] and setup["fall"] == [[0.0]]
+        assert setup["rise"] == [[[3e-10]]] and setup["fall"] == [[[0.0]]]
     assert [(one["pin"], one["kind"]) for one in limits] == [
         ("D0", "setup_rising"), ("D0", "hold_rising"), ("D1", "setup_rising"), ("D1", "hold_rising")]
 
 
 def test_a_constraint_without_a_value_at_some_slews_fails():
     machine = stahl()
-    cell = SimpleNamespace(name="hvstahl", machine=machine, inputs=PINS)
+    cell = race_cell(machine)
     values = [(race, kind, 0.0) for race in races(machine) for kind in ("setup", "hold")]
     with pytest.raises(CharError, match="lacks a value at some pair of slews"):
-        characterise.constraint_tables(cell, {"constraint_slews": [0.1e-9, 0.2e-9]}, [{"i": 0, "j": 0, "values": values}])
+        characterise.constraint_tables(cell, {"constraint_slews": [0.1e-9, 0.2e-9], "constraint_loads": [1e-15]},
+                                       [{"i": 0, "j": 0, "k": 0, "values": values}])
+
+
+def loaded_results(machine, setups):
+    """A search at each load: every setup at its load's value, every hold 0 at the first load."""
+    found = races(machine)
+    return [{"i": 0, "j": 0, "k": k, "values": [(race, "setup", value) for race in found]
+             + [(race, "hold", 0.0) for race in found] * (k == 0)} for k, value in enumerate(setups)]
+
+
+def test_a_setup_is_indexed_by_the_load_of_its_own_output_and_a_hold_is_not():
+    machine = stahl()
+    table = {"constraint_slews": [0.1e-9], "constraint_loads": [1e-15, 1e-13]}
+    limits = characterise.constraint_tables(race_cell(machine), table, loaded_results(machine, (1e-10, 7e-10)))
+    for one in limits:
+        if one["kind"] == "setup_rising":
+            assert one["output"] == {"D0": "Q0", "D1": "Q1"}[one["pin"]]
+            assert one["rise"] == one["fall"] == [[[1e-10, 7e-10]]]
+        else:
+            assert one["output"] is None and one["rise"] == one["fall"] == [[0.0]]
+
+
+def test_a_setup_without_a_value_at_some_load_fails():
+    machine = stahl()
+    table = {"constraint_slews": [0.1e-9], "constraint_loads": [1e-15, 1e-13, 3e-13]}
+    with pytest.raises(CharError, match="setup_rising of D0 to CK lacks a value at some pair of slews and load"):
+        characterise.constraint_tables(race_cell(machine), table, loaded_results(machine, (1e-10, 7e-10)))
+
+
+def test_a_hold_at_a_load_past_the_first_fails():
+    machine = stahl()
+    results = loaded_results(machine, (1e-10, 7e-10))
+    results[1]["values"] += [(race, "hold", 0.0) for race in races(machine)]
+    with pytest.raises(CharError, match="a hold search at load index 1"):
+        characterise.constraint_tables(race_cell(machine), {"constraint_slews": [0.1e-9], "constraint_loads": [1e-15, 1e-13]}, results)
+
+
+@pytest.mark.parametrize("functions, count", [({"Q0": "IQ1", "Q1": "IQ1"}, 0), ({"Q0": "IQ0", "Q1": "IQ0"}, 2)])
+def test_a_setup_whose_pin_feeds_no_output_or_two_fails(functions, count):
+    cell = race_cell(stahl())
+    cell.functions = {output: Function(text) for output, text in functions.items()}
+    with pytest.raises(CharError, match=f"the setup of D0 needs one output whose latch takes D0 as its data, not {count}"):
+        characterise.related_output(cell, "D0")
 
 
 def test_the_opening_edge_holds_the_greatest_delay_over_its_states_in_both_orders():
@@ -321,7 +414,7 @@ def changed(tmp_path, name, value):
 @pytest.mark.parametrize("name, value", [
     ("bisection_steps", "1"), ("bisection_steps", "30"), ("hold_glitch", "0.4999"), ("hold_glitch", "0.0001"),
     ("setup_push_out", "0.9999"), ("bracket_ns", "0.001"), ("max_step_ps", "10.0"), ("constraint_slews_ns", "[0.02, 0.1]"),
-    ("options", '"klu method=gear reltol=1e-3"')])
+    ("constraint_loads_pf", "[0.001, 0.0011]"), ("bracket_ns_per_pf", "0"), ("options", '"klu method=gear reltol=1e-3"')])
 def test_constraint_settings_just_inside_are_taken(tmp_path, name, value):
     characterise.settings(changed(tmp_path, name, value)[0])
 
@@ -330,7 +423,8 @@ def test_constraint_settings_just_inside_are_taken(tmp_path, name, value):
     ("bisection_steps", "0"), ("bisection_steps", "31"), ("bisection_steps", "10.0"), ("bisection_steps", "true"),
     ("hold_glitch", "0.5"), ("hold_glitch", "0"), ("setup_push_out", "1"), ("setup_push_out", "0"),
     ("bracket_ns", "0"), ("max_step_ps", "9.999"), ("constraint_slews_ns", "[0.02]"), ("constraint_slews_ns", "[0.4, 0.02]"),
-    ("options", '"klu; quit"'), ("options", "3")])
+    ("constraint_loads_pf", "[0.001]"), ("constraint_loads_pf", "[0.04, 0.001]"), ("constraint_loads_pf", "[0, 0.04]"),
+    ("bracket_ns_per_pf", "-0.001"), ("bracket_ns_per_pf", '"30"'), ("options", '"klu; quit"'), ("options", "3")])
 def test_constraint_settings_past_a_limit_fail_with_file_and_line(tmp_path, name, value):
     path, line = changed(tmp_path, name, value)
     with pytest.raises(CharError, match=rf"^{re.escape(str(path))}:{line}: {name} "):
@@ -354,9 +448,9 @@ def test_a_garbled_latch_entry_fails(tmp_path, entry, reason):
 
 def test_a_race_that_cannot_be_the_greatest_is_halved_no_further(monkeypatch):
     machine = stahl()
-    cell = SimpleNamespace(name="hvstahl", machine=machine, inputs=PINS)
-    table = {"constraint_slews": [0.1e-9], "ramp_per_slew": 1 / 0.6, "bracket_ns": 1.0, "bisection_steps": 8,
-             "hold_glitch": 0.1, "setup_push_out": 0.1}
+    cell = race_cell(machine)
+    table = {"constraint_slews": [0.1e-9], "constraint_loads": [1e-15], "ramp_per_slew": 1 / 0.6, "bracket_ns": 1.0,
+             "bracket_ns_per_pf": 20.0, "bisection_steps": 8, "hold_glitch": 0.1, "setup_push_out": 0.1}
     counts = []
 
     def edge(race, kind):
@@ -365,17 +459,18 @@ def test_a_race_that_cannot_be_the_greatest_is_halved_no_further(monkeypatch):
         other = [pin for pin in ("D0", "D1") if pin not in race[1]]
         return 0.1e-9 + (3e-10 if levels["EN"] and levels[other[0]] else 0.0)
 
-    def run(cell, corner, table, slews, trials, folder, core, name):
+    def run(cell, corner, table, slews, load, trials, folder, core, name):
         counts.append(len(trials))
         return [outcome(0.0 if gap >= edge(race, kind) else 3.3, (0.0, 0.0), None) for race, kind, gap in trials]
 
     monkeypatch.setattr(characterise, "race_run", run)
-    found = characterise.constraint((cell, TT, table, 0, 0), Path("unused"), None)
+    found = characterise.constraint((cell, TT, table, 0, 0, 0), Path("unused"), None)
     assert counts[0] == 40 and counts[1] == 20 and counts[-1] < 20
     limits = characterise.constraint_tables(cell, table, [found])
     for one in limits:
         for part in ("rise", "fall"):
-            assert 0.4e-9 <= one[part][0][0] <= 0.4e-9 + found["resolution"]
+            value = one[part][0][0][0] if one["output"] else one[part][0][0]
+            assert 0.4e-9 <= value <= 0.4e-9 + found["resolution"]
 
 
 # LOGS OF AN OPERATING POINT

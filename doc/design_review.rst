@@ -706,3 +706,18 @@ The tapless width stood on the tie-column split that the review of the landed
 synthesiser found equivalent under one survivor (``k + 1 < len`` against
 ``k + 2 < len``). That split went with the tie column, so its reasoning above
 describes code that no longer exists.
+
+Faults found in landed cells
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Cause
+     - Repair
+   * - Loaded hvstahl keeps old data at the Liberty's setup
+     - Its loop runs through Q0 and Q1, and setup was measured at 1 fF
+     - Setup tables indexed by the output's load, a push-out criterion on
+       settling too, and a bench at 0.04 pF and max_capacitance

@@ -30,7 +30,7 @@ module hvstahl (D0, D1, CK, CKB, EN, ENB, Q0, Q1);
     if (D0 & ~CK & EN) (D1 => Q1) = (0.73327, 0.93468);   // cell_rise, cell_fall of Q1 from D1 when D0&!CK&EN at index_1[2], index_2[2]
     ifnone (D1 => Q1) = (0.76958, 0.93468);               // cell_rise, cell_fall of Q1 from D1 at index_1[2], index_2[2]
     (negedge CK => (Q1 : D1)) = (0.79089, 0.88996);       // cell_rise, cell_fall of Q1 from CK at index_1[2], index_2[2]
-    $setuphold(posedge CK, D0, 0.37663, -0.24544);        // setup and hold of D0 to posedge CK: the greater of rise and fall at slew 0.4
-    $setuphold(posedge CK, D1, 0.36393, -0.24544);        // setup and hold of D1 to posedge CK: the greater of rise and fall at slew 0.4
+    $setuphold(posedge CK, D0, 0.72969, -0.24493);        // setup and hold of D0 to posedge CK: the greater of rise and fall at slew 0.4, the setup at load 0.04
+    $setuphold(posedge CK, D1, 0.81615, -0.24493);        // setup and hold of D1 to posedge CK: the greater of rise and fall at slew 0.4, the setup at load 0.04
   endspecify
 endmodule

@@ -53,9 +53,10 @@ class Latch:
 class Case:
     name: str
     enable: bool  # shift mode
-    rising: dict  # by data pin
+    start: dict  # level of each data pin
+    end: dict
     loads: dict  # by output, in farads
-    setups: dict  # by data pin, in seconds
+    setups: dict  # by data pin that moves, in seconds
     about: str
 
 
@@ -252,13 +253,22 @@ def cases(latch):
         for rising in (True, False):
             edge = "rise" if rising else "fall"
             value, _ = function_setup(latch, rising, loads)
-            found.append(Case(f"function_{edge}_{label}", False, {"D0": rising, "D1": rising}, loads,
+            levels = {pin: int(not rising) for pin in OUTPUTS}
+            found.append(Case(f"function_{edge}_{label}", False, levels, {pin: int(rising) for pin in OUTPUTS}, loads,
                               {"D0": value, "D1": value}, f"function mode, D0 = D1 {edge}, {words}"))
+
+    # shift mode: one pin while the other stands, then both the opposite way, each at its own setup
     for label, loads, words in function_loads[:2]:
+        for pin, other in (("D0", "D1"), ("D1", "D0")):
+            for rising in (True, False):
+                edge = "rise" if rising else "fall"
+                start, end = {pin: int(not rising), other: int(not rising)}, {pin: int(rising), other: int(not rising)}
+                found.append(Case(f"shift_{pin.lower()}{edge}_{label}", True, start, end, loads,
+                                  {pin: setup(latch, pin, rising, loads)}, f"shift mode, {pin} {edge} with {other} at {int(not rising)}, {words}"))
         for rising in (True, False):
-            edges = {"D0": rising, "D1": not rising}
-            setups = {pin: setup(latch, pin, edges[pin], loads) for pin in OUTPUTS}
-            found.append(Case(f"shift_d0{'rise' if rising else 'fall'}_{label}", True, edges, loads, setups,
+            start, end = {"D0": int(not rising), "D1": int(rising)}, {"D0": int(rising), "D1": int(not rising)}
+            setups = {pin: setup(latch, pin, end[pin] == 1, loads) for pin in OUTPUTS}
+            found.append(Case(f"shift_opposite_d0{'rise' if rising else 'fall'}_{label}", True, start, end, loads, setups,
                               f"shift mode, D0 {'rise' if rising else 'fall'} and D1 {'fall' if rising else 'rise'}, {words}"))
     return found
 
@@ -276,6 +286,11 @@ def deck(chosen, vdd, ramp, header, netlist):
         old, new = (0, vdd) if rising else (vdd, 0)
         return f"{name} {node} 0 pwl(0 {old:g} {middle - ramp / 2:.6e} {old:g} {middle + ramp / 2:.6e} {new:g})"
 
+    def data_source(name, node, case, pin):
+        if pin not in case.setups:
+            return f"{name} {node} 0 {case.start[pin] * vdd:g}"
+        return ramp_source(name, node, clock - case.setups[pin], case.end[pin] == 1)
+
     for case in chosen:
         n = case.name
         lines.append(f"* {case.about}")
@@ -287,18 +302,17 @@ def deck(chosen, vdd, ramp, header, netlist):
         if case.enable:
             data = {pin: f"{pin.lower()}_{n}" for pin in OUTPUTS}
             for pin in OUTPUTS:
-                lines.append(ramp_source(f"v{pin.lower()}_{n}", data[pin], clock - case.setups[pin], case.rising[pin]))
+                lines.append(data_source(f"v{pin.lower()}_{n}", data[pin], case, pin))
         else:
             data = {pin: f"d_{n}" for pin in OUTPUTS}
-            lines.append(ramp_source(f"vd_{n}", f"d_{n}", clock - case.setups["D0"], case.rising["D0"]))
+            lines.append(data_source(f"vd_{n}", f"d_{n}", case, "D0"))
         lines.append(f"x{n} {data['D0']} {data['D1']} ck_{n} ckb_{n} en_{n} enb_{n} q0_{n} q1_{n} vdd_{n} 0 {CELL}")
         for output in OUTPUTS.values():
             lines.append(f"c{output.lower()}_{n} {output.lower()}_{n} 0 {case.loads[output]:.6e}")
-        for prefix, at, new in (("old_", START / 2, False), ("", figure_at, True)):
+        for prefix, at, levels in (("old_", START / 2, case.start), ("", figure_at, case.end)):
             errors = []
             for pin, output in OUTPUTS.items():
-                level = vdd if case.rising[pin] == new else 0
-                errors.append(f"abs(v({output.lower()}_{n})-{level:g})")
+                errors.append(f"abs(v({output.lower()}_{n})-{levels[pin] * vdd:g})")
             lines.append(f".meas tran {prefix}{n} find par('max({errors[0]},{errors[1]})') at={at:.6e}")
         lines.append("")
     lines += [f".tran {STEP:.3e} {figure_at + 1e-9:.6e} 0 {MAX_STEP:.3e}", ".end"]
@@ -372,7 +386,7 @@ def main(argv=None):
         print(f"{corner}: {path}, CK at {clock * 1e9:.4g} ns, figures {SETTLE * 1e9:g} ns later, ramps of {ramp * 1e9:.4g} ns",
               file=sys.stderr)
         for case in chosen:
-            setups = ", ".join(f"{pin} {'rise' if case.rising[pin] else 'fall'} {value * 1e9:.4f} ns" for pin, value in case.setups.items())
+            setups = ", ".join(f"{pin} {'rise' if case.end[pin] else 'fall'} {value * 1e9:.4f} ns" for pin, value in case.setups.items())
             loads = ", ".join(f"{output} {value * 1e12:.5g} pF" for output, value in case.loads.items())
             print(f"{case.name}: setup {setups}; loads {loads}", file=sys.stderr)
 

@@ -219,15 +219,17 @@ def test_deck_puts_the_data_at_its_setup_before_CK(tmp_path):
     text, clock = setup_load.deck(chosen, 3.3, 0.4 * NS / 0.6, "header.spice", "cells.spice")
     lines = text.split("\n")
     assert lines[0].startswith("* ") and lines[1:3] == ['.include "header.spice"', '.include "cells.spice"']
-    assert len([line for line in lines if line.endswith(" hvstahl")]) == len(chosen) == 12
+    assert len([line for line in lines if line.endswith(" hvstahl")]) == len(chosen) == 20
 
     def middle(source):
         words = next(line for line in lines if line.startswith(source + " ")).rstrip(")").split()
         return (float(words[-4]) + float(words[-2])) / 2
 
-    assert middle("vck_shift_d0fall_c40f") == pytest.approx(clock)
-    assert clock - middle("vd0_shift_d0fall_c40f") == pytest.approx(0.35 * NS)
-    assert clock - middle("vd1_shift_d0fall_c40f") == pytest.approx(0.40 * NS)
+    assert middle("vck_shift_opposite_d0fall_c40f") == pytest.approx(clock)
+    assert clock - middle("vd0_shift_opposite_d0fall_c40f") == pytest.approx(0.35 * NS)
+    assert clock - middle("vd1_shift_opposite_d0fall_c40f") == pytest.approx(0.40 * NS)
+    assert clock - middle("vd1_shift_d1fall_cmax") == pytest.approx(0.30 * NS)
+    assert "vd0_shift_d1fall_cmax d0_shift_d1fall_cmax 0 3.3" in lines
     assert clock - middle("vd_function_fall_cmax") == pytest.approx(0.35 * NS)
 
 

@@ -66,7 +66,7 @@ A cell netlist is one `.subckt` with a `*.PININFO` line in the kit's CDL form (`
 
 ## Characterisation
 
-`make char` runs `signoff extract` on every cell and `char/characterise.py` on the extracted netlists at the two corners of `signoff/onrow.limits.toml` (tt at 3.3 V and 25 C, ss at 3.0 V and 125 C). It writes `build/lib/onrow_hv_tt_3p3V_25C.lib` and `build/lib/onrow_hv_ss_3p0V_125C.lib`, with 5 × 5 delay, transition and energy tables, pin capacitances and the leakage of every input state, for every logic cell, and area and power pins for hvtap and hvfill_1. `char/verilog.py` writes a Verilog model of every cell into `build/models/` from the tt file, each specify delay taken from a named table entry. `make views` copies the Liberty files into `lib/` and the models into `verilog/`, which signoff compares with the rebuilt ones. `doc/characterisation.md` gives the method, `doc/cells.md` the cells' topologies and sizes, and `doc/results.md` (`make results`) our cells beside the kit's.
+`make char` runs `signoff extract` on every cell and `char/characterise.py` on the extracted netlists at the two corners of `signoff/onrow.limits.toml` (tt at 3.3 V and 25 C, ss at 3.0 V and 125 C). It writes `build/lib/onrow_hv_tt_3p3V_25C.lib` and `build/lib/onrow_hv_ss_3p0V_125C.lib`, with 5 × 5 delay, transition and energy tables, pin capacitances and the leakage of every input state, for every logic cell, setup tables indexed by the two slews and the load of the latch's output and hold tables by the two slews for hvstahl, and area and power pins for hvtap and hvfill_1. `char/verilog.py` writes a Verilog model of every cell into `build/models/` from the tt file, each specify delay taken from a named table entry. `make views` copies the Liberty files into `lib/` and the models into `verilog/`, which signoff compares with the rebuilt ones. `doc/characterisation.md` gives the method, `doc/cells.md` the cells' topologies and sizes, and `doc/results.md` (`make results`) our cells beside the kit's.
 
 The runs are shared by as many workers as `nproc` gives, each with its own run folder and core, and each ngspice run uses one thread.
 
@@ -97,6 +97,7 @@ The runs are shared by as many workers as `nproc` gives, each with its own run f
 | `check/` | our own checks (tap, critical-pair separation) and their tests |
 | `char/` | the characteriser, the Liberty reader and the Verilog writer, with their tests |
 | `bench/` | SPICE benches behind figures in the docs |
+| `study/` | signoff benches of hvstahl (its modes, its setup with loaded outputs) and their tests |
 | `signoff/` | configuration, locked limits, pending list |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, equal to the built ones (`make views`) |
 | `tests/` | `cases/` (our own inputs), `faults/` (planted bugs as patches) |

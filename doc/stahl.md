@@ -99,6 +99,8 @@ Before the rail stripes, a tapless cell alone extracted floating wells, and the 
 
 The Liberty files hold hvstahl as two latch groups with enable `!CK`, IQ0 from D0 and IQ1 from D1, with Q0 = IQ0 and Q1 = IQ1. The arcs are D0 to Q0 and D1 to Q1 through the open latch (with a `when` for function mode and for each level of the other data pin in shift mode), CK to Q0 and CK to Q1 on the opening edge, and setup and hold of D0 and D1 against the closing edge of CK. The signoff configuration gives the cell's legal inputs: CK and CKB complementary, EN and ENB complementary, and D0 = D1 when EN = 0. `doc/characterisation.md` (Latches) gives the runs and the figures.
 
+The setup of D0 and D1 depends on the load of the outputs, because the storage loop takes its input from them. When CK rises, TG3 joins N8 to N1, and N8 follows Q0 through I5 and I1. A new value must therefore reach N8 through Q0 soon after TG3 turns on, or N8 writes the old value back into N1. A load on Q0 slows that path, most of all in shift mode, where CE0's pull-down sees M0 through the nMOS shift path at a level one threshold below VDD. The setup tables are therefore indexed by the load of the pin's own output as well as by the two slews (`related_output_pin` Q0 for D0 and Q1 for D1), and STA takes the setup at the load that it finds on that output. The hold tables have no load index, because the hold moves the safe way (more negative) with load.
+
 When function mode is entered while the halves hold different values (after a shift that left Q0 = 1 and Q1 = 0, for example), both C-elements see inputs that disagree and float their outputs. Q0 and Q1 then rest on charge until the next transparent phase, and the edge of EN lifts the low one to about 0.39 V. hvstahl stays the paper's 36 transistors, so both views give the outputs as unknown in that state: `x_function` in the Liberty, and `1'bx` in the Verilog model. hvstahlsdff, where a scan load leaves latch B in exactly that state, gets weak keepers on its outputs for it in the plan.
 
 ## Modes bench
@@ -117,3 +119,17 @@ When function mode is entered while the halves hold different values (after a sh
 | shift-mode hold of Q0 = 0, Q1 = 1 | 0.054 | 0.070 |
 
 The holds' worst errors are the coupling of the clock edge into Q on the extracted netlist. The figures are from the `signoff run signoff/onrow.toml` of `.ci/run` on a clean clone of commit 76973a9, with the rail stripes. At commit 2326cc5, before them, every figure lay within 0.001 V of these. The bench does not cover write speed, setup and hold (the arcs check does), the return from shift mode to function mode, or function mode with D0 ≠ D1.
+
+## Setup bench
+
+`study/benches/setup_load.py` is a signoff command bench with 20 `[[spec]]` rows, so that `signoff run` simulates it on the extracted cell at tt and ss. It reads the corner's Liberty, starts each case from the open latch holding the old value, and moves the data the Liberty's setup before CK (data and CK slews of 0.4 ns, CK and CKB as two simultaneous complementary ramps). The setup is looked up at the load of each data pin's own output, as STA does. Each row holds the error of the worse output from its new level, 50 ns after CK, to at most 0.3 V.
+
+| cases | EN | data | loads on Q0 and Q1 |
+|---|---|---|---|
+| function mode | 0 | D0 = D1, rising and falling | 0.04 pF on both, each output at its max_capacitance, and one output at its max_capacitance with 0.001 pF on the other (both ways) |
+| shift mode, one pin | 1 | D0 or D1 rising or falling, the other standing | 0.04 pF on both, and each output at its max_capacitance |
+| shift mode, opposite | 1 | D0 and D1 moving the opposite way, each at its own setup | 0.04 pF on both, and each output at its max_capacitance |
+
+In function mode one net drives D0 and D1, so the case takes the greater of their two setups, as STA does on that net.
+
+Every row holds at tt and ss except the two shift-mode rows with opposite data at max_capacitance, which lose a value at both corners. Each pin moving alone at the same setup keeps its value, so the other half's edge, which comes closer to CK, slows the capture of the half with the larger setup. The characteriser and signoff's arcs check move one data pin at a time, so no table covers that case, and the two rows stay in the pending list. The same pair of moves at 0.04 pF holds.
