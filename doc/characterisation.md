@@ -84,6 +84,16 @@ The setup and hold of D0 and D1 are found against the closing edge of CK (`setup
 - The second delay matters because hvstahl's output follows the data while the latch is open and can fall back after CK rises, when the loop through the outputs decides (hvstahl, Views). Near that point its 50 % crossing hardly moves, so the 50 % criterion alone puts the setup at the very edge of losing the value, and a setup interpolated between two loads can fall short of it. With the 50 % criterion alone, the setup bench (hvstahl, Setup bench) lost the value at tt in shift mode for a falling D0 and a falling D1 with each output at its max_capacitance (`taskset -c 2,3 make char` and `signoff run signoff/onrow.toml --only spec` at commit c381f15 with the load index uncommitted).
 - The bracket is both ramps' halves and 1.5 ns on either side of zero, and its late end moves out by a further 30 ns per pF of load (`bracket_ns_per_pf`). Its late end must pass and its early end fail, or the run fails with the race. Then come 10 halvings (`bisection_steps`), each one ngspice run; the value is the passing end of the last bracket, above the edge by at most the resolution (from 3.0 ps at the fastest slews and 1 fF to 21.5 ps at the slowest slews and 0.3 pF). A race whose passing end lies below the failing end of another race of every table that it feeds cannot be the greatest and is halved no further.
 - Each hold table is 3 × 3 (`constraint_3x3`), the data pin's slew (constrained_pin_transition) by CK's (related_pin_transition) over 0.02, 0.4 and 3.0 ns, rise and fall by the data pin's edge, each value the greatest over its races. Each setup table is 3 × 3 × 4 (`constraint_3x3x4`), with the load of the output of the pin's own latch (related_out_total_output_net_capacitance, `related_output_pin` Q0 for D0 and Q1 for D1) as its third index.
+- The setup grows with the load, set by shift mode at every load but the lightest, where CE0's pull-down sees M0 through the nMOS shift path. The setup of D0 at data and CK slews of 0.4 ns, from the committed Liberty of commit 0af451c:
+
+| load on Q0 and Q1 (pF) | tt, rise / fall (ns) | ss, rise / fall (ns) |
+|---|---|---|
+| 0.001 | 0.377 / 0.300 | 0.488 / 0.437 |
+| 0.04 | 0.595 / 0.730 | 0.957 / 1.357 |
+| 0.1 | 0.949 / 1.385 | 1.543 / 2.546 |
+| 0.3 | 2.117 / 3.432 | 3.419 / 6.141 |
+
+- The hold grows more negative with the load. At data and CK slews of 0.4 ns its greatest value over the races was -0.305 ns at tt and -0.448 ns at ss with 0.3 pF on both outputs, against -0.245 ns and -0.292 ns with 1 fF (`char/characterise.py --cell hvstahl --corner CORNER --one search 1 1` with `constraint_loads_pf = [0.3, 0.31]`, at commit c381f15 with the characteriser of commit 0af451c uncommitted). Only this pair of slews was run at a load.
 - The races run with ngspice's own charge tolerance (`klu method=gear reltol=1e-3 trtol=0.15`). Against the fine tolerance at the fastest slews their delays moved by at most 1.0 ps and their levels by at most 20 mV, far inside the 10 % of the criteria, in less than half the time.
 
 ### The Verilog model of the latch
@@ -92,27 +102,30 @@ Each latch group is a `reg` written while its enable holds, `always @* if (~CK) 
 
 ### Figures of the latch
 
-From the committed Liberty of commit 76973a9, the first with the rail stripes, which equals that of `.ci/run` at the same commit (signoff's rebuilt check), at the middle of the tables (slew 0.4 ns, load 0.04 pF; setup and hold at data and CK slews of 0.4 ns):
+From the committed Liberty of commit 0af451c, at the middle of the tables (slew 0.4 ns, load 0.04 pF; setup and hold at data and CK slews of 0.4 ns, the setup with 0.04 pF on both outputs):
 
 | figure | tt | ss |
 |---|---|---|
 | D0 to Q0, function mode, rise / fall (ns) | 0.683 / 0.638 | 1.022 / 0.943 |
 | D0 to Q0, greatest, rise / fall (ns) | 0.787 / 0.956 | 1.197 / 1.651 |
 | CK to Q0, rise / fall (ns) | 0.781 / 0.951 | 1.183 / 1.694 |
-| setup of D0, rise / fall (ns) | 0.377 / 0.300 | 0.465 / 0.389 |
-| hold of D0, rise / fall (ns) | -0.313 / -0.245 | -0.355 / -0.292 |
+| setup of D0, rise / fall (ns) | 0.595 / 0.730 | 0.957 / 1.357 |
+| hold of D0, rise / fall (ns) | -0.313 / -0.245 | -0.356 / -0.292 |
 | max_capacitance of Q0 (pF) | 0.259 | 0.134 |
 | leakage, mean of the 26 held states (pW) | 3.59 | 418 |
 
-Before the rail stripes (`taskset -c 4,5 make char` at commit 3783419 with uncommitted changes, and the committed Liberty of 2326cc5), every delay and constraint of this table lay within 0.05 ns of these, the largest change being CK to Q0 falling at ss (1.662 ns then), max_capacitance moved by 0.001 pF at tt, and leakage agreed to the digits shown.
+Before the rail stripes (`taskset -c 4,5 make char` at commit 3783419 with uncommitted changes, and the committed Liberty of 2326cc5), every delay and hold of this table lay within 0.05 ns of these, the largest change being CK to Q0 falling at ss (1.662 ns then), max_capacitance moved by 0.001 pF at tt, and leakage agreed to the digits shown.
 
-signoff's liberty and arcs checks passed on these files and on their models in the signoff run of `.ci/run` at 76973a9, as they had on the files before the stripes (`signoff run` of the configuration with its Liberty and Verilog paths set to the built files, `--only logic,liberty,arcs`): every delay, slew, setup, hold, capacitance, energy and leakage item of hvstahl at both corners. Its logic check failed on the states held by charge alone, before the views gave them as unknown: after shift mode stores Q0 = 1 and Q1 = 0 and function mode is entered, Q1 is undriven and the edge of EN lifts it to 0.39 V at tt and ss, past a tenth of the supply. With `x_function` in the Liberty and `1'bx` in the model, signoff's logic check compares every other step and passes, and notes that the steps given as x were not compared.
+signoff's liberty and arcs checks passed on these files and on their models (`taskset -c 0-3 signoff run signoff/onrow.toml` on the tree of commit 0af451c): every delay, slew, setup, hold, capacitance, energy and leakage item of hvstahl at both corners, each setup at the point of its load index that the check draws. Its logic check failed on the states held by charge alone, before the views gave them as unknown: after shift mode stores Q0 = 1 and Q1 = 0 and function mode is entered, Q1 is undriven and the edge of EN lifts it to 0.39 V at tt and ss, past a tenth of the supply. With `x_function` in the Liberty and `1'bx` in the model, signoff's logic check compares every other step and passes, and notes that the steps given as x were not compared.
 
 ### Limits of the latch's figures
 
 - The four changes from states held by charge are not characterised.
 - The closing edge of CK switches no output, so its energy is in no table (the pending row on input energy).
 - The node of the shift path that holds a high level only by leakage and coupling (above) can also sit above VDD after a rising edge of EN lifts it, so a change made soon after such an edge can be slower than from its operating point. The tables hold the operating point's figure, which signoff's arcs check starts from too.
+- Each setup was measured with the same load on both outputs. In function mode one net drives D0 and D1, so STA holds it to D0's setup at Q0's load and to D1's at Q1's. The setup bench holds that case with one output at its max_capacitance and 1 fF on the other, and no other pair of unequal loads was run.
+- A setup holds for one data pin moving in shift mode. When D0 and D1 move the opposite way near CK with heavy loads, the half with the larger setup can lose its value (hvstahl, Setup bench).
+- OpenSTA 3.1.0 reads the load of the related output when it times the check from scratch. In a script of one latch with a three-variable setup table, a `set_load` on the output after a first `report_checks` left the setup unchanged until `sta::delays_invalid`, so a flow that changes the load on Q0 or Q1 should time the check again from scratch.
 
 ## Workers
 

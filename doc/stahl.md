@@ -133,3 +133,12 @@ The holds' worst errors are the coupling of the clock edge into Q on the extract
 In function mode one net drives D0 and D1, so the case takes the greater of their two setups, as STA does on that net.
 
 Every row holds at tt and ss except the two shift-mode rows with opposite data at max_capacitance, which lose a value at both corners. Each pin moving alone at the same setup keeps its value, so the other half's edge, which comes closer to CK, slows the capture of the half with the larger setup. The characteriser and signoff's arcs check move one data pin at a time, so no table covers that case, and the two rows stay in the pending list. The same pair of moves at 0.04 pF holds.
+
+| rows | worst at tt (V) | worst at ss (V) |
+|---|---|---|
+| function mode, 8 rows | 5e-6 | 8e-6 |
+| shift mode, one pin, 8 rows | 4e-6 | 9e-6 |
+| shift mode, opposite, 0.04 pF, 2 rows | 4e-6 | 8e-6 |
+| shift mode, opposite, max_capacitance, 2 rows | 3.3 | 3.0 |
+
+The figures are from `taskset -c 0-3 signoff run signoff/onrow.toml` on the tree of commit 0af451c. On the Liberty of commit c381f15, whose setup was measured with 1 fF on each output, all 12 rows of the bench at that commit failed at both corners (function mode and the opposite shift moves). Ten kept the old value, and the four function-mode rows with unequal loads ended with the halves split at 2.3 to 3.0 V.
