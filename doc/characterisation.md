@@ -80,7 +80,7 @@ The setup and hold of D0 and D1 are found against the closing edge of CK (`setup
 - A race is a move of a latch's data (D0, D1, or both in function mode) against the move that closes the latch (CK rising with CKB falling), from a state in which the latch takes its data: 10 races, each with a setup trial (the data moves first, CK the gap later, between 50 % crossings) and a hold trial (CK first, the data the gap later).
 - Each trial is its own transient in one ngspice run of all the trials of a step, from the operating point of its start, with the data's ramp at the constrained slew, CK's and CKB's at the related slew, and the same load on each output.
 - The setup is searched at every load of its load index (`constraint_loads_pf`: 0.001, 0.04, 0.1 and 0.3 pF), and the hold at the first load alone. The latch's storage loop runs through its outputs (hvstahl, Views), so the setup grows with the load (table below).
-- A trial passes when every output ends within 10 % of the supply of the level that the order of the moves gives, 2 ns and 60 ns per pF of load after the later ramp; an output that should stand moves by at most 10 % of the supply (`hold_glitch`); and an output that switches does so at most 10 % later from the data edge than it does with the data early (`setup_push_out`), both at its 50 % crossing and at its last entry into the band within 10 % of the supply of its new level.
+- A trial passes when every output ends within 10 % of the supply of the level that the order of the moves gives, 2 ns and 60 ns per pF of load after the later ramp; an output that should stand moves toward the other rail by at most 10 % of the supply (`hold_glitch`); and an output that switches does so at most 10 % later from the data edge than it does with the data early (`setup_push_out`), both at its 50 % crossing and at its last entry into the band within 10 % of the supply of its new level.
 - The second delay matters because hvstahl's output follows the data while the latch is open and can fall back after CK rises, when the loop through the outputs decides (hvstahl, Views). Near that point its 50 % crossing hardly moves, so the 50 % criterion alone puts the setup at the very edge of losing the value, and a setup interpolated between two loads can fall short of it. With the 50 % criterion alone, the setup bench (hvstahl, Setup bench) lost the value at tt in shift mode for a falling D0 and a falling D1 with each output at its max_capacitance (`taskset -c 2,3 make char` and `signoff run signoff/onrow.toml --only spec` at commit c381f15 with the load index uncommitted).
 - The bracket is both ramps' halves and 1.5 ns on either side of zero, and its late end moves out by a further 30 ns per pF of load (`bracket_ns_per_pf`). Its late end must pass and its early end fail, or the run fails with the race. Then come 10 halvings (`bisection_steps`), each one ngspice run; the value is the passing end of the last bracket, above the edge by at most the resolution (from 3.0 ps at the fastest slews and 1 fF to 21.5 ps at the slowest slews and 0.3 pF). A race whose passing end lies below the failing end of another race of every table that it feeds cannot be the greatest and is halved no further.
 - Each hold table is 3 × 3 (`constraint_3x3`), the data pin's slew (constrained_pin_transition) by CK's (related_pin_transition) over 0.02, 0.4 and 3.0 ns, rise and fall by the data pin's edge, each value the greatest over its races. Each setup table is 3 × 3 × 4 (`constraint_3x3x4`), with the load of the output of the pin's own latch (related_out_total_output_net_capacitance, `related_output_pin` Q0 for D0 and Q1 for D1) as its third index.

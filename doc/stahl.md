@@ -5,7 +5,7 @@ hvstahl is the library's scan-test-aware hardened latch, after the reference pap
 | port | direction | function |
 |---|---|---|
 | D0, D1 | input | data of FL0 and FL1 |
-| CK, CKB | input | clock and its complement, transparent while CK = 0 |
+| CK, CKB | input | clock and its complement, transparent while CK = 0. They must switch together, as the Liberty's constraints were measured, and a CKB made from CK by an inverter fails the Liberty's hold |
 | EN, ENB | input | scan enable and its complement, shift mode while EN = 1 |
 | Q0, Q1 | output | outputs of the two C-elements |
 | VDD, VSS | supply | |
@@ -98,6 +98,8 @@ Before the rail stripes, a tapless cell alone extracted floating wells, and the 
 ## Views
 
 The Liberty files hold hvstahl as two latch groups with enable `!CK`, IQ0 from D0 and IQ1 from D1, with Q0 = IQ0 and Q1 = IQ1. The arcs are D0 to Q0 and D1 to Q1 through the open latch (with a `when` for function mode and for each level of the other data pin in shift mode), CK to Q0 and CK to Q1 on the opening edge, and setup and hold of D0 and D1 against the closing edge of CK. The signoff configuration gives the cell's legal inputs: CK and CKB complementary, EN and ENB complementary, and D0 = D1 when EN = 0. `doc/characterisation.md` (Latches) gives the runs and the figures.
+
+The setup and hold were measured with CK and CKB as two simultaneous complementary ramps, and the Liberty has no arc from CKB, so STA cannot see a skew between them. CK and CKB must therefore switch together. A CKB made from CK by an inverter falls late, so TG1's and TG2's nMOS devices stay on after CK rises and the data still passes, and the Liberty's hold does not hold. The block must drive CKB so that its edges meet CK's, and our own runs have measured no skew that the hold tolerates.
 
 The setup of D0 and D1 depends on the load of the outputs, because the storage loop takes its input from them. When CK rises, TG3 joins N8 to N1, and N8 follows Q0 through I5 and I1. A new value must therefore reach N8 through Q0 soon after TG3 turns on, or N8 writes the old value back into N1. A load on Q0 slows that path, most of all in shift mode, where CE0's pull-down sees M0 through the nMOS shift path at a level one threshold below VDD. The setup tables are therefore indexed by the load of the pin's own output as well as by the two slews (`related_output_pin` Q0 for D0 and Q1 for D1), and STA takes the setup at the load that it finds on that output. The hold tables have no load index, because the hold moves the safe way (more negative) with load.
 
