@@ -13,7 +13,7 @@ The kits must lie in `$PDK_ROOT` and `$PYTHON_EXE` must be a Python with the `kl
 
 ## Sign-off
 
-The project needs the installed command `signoff`. `make test` runs `signoff run signoff/onrow.toml` whole, and only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults pass for every cell, and routed is open until the first block exists. Every open item and every part of the plan not built yet has a row in `signoff/pending`, which CI prints.
+The project needs the installed command `signoff`. `make test` runs `signoff run signoff/onrow.toml` whole, and only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass for every cell, spec passes but for two rows of hvstahl's setup bench (`doc/stahl.md`, Setup bench), and routed is open until the first block exists. Every open item and every part of the plan not built yet has a row in `signoff/pending`, which CI prints.
 
 ## Cells
 

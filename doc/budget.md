@@ -1,23 +1,23 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 76973a9 with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 6,7`, on a machine with 8 cores and 24 GiB, while other work ran on cores 0 to 3. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the script's own count of `make test` (`ci: N s`).
+CI must end within 60 minutes on a two-core machine. The times below were measured by running `.ci/run` on a fresh clone of commit 9bf2d77 with an empty HOME and an empty cargo home, pinned to two cores with `taskset -c 6,7`, on a machine with 8 cores and 24 GiB, while little else ran on the other cores. Each figure is the step's own line in the CI output (`step NAME: N s`), except the last, which is the script's own count of `make test` (`ci: N s`).
 
 | step | what it runs | measured | target |
 |---|---|---|---|
-| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 50 s | 6 min (with the unit tests) |
-| crate build and unit tests | `cargo test --release` | 205 s | 6 min (with lint) |
-| cells | `onrow build` of hvinv_1, hvxor2, hvstahl, hvtap, hvfill_1 | 5 s | 2 min (with extraction) |
-| extraction | `signoff extract` of every cell | 3 s | 2 min (with the cells) |
-| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 1300 s | 26 min |
-| placement | `onrow build` of the flip-flop probe and its OpenROAD placement in rows with no tap column | 13 s | 6 min (with the own checks) |
-| own checks | tap check of every cell, the Python tests of check/ and char/ (with the row array through the kit's DRC), and the separation check of hvstahl | 177 s | 6 min (with the placement) |
-| signoff run | every check, the modes bench and four faults | 322 s | 12 min |
-| block flow | not built yet | none | 6 min |
-| whole `make test` | with pytest already installed | 2075 s | 60 min |
+| lint | `cargo fmt --check` and `cargo clippy --release --all-targets`, with the crates fetched | 55 s | 5 min (with the unit tests) |
+| crate build and unit tests | `cargo test --release` | 230 s | 5 min (with lint) |
+| cells | `onrow build` of hvinv_1, hvxor2, hvstahl, hvtap, hvfill_1 | 6 s | 1 min (with extraction) |
+| extraction | `signoff extract` of every cell | 3 s | 1 min (with the cells) |
+| characterisation | `char/characterise.py` at tt and ss, two workers, and the Verilog models | 2305 s | 41 min |
+| placement | `onrow build` of the flip-flop probe and its OpenROAD placement in rows with no tap column | 15 s | 4 min (with the own checks) |
+| own checks | tap check of every cell, the Python tests of check/, char/ and study/ (with the row array through the kit's DRC), and the separation check of hvstahl | 188 s | 4 min (with the placement) |
+| signoff run | every check, the modes bench, the setup bench and four faults | 329 s | 8 min |
+| block flow | not built yet | none | none left |
+| whole `make test` | with pytest already installed | 3131 s | 60 min |
 
-The own checks took 177 s against 105 s at 2326cc5, because the tap check now runs the kit's LVS on all five cells (about 10 s each on one core) and the tests of check/ add the row array (one run of the kit's DRC with both decks, 26 to 40 s on one core) and six more runs of the kit's LVS on drawn cases. The placement step builds the flip-flop probe (about 13 s) and runs OpenROAD, whose script took 0.41 s on one core (`/usr/bin/time` of `check/place_rows.py` with `taskset -c 3`, on the tree of commit 76973a9 before it was committed). The signoff run took 322 s, 211 s of it the four faults, each a rebuild in a copy. The targets still sum to 58 minutes.
+Characterisation grew from 1300 s at 76973a9 to 2305 s, because hvstahl's setup is now searched at four loads (Characterisation, Setup and hold). The targets above sum to 59 minutes and leave no room for the block flow's 6 minutes, so the step must become cheaper before the block lands (pending as todo:budget:block_flow). The signoff run took 329 s, 180 s of it the four faults, each a rebuild in a copy, and 102 s the spec rows of both benches.
 
-The times spread from run to run on the 8-core machine of these runs. Earlier runs of the whole `make test` took 2013 s (2326cc5), 2138 s (a98fd4f) and 1671 s (0be2272), with characterisation from 1102 s to 1483 s. A run at d6ae156 took 781 s while other work shared the machine on other cores, before hvstahl was characterised. The targets above leave room for the larger figures.
+The times spread from run to run on the 8-core machine of these runs. Earlier runs of the whole `make test` took 2075 s (76973a9), 2013 s (2326cc5), 2138 s (a98fd4f) and 1671 s (0be2272), with characterisation from 1102 s to 1483 s. Before the clean CI run, `taskset -c 2,3 make char` of this characteriser took 2451 s and 2344 s in the working tree of commit 0af451c, while other runs used the machine's other cores.
 
 ## Characterisation
 
@@ -44,6 +44,16 @@ hvstahl was then timed at ss on its extracted netlist (`make cells && signoff ex
 Each corner takes two DC runs, 25 table points and 9 searches of hvstahl. `taskset -c 4,5 make char` at the same commit took 1358 s for its characterisation step on two workers, and 1368 s in all with the cells and their extraction. The 18 searches ended after 485 s, and the table points of the three logic cells took the rest, hvstahl's at 26 to 41 s each (the slowest at slew 3 ns). That is 4.6 minutes past the 18-minute target. The whole CI runs of 2326cc5 (the table at the top) and a98fd4f then took 1333 s and 1483 s for the step and 2013 s and 2138 s for `make test`, inside the hour, and the step's target was raised to 26 minutes.
 
 An earlier form of the table point, one copy of the cell walking from change to change, took 840 s for the same step, but its opening edges of CK came out 9 to 11 % faster than signoff's arcs check measures them from their operating points (Characterisation, Runs of the latch). What would bring the step back under 18 minutes is the setup and hold searches, about 970 core-seconds: fewer halvings (each is a tenth of a search) or a smaller constraint grid. With hvstahl timed, the delay tables stay 5 × 5: 7 × 7 would double the table points' share of about 1750 core-seconds.
+
+The setup's load index added three setup searches to every pair of slews. With `taskset -c 4 $PYTHON_EXE char/characterise.py --cell hvstahl --corner ss --jobs 1 --one search 1 1` (and `--corner tt` on core 5), at commit c381f15 with an earlier form of the characteriser of commit 0af451c uncommitted (the load index 0.001, 0.04 and 0.3 pF, without the band delay), one search at data and CK slews of 0.4 ns took:
+
+| load (pF) | search | ss | tt |
+|---|---|---|---|
+| 0.001 | setup and hold, 20 races | 42.9 s | 47.3 s |
+| 0.04 | setup, 10 races | 23.6 s | 29.2 s |
+| 0.3 | setup, 10 races | 31.5 s | 37.2 s |
+
+The setup bench runs one ngspice deck of 20 copies of the cell at each corner, 15.5 s of ngspice at tt and 15.3 s at ss on one core each (`signoff sim signoff/onrow.toml stahl_setup_load` at commit c381f15 with its 12 rows, before the shift-mode rows of one pin were added).
 
 The separation check of hvstahl took 10.5 to 15.5 s on one core (most of it the kit's LVS of the wrapper that it then used), and `make separation` 10 s at 710448f on cores 0 and 1. On the cell itself `make separation` took 10 s at 76973a9 on four cores (in `make results`). The modes bench takes about 10 s a corner in `signoff sim` on one core.
 
