@@ -1010,12 +1010,12 @@ def one(wanted, logic, table, pool):
             for k, load in enumerate(table["constraint_loads"]):
                 middle = time.monotonic()
                 result = constraint((cell, corner, table, i, j, k), folder, core)
-                greatest = {kind: max(value for _, race_kind, value in result["values"] if race_kind == kind)
-                            for kind in KINDS if k == 0 or kind == "setup"}
+                greatest = {check: max(value for _, race_kind, value in result["values"] if race_kind == check)
+                            for check in KINDS if k == 0 or check == "setup"}
                 print(f"char: {cell.name} at {corner['name']}: {'setup and hold' if k == 0 else 'setup'} search (data slew "
                       f"{table['constraint_slews'][i] * 1e9:g} ns, closing slew {table['constraint_slews'][j] * 1e9:g} ns, "
                       f"load {load * 1e12:g} pF), {len(result['values'])} races {time.monotonic() - middle:.1f} s, "
-                      + ", ".join(f"greatest {kind} {value * 1e9:.4g} ns" for kind, value in greatest.items()), flush=True)
+                      + ", ".join(f"greatest {check} {value * 1e9:.4g} ns" for check, value in greatest.items()), flush=True)
     return 0
 
 

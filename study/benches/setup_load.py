@@ -12,6 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "char"))
 import liberty  # noqa: E402
+import spice  # noqa: E402
+from logic import CharError  # noqa: E402
 
 CELL = "hvstahl"
 OUTPUTS = {"D0": "Q0", "D1": "Q1"}  # the output of each data pin's latch
@@ -25,9 +27,6 @@ OPTIONS = "method=gear reltol=1e-3 trtol=0.15"  # as the characteriser's setup r
 LOAD_VARIABLE = "related_out_total_output_net_capacitance"
 TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MEASURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)")
-FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+).*failed!|(\w+)\s*=\s*failed)", re.I)
 BROKEN = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|singular matrix|iteration limit|simulation\(s\) aborted|"
                     r"interrupted due to error|could not find|unable to open|no such command|is not a valid .* line|"
                     r"^undefined parameter|^too (few|many) parameters", re.I | re.M)
@@ -121,7 +120,7 @@ def corner_liberty(config, name):
 # LIBERTY
 
 def unit(text, units, what, where):
-    match = re.fullmatch(rf"\s*({NUMBER})\s*([A-Za-z]+)\s*", text)
+    match = re.fullmatch(rf"\s*({spice.NUMBER})\s*([A-Za-z]+)\s*", text)
     if not match or match[2].lower() not in units:
         fail(f"{where}: cannot read the {what} {text!r}")
     return float(match[1]) * units[match[2].lower()]
@@ -329,16 +328,10 @@ def environment(name):
 
 
 def measures(log, names, where):
-    failed = [next(filter(None, match.groups())) for match in map(FAILED.match, log.split("\n")) if match]
-    if failed:
-        fail(f"{where}: measure {failed[0]} failed")
-    found = {match[1].lower(): float(match[2]) for match in map(MEASURE.match, log.split("\n")) if match}
-    for name in names:
-        if name not in found:
-            fail(f"{where}: no value for {name}")
-        if not math.isfinite(found[name]):
-            fail(f"{where}: {name} is not a finite number")
-    return {name: found[name] for name in names}
+    try:
+        return spice.measures(log, names, where)
+    except CharError as error:
+        fail(str(error))
 
 
 def simulate(text, folder, core):

@@ -234,7 +234,7 @@ def test_deck_puts_the_data_at_its_setup_before_CK(tmp_path):
 
 
 def test_failed_or_missing_measure_fails():
-    log = "old_function_rise_c40f =  1.0e-09\nfunction_rise_c40f = failed\n"
+    log = "old_function_rise_c40f =  1.0e-09\n meas tran function_rise_c40f find par('x') at=1e-9 failed!\n"
     with pytest.raises(BenchError, match="measure function_rise_c40f failed"):
         setup_load.measures(log, ["old_function_rise_c40f", "function_rise_c40f"], "log")
     with pytest.raises(BenchError, match="no value for function_fall_c40f"):
